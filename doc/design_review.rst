@@ -1,0 +1,142 @@
+Design review
+=============
+
+The plan of elemixsizer was read against the statement of work for failures in ordinary
+operation, in limits and mode changes, and in budgets. Each finding below names the test or
+run that covers it in this repository. Where that part is not built yet, the row says which
+step builds it, and the part stands as a row of ``signoff/pending``.
+
+Findings of the first review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 30
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - D1
+     - high
+     - A dc bench that probes devices (``@m...``) is void on the extracted netlist, where
+       devices are renumbered, so supply_current fails at every corner.
+     - Benches run by signoff probe only ports and nets labelled in the top cell. Saturation
+       margins come from schematic runs.
+     - Not built yet. The dc bench is the next issue, with a test that no signoff bench holds
+       ``@m``. The rows ``gilbert_mixer:spec:*`` stay open until then.
+   * - D2
+     - high
+     - With IF tones at 5 and 10 MHz the 15 MHz product also holds third-order terms of one
+       tone and of the LO, so IIP3 can read up to 1.8 dB high.
+     - Tones at 5 and 7.5 MHz IF, a 400 ns window and IM3 read at 10 MHz, with the
+       2.5 MHz product printed as a cross-check.
+     - Not built yet. The conv bench and its post-processing test (a synthetic waveform with
+       an HD3 term) come with step 5.
+   * - D3
+     - high
+     - The pelgrom_power fault is missed when the patched code is not what runs, or ends
+       as a crash when lengths are in metres.
+     - Every make target runs ``PYTHONPATH=src python -m elemixsizer``. Lengths are in um,
+       and a length that looks like metres stops the tool with exit 2.
+     - ``Makefile`` (every target), ``tests/test_inputs.py`` (a length in metres is
+       refused). The fault and the recomputed-prediction test come with verify.
+   * - D4
+     - high
+     - A sigma from 40 samples has an 11 % standard error, so a correct model misses a
+       25 % band at one of six corners too often.
+     - verify takes 160 fixed-seed samples a corner from several copies of the block in one
+       netlist.
+     - Not built yet (verify, step 6).
+   * - D5
+     - medium
+     - A wildcard item in the pending list hides a new miss, and a hard verify gate fails
+       every landing on a listed miss.
+     - Pending rows name exact items. Our own checks print each comparison under its own
+       key, and CI fails on an unlisted miss and on a listed pass.
+     - ``signoff/pending`` holds only exact signoff items. The rule for our own keys comes
+       with verify and check-layout, the first checks that print such keys.
+   * - D6
+     - high
+     - Fault entries that re-run several rows cost more CPU than the sign-off itself.
+     - One fault entry each, on the cheapest catching item.
+     - Not built yet (faults, step 7).
+   * - D7
+     - high
+     - The run count left out verify, and the slowdown of the extracted netlist was
+       unknown.
+     - A run-count table, the tail-inductor row at tt only, and one LO-on transient timed
+       on both netlists in the first layout step.
+     - ``reports/timing.md`` (``make timing``) gives the extracted-to-schematic ratio.
+   * - D8
+     - medium
+     - One sizing pass takes about 45 minutes on 2 cores, so three do not fit an issue.
+     - Sizing iterates on the schematic at the worst corner before the extracted sign-off.
+     - Order of work. No run covers it yet.
+   * - D9
+     - medium
+     - Device tables in CSV stop at VSB 0.3 V, while node A sits near 0.4 V with the LO
+       running.
+     - Seven corners, VSB 0 to 0.8 V, float32 ``.npz``.
+     - Not built yet (tables, step 3). The first-cut run measured node A at 0.535 V mean
+       with the LO on (``doc/first_cut.md``), inside the planned grid.
+   * - D10
+     - high
+     - Heavy bleeding starves the quad, whose nonlinear input conductance sets IIP3, so gain
+       and IIP3 cannot both hold at 85 C.
+     - An IIP3 model and a sizing constraint at 85 C.
+     - The first cut takes 80 % bleed instead of 93 % (``doc/first_cut.md``). The model and
+       its verify comparison are not built yet (steps 4 to 6).
+   * - D11
+     - medium
+     - Sizing with the LO off misplaces node A by about 0.1 V, and with it the quad current,
+       headroom and load offset.
+     - Node A is solved with the LO running, and dc takes means over whole LO periods.
+     - The first-cut run gave 0.403 V static and 0.535 V with the LO on. The LO-on solver is
+       not built yet (step 4).
+   * - D12
+     - medium
+     - Dummies with only the gate tied add devices to LVS, and an ABBA quad cannot centre
+       each device.
+     - Dummies tie gate, source, drain and body to the rail. The quad is placed as
+       M3 M4 M5 M6 over M6 M5 M4 M3.
+     - signoff's lvs of ``gilbert_core``, and ``tests/test_layout_emit.py`` (placement order
+       and shorted dummies). The centroid check comes with check-layout.
+
+Cases from the second review
+----------------------------
+
+These cases were found by reading the plan. Each holds for the plan as written.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 30 30
+
+   * - Case
+     - Failing case
+     - Rule
+     - Covered by
+   * - R1
+     - Gain, IIP3 and current run without mismatch, while the quad carries the small
+       difference of two mirrored currents. At 93 % bleed, bleeders 4 % strong halve the
+       quad current and the Monte Carlo rows pass more easily.
+     - verify runs a mismatch Monte Carlo of conv and dc at tt, held to the locked gain,
+       IIP3 and current limits, and the sizing bounds the bleed ratio by the quad
+       current's sigma.
+     - The first cut takes 80 % bleed, where the same 4 % leaves the quad 84 % of its
+       current. The Monte Carlo is not built yet and stands as ``brief:predict:gain`` in
+       ``signoff/pending``.
+   * - R2
+     - The IM3 slope check accepts a slope of 2.5, which lets IIP3 read 2.5 dB high, and it
+       runs only at tt.
+     - conv runs both tone levels at every corner, reports the lower IIP3 and fails unless
+       the two agree within 0.5 dB.
+     - Not built yet. The conv bench comes with step 5 and stands as
+       ``gilbert_mixer:spec:iip3`` in ``signoff/pending``.
+   * - R3
+     - The resistor and capacitor crossings run only dc, which cannot see a gain loss from
+       low poly resistance.
+     - conv runs beside dc at every resistor and capacitor crossing, at -40 C and 85 C,
+       held to the gain and IIP3 limits.
+     - Not built yet, and stands as ``brief:crossings`` in ``signoff/pending``.

@@ -1,0 +1,515 @@
+import pprint
+from pathlib import Path
+
+from .header import generator_note
+from .magic import CELL, DEVICE_FOLDER, core_transistors, dummy_name
+
+# differential nets, P side first
+DIFFERENTIAL = [("SA", "SB"), ("IFP", "IFN"), ("LOP", "LON"), ("RFP", "RFN")]
+
+# the IF loads sit above the core, so the IF trunks run up to the top edge
+EXITS = {"IFP": "top", "IFN": "top"}
+
+
+def row_orders(sizes):
+    return {group: [list(row) for row in plan["rows"]] for group, plan in sizes["placement"].items()}
+
+
+def facing(sizes):
+    """Which way the gate contacts of each row face: two rows share a channel, a lone row faces outwards."""
+    groups = list(sizes["placement"])
+    sides = {}
+    for index, group in enumerate(groups):
+        rows = sizes["placement"][group]["rows"]
+        if len(rows) == 2:
+            sides[group] = ["up", "down"]
+        elif len(rows) == 1:
+            sides[group] = ["down" if index < (len(groups) - 1) / 2 else "up"]
+        else:
+            raise ValueError(f"placement group {group} has {len(rows)} rows; one or two are drawn")
+    return sides
+
+
+def dummy_terminals(sizes):
+    return {group: dict.fromkeys("dgsb", plan["rail"]) for group, plan in sizes["placement"].items()}
+
+
+def nested_order(nets, outer):
+    """Differential pairs nested around the single nets, with the pairs in outer furthest out."""
+    pairs = [pair for pair in DIFFERENTIAL if pair[0] in nets and pair[1] in nets]
+    pairs.sort(key=lambda pair: pair[0] not in outer)
+    paired = {net for pair in pairs for net in pair}
+    singles = sorted(net for net in nets if net not in paired)
+    return [pair[0] for pair in pairs] + singles + [pair[1] for pair in reversed(pairs)]
+
+
+def track_orders(sizes):
+    """Nets of the source and drain tracks over each row, bottom to top."""
+    transistors = core_transistors(sizes)
+    tracks = {}
+    for group, plan in sizes["placement"].items():
+        tracks[group] = []
+        for row in plan["rows"]:
+            sources = {transistors[name]["s"] for name in row}
+            drains = {transistors[name]["d"] for name in row}
+            tracks[group].append(nested_order(sources | drains, outer=sources))
+    return tracks
+
+
+def gate_orders(sizes):
+    transistors = core_transistors(sizes)
+    return {group: nested_order({transistors[name]["g"] for row in plan["rows"] for name in row}, outer=set())
+            for group, plan in sizes["placement"].items()}
+
+
+def trunk_nets(sizes):
+    """Nets that run vertically in met3 between rows, as (P, N) pairs."""
+    rails = {plan["rail"] for plan in sizes["placement"].values()}
+    counts = {}
+    for rows in track_orders(sizes).values():
+        for nets in rows:
+            for net in nets:
+                counts[net] = counts.get(net, 0) + 1
+    shared = {net for net, count in counts.items() if count > 1 and net not in rails}
+    return [pair for pair in DIFFERENTIAL if pair[0] in shared or pair[1] in shared]
+
+
+def check_units(sizes):
+    placed = {}
+    for plan in sizes["placement"].values():
+        for row in plan["rows"]:
+            for name in row:
+                placed[name] = placed.get(name, 0) + 1
+    for name, device in core_transistors(sizes).items():
+        if placed.get(name, 0) != device["units"]:
+            raise ValueError(f"{name} has {device['units']} units but the placement rows hold {placed.get(name, 0)}")
+
+
+def layout_data(sizes):
+    check_units(sizes)
+    transistors = core_transistors(sizes)
+    devices = {name: {key: device[key] for key in ("group", "model", "d", "g", "s", "b")}
+               for name, device in transistors.items()}
+    wells = {group: "n" if any(transistors[name]["model"].startswith("pfet") for row in plan["rows"] for name in row)
+             else "p" for group, plan in sizes["placement"].items()}
+    return {
+        "CELL": CELL,
+        "ROWS": row_orders(sizes),
+        "FACING": facing(sizes),
+        "RAILS": {group: plan["rail"] for group, plan in sizes["placement"].items()},
+        "WELLS": wells,
+        "DUMMY_UNITS": {group: dummy_name(group) for group in sizes["placement"]},
+        "DUMMIES": dummy_terminals(sizes),
+        "DEVICES": devices,
+        "TRACKS": track_orders(sizes),
+        "GATE_TRACKS": gate_orders(sizes),
+        "TRUNKS": trunk_nets(sizes),
+        "N_SIDE": [pair[1] for pair in DIFFERENTIAL],
+        "EXITS": EXITS,
+        "PORTS": list(sizes["ports"][CELL]),
+    }
+
+
+def literal(name, value):
+    return f"{name} = {pprint.pformat(value, width=110, sort_dicts=False)}\n"
+
+
+def write_place_py(sizes, path):
+    head = [f"# {generator_note()}", "import json", "from pathlib import Path", "", "import klayout.db as db", "",
+            f'DEVICE_FOLDER = Path("{DEVICE_FOLDER}")', f'OUTPUT = Path("build/gds/{CELL}.gds")', "", ""]
+    data = "".join(literal(name, value) for name, value in layout_data(sizes).items())
+    Path(path).write_text("\n".join(head) + data + BODY)
+
+
+BODY = r'''
+# layers
+DIFF, TAP, NWELL = (65, 20), (65, 44), (64, 20)
+LICON, LI, MCON = (66, 44), (67, 20), (67, 44)
+MET1, VIA1, MET2, VIA2, MET3 = (68, 20), (68, 44), (69, 20), (69, 44), (70, 20)
+NSDM, PSDM = (93, 44), (94, 20)
+LABEL = {MET1: (68, 5), MET2: (69, 5), MET3: (70, 5)}
+
+# rules and pitches in nm
+GRID = 5
+UNIT_GAP = 700
+RING_WIDTH = 410
+RING_CLEARANCE = 450
+CONTACT, CONTACT_PITCH, CONTACT_ENCLOSURE = 170, 500, 120
+IMPLANT_OVERLAP = 125
+WELL_OVERLAP = 400
+WELL_CLEARANCE = 1000
+EDGE = 500
+TRACK_SPACE = 500
+TRACK_MAX = 1600
+# A rail track stays at 3 um or less, so the wide-metal spacing rules never apply to it.
+RAIL_MAX = 3000
+GATE_TRACK, GATE_SPACE, GATE_MARGIN = 700, 400, 100
+CHANNEL_SPACE = 300
+VIA1_SIZE, VIA1_PITCH, VIA1_ENCLOSURE = 150, 320, 85
+VIA2_SIZE, VIA2_PITCH, VIA2_ENCLOSURE = 200, 400, 100
+TRUNK_WIDTH, TRUNK_FIRST, TRUNK_PITCH = 1400, 1000, 2400
+DUMMY_REACH = 400
+LABEL_INSET = 300
+
+
+def snap(value):
+    return int(round(value / GRID)) * GRID
+
+
+def half(value):
+    return snap(value / 2)
+
+
+class Unit:
+    # One generated device, moved so that its diffusion starts at the origin
+
+    def __init__(self, layout, name):
+        path = DEVICE_FOLDER / f"{name}.gds"
+        if not path.is_file():
+            raise SystemExit(f"{path} is missing; Magic writes it with the devices script")
+        source = db.Layout()
+        source.read(str(path))
+        tops = source.top_cells()
+        if len(tops) != 1:
+            raise SystemExit(f"{path} holds {len(tops)} top cells, not one")
+        scale = db.ICplxTrans(source.dbu / layout.dbu)
+        regions = {}
+        for index in source.layer_indexes():
+            info = source.get_info(index)
+            region = db.Region(tops[0].begin_shapes_rec(index)).transformed(scale)
+            if not region.is_empty():
+                regions[(info.layer, info.datatype)] = region
+        if DIFF not in regions or MET1 not in regions:
+            raise SystemExit(f"{path} holds no transistor")
+        diffusion = regions[DIFF].bbox()
+        self.cell = layout.create_cell(f"{CELL}_{name}")
+        for key, region in regions.items():
+            self.cell.shapes(layout.layer(*key)).insert(region.moved(-diffusion.left, -diffusion.bottom))
+        self.width = diffusion.width()
+        self.height = diffusion.height()
+        self.box = self.cell.bbox()
+
+        metal = regions[MET1].moved(-diffusion.left, -diffusion.bottom).merged()
+        boxes = [polygon.bbox() for polygon in metal.each()]
+        self.stripes = sorted((box for box in boxes if box.bottom < self.height and box.top > 0), key=lambda box: box.left)
+        pads = [box for box in boxes if box.bottom >= self.height]
+        self.pad_left = min(box.left for box in pads)
+        self.pad_right = max(box.right for box in pads)
+        self.pad_low = min(box.bottom for box in pads) - self.height
+        self.pad_high = max(box.top for box in pads) - self.height
+        self.reach_up = self.box.top - self.height
+        self.reach_down = -self.box.bottom
+        self.reach_side = max(-self.box.left, self.box.right - self.width)
+
+
+class Slot:
+    # A unit placed in a row; a flipped one has its gate pads below the diffusion
+
+    def __init__(self, unit, name, row, column, x, y, flip):
+        self.unit, self.name, self.row, self.column = unit, name, row, column
+        self.x, self.y, self.flip = x, y, flip
+        self.trans = db.Trans(db.Trans.M0, x, y + unit.height) if flip else db.Trans(x, y)
+
+    def stripes(self):
+        return [(self.x + box.left, self.x + box.right) for box in self.unit.stripes]
+
+    def pad_edge(self):
+        # the y of the pads' edge next to the diffusion, and the direction away from the diffusion
+        if self.flip:
+            return self.y - self.unit.pad_low, -1
+        return self.y + self.unit.height + self.unit.pad_low, 1
+
+    def centre(self):
+        box = self.unit.box.transformed(self.trans)
+        return [round(box.center().x / 1000, 4), round(box.center().y / 1000, 4)]
+
+
+class Drawing:
+    def __init__(self):
+        self.layout = db.Layout()
+        self.layout.dbu = 0.001
+        self.top = self.layout.create_cell(CELL)
+
+    def box(self, layer, left, bottom, right, top):
+        self.top.shapes(self.layout.layer(*layer)).insert(db.Box(snap(left), snap(bottom), snap(right), snap(top)))
+
+    def label(self, layer, text, x, y):
+        self.top.shapes(self.layout.layer(*LABEL[layer])).insert(db.Text(text, db.Trans(snap(x), snap(y))))
+
+    def cuts(self, layer, size, pitch, left, bottom, right, top):
+        # as many cuts as the box holds, centred in it
+        columns = max(1, (right - left - size) // pitch + 1)
+        rows = max(1, (top - bottom - size) // pitch + 1)
+        x0 = half(left + right - (columns - 1) * pitch - size)
+        y0 = half(bottom + top - (rows - 1) * pitch - size)
+        for column in range(columns):
+            for row in range(rows):
+                x, y = x0 + column * pitch, y0 + row * pitch
+                self.box(layer, x, y, x + size, y + size)
+
+    def via1(self, left, bottom, right, top):
+        self.cuts(VIA1, VIA1_SIZE, VIA1_PITCH, left + VIA1_ENCLOSURE, bottom + VIA1_ENCLOSURE,
+                  right - VIA1_ENCLOSURE, top - VIA1_ENCLOSURE)
+
+    def via2(self, left, bottom, right, top):
+        self.cuts(VIA2, VIA2_SIZE, VIA2_PITCH, left + VIA2_ENCLOSURE, bottom + VIA2_ENCLOSURE,
+                  right - VIA2_ENCLOSURE, top - VIA2_ENCLOSURE)
+
+    def ring(self, left, bottom, right, top, implant):
+        width = RING_WIDTH
+        sides = [(left, bottom, right, bottom + width), (left, top - width, right, top),
+                 (left, bottom, left + width, top), (right - width, bottom, right, top)]
+        for side in sides:
+            for layer in (TAP, LI, MET1):
+                self.box(layer, *side)
+            self.box(implant, side[0] - IMPLANT_OVERLAP, side[1] - IMPLANT_OVERLAP,
+                     side[2] + IMPLANT_OVERLAP, side[3] + IMPLANT_OVERLAP)
+
+        # contacts stay off the corners, where the sides overlap
+        inset, margin = width + 200, CONTACT_ENCLOSURE
+        for layer in (LICON, MCON):
+            self.cuts(layer, CONTACT, CONTACT_PITCH, left + inset, bottom + margin, right - inset, bottom + width - margin)
+            self.cuts(layer, CONTACT, CONTACT_PITCH, left + inset, top - width + margin, right - inset, top - margin)
+            self.cuts(layer, CONTACT, CONTACT_PITCH, left + margin, bottom + inset, left + width - margin, top - inset)
+            self.cuts(layer, CONTACT, CONTACT_PITCH, right - width + margin, bottom + inset, right - margin, top - inset)
+
+
+def gate_net(slot, group):
+    return RAILS[group] if slot.name == "dummy" else DEVICES[slot.name]["g"]
+
+
+def stripe_net(slot, group, index):
+    if slot.name == "dummy":
+        return RAILS[group]
+    device = DEVICES[slot.name]
+    # the inner stripes are drains, so that no drain lies on a unit's edge
+    return device["d"] if index % 2 else device["s"]
+
+
+def track_spans(nets, rail, bottom, height):
+    # the rail gets a double share of the row's height, since it carries both sides' current
+    shares = [2 if net == rail else 1 for net in nets]
+    share = (height - len(nets) * TRACK_SPACE) / sum(shares)
+    widths = [snap(min(RAIL_MAX if net == rail else TRACK_MAX, share * weight)) for net, weight in zip(nets, shares)]
+    gap = (height - sum(widths)) / len(nets)
+    spans, y = [], bottom + gap / 2
+    for width in widths:
+        spans.append((snap(y), snap(y) + width))
+        y += width + gap
+    return spans
+
+
+def group_heights(unit, sides, gate_count):
+    # room below the first diffusion, the rows' pitch, room above the last diffusion, and the gate block's height
+    tracks = gate_count * GATE_TRACK + (gate_count - 1) * GATE_SPACE + 2 * GATE_MARGIN
+    if len(sides) == 2:
+        block = max(tracks, 2 * (unit.reach_up - unit.pad_low) + CHANNEL_SPACE)
+        return unit.reach_down, [unit.height + 2 * unit.pad_low + block], unit.reach_down, block
+    block = max(tracks, unit.pad_high - unit.pad_low)
+    gates = max(unit.reach_up, unit.pad_low + block)
+    if sides[0] == "down":
+        return gates, [], unit.reach_down, block
+    return unit.reach_down, [], gates, block
+
+
+def place_rows(drawing, units, group, ys):
+    placed = []
+    for row_index, (row, y) in enumerate(zip(ROWS[group], ys)):
+        names = ["dummy"] + list(row) + ["dummy"]
+        row_units = [units[DUMMY_UNITS[group] if name == "dummy" else name] for name in names]
+        total = sum(unit.width for unit in row_units) + UNIT_GAP * (len(names) - 1)
+        x = -half(total)
+        slots = []
+        for column, (name, unit) in enumerate(zip(names, row_units)):
+            slot = Slot(unit, name, row_index, column - 1, x, y, FACING[group][row_index] == "down")
+            drawing.top.insert(db.CellInstArray(unit.cell.cell_index(), slot.trans))
+            slots.append(slot)
+            x += unit.width + UNIT_GAP
+        placed.append(slots)
+    return placed
+
+
+def draw_gates(drawing, group, placed, block, ys, height):
+    # met1 blocks over each unit's pads, crossed by the gate tracks in met2
+    nets = GATE_TRACKS[group]
+    unit = placed[0][0].unit
+    if len(placed) == 2:
+        low = ys[0] + height + unit.pad_low
+        block_bottom = half(low + ys[1] - unit.pad_low) - half(block)
+        for lower, upper in zip(*placed):
+            if gate_net(lower, group) != gate_net(upper, group):
+                raise SystemExit(f"{group}: the gates that meet in column {lower.column} differ")
+    else:
+        edge, away = placed[0][0].pad_edge()
+        block_bottom = edge if away > 0 else edge - block
+    used = len(nets) * GATE_TRACK + (len(nets) - 1) * GATE_SPACE
+    first = block_bottom + half(block - used)
+    tracks = {net: (first + index * (GATE_TRACK + GATE_SPACE), first + index * (GATE_TRACK + GATE_SPACE) + GATE_TRACK)
+              for index, net in enumerate(nets)}
+
+    for slots in placed:
+        for slot in slots:
+            edge, away = slot.pad_edge()
+            far = block_bottom + block if away > 0 else block_bottom
+            left, right = slot.x + slot.unit.pad_left, slot.x + slot.unit.pad_right
+            drawing.box(MET1, left, min(edge, far), right, max(edge, far))
+            net = gate_net(slot, group)
+            if net in tracks:
+                drawing.via1(left, tracks[net][0], right, tracks[net][1])
+    return tracks
+
+
+def draw_dummy_ties(drawing, placed, ring, height):
+    # a dummy's stripes, gate and the ring become one piece of met1
+    for slots in placed:
+        for slot in (slots[0], slots[-1]):
+            stripes = slot.stripes()
+            edge, away = slot.pad_edge()
+            inner = edge - away * (slot.unit.pad_low + DUMMY_REACH)
+            drawing.box(MET1, stripes[0][0], min(edge, inner), stripes[-1][1], max(edge, inner))
+            if slot is slots[0]:
+                drawing.box(MET1, ring[0], slot.y, stripes[0][1], slot.y + height)
+            else:
+                drawing.box(MET1, stripes[-1][0], slot.y, ring[2], slot.y + height)
+
+
+def draw_tracks(drawing, group, placed, ring, height):
+    # source and drain tracks in met2 over the rows, with a via column on each stripe of the track's net
+    spans = {}
+    rail = RAILS[group]
+    for row_index, slots in enumerate(placed):
+        nets = TRACKS[group][row_index]
+        left, right = slots[0].x, slots[-1].x + slots[-1].unit.width
+        for net, (bottom, top) in zip(nets, track_spans(nets, rail, slots[0].y, height)):
+            spans.setdefault(net, []).append((bottom, top))
+            if net == rail:
+                drawing.box(MET2, ring[0], bottom, ring[2], top)
+                drawing.via1(ring[0], bottom, ring[0] + RING_WIDTH, top)
+                drawing.via1(ring[2] - RING_WIDTH, bottom, ring[2], top)
+            else:
+                drawing.box(MET2, left, bottom, right, top)
+            rows = (top - bottom - 2 * VIA1_ENCLOSURE - VIA1_SIZE) // VIA1_PITCH + 1
+            span = (rows - 1) * VIA1_PITCH + VIA1_SIZE + 2 * VIA1_ENCLOSURE
+            patch_bottom = half(bottom + top - span)
+            for slot in slots:
+                for index, (stripe_left, stripe_right) in enumerate(slot.stripes()):
+                    if stripe_net(slot, group, index) == net:
+                        centre = half(stripe_left + stripe_right)
+                        patch = (centre - half(VIA1_SIZE) - VIA1_ENCLOSURE, patch_bottom,
+                                 centre + half(VIA1_SIZE) + VIA1_ENCLOSURE, patch_bottom + span)
+                        drawing.box(MET1, *patch)
+                        drawing.via1(*patch)
+    return spans
+
+
+def draw_group(drawing, units, group, ring_bottom):
+    members = [units[name] for row in ROWS[group] for name in row] + [units[DUMMY_UNITS[group]]]
+    unit = members[0]
+    below, pitches, above, block = group_heights(unit, FACING[group], len(GATE_TRACKS[group]))
+    ys = [ring_bottom + RING_WIDTH + RING_CLEARANCE + below]
+    for pitch in pitches:
+        ys.append(ys[-1] + pitch)
+    ring_top = ys[-1] + unit.height + above + RING_CLEARANCE + RING_WIDTH
+
+    placed = place_rows(drawing, units, group, ys)
+    widest = max(slots[-1].x + slots[-1].unit.width for slots in placed)
+    ring_half = widest + max(member.reach_side for member in members) + RING_CLEARANCE + RING_WIDTH
+    ring = (-ring_half, ring_bottom, ring_half, ring_top)
+
+    gate_tracks = draw_gates(drawing, group, placed, block, ys, unit.height)
+    draw_dummy_ties(drawing, placed, ring, unit.height)
+    tracks = draw_tracks(drawing, group, placed, ring, unit.height)
+
+    # tap ring, and the n-well of a PMOS group
+    drawing.ring(*ring, NSDM if WELLS[group] == "n" else PSDM)
+    outline = ring
+    if WELLS[group] == "n":
+        outline = (ring[0] - WELL_OVERLAP, ring[1] - WELL_OVERLAP, ring[2] + WELL_OVERLAP, ring[3] + WELL_OVERLAP)
+        drawing.box(NWELL, *outline)
+    return {"slots": placed, "ring": ring, "outline": outline, "tracks": tracks, "gate_tracks": gate_tracks}
+
+
+def draw_trunks(drawing, groups, top_edge):
+    # met3 trunks, P left and N right of the centre line, equal in length
+    for index, pair in enumerate(TRUNKS):
+        centre = TRUNK_FIRST + index * TRUNK_PITCH
+        both = [span for entry in groups.values() for net in pair for span in entry["tracks"].get(net, [])]
+        low, high = min(span[0] for span in both), max(span[1] for span in both)
+        for sign, net in zip((-1, 1), pair):
+            exit_top = EXITS.get(net) == "top"
+            left, right = sign * centre - half(TRUNK_WIDTH), sign * centre + half(TRUNK_WIDTH)
+            drawing.box(MET3, left, low, right, top_edge if exit_top else high)
+            for bottom, top in (span for entry in groups.values() for span in entry["tracks"].get(net, [])):
+                drawing.via2(left, bottom, right, top)
+            drawing.label(MET3, net, sign * centre, top_edge - LABEL_INSET if exit_top else low + LABEL_INSET)
+
+
+def write_placement(groups, size):
+    units = []
+    for group, entry in groups.items():
+        for slots in entry["slots"]:
+            for slot in slots:
+                record = {"device": slot.name, "group": group, "row": slot.row, "column": slot.column,
+                          "centre_um": slot.centre(), "flipped": slot.flip}
+                if slot.name == "dummy":
+                    record["nets"] = DUMMIES[group]
+                units.append(record)
+    summary = {"cell": CELL, "size_um": size, "units": units}
+    OUTPUT.with_suffix(".place.json").write_text(json.dumps(summary, indent=1) + "\n")
+
+
+def main():
+    drawing = Drawing()
+    units = {}
+    for group, rows in ROWS.items():
+        for name in [DUMMY_UNITS[group]] + [name for row in rows for name in row]:
+            if name not in units:
+                units[name] = Unit(drawing.layout, name)
+
+    # groups from bottom to top; rings of one well type abut, an n-well keeps its distance
+    groups = {}
+    bottom, previous = 0, None
+    for group in ROWS:
+        if previous is not None and WELLS[group] != WELLS[previous]:
+            bottom += WELL_CLEARANCE + WELL_OVERLAP
+        groups[group] = draw_group(drawing, units, group, bottom)
+        bottom, previous = groups[group]["ring"][3], group
+
+    outlines = [entry["outline"] for entry in groups.values()]
+    edge = max(max(-outline[0], outline[2]) for outline in outlines) + EDGE
+    top_edge = max(outline[3] for outline in outlines) + EDGE
+
+    # gate tracks run out to both edges; N ports are labelled on the right
+    for entry in groups.values():
+        for net, (bottom, top) in entry["gate_tracks"].items():
+            drawing.box(MET2, -edge, bottom, edge, top)
+            x = edge - LABEL_INSET if net in N_SIDE else -edge + LABEL_INSET
+            drawing.label(MET2, net, x, half(bottom + top))
+
+    draw_trunks(drawing, groups, top_edge)
+
+    # each supply labelled once, on the outer side of its first ring
+    labelled = set()
+    for index, (group, entry) in enumerate(groups.items()):
+        ring, rail = entry["ring"], RAILS[group]
+        if rail not in labelled:
+            labelled.add(rail)
+            drawing.label(MET1, rail, 0, ring[1] + half(RING_WIDTH) if index == 0 else ring[3] - half(RING_WIDTH))
+
+    labels = {shape.text.string for layer in LABEL.values()
+              for shape in drawing.top.shapes(drawing.layout.layer(*layer)).each(db.Shapes.STexts)}
+    missing = set(PORTS) - labels
+    if missing:
+        raise SystemExit(f"ports without a label: {sorted(missing)}")
+
+    OUTPUT.parent.mkdir(parents=True, exist_ok=True)
+    options = db.SaveLayoutOptions()
+    options.gds2_write_timestamps = False
+    drawing.layout.write(str(OUTPUT), options)
+    box = drawing.top.dbbox()
+    write_placement(groups, [round(box.width(), 3), round(box.height(), 3)])
+
+
+if __name__ == "__main__":
+    main()
+'''

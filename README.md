@@ -1,0 +1,63 @@
+# elemixsizer
+
+elemixsizer sizes, draws and signs off the front end of a direct-conversion receiver on the
+open SKY130 PDK. Its first block is a current-bleeding double-balanced Gilbert
+down-conversion mixer on low-threshold devices at 1.5 V, for a narrowband receiver in which
+the DC offset and the LO leakage at baseband decide whether the design works.
+
+The tool reads a YAML target (`targets/gilbert_1v5.yaml`) and the block's sizes
+(`design/gilbert_mixer/sizes.yaml`), writes the xschem schematics and symbols, a Magic
+script that draws every unit device with the PDK's generators, and a KLayout script that
+places and wires the matched core. xschem netlists the schematics, and `signoff` judges
+the layout and the specification.
+
+## Getting started
+
+On a fresh machine these two commands do the whole set-up and then run:
+
+```
+make run     # installs the package, writes the views, draws the layout, runs the sign-off
+make test    # installs the package and runs the tests
+```
+
+Every make target runs the tool from the working tree (`PYTHONPATH=src python -m
+elemixsizer`), never an installed copy. `make views`, `make layout` and `make signoff` run
+the steps of `make run` one at a time, and `make timing` times one LO-on transient of the
+core on the schematic and on the extracted netlist (`reports/timing.md`).
+
+## Tools
+
+| Tool | Used for |
+|---|---|
+| `signoff` | the project's sign-off: DRC, LVS, extraction, the specification and the lock |
+| xschem | schematics and their netlist |
+| Magic | the unit devices, drawn by the PDK's own generators |
+| KLayout (Python module `klayout.db`, in `$PYTHON_EXE`) | placement and wiring |
+| ngspice | simulation |
+| Python 3.10 or newer | numpy, scipy, PyYAML, pydantic, matplotlib, and pytest for the tests |
+
+The SKY130 PDK is expected in `$PDK_ROOT` (default `/opt/pdk`).
+
+## Sign-off
+
+`signoff run signoff/gilbert_mixer.toml` is the sign-off, and only `SIGNOFF PASS`, its last
+line, is signed off. `SIGNOFF OPEN` means that everything that failed is listed in
+`signoff/pending`, the one list of open items, which CI prints on every run. The
+specification is `signoff/gilbert_mixer.limits.toml`, an equal copy of the locked file, and
+no limit in it is eased.
+
+## Repository
+
+| Path | Contents |
+|---|---|
+| `targets/` | YAML targets |
+| `src/elemixsizer/` | the tool: target and sizes readers, and the writers in `emit/` |
+| `design/gilbert_mixer/` | `sizes.yaml` and the views written from it |
+| `benches/` | testbenches and probe decks |
+| `signoff/` | sign-off configuration, locked limits and `pending` |
+| `tests/` | tests, with our own inputs in `tests/cases/` |
+| `doc/` | the first-cut hand calculation and the design review table |
+| `reports/` | short reports, such as the simulation timing |
+
+A bad input stops the tool with one line that names the file, the key and what was
+expected, and exit code 2. No output file is left half written.
