@@ -125,8 +125,10 @@ These cases were found by reading the plan. Each holds for the plan as written.
        IIP3 and current limits, and the sizing bounds the bleed ratio by the quad
        current's sigma.
      - The first cut takes 80 % bleed, where the same 4 % leaves the quad 84 % of its
-       current. The Monte Carlo is not built yet and stands as ``brief:predict:gain`` in
-       ``signoff/pending``.
+       current. A 12-seed mismatch run of the first cut at tt (``benches/first_cut/mismatch.sh``)
+       showed the quad current spread by 18 % (one sigma) and the gain by 0.38 dB, so the
+       case holds in a milder form. The Monte Carlo in verify is not built yet and stands as
+       ``brief:predict:gain`` in ``signoff/pending``.
    * - R2
      - The IM3 slope check accepts a slope of 2.5, which lets IIP3 read 2.5 dB high, and it
        runs only at tt.

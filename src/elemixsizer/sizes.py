@@ -1,56 +1,26 @@
 from typing import Literal
 
-from pydantic import BaseModel, ConfigDict, field_validator, model_validator
+from pydantic import field_validator, model_validator
 
-from .loading import read_yaml, validate
+from .loading import Strict, read_yaml, validate
+from .units import bounded, counted
 
-TRANSISTOR_MODELS = ("nfet_01v8_lvt", "pfet_01v8_lvt")
-RESISTOR_MODELS = ("res_xhigh_po", "res_high_po")
 RESISTOR_WIDTHS = (0.35, 0.69, 1.41, 2.85, 5.73)
 CELLS = ("gilbert_core", "gilbert_mixer")
-
-
-def in_um(value, low, high, name):
-    # lengths are in um, so a value in metres is caught by its size
-    if not low <= value <= high:
-        hint = " (looks like metres)" if 0 < value < 1e-3 else ""
-        raise ValueError(f"{name} in um between {low} and {high}{hint}")
-    return value
-
-
-class Strict(BaseModel):
-    model_config = ConfigDict(extra="forbid", strict=False)
 
 
 class Transistor(Strict):
     cell: Literal["gilbert_core", "gilbert_mixer"]
     model: Literal["nfet_01v8_lvt", "pfet_01v8_lvt"]
     group: str
-    w: float
-    l: float
-    nf: int
-    units: int
+    w: bounded(0.42, 100.0, "um", metres_hint=True)
+    l: bounded(0.35, 20.0, "um", metres_hint=True)
+    nf: counted(1, 64)
+    units: counted(1, 64)
     d: str
     g: str
     s: str
     b: str
-
-    @field_validator("w")
-    @classmethod
-    def finger_width(cls, value):
-        return in_um(value, 0.42, 100.0, "finger width")
-
-    @field_validator("l")
-    @classmethod
-    def length(cls, value):
-        return in_um(value, 0.35, 20.0, "length")
-
-    @field_validator("nf", "units")
-    @classmethod
-    def count(cls, value):
-        if not 1 <= value <= 64:
-            raise ValueError("a count from 1 to 64")
-        return value
 
     @property
     def width(self):
@@ -65,8 +35,8 @@ class Resistor(Strict):
     cell: Literal["gilbert_core", "gilbert_mixer"]
     model: Literal["res_xhigh_po", "res_high_po"]
     w: float
-    l: float
-    units: int
+    l: bounded(0.5, 200.0, "um", metres_hint=True)
+    units: counted(1, 64)
     p: str
     n: str
 
@@ -76,11 +46,6 @@ class Resistor(Strict):
         if value not in RESISTOR_WIDTHS:
             raise ValueError(f"one of the kit's poly widths in um {RESISTOR_WIDTHS}")
         return value
-
-    @field_validator("l")
-    @classmethod
-    def length(cls, value):
-        return in_um(value, 0.5, 200.0, "length")
 
 
 class Group(Strict):

@@ -1,78 +1,29 @@
 from typing import Literal
 
-from pydantic import BaseModel, ConfigDict, Field, field_validator, model_validator
+from pydantic import Field, model_validator
 
-from .loading import read_yaml, validate
-
-
-def within(value, low, high, unit):
-    if not low <= value <= high:
-        raise ValueError(f"a value in {unit} between {low:g} and {high:g}")
-    return value
-
-
-class Strict(BaseModel):
-    model_config = ConfigDict(extra="forbid")
+from .loading import Strict, read_yaml, validate
+from .units import bounded
 
 
 class Supply(Strict):
-    vdd_v: float
-    current_budget_ma: float
-
-    @field_validator("vdd_v")
-    @classmethod
-    def volts(cls, value):
-        return within(value, 0.8, 1.95, "V")
-
-    @field_validator("current_budget_ma")
-    @classmethod
-    def milliamps(cls, value):
-        return within(value, 0.01, 100, "mA")
+    vdd_v: bounded(0.8, 1.95, "V")
+    current_budget_ma: bounded(0.01, 100, "mA")
 
 
 class Port(Strict):
-    f_hz: float
-    source_ohm: float
-
-    @field_validator("f_hz")
-    @classmethod
-    def hertz(cls, value):
-        return within(value, 1e8, 2e10, "Hz")
-
-    @field_validator("source_ohm")
-    @classmethod
-    def ohms(cls, value):
-        return within(value, 1, 1e4, "ohm")
+    f_hz: bounded(1e8, 2e10, "Hz")
+    source_ohm: bounded(1, 1e4, "ohm")
 
 
 class Local(Port):
-    power_dbm: float
-
-    @field_validator("power_dbm")
-    @classmethod
-    def dbm(cls, value):
-        return within(value, -30, 20, "dBm")
+    power_dbm: bounded(-30, 20, "dBm")
 
 
 class Output(Strict):
-    f_hz: float
-    load_ohm: float
-    load_cap_f: float
-
-    @field_validator("f_hz")
-    @classmethod
-    def hertz(cls, value):
-        return within(value, 1e3, 1e8, "Hz")
-
-    @field_validator("load_ohm")
-    @classmethod
-    def ohms(cls, value):
-        return within(value, 100, 1e7, "ohm")
-
-    @field_validator("load_cap_f")
-    @classmethod
-    def farads(cls, value):
-        return within(value, 1e-15, 1e-9, "F")
+    f_hz: bounded(1e3, 1e8, "Hz")
+    load_ohm: bounded(100, 1e7, "ohm")
+    load_cap_f: bounded(1e-15, 1e-9, "F")
 
 
 class Target(Strict):

@@ -118,6 +118,26 @@ The worst gain is at 85 C, 3.0 dB over the row, and the current stays under 3.1 
 are schematic figures from a short window, not the conv bench, so they only show that the
 first cut is a working starting point.
 
+## Quad current under mismatch
+
+The quad current is the small difference between the pair current and the bleeder current,
+so mirror mismatch moves it much more than either. The same deck with the kit's mismatch at
+tt (`benches/first_cut/mismatch.sh 12`, seeds 1 to 12, corner `tt_mm`) gave these figures:
+
+| Figure | Mean | Sigma | Worst of 12 |
+|---|---|---|---|
+| Quad current a side, from the mean IFP drop (mA) | 0.169 | 0.030 | 0.122 |
+| Gain (dB) | 19.0 | 0.38 | 18.2 |
+
+The quad current spreads by 18 % (one sigma). Its sigma of 0.030 mA is 2.7 % of the
+bleeder current. A hand estimate from the kit's VT mismatch coefficients and the areas of
+MB2 and MB3 (2.8 and 4.5 um2) gives 4.8 %, so the hand figure is pessimistic by about 1.8
+times, and the Pelgrom tables will settle it. MB1 moves the pair and the bleeders together
+and so matters little here. The gain moves much less because it
+is set mainly by gm1 and RL. Twelve samples are enough to show the size of the spread, not
+its tail, so the sizing must bound the bleed ratio by this sigma, and verify must run the
+gain, IIP3 and current benches with mismatch.
+
 ## Offset
 
 The offset follows the load mismatch above (1.1 mV sigma) and the quad threshold mismatch.
