@@ -102,8 +102,9 @@ def test_tracks_and_ports(scripts, sizes):
 
 def tools():
     python, kit = os.environ.get("PYTHON_EXE"), os.environ.get("PDK_ROOT")
+    # a missing tool fails the test, because a skipped drawing would pass unseen
     if not (python and kit and shutil.which("magic")):
-        pytest.skip("needs magic, PDK_ROOT and PYTHON_EXE")
+        pytest.fail("needs magic on PATH, PDK_ROOT and PYTHON_EXE")
     return python, Path(kit) / "sky130A/libs.tech/magic/sky130A.magicrc"
 
 
@@ -115,7 +116,18 @@ def test_drawn_placement(sizes, tmp_path):
                    stdin=subprocess.DEVNULL, capture_output=True, check=True, timeout=60)
     subprocess.run([python, "place.py"], cwd=tmp_path, capture_output=True, check=True, timeout=60)
     assert (tmp_path / "build/gds/gilbert_core.gds").stat().st_size > 0
-    placed = json.loads((tmp_path / "build/gds/gilbert_core.place.json").read_text())["units"]
+    summary = json.loads((tmp_path / "build/gds/gilbert_core.place.json").read_text())
+    placed = summary["units"]
+
+    # each supply port is on a strap across the whole cell, GND along the bottom and VDD along the top
+    supplies = summary["supplies"]
+    assert set(supplies) == {"GND", "VDD"}
+    width, height = summary["size_um"]
+    for strap in supplies.values():
+        left, bottom, right, top = strap["box_um"]
+        assert right - left == pytest.approx(width) and top - bottom >= 2.5
+    centres = [unit["centre_um"][1] for unit in placed]
+    assert supplies["GND"]["box_um"][3] < min(centres) < max(centres) < supplies["VDD"]["box_um"][1]
 
     # every device of a group has its centroid at the group's centre
     for group in sizes["placement"]:

@@ -147,9 +147,15 @@ GATE_TRACK, GATE_SPACE, GATE_MARGIN = 700, 400, 100
 CHANNEL_SPACE = 300
 VIA1_SIZE, VIA1_PITCH, VIA1_ENCLOSURE = 150, 320, 85
 VIA2_SIZE, VIA2_PITCH, VIA2_ENCLOSURE = 200, 400, 100
+VIA2_COLUMN_PITCH = 600
 TRUNK_WIDTH, TRUNK_FIRST, TRUNK_PITCH = 1400, 1000, 2400
 DUMMY_REACH = 400
 LABEL_INSET = 300
+MET2_SPACE = 300
+# The supply plates are wider than 3 um, so met3 keeps the wide-metal spacing from every other net.
+MET3_SPACE = 400
+MET3_WIDTH = 300
+STRAP_SPACE, STRAP_HEIGHT = 300, 2800
 
 
 def snap(value):
@@ -236,24 +242,31 @@ class Drawing:
     def label(self, layer, text, x, y):
         self.top.shapes(self.layout.layer(*LABEL[layer])).insert(db.Text(text, db.Trans(snap(x), snap(y))))
 
-    def cuts(self, layer, size, pitch, left, bottom, right, top):
+    def cuts(self, layer, size, pitch, left, bottom, right, top, column_pitch=None):
         # as many cuts as the box holds, centred in it
-        columns = max(1, (right - left - size) // pitch + 1)
+        column_pitch = column_pitch or pitch
+        columns = max(1, (right - left - size) // column_pitch + 1)
         rows = max(1, (top - bottom - size) // pitch + 1)
-        x0 = half(left + right - (columns - 1) * pitch - size)
+        x0 = half(left + right - (columns - 1) * column_pitch - size)
         y0 = half(bottom + top - (rows - 1) * pitch - size)
         for column in range(columns):
             for row in range(rows):
-                x, y = x0 + column * pitch, y0 + row * pitch
+                x, y = x0 + column * column_pitch, y0 + row * pitch
                 self.box(layer, x, y, x + size, y + size)
 
     def via1(self, left, bottom, right, top):
         self.cuts(VIA1, VIA1_SIZE, VIA1_PITCH, left + VIA1_ENCLOSURE, bottom + VIA1_ENCLOSURE,
                   right - VIA1_ENCLOSURE, top - VIA1_ENCLOSURE)
 
-    def via2(self, left, bottom, right, top):
+    def via2(self, left, bottom, right, top, column_pitch=VIA2_PITCH):
         self.cuts(VIA2, VIA2_SIZE, VIA2_PITCH, left + VIA2_ENCLOSURE, bottom + VIA2_ENCLOSURE,
-                  right - VIA2_ENCLOSURE, top - VIA2_ENCLOSURE)
+                  right - VIA2_ENCLOSURE, top - VIA2_ENCLOSURE, column_pitch)
+
+    def region(self, layer):
+        return db.Region(self.top.begin_shapes_rec(self.layout.layer(*layer))).merged()
+
+    def fill(self, layer, region):
+        self.top.shapes(self.layout.layer(*layer)).insert(region)
 
     def ring(self, left, bottom, right, top, implant):
         width = RING_WIDTH
@@ -431,6 +444,7 @@ def draw_group(drawing, units, group, ring_bottom):
 
 def draw_trunks(drawing, groups, top_edge):
     # met3 trunks, P left and N right of the centre line, equal in length
+    drawn = db.Region()
     for index, pair in enumerate(TRUNKS):
         centre = TRUNK_FIRST + index * TRUNK_PITCH
         both = [span for entry in groups.values() for net in pair for span in entry["tracks"].get(net, [])]
@@ -439,12 +453,91 @@ def draw_trunks(drawing, groups, top_edge):
             exit_top = EXITS.get(net) == "top"
             left, right = sign * centre - half(TRUNK_WIDTH), sign * centre + half(TRUNK_WIDTH)
             drawing.box(MET3, left, low, right, top_edge if exit_top else high)
+            drawn.insert(db.Box(snap(left), snap(low), snap(right), snap(top_edge if exit_top else high)))
             for bottom, top in (span for entry in groups.values() for span in entry["tracks"].get(net, [])):
                 drawing.via2(left, bottom, right, top)
             drawing.label(MET3, net, sign * centre, top_edge - LABEL_INSET if exit_top else low + LABEL_INSET)
+    return drawn.merged()
 
 
-def write_placement(groups, size):
+def rectangles(region):
+    return [polygon.bbox() for polygon in region.decompose_trapezoids_to_region().each()]
+
+
+def supply_covers(groups, trunks, edge, bottom_edge, top_edge):
+    # met3 of each rail: a plate across every row that carries the rail's current, a column over each other ring side
+    # trunks with their spacing, and the narrow gaps between them closed
+    keepout = trunks.sized(MET3_SPACE).sized(MET3_SPACE).sized(-MET3_SPACE)
+    covers = {}
+    names = list(groups)
+    for group, entry in groups.items():
+        ring, rail = entry["ring"], RAILS[group]
+        bottom = bottom_edge if group == names[0] else ring[1]
+        top = top_edge if group == names[-1] else ring[3]
+        if rail in entry["tracks"]:
+            cover = db.Region(db.Box(-edge, bottom, edge, top))
+        else:
+            cover = db.Region()
+            for centre in (ring[0] + half(RING_WIDTH), ring[2] - half(RING_WIDTH)):
+                cover.insert(db.Box(centre - half(TRUNK_WIDTH), bottom, centre + half(TRUNK_WIDTH), top))
+        covers.setdefault(rail, db.Region()).insert(cover)
+
+    # slivers left between the trunks would break the width rule
+    for rail, cover in covers.items():
+        covers[rail] = (cover.merged() - keepout).sized(-half(MET3_WIDTH)).sized(half(MET3_WIDTH))
+    rails = list(covers)
+    for index, rail in enumerate(rails):
+        for other in rails[index + 1:]:
+            if not (covers[rail].sized(MET3_SPACE) & covers[other]).is_empty():
+                raise SystemExit(f"the {rail} and {other} plates meet")
+    return covers, keepout
+
+
+def draw_supplies(drawing, groups, trunks, edge, top_edge):
+    names = list(groups)
+    bottom_edge = groups[names[0]]["ring"][1]
+    covers, keepout = supply_covers(groups, trunks, edge, bottom_edge, top_edge)
+    signals = drawing.region(MET2).sized(MET2_SPACE)
+    rail_met2 = {rail: db.Region() for rail in covers}
+
+    # via stacks wherever a ring side is free of other met2
+    for group, entry in groups.items():
+        ring, rail = entry["ring"], RAILS[group]
+        outer = db.Box(*ring)
+        sides = db.Region(outer) - db.Region(outer.enlarged(-RING_WIDTH, -RING_WIDTH))
+        for box in rectangles(sides - signals):
+            if min(box.width(), box.height()) >= VIA1_SIZE + 2 * VIA1_ENCLOSURE:
+                drawing.box(MET2, box.left, box.bottom, box.right, box.top)
+                drawing.via1(box.left, box.bottom, box.right, box.top)
+                rail_met2[rail].insert(box)
+        for bottom, top in entry["tracks"].get(rail, []):
+            rail_met2[rail].insert(db.Box(ring[0], bottom, ring[2], top))
+
+    # The lower supply is labelled on the band of its plate below the trunks. The trunks leave
+    # through the top edge, so the upper supply gets a met2 strap above its gate tracks instead.
+    low_rail, high_rail = RAILS[names[0]], RAILS[names[-1]]
+    band = db.Box(-edge, bottom_edge, edge, keepout.bbox().bottom)
+    strap = db.Box(-edge, top_edge - STRAP_HEIGHT, edge, top_edge)
+    drawing.label(MET3, low_rail, 0, band.center().y)
+    drawing.box(MET2, strap.left, strap.bottom, strap.right, strap.top)
+    rail_met2[high_rail].insert(strap)
+    drawing.label(MET2, high_rail, 0, strap.center().y)
+
+    # Magic lumps a via array into one contact at its centre, so the vias onto a plate go in
+    # separate columns and the extracted plate reaches the met2 below all along its length.
+    for rail, cover in covers.items():
+        drawing.fill(MET3, cover)
+        for box in rectangles(rail_met2[rail].merged() & cover):
+            if min(box.width(), box.height()) >= VIA2_SIZE + 2 * VIA2_ENCLOSURE:
+                drawing.via2(box.left, box.bottom, box.right, box.top, VIA2_COLUMN_PITCH)
+    return {low_rail: {"layer": "met3", "box_um": microns(band)}, high_rail: {"layer": "met2", "box_um": microns(strap)}}
+
+
+def microns(box):
+    return [round(value / 1000, 3) for value in (box.left, box.bottom, box.right, box.top)]
+
+
+def write_placement(groups, size, supplies):
     units = []
     for group, entry in groups.items():
         for slots in entry["slots"]:
@@ -454,7 +547,7 @@ def write_placement(groups, size):
                 if slot.name == "dummy":
                     record["nets"] = DUMMIES[group]
                 units.append(record)
-    summary = {"cell": CELL, "size_um": size, "units": units}
+    summary = {"cell": CELL, "size_um": size, "units": units, "supplies": supplies}
     OUTPUT.with_suffix(".place.json").write_text(json.dumps(summary, indent=1) + "\n")
 
 
@@ -475,9 +568,13 @@ def main():
         groups[group] = draw_group(drawing, units, group, bottom)
         bottom, previous = groups[group]["ring"][3], group
 
+    # the top edge leaves room for the upper supply strap above the last gate tracks
     outlines = [entry["outline"] for entry in groups.values()]
     edge = max(max(-outline[0], outline[2]) for outline in outlines) + EDGE
-    top_edge = max(outline[3] for outline in outlines) + EDGE
+    last = list(groups.values())[-1]
+    rows = list(last["gate_tracks"].values()) + [span for spans in last["tracks"].values() for span in spans]
+    top_edge = max(max(outline[3] for outline in outlines) + EDGE,
+                   max(top for bottom, top in rows) + STRAP_SPACE + STRAP_HEIGHT)
 
     # gate tracks run out to both edges; N ports are labelled on the right
     for entry in groups.values():
@@ -486,15 +583,8 @@ def main():
             x = edge - LABEL_INSET if net in N_SIDE else -edge + LABEL_INSET
             drawing.label(MET2, net, x, half(bottom + top))
 
-    draw_trunks(drawing, groups, top_edge)
-
-    # each supply labelled once, on the outer side of its first ring
-    labelled = set()
-    for index, (group, entry) in enumerate(groups.items()):
-        ring, rail = entry["ring"], RAILS[group]
-        if rail not in labelled:
-            labelled.add(rail)
-            drawing.label(MET1, rail, 0, ring[1] + half(RING_WIDTH) if index == 0 else ring[3] - half(RING_WIDTH))
+    trunks = draw_trunks(drawing, groups, top_edge)
+    supplies = draw_supplies(drawing, groups, trunks, edge, top_edge)
 
     labels = {shape.text.string for layer in LABEL.values()
               for shape in drawing.top.shapes(drawing.layout.layer(*layer)).each(db.Shapes.STexts)}
@@ -507,7 +597,7 @@ def main():
     options.gds2_write_timestamps = False
     drawing.layout.write(str(OUTPUT), options)
     box = drawing.top.dbbox()
-    write_placement(groups, [round(box.width(), 3), round(box.height(), 3)])
+    write_placement(groups, [round(box.width(), 3), round(box.height(), 3)], supplies)
 
 
 if __name__ == "__main__":
