@@ -68,7 +68,10 @@ Findings of the first review
        unknown.
      - A run-count table, the tail-inductor row at tt only, and one LO-on transient timed
        on both netlists in the first layout step.
-     - ``reports/timing.md`` (``make timing``) gives the extracted-to-schematic ratio.
+     - ``reports/timing.md`` (``make timing``) gives the extracted-to-schematic ratio. It
+       came out hundreds of times over the assumed factor of 5, while a coarse extraction
+       without supply meshes stays at 30 to 40 times, so the spec benches need that fallback through
+       the ``extracted`` key before they can run in CI.
    * - D8
      - medium
      - One sizing pass takes about 45 minutes on 2 cores, so three do not fit an issue.

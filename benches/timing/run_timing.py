@@ -85,6 +85,9 @@ def main():
     coarse_ratio = results["coarse"][0] / results["schematic"][0]
     counts = {view: sum(1 for line in path.read_text().splitlines() if line[:1] in "Rr")
               for view, path in NETLISTS.items()}
+    supply = sum(1 for line in NETLISTS["extracted"].read_text().splitlines()
+                 if line[:1] in "Rr" and line.split()[1].split("__")[0] in ("GND", "VDD"))
+    supply_share = 100 * supply / counts["extracted"]
     rows = "\n".join(
         f"| {view} | {analysis:.2f} | {elapsed:.2f} | {-figures['idd'] * 1e3:.3f} | {figures['va']:.3f} "
         f"| {figures['vif'] * 1e3:.1f} |"
@@ -112,9 +115,10 @@ every capacitance but draws no resistor mesh on GND and VDD and merges small res
 
 The transient on signoff's extraction took {ratio:.0f} times as long as on the schematic
 ({elapsed_ratio:.0f} times in wall time), against the factor of 5 that the CI budget
-assumed. The extraction holds {counts["extracted"]} resistors, most of them in the meshes
-of the supply plates and guard rings, and the time goes into solving that network at every
-step. Scaled to a {CONV_NS:.0f} ns conv run, one run would take about
+assumed. The extraction holds {counts["extracted"]} resistors, {supply_share:.0f} % of them on GND
+and VDD (the supply plates, the guard rings and the source contacts), and the coarse
+extraction, which drops those meshes, runs {results["extracted"][0] / results["coarse"][0]:.0f}
+times faster. Scaled to a {CONV_NS:.0f} ns conv run, one run would take about
 {conv_minutes["extracted"]:.0f} minutes on signoff's extraction and
 {conv_minutes["coarse"]:.1f} minutes on the coarse one ({coarse_ratio:.0f} times the
 schematic), so the spec benches cannot run on signoff's extraction within CI's hour. The
