@@ -150,5 +150,5 @@ def test_drawn_placement(sizes, tmp_path):
 def test_placement_must_hold_every_unit(sizes, tmp_path):
     short = copy.deepcopy(sizes)
     short["placement"]["pair"]["rows"] = [["M1", "M2", "M2"]]
-    with pytest.raises(ValueError, match="M1 has 2 units"):
+    with pytest.raises(ValueError, match="places M1 1 times, sizes give 2 units"):
         klayout.write_place_py(short, tmp_path / "place.py")

@@ -8,16 +8,15 @@ from .errors import InputError, staged_outputs
 
 def emit(arguments):
     from .emit import klayout, magic, xschem
-    from .loading import read_yaml
     from .sizes import load_sizes
 
     sizes = load_sizes(arguments.sizes)
-    raw = read_yaml(arguments.sizes)
+    plain = sizes.model_dump()
     out = Path(arguments.out)
     views = xschem.schematic_views(sizes, f"PYTHONPATH=src python -m elemixsizer emit {arguments.sizes}")
     with tempfile.TemporaryDirectory() as scratch:
-        magic.write_devices_tcl(raw, Path(scratch) / "devices.tcl")
-        klayout.write_place_py(raw, Path(scratch) / "place.py")
+        magic.write_devices_tcl(plain, Path(scratch) / "devices.tcl")
+        klayout.write_place_py(plain, Path(scratch) / "place.py")
         for name in ("devices.tcl", "place.py"):
             views[name] = (Path(scratch) / name).read_text()
     with staged_outputs() as write:

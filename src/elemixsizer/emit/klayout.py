@@ -2,6 +2,7 @@ import pprint
 from pathlib import Path
 
 from .header import generator_note
+from ..sizes import Sizes
 from .magic import CELL, DEVICE_FOLDER, core_transistors, dummy_name
 
 # differential nets, P side first
@@ -74,19 +75,9 @@ def trunk_nets(sizes):
     return [pair for pair in DIFFERENTIAL if pair[0] in shared or pair[1] in shared]
 
 
-def check_units(sizes):
-    placed = {}
-    for plan in sizes["placement"].values():
-        for row in plan["rows"]:
-            for name in row:
-                placed[name] = placed.get(name, 0) + 1
-    for name, device in core_transistors(sizes).items():
-        if placed.get(name, 0) != device["units"]:
-            raise ValueError(f"{name} has {device['units']} units but the placement rows hold {placed.get(name, 0)}")
-
-
 def layout_data(sizes):
-    check_units(sizes)
+    # the same consistency rules as a sizes file, for callers that hand in a plain mapping
+    Sizes.model_validate(sizes)
     transistors = core_transistors(sizes)
     devices = {name: {key: device[key] for key in ("group", "model", "d", "g", "s", "b")}
                for name, device in transistors.items()}
