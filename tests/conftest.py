@@ -4,11 +4,16 @@ import sys
 from pathlib import Path
 
 import pytest
+import yaml
+
+from elemixsizer import __main__ as cli
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests/cases"
 SIZES = ROOT / "design/gilbert_mixer/sizes.yaml"
+VALID_SIZES = CASES / "sizes.yaml"
 TARGET = ROOT / "targets/gilbert_1v5.yaml"
+DROP = object()
 
 
 def run_tool(*arguments, cwd=ROOT):
@@ -20,3 +25,32 @@ def run_tool(*arguments, cwd=ROOT):
 @pytest.fixture
 def tool():
     return run_tool
+
+
+def edited(base, folder, changes, name="case.yaml"):
+    """A copy of a YAML file with dotted keys set to new values, or removed with DROP."""
+    data = yaml.safe_load(Path(base).read_text())
+    for key, value in changes.items():
+        *parents, last = key.split(".")
+        node = data
+        for part in parents:
+            node = node[part]
+        if value is DROP:
+            del node[last]
+        else:
+            node[last] = value
+    path = Path(folder) / name
+    path.write_text(yaml.safe_dump(data, sort_keys=False))
+    return path
+
+
+@pytest.fixture
+def stops(capsys):
+    """Runs the tool in this process and gives its exit code and the lines it wrote to stderr."""
+
+    def run(*arguments):
+        code = cli.main([str(argument) for argument in arguments])
+        captured = capsys.readouterr()
+        return code, captured.err.strip().splitlines(), captured.out
+
+    return run

@@ -1,72 +1,101 @@
-import shutil
-
 import pytest
 
-from conftest import CASES, SIZES
+from conftest import DROP, SIZES, VALID_SIZES, edited
 from elemixsizer.errors import InputError
 from elemixsizer.sizes import load_sizes
 
-BAD_SIZES = [
-    ("sizes_missing_key.yaml", "transistors.M3.l"),
-    ("sizes_metres.yaml", "transistors.M1.l"),
-    ("sizes_short_length.yaml", "transistors.M1.l"),
-    ("sizes_garbled.yaml", "line 26"),
-]
+QUAD = [["M3", "M4", "M5", "M6"], ["M6", "M5", "M4", "M3"]]
+
+# one edit of the valid sizes each, the key that the one line must name, and a word of what it expects
+BAD_SIZES = {
+    "unknown key": ({"colour": "blue"}, "colour", "no such key"),
+    "unknown device key": ({"transistors.M1.colour": "blue"}, "transistors.M1.colour", "no such key"),
+    "missing key": ({"transistors.M3.l": DROP}, "transistors.M3.l", "missing"),
+    "kit": ({"kit": "nokit"}, "kit", "sky130A"),
+    "block": ({"block": "gilbert_lna"}, "block", "gilbert_mixer"),
+    "cell": ({"transistors.M1.cell": "gilbert_lna"}, "transistors.M1.cell", "gilbert_core"),
+    "device model": ({"transistors.M1.model": "nfet_01v8"}, "transistors.M1.model", "nfet_01v8_lvt"),
+    "string for a number": ({"vdd_v": "1.5"}, "vdd_v", "number"),
+    "bool for a number": ({"transistors.M1.w": True}, "transistors.M1.w", "number"),
+    "float for a count": ({"transistors.M1.nf": 10.0}, "transistors.M1.nf", "integer"),
+    "length in metres": ({"transistors.M1.l": 3.5e-7}, "transistors.M1.l", "looks like metres"),
+    "supply in millivolts": ({"vdd_v": 1500}, "vdd_v", "in V"),
+    "current in amperes": ({"bias.ibias_ua": 1.4e-4}, "bias.ibias_ua", "looks like amperes"),
+    "resistor width": ({"resistors.RL1.w": 2.8}, "resistors.RL1.w", "poly widths"),
+    "currents that do not add up": ({"bias.pair_ua": 1401}, "bias.pair_ua", "bleed_ua plus quad_ua"),
+    "three rows": ({"placement.quad.rows": QUAD + [["M3", "M4", "M5", "M6"]]}, "placement.quad.rows", "one or two rows"),
+    "empty group": ({"placement.pair.rows": []}, "placement.pair.rows", "one or two rows"),
+    "empty row": ({"placement.pair.rows": [[]]}, "placement.pair.rows", "at least one device"),
+    "rows of unequal length": ({"placement.quad.rows": [QUAD[0], QUAD[1][:3]]}, "placement.quad.rows", "equal length"),
+    "unplaced device": ({"transistors.M1.group": "input"}, "transistors.M1.group", "a placement group"),
+    "group dropped": ({"placement.pair": DROP}, "transistors.M1.group", "a placement group"),
+    "stranger in a row": ({"placement.pair.rows": [["M1", "M2", "M2", "M9"]]}, "placement.pair", "not M9"),
+    "unit missing from a row": ({"placement.pair.rows": [["M1", "M2", "M2"]]}, "placement.pair", "M1 placed 2 times"),
+    "rail not the body": ({"placement.bleed.rail": "GND"}, "placement.bleed", "as the body"),
+    "two models in a group": ({"transistors.M2.model": "pfet_01v8_lvt"}, "placement.pair", "one model"),
+    "facing units of unequal nf": ({"transistors.M3.nf": 6}, "placement.quad", "nf and l"),
+    "facing units of other gates": ({"transistors.M6.g": "LON"}, "placement.quad", "one gate net"),
+    "ports of a third cell": ({"ports.gilbert_lna": ["VDD"]}, "ports", "exactly"),
+    "core port missing": ({"ports.gilbert_core": ["VDD", "GND", "RFP", "RFN", "LOP", "LON", "IFP", "IFN", "SA", "SB"]},
+                          "ports.gilbert_core", "VBP"),
+    "port named twice": ({"ports.gilbert_mixer": ["VDD", "VDD", "GND"]}, "ports.gilbert_mixer", "once"),
+    "stray block port": ({"ports.gilbert_mixer": ["VDD", "GND", "VZZ"]}, "ports.gilbert_mixer", "VZZ"),
+}
 
 
-@pytest.mark.parametrize("case, key", BAD_SIZES)
-def test_bad_sizes_stop_the_writers_with_one_line(tool, tmp_path, case, key):
+@pytest.mark.parametrize("case", BAD_SIZES)
+def test_bad_sizes_stop_the_writers_with_one_line(stops, tmp_path, case):
+    changes, key, expected = BAD_SIZES[case]
+    path = edited(VALID_SIZES, tmp_path, changes, "sizes.yaml")
     out = tmp_path / "views"
-    result = tool("emit", CASES / case, "--out", out)
-    assert result.returncode == 2
-    lines = result.stderr.strip().splitlines()
-    assert len(lines) == 1
-    assert case in lines[0] and key in lines[0]
-    assert not out.exists() or not any(out.iterdir())
+    code, lines, _ = stops("emit", path, "--out", out)
+    assert code == 2 and len(lines) == 1
+    assert lines[0].startswith(f"elemixsizer: {path}: {key}: ") and expected in lines[0]
+    assert not out.exists()
 
 
-def test_bad_sizes_leave_earlier_views_untouched(tool, tmp_path):
-    out = tmp_path / "views"
-    assert tool("emit", SIZES, "--out", out).returncode == 0
-    before = {path.name: path.read_text() for path in out.iterdir()}
-    assert tool("emit", CASES / "sizes_missing_key.yaml", "--out", out).returncode == 2
-    assert {path.name: path.read_text() for path in out.iterdir()} == before
+def text_case(tmp_path, text):
+    path = tmp_path / "sizes.yaml"
+    path.write_bytes(text)
+    return path
 
 
-def test_failing_writer_leaves_no_file(tmp_path, monkeypatch):
-    from elemixsizer import __main__ as cli
-    from elemixsizer.emit import klayout
-
-    def broken(sizes, path):
-        raise InputError(SIZES, "placement", "a writer that finishes")
-
-    monkeypatch.setattr(klayout, "write_place_py", broken)
-    out = tmp_path / "views"
-    assert cli.main(["emit", str(SIZES), "--out", str(out)]) == 2
-    assert not out.exists() or not any(out.iterdir())
+TEXT_CASES = {
+    "garbled": (lambda text: text.replace(b"  M4:  {", b"  M4:  {{"), "line 24", "well-formed YAML"),
+    "repeated key": (lambda text: text + b"vdd_v: 1.2\n", "line 53", "'vdd_v' is repeated"),
+    "repeated device": (lambda text: text.replace(b"  M2:  {", b"  M1:  {"), "line 21", "'M1' is repeated"),
+    "not UTF-8": (lambda text: text.replace(b"Gilbert", b"Gilb\xe9rt"), "byte", "UTF-8 text"),
+    "not a mapping": (lambda text: b"- M1\n- M2\n", "(top)", "a mapping"),
+}
 
 
-def test_metres_are_named_as_such():
+@pytest.mark.parametrize("case", TEXT_CASES)
+def test_bad_sizes_text_stops_with_one_line(stops, tmp_path, case):
+    change, key, expected = TEXT_CASES[case]
+    path = text_case(tmp_path, change(VALID_SIZES.read_bytes()))
+    code, lines, _ = stops("emit", path, "--out", tmp_path / "views")
+    assert code == 2 and len(lines) == 1
+    assert f"{path}: {key}" in lines[0] and expected in lines[0]
+    assert not (tmp_path / "views").exists()
+
+
+def test_missing_sizes_file_stops(stops, tmp_path):
+    code, lines, _ = stops("emit", tmp_path / "absent.yaml", "--out", tmp_path / "views")
+    assert code == 2 and len(lines) == 1 and "absent.yaml: (file)" in lines[0]
+
+
+def test_valid_case_and_design_are_taken():
+    assert load_sizes(VALID_SIZES).transistors["M1"].total_width == 160
+    load_sizes(SIZES)
+
+
+def test_exponent_without_a_dot_is_a_number(tmp_path):
+    path = text_case(tmp_path, VALID_SIZES.read_bytes().replace(b"ibias_ua: 140", b"ibias_ua: 1.4e2"))
+    assert load_sizes(path).bias.ibias_ua == 140
+    path = text_case(tmp_path, VALID_SIZES.read_bytes().replace(b"ibias_ua: 140", b"ibias_ua: 14e1"))
+    assert load_sizes(path).bias.ibias_ua == 140
+
+
+def test_metres_are_named_as_such(tmp_path):
     with pytest.raises(InputError, match="looks like metres"):
-        load_sizes(CASES / "sizes_metres.yaml")
-
-
-def test_length_at_the_floor_is_accepted(tmp_path):
-    text = (CASES / "sizes_short_length.yaml").read_text().replace("l: 0.349", "l: 0.35")
-    path = tmp_path / "sizes.yaml"
-    path.write_text(text)
-    assert load_sizes(path).transistors["M1"].l == 0.35
-
-
-def test_missing_sizes_file_stops(tool, tmp_path):
-    result = tool("emit", tmp_path / "absent.yaml", "--out", tmp_path / "views")
-    assert result.returncode == 2
-    assert "absent.yaml" in result.stderr
-
-
-def test_placement_must_hold_every_unit(tmp_path):
-    text = SIZES.read_text().replace("rows: [[M1, M2, M2, M1]]", "rows: [[M1, M2, M2]]")
-    path = tmp_path / "sizes.yaml"
-    path.write_text(text)
-    with pytest.raises(InputError, match="places M1 1 times"):
-        load_sizes(path)
+        load_sizes(edited(VALID_SIZES, tmp_path, {"transistors.M1.w": 8e-6}))

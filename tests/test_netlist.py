@@ -42,8 +42,8 @@ def test_transistors_equal_sizes():
         assert words[:5] == [device.d, device.g, device.s, device.b, f"sky130_fd_pr__{device.model}"]
         values = parameters(words)
         assert float(values["L"]) == device.l
-        assert float(values["W"]) == device.width
-        assert int(values["nf"]) == device.fingers
+        assert float(values["W"]) == device.total_width
+        assert int(values["nf"]) == device.total_fingers
 
 
 def test_resistor_strips_are_repeated_instances():

@@ -2,7 +2,7 @@ import tomllib
 
 import pytest
 
-from conftest import CASES, ROOT, TARGET
+from conftest import DROP, ROOT, TARGET, edited
 from elemixsizer.target import load_target
 
 LIMITS = ROOT / "signoff/gilbert_mixer.limits.toml"
@@ -31,19 +31,43 @@ def test_current_budget_is_the_supply_current_row():
     assert load_target(TARGET).supply.current_budget_ma == rows["supply_current"]["max"]
 
 
-@pytest.mark.parametrize("case, key", [
-    ("target_missing_key.yaml", "lo.power_dbm"),
-    ("target_wrong_unit.yaml", "rf.f_hz"),
-    ("target_garbled.yaml", "line 7"),
-    ("target_high_supply.yaml", "supply.vdd_v"),
-])
-def test_bad_target_stops_with_one_line(tool, case, key):
-    result = tool("target", CASES / case)
-    assert result.returncode == 2
-    lines = result.stderr.strip().splitlines()
-    assert len(lines) == 1
-    assert case in lines[0] and key in lines[0]
-    assert result.stdout == ""
+BAD_TARGETS = {
+    "missing key": ({"lo.power_dbm": DROP}, "lo.power_dbm", "missing"),
+    "unknown key": ({"rf.gain_db": 3}, "rf.gain_db", "no such key"),
+    "kit": ({"kit": "nokit"}, "kit", "sky130A"),
+    "block": ({"block": "gilbert_lna"}, "block", "gilbert_mixer"),
+    "frequency in GHz": ({"rf.f_hz": 1.85}, "rf.f_hz", "in Hz"),
+    "supply too high": ({"supply.vdd_v": 1.96}, "supply.vdd_v", "between 0.8 and 1.95"),
+    "string for a number": ({"supply.vdd_v": "1.5"}, "supply.vdd_v", "number"),
+    "bool for a number": ({"supply.current_budget_ma": True}, "supply.current_budget_ma", "number"),
+    "IF off the difference": ({"if.f_hz": 4.0e6}, "if.f_hz", "difference of rf.f_hz and lo.f_hz"),
+}
+
+
+@pytest.mark.parametrize("case", BAD_TARGETS)
+def test_bad_target_stops_with_one_line(stops, tmp_path, case):
+    changes, key, expected = BAD_TARGETS[case]
+    path = edited(TARGET, tmp_path, changes, "target.yaml")
+    code, lines, out = stops("target", path)
+    assert code == 2 and len(lines) == 1 and out == ""
+    assert lines[0].startswith(f"elemixsizer: {path}: {key}: ") and expected in lines[0]
+
+
+TEXT_CASES = {
+    "garbled": (lambda text: text.replace(b"rf:\n", b"rf: [\n"), "line", "well-formed YAML"),
+    "repeated key": (lambda text: text + b"lo_feedthrough_limit_dbv: -30\n", "line 24", "is repeated"),
+    "not UTF-8": (lambda text: text.replace(b"Gilbert", b"Gilb\xe9rt"), "byte", "UTF-8 text"),
+}
+
+
+@pytest.mark.parametrize("case", TEXT_CASES)
+def test_bad_target_text_stops_with_one_line(stops, tmp_path, case):
+    change, key, expected = TEXT_CASES[case]
+    path = tmp_path / "target.yaml"
+    path.write_bytes(change(TARGET.read_bytes()))
+    code, lines, out = stops("target", path)
+    assert code == 2 and len(lines) == 1 and out == ""
+    assert f"{path}: {key}" in lines[0] and expected in lines[0]
 
 
 def test_missing_target_file_stops(tool, tmp_path):

@@ -6,7 +6,7 @@ deck=${1:-mixer_lo_on.sp}
 corner=${2:-tt}
 temp=${3:-27}
 seed=${4:-}
-pdk=${PDK_ROOT:-/opt/pdk}
+pdk=${PDK_ROOT:?must name the folder that holds sky130A}
 run=$root/build/first_cut/${deck%.sp}_${corner}_${temp}${seed:+_seed$seed}
 mkdir -p "$run"
 cp "$pdk/sky130A/libs.tech/ngspice/spinit" "$run/.spiceinit"

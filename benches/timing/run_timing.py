@@ -18,11 +18,18 @@ EXTRACT = "signoff extract signoff/gilbert_mixer.toml gilbert_core"
 COARSE_SCRIPT = "benches/timing/extract_coarse.tcl"
 
 
+def kit_file(relative):
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        sys.exit("run_timing: PDK_ROOT is not set; it must name the folder that holds sky130A")
+    return Path(root) / "sky130A/libs.tech" / relative
+
+
 def coarse_extraction():
     """Runs the coarse Magic extraction and wraps it in the schematic's port order."""
     target = NETLISTS["coarse"]
     target.parent.mkdir(parents=True, exist_ok=True)
-    magicrc = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/magic/sky130A.magicrc"
+    magicrc = kit_file("magic/sky130A.magicrc")
     result = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(magicrc), COARSE_SCRIPT],
                             cwd=ROOT, stdin=subprocess.DEVNULL, capture_output=True, text=True)
     if result.returncode != 0 or not target.is_file():
@@ -48,9 +55,9 @@ def run(view, netlist, folder):
     if not netlist.is_file():
         sys.exit(f"run_timing: {netlist}: missing netlist for the {view} run")
     folder.mkdir(parents=True, exist_ok=True)
-    spinit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/ngspice/spinit"
+    spinit = kit_file("ngspice/spinit")
     (folder / ".spiceinit").write_text(spinit.read_text())
-    library = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
+    library = kit_file("combined/sky130.lib.spice")
     deck = folder / "deck.sp"
     deck.write_text(f"* timing run on the {view} netlist\n.lib \"{library}\" tt\n"
                     f".include \"{netlist}\"\n.include \"{BENCH}\"\n")

@@ -1,6 +1,5 @@
 import argparse
 import sys
-import tempfile
 from pathlib import Path
 
 from .errors import InputError, staged_outputs
@@ -8,20 +7,17 @@ from .errors import InputError, staged_outputs
 
 def emit(arguments):
     from .emit import klayout, magic, xschem
+    from .emit.header import generator_note
     from .sizes import load_sizes
 
     sizes = load_sizes(arguments.sizes)
-    plain = sizes.model_dump()
-    out = Path(arguments.out)
-    views = xschem.schematic_views(sizes, f"PYTHONPATH=src python -m elemixsizer emit {arguments.sizes}")
-    with tempfile.TemporaryDirectory() as scratch:
-        magic.write_devices_tcl(plain, Path(scratch) / "devices.tcl")
-        klayout.write_place_py(plain, Path(scratch) / "place.py")
-        for name in ("devices.tcl", "place.py"):
-            views[name] = (Path(scratch) / name).read_text()
+    note = generator_note(arguments.sizes)
+    views = xschem.schematic_views(sizes, note)
+    views["devices.tcl"] = magic.devices_tcl(sizes, note)
+    views["place.py"] = klayout.place_py(sizes, note)
     with staged_outputs() as write:
         for name, text in views.items():
-            write(out / name, text)
+            write(Path(arguments.out) / name, text)
 
 
 def target(arguments):
@@ -39,7 +35,7 @@ def main(argv=None):
     commands = parser.add_subparsers(dest="command", required=True)
     emit_parser = commands.add_parser("emit", help="write the schematic, symbol and layout scripts from sizes")
     emit_parser.add_argument("sizes")
-    emit_parser.add_argument("--out", default="design/gilbert_mixer")
+    emit_parser.add_argument("--out", default="build/views", help="folder of the views (default build/views)")
     emit_parser.set_defaults(run=emit)
     target_parser = commands.add_parser("target", help="read a target and print its conditions")
     target_parser.add_argument("target")

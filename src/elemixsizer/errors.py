@@ -4,6 +4,10 @@ from contextlib import contextmanager
 from pathlib import Path
 
 
+UMASK = os.umask(0o022)
+os.umask(UMASK)
+
+
 class InputError(Exception):
     """A bad input, reported as one line that names the file, the key and what was expected."""
 
@@ -16,23 +20,51 @@ class InputError(Exception):
 
 @contextmanager
 def staged_outputs():
-    """Collects outputs under temporary names and renames them all only when the block succeeds."""
+    """Writes outputs under temporary names and puts them in place only when the block succeeds."""
     staged = []
 
     def write(path, text):
         path = Path(path)
-        path.parent.mkdir(parents=True, exist_ok=True)
-        handle, temporary = tempfile.mkstemp(dir=path.parent, prefix=f".{path.name}.", suffix=".tmp")
+        if path.exists() and not path.is_file():
+            raise InputError(path, "(file)", "a path that a file can be written to, not a folder")
+        try:
+            path.parent.mkdir(parents=True, exist_ok=True)
+            handle, temporary = tempfile.mkstemp(dir=path.parent, prefix=f".{path.name}.", suffix=".tmp")
+        except OSError as error:
+            raise InputError(path, "(file)", f"a writable folder ({error.strerror})") from None
+        staged.append((Path(temporary), path))
+        # mkstemp gives 0600, where a view must read like any other file
+        os.fchmod(handle, 0o666 & ~UMASK)
         with os.fdopen(handle, "w") as stream:
             stream.write(text)
-        staged.append((temporary, path))
         return path
 
     try:
         yield write
-    except BaseException:
+        swap_in(staged)
+    finally:
         for temporary, _ in staged:
-            Path(temporary).unlink(missing_ok=True)
-        raise
-    for temporary, path in staged:
-        os.replace(temporary, path)
+            temporary.unlink(missing_ok=True)
+
+
+def swap_in(staged):
+    # The old files are kept aside until every new one is in place, so a failed rename puts them all back.
+    done = []
+    try:
+        for temporary, path in staged:
+            backup = None
+            if path.exists():
+                backup = temporary.with_suffix(".old")
+                os.replace(path, backup)
+            done.append((path, backup))
+            os.replace(temporary, path)
+    except OSError as error:
+        for path, backup in reversed(done):
+            if backup is None:
+                path.unlink(missing_ok=True)
+            else:
+                os.replace(backup, path)
+        raise InputError(path, "(file)", f"a file that can be replaced ({error.strerror})") from None
+    for _, backup in done:
+        if backup is not None:
+            backup.unlink()

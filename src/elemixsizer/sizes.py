@@ -2,19 +2,22 @@ from typing import Literal
 
 from pydantic import field_validator, model_validator
 
-from .loading import Strict, read_yaml, validate
-from .units import bounded, counted
+from .cells import BLOCK, CELLS, CORE, KIT
+from .loading import FieldProblem, Strict, read_yaml, validate
+from .units import SUPPLY_V, bounded, counted
 
 RESISTOR_WIDTHS = (0.35, 0.69, 1.41, 2.85, 5.73)
-CELLS = ("gilbert_core", "gilbert_mixer")
+TERMINALS = ("d", "g", "s", "b")
+CURRENT_UA = bounded(0.1, 1e4, "uA", "amperes")
+NODE_V = bounded(0.0, 1.95, "V")
 
 
 class Transistor(Strict):
-    cell: Literal["gilbert_core", "gilbert_mixer"]
+    cell: Literal[CORE, BLOCK]
     model: Literal["nfet_01v8_lvt", "pfet_01v8_lvt"]
     group: str
-    w: bounded(0.42, 100.0, "um", metres_hint=True)
-    l: bounded(0.35, 20.0, "um", metres_hint=True)
+    w: bounded(0.42, 100.0, "um", "metres")
+    l: bounded(0.35, 20.0, "um", "metres")
     nf: counted(1, 64)
     units: counted(1, 64)
     d: str
@@ -23,26 +26,29 @@ class Transistor(Strict):
     b: str
 
     @property
-    def width(self):
+    def total_width(self):
         return round(self.w * self.nf * self.units, 6)
 
     @property
-    def fingers(self):
+    def total_fingers(self):
         return self.nf * self.units
+
+    def nets(self):
+        return {terminal: getattr(self, terminal) for terminal in TERMINALS}
 
 
 class Resistor(Strict):
-    cell: Literal["gilbert_core", "gilbert_mixer"]
+    cell: Literal[CORE, BLOCK]
     model: Literal["res_xhigh_po", "res_high_po"]
     w: float
-    l: bounded(0.5, 200.0, "um", metres_hint=True)
+    l: bounded(0.5, 200.0, "um", "metres")
     units: counted(1, 64)
     p: str
     n: str
 
     @field_validator("w")
     @classmethod
-    def width(cls, value):
+    def kit_width(cls, value):
         if value not in RESISTOR_WIDTHS:
             raise ValueError(f"one of the kit's poly widths in um {RESISTOR_WIDTHS}")
         return value
@@ -52,28 +58,38 @@ class Group(Strict):
     rail: Literal["GND", "VDD"]
     rows: list[list[str]]
 
+    @field_validator("rows")
+    @classmethod
+    def one_or_two_rows(cls, rows):
+        # two rows share one gate channel, a lone row faces outwards, and nothing else is drawn
+        if not 1 <= len(rows) <= 2 or not all(rows):
+            raise ValueError("one or two rows, each naming at least one device")
+        if len(rows) == 2 and len(rows[0]) != len(rows[1]):
+            raise ValueError("two rows of equal length")
+        return rows
+
 
 class Bias(Strict):
-    ibias_ua: float
-    pair_ua: float
-    bleed_ua: float
-    quad_ua: float
-    lo_stack_ua: float
-    node_a_static_v: float
-    node_a_lo_on_v: float
-    load_drop_v: float
+    ibias_ua: CURRENT_UA
+    pair_ua: CURRENT_UA
+    bleed_ua: CURRENT_UA
+    quad_ua: CURRENT_UA
+    lo_stack_ua: CURRENT_UA
+    node_a_static_v: NODE_V
+    node_a_lo_on_v: NODE_V
+    load_drop_v: NODE_V
 
     @model_validator(mode="after")
     def currents_add_up(self):
         if abs(self.pair_ua - self.bleed_ua - self.quad_ua) > 1e-6 * self.pair_ua:
-            raise ValueError("pair_ua equal to bleed_ua plus quad_ua")
+            raise FieldProblem("pair_ua", "pair_ua equal to bleed_ua plus quad_ua")
         return self
 
 
 class Sizes(Strict):
-    block: Literal["gilbert_mixer"]
-    kit: Literal["sky130A"]
-    vdd_v: float
+    block: Literal[BLOCK]
+    kit: Literal[KIT]
+    vdd_v: SUPPLY_V
     bias: Bias
     transistors: dict[str, Transistor]
     resistors: dict[str, Resistor]
@@ -82,18 +98,30 @@ class Sizes(Strict):
 
     @model_validator(mode="after")
     def consistent(self):
-        for group, spec in self.placement.items():
-            for row in spec.rows:
-                for name in row:
-                    device = self.transistors.get(name)
-                    if device is None or device.group != group or device.cell != "gilbert_core":
-                        raise ValueError(f"placement.{group} names {name}, which is no gilbert_core device of that group")
-            placed = [name for row in spec.rows for name in row]
-            for name, device in self.transistors.items():
-                if device.group == group and placed.count(name) != device.units:
-                    raise ValueError(f"placement.{group} places {name} {placed.count(name)} times, sizes give {device.units} units")
+        core = self.devices_of(CORE)
+        for name, device in core.items():
+            if device.group not in self.placement:
+                raise FieldProblem(f"transistors.{name}.group",
+                                   f"a placement group, since every {CORE} device is placed (got {device.group!r})")
+        for group, plan in self.placement.items():
+            check_group(group, plan, {name: device for name, device in core.items() if device.group == group})
+
         if set(self.ports) != set(CELLS):
-            raise ValueError(f"ports for exactly {CELLS}")
+            raise FieldProblem("ports", f"ports for exactly {CELLS}")
+        for cell, nets in (self.ports.items()):
+            if len(set(nets)) != len(nets):
+                raise FieldProblem(f"ports.{cell}", "each port named once")
+        core_nets = {net for device in core.values() for net in device.nets().values()}
+        if set(self.ports[CORE]) != core_nets:
+            raise FieldProblem(f"ports.{CORE}", f"exactly the nets of its devices {sorted(core_nets)}")
+        block_nets = set(self.ports[CORE])
+        for device in self.devices_of(BLOCK).values():
+            block_nets |= set(device.nets().values())
+        for resistor in self.resistors.values():
+            block_nets |= {resistor.p, resistor.n}
+        stray = [net for net in self.ports[BLOCK] if net not in block_nets]
+        if stray:
+            raise FieldProblem(f"ports.{BLOCK}", f"nets of the block, not {stray}")
         return self
 
     def devices_of(self, cell):
@@ -101,6 +129,30 @@ class Sizes(Strict):
 
     def resistors_of(self, cell):
         return {name: device for name, device in self.resistors.items() if device.cell == cell}
+
+
+def check_group(group, plan, members):
+    key = f"placement.{group}"
+    placed = [name for row in plan.rows for name in row]
+    for name in placed:
+        if name not in members:
+            raise FieldProblem(key, f"{CORE} devices of group {group}, not {name}")
+    for name, device in members.items():
+        if placed.count(name) != device.units:
+            raise FieldProblem(key, f"{name} placed {device.units} times as its units give, not {placed.count(name)}")
+        if device.b != plan.rail:
+            raise FieldProblem(key, f"the rail {plan.rail} as the body of every device, not {device.b} of {name}")
+    models = {device.model for device in members.values()}
+    if len(models) != 1:
+        raise FieldProblem(key, f"devices of one model, not {sorted(models)}")
+
+    # facing units meet in the gate channel between two rows
+    if len(plan.rows) == 2:
+        for lower, upper in zip(*plan.rows):
+            below, above = members[lower], members[upper]
+            if (below.g, below.nf, below.l) != (above.g, above.nf, above.l):
+                raise FieldProblem(key, f"{lower} and {upper} face each other across the gate channel, "
+                                        "so one gate net, nf and l")
 
 
 def load_sizes(path):

@@ -2,12 +2,13 @@ from typing import Literal
 
 from pydantic import Field, model_validator
 
-from .loading import Strict, read_yaml, validate
-from .units import bounded
+from .cells import BLOCK, KIT
+from .loading import FieldProblem, Strict, read_yaml, validate
+from .units import SUPPLY_V, bounded
 
 
 class Supply(Strict):
-    vdd_v: bounded(0.8, 1.95, "V")
+    vdd_v: SUPPLY_V
     current_budget_ma: bounded(0.01, 100, "mA")
 
 
@@ -27,18 +28,18 @@ class Output(Strict):
 
 
 class Target(Strict):
-    block: Literal["gilbert_mixer"]
-    kit: Literal["sky130A"]
+    block: Literal[BLOCK]
+    kit: Literal[KIT]
     supply: Supply
     rf: Port
     lo: Local
     if_: Output = Field(alias="if")
-    lo_feedthrough_limit_dbv: float
+    lo_feedthrough_limit_dbv: bounded(-200, 0, "dBV")
 
     @model_validator(mode="after")
     def intermediate_frequency(self):
         if abs(abs(self.rf.f_hz - self.lo.f_hz) - self.if_.f_hz) > 1e-6 * self.rf.f_hz:
-            raise ValueError("if.f_hz equal to the difference of rf.f_hz and lo.f_hz")
+            raise FieldProblem("if.f_hz", "the difference of rf.f_hz and lo.f_hz")
         return self
 
     def corner_params(self):

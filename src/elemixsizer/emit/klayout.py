@@ -1,9 +1,7 @@
 import pprint
-from pathlib import Path
 
-from .header import generator_note
-from ..sizes import Sizes
-from .magic import CELL, DEVICE_FOLDER, core_transistors, dummy_name
+from ..cells import CORE
+from .magic import DEVICE_FOLDER, dummy_name
 
 # differential nets, P side first
 DIFFERENTIAL = [("SA", "SB"), ("IFP", "IFN"), ("LOP", "LON"), ("RFP", "RFN")]
@@ -13,26 +11,23 @@ EXITS = {"IFP": "top", "IFN": "top"}
 
 
 def row_orders(sizes):
-    return {group: [list(row) for row in plan["rows"]] for group, plan in sizes["placement"].items()}
+    return {group: [list(row) for row in plan.rows] for group, plan in sizes.placement.items()}
 
 
 def facing(sizes):
     """Which way the gate contacts of each row face: two rows share a channel, a lone row faces outwards."""
-    groups = list(sizes["placement"])
+    groups = list(sizes.placement)
     sides = {}
     for index, group in enumerate(groups):
-        rows = sizes["placement"][group]["rows"]
-        if len(rows) == 2:
+        if len(sizes.placement[group].rows) == 2:
             sides[group] = ["up", "down"]
-        elif len(rows) == 1:
-            sides[group] = ["down" if index < (len(groups) - 1) / 2 else "up"]
         else:
-            raise ValueError(f"placement group {group} has {len(rows)} rows; one or two are drawn")
+            sides[group] = ["down" if index < (len(groups) - 1) / 2 else "up"]
     return sides
 
 
 def dummy_terminals(sizes):
-    return {group: dict.fromkeys("dgsb", plan["rail"]) for group, plan in sizes["placement"].items()}
+    return {group: dict.fromkeys("dgsb", plan.rail) for group, plan in sizes.placement.items()}
 
 
 def nested_order(nets, outer):
@@ -46,26 +41,26 @@ def nested_order(nets, outer):
 
 def track_orders(sizes):
     """Nets of the source and drain tracks over each row, bottom to top."""
-    transistors = core_transistors(sizes)
+    transistors = sizes.devices_of(CORE)
     tracks = {}
-    for group, plan in sizes["placement"].items():
+    for group, plan in sizes.placement.items():
         tracks[group] = []
-        for row in plan["rows"]:
-            sources = {transistors[name]["s"] for name in row}
-            drains = {transistors[name]["d"] for name in row}
+        for row in plan.rows:
+            sources = {transistors[name].s for name in row}
+            drains = {transistors[name].d for name in row}
             tracks[group].append(nested_order(sources | drains, outer=sources))
     return tracks
 
 
 def gate_orders(sizes):
-    transistors = core_transistors(sizes)
-    return {group: nested_order({transistors[name]["g"] for row in plan["rows"] for name in row}, outer=set())
-            for group, plan in sizes["placement"].items()}
+    transistors = sizes.devices_of(CORE)
+    return {group: nested_order({transistors[name].g for row in plan.rows for name in row}, outer=set())
+            for group, plan in sizes.placement.items()}
 
 
 def trunk_nets(sizes):
     """Nets that run vertically in met3 between rows, as (P, N) pairs."""
-    rails = {plan["rail"] for plan in sizes["placement"].values()}
+    rails = {plan.rail for plan in sizes.placement.values()}
     counts = {}
     for rows in track_orders(sizes).values():
         for nets in rows:
@@ -76,20 +71,18 @@ def trunk_nets(sizes):
 
 
 def layout_data(sizes):
-    # the same consistency rules as a sizes file, for callers that hand in a plain mapping
-    Sizes.model_validate(sizes)
-    transistors = core_transistors(sizes)
-    devices = {name: {key: device[key] for key in ("group", "model", "d", "g", "s", "b")}
+    transistors = sizes.devices_of(CORE)
+    devices = {name: {key: getattr(device, key) for key in ("group", "model", "d", "g", "s", "b")}
                for name, device in transistors.items()}
-    wells = {group: "n" if any(transistors[name]["model"].startswith("pfet") for row in plan["rows"] for name in row)
-             else "p" for group, plan in sizes["placement"].items()}
+    wells = {group: "n" if any(transistors[name].model.startswith("pfet") for row in plan.rows for name in row)
+             else "p" for group, plan in sizes.placement.items()}
     return {
-        "CELL": CELL,
+        "CELL": CORE,
         "ROWS": row_orders(sizes),
         "FACING": facing(sizes),
-        "RAILS": {group: plan["rail"] for group, plan in sizes["placement"].items()},
+        "RAILS": {group: plan.rail for group, plan in sizes.placement.items()},
         "WELLS": wells,
-        "DUMMY_UNITS": {group: dummy_name(group) for group in sizes["placement"]},
+        "DUMMY_UNITS": {group: dummy_name(group) for group in sizes.placement},
         "DUMMIES": dummy_terminals(sizes),
         "DEVICES": devices,
         "TRACKS": track_orders(sizes),
@@ -97,7 +90,7 @@ def layout_data(sizes):
         "TRUNKS": trunk_nets(sizes),
         "N_SIDE": [pair[1] for pair in DIFFERENTIAL],
         "EXITS": EXITS,
-        "PORTS": list(sizes["ports"][CELL]),
+        "PORTS": list(sizes.ports[CORE]),
     }
 
 
@@ -105,11 +98,11 @@ def literal(name, value):
     return f"{name} = {pprint.pformat(value, width=110, sort_dicts=False)}\n"
 
 
-def write_place_py(sizes, path):
-    head = [f"# {generator_note()}", "import json", "from pathlib import Path", "", "import klayout.db as db", "",
-            f'DEVICE_FOLDER = Path("{DEVICE_FOLDER}")', f'OUTPUT = Path("build/gds/{CELL}.gds")', "", ""]
+def place_py(sizes, note):
+    head = [f"# {note}", "import json", "from pathlib import Path", "", "import klayout.db as db", "",
+            f'DEVICE_FOLDER = Path("{DEVICE_FOLDER}")', f'OUTPUT = Path("build/gds/{CORE}.gds")', "", ""]
     data = "".join(literal(name, value) for name, value in layout_data(sizes).items())
-    Path(path).write_text("\n".join(head) + data + BODY)
+    return "\n".join(head) + data + BODY
 
 
 BODY = r'''

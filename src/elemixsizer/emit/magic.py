@@ -1,36 +1,27 @@
-from pathlib import Path
+from ..cells import CORE
 
-from .header import generator_note
-
-CELL = "gilbert_core"
 DEVICE_FOLDER = "build/devices"
-
-
-def core_transistors(sizes, cell=CELL):
-    return {name: device for name, device in sizes["transistors"].items() if device.get("cell") == cell}
 
 
 def dummy_name(group):
     return f"dummy_{group}"
 
 
-def unit_devices(sizes, cell=CELL):
-    """{unit name: (kit model, generator parameters)} for every unit and group dummy of the cell."""
-    transistors = core_transistors(sizes, cell)
-    units = {}
-    for name, device in transistors.items():
-        units[name] = (device["model"], unit_parameters(device, device["nf"]))
+def unit_devices(sizes):
+    """{unit name: (kit model, generator parameters)} for every unit and group dummy of the core."""
+    transistors = sizes.devices_of(CORE)
+    units = {name: (device.model, unit_parameters(device, device.nf)) for name, device in transistors.items()}
 
     # one finger of the group's own device at each row end
-    for group in sizes["placement"]:
-        first = next(device for device in transistors.values() if device["group"] == group)
-        units[dummy_name(group)] = (first["model"], unit_parameters(first, 1))
+    for group in sizes.placement:
+        first = next(device for device in transistors.values() if device.group == group)
+        units[dummy_name(group)] = (first.model, unit_parameters(first, 1))
     return units
 
 
 def unit_parameters(device, fingers):
     # Gate contacts go on one side only, so that the rows can turn them towards a shared channel.
-    return {"w": device["w"], "l": device["l"], "nf": fingers, "m": 1, "guard": 0,
+    return {"w": device.w, "l": device.l, "nf": fingers, "m": 1, "guard": 0,
             "topc": 1, "botc": 0, "viasrc": 100, "viadrn": 100, "viagate": 100, "full_metal": 1}
 
 
@@ -52,13 +43,13 @@ UNIT_PROC = """proc unit {name device parameters} {
 """
 
 
-def write_devices_tcl(sizes, path):
+def devices_tcl(sizes, note):
     rows = [f"    {name} sky130::sky130_fd_pr__{model} {{{tcl_parameters(parameters)}}}"
             for name, (model, parameters) in unit_devices(sizes).items()]
-    lines = [f"# {generator_note()}",
+    lines = [f"# {note}",
              f"file mkdir {DEVICE_FOLDER}",
              "",
-             UNIT_PROC % {"cell": CELL, "folder": DEVICE_FOLDER},
+             UNIT_PROC % {"cell": CORE, "folder": DEVICE_FOLDER},
              "foreach {name device parameters} {",
              *rows,
              "} {",
@@ -68,4 +59,4 @@ def write_devices_tcl(sizes, path):
              "    }",
              "}",
              "quit -noprompt"]
-    Path(path).write_text("\n".join(lines) + "\n")
+    return "\n".join(lines) + "\n"

@@ -1,4 +1,4 @@
-from .header import generator_note
+from ..cells import BLOCK, CORE
 
 XSCHEM_VERSION = "xschem version=3.4.5 file_version=1.2"
 
@@ -12,9 +12,9 @@ PORT_DIRECTIONS = {"RFP": "ipin", "RFN": "ipin", "LOP": "ipin", "LON": "ipin", "
                    "VBP": "ipin", "IFP": "opin", "IFN": "opin"}
 
 
-def version_line(command):
+def version_line(note):
     # xschem reads only its own keys in the v line, so the generator note rides along there
-    return f"v {{{XSCHEM_VERSION} {generator_note(command)}}}\n"
+    return f"v {{{XSCHEM_VERSION} {note}}}\n"
 
 
 class Sheet:
@@ -36,13 +36,13 @@ class Sheet:
             symbol = PORT_DIRECTIONS.get(name, "iopin") + ".sym"
             self.lines.append(f"C {{{symbol}}} {index * 80} {y} 0 0 {{name=p{index + 1} lab={name}}}")
 
-    def text(self, command):
-        header = version_line(command) + "G {}\nK {}\nV {}\nS {}\nE {}\n"
+    def text(self, note):
+        header = version_line(note) + "G {}\nK {}\nV {}\nS {}\nE {}\n"
         return header + "\n".join(self.lines) + "\n"
 
 
 def transistor_properties(name, device):
-    return (f"name={name} L={device.l:g} W={device.width:g} nf={device.fingers} mult=1 "
+    return (f"name={name} L={device.l:g} W={device.total_width:g} nf={device.total_fingers} mult=1 "
             f"model={device.model} spiceprefix=X")
 
 
@@ -67,7 +67,7 @@ def place_resistors(sheet, resistors, y):
             column += 1
 
 
-def symbol_text(cell, ports, command):
+def symbol_text(ports, note):
     height = 20 * (len(ports) + 1)
     lines = [f"L 4 -80 -20 80 -20 {{}}", f"L 4 -80 {height} 80 {height} {{}}",
              f"L 4 -80 -20 -80 {height} {{}}", f"L 4 80 -20 80 {height} {{}}",
@@ -78,36 +78,35 @@ def symbol_text(cell, ports, command):
         lines.append(f"B 5 -102.5 {y - 2.5} -97.5 {y + 2.5} {{name={port} dir={direction}}}")
         lines.append(f"L 4 -100 {y} -80 {y} {{}}")
         lines.append(f"T {{{port}}} -75 {y - 6} 0 0 0.2 0.2 {{}}")
-    header = version_line(command)
+    header = version_line(note)
     body = ("G {}\nK {type=subcircuit\nformat=\"@name @pinlist @symname\"\n"
             f"template=\"name=x1\"\n}}\nV {{}}\nS {{}}\nE {{}}\n")
     return header + body + "\n".join(lines) + "\n"
 
 
-def core_schematic(sizes, command):
+def core_schematic(sizes, note):
     sheet = Sheet()
-    sheet.ports(sizes.ports["gilbert_core"], -200)
-    place_transistors(sheet, sizes.devices_of("gilbert_core"), 0)
-    return sheet.text(command)
+    sheet.ports(sizes.ports[CORE], -200)
+    place_transistors(sheet, sizes.devices_of(CORE), 0)
+    return sheet.text(note)
 
 
-def mixer_schematic(sizes, command):
+def block_schematic(sizes, note):
     sheet = Sheet()
-    sheet.ports(sizes.ports["gilbert_mixer"], -200)
-    core_ports = sizes.ports["gilbert_core"]
-    sheet.lines.append("C {gilbert_core.sym} 0 0 0 0 {name=x1}")
-    for index, port in enumerate(core_ports):
+    sheet.ports(sizes.ports[BLOCK], -200)
+    sheet.lines.append(f"C {{{CORE}.sym}} 0 0 0 0 {{name=x1}}")
+    for index, port in enumerate(sizes.ports[CORE]):
         sheet.label(-100, 20 * index, port)
-    place_transistors(sheet, sizes.devices_of("gilbert_mixer"), 400)
-    place_resistors(sheet, sizes.resistors_of("gilbert_mixer"), 600)
-    return sheet.text(command)
+    place_transistors(sheet, sizes.devices_of(BLOCK), 400)
+    place_resistors(sheet, sizes.resistors_of(BLOCK), 600)
+    return sheet.text(note)
 
 
-def schematic_views(sizes, command):
+def schematic_views(sizes, note):
     """The xschem views of both cells, by file name."""
     return {
-        "gilbert_core.sch": core_schematic(sizes, command),
-        "gilbert_core.sym": symbol_text("gilbert_core", sizes.ports["gilbert_core"], command),
-        "gilbert_mixer.sch": mixer_schematic(sizes, command),
-        "gilbert_mixer.sym": symbol_text("gilbert_mixer", sizes.ports["gilbert_mixer"], command),
+        f"{CORE}.sch": core_schematic(sizes, note),
+        f"{CORE}.sym": symbol_text(sizes.ports[CORE], note),
+        f"{BLOCK}.sch": block_schematic(sizes, note),
+        f"{BLOCK}.sym": symbol_text(sizes.ports[BLOCK], note),
     }

@@ -1,4 +1,4 @@
-# sizes with the length of M3 missing
+# Valid sizes that the input cases edit one key at a time (the first cut of the Gilbert mixer)
 block: gilbert_mixer
 kit: sky130A
 vdd_v: 1.5
@@ -19,7 +19,7 @@ bias:
 transistors:
   M1:  {cell: gilbert_core, model: nfet_01v8_lvt, group: pair,  w: 8.0, l: 0.35, nf: 10, units: 2, d: SA,  g: RFP, s: GND, b: GND}
   M2:  {cell: gilbert_core, model: nfet_01v8_lvt, group: pair,  w: 8.0, l: 0.35, nf: 10, units: 2, d: SB,  g: RFN, s: GND, b: GND}
-  M3:  {cell: gilbert_core, model: nfet_01v8_lvt, group: quad,  w: 6.0, nf: 4,  units: 2, d: IFP, g: LOP, s: SA,  b: GND}
+  M3:  {cell: gilbert_core, model: nfet_01v8_lvt, group: quad,  w: 6.0, l: 0.35, nf: 4,  units: 2, d: IFP, g: LOP, s: SA,  b: GND}
   M4:  {cell: gilbert_core, model: nfet_01v8_lvt, group: quad,  w: 6.0, l: 0.35, nf: 4,  units: 2, d: IFN, g: LON, s: SA,  b: GND}
   M5:  {cell: gilbert_core, model: nfet_01v8_lvt, group: quad,  w: 6.0, l: 0.35, nf: 4,  units: 2, d: IFP, g: LON, s: SB,  b: GND}
   M6:  {cell: gilbert_core, model: nfet_01v8_lvt, group: quad,  w: 6.0, l: 0.35, nf: 4,  units: 2, d: IFN, g: LOP, s: SB,  b: GND}

@@ -13,17 +13,33 @@ the layout and the specification.
 
 ## Getting started
 
-On a fresh machine these two commands do the whole set-up and then run:
+On a fresh clone these two commands do the whole set-up and then run:
 
 ```
 make run     # installs the package, writes the views, draws the layout, runs the sign-off
 make test    # installs the package and runs the tests
 ```
 
-Every make target runs the tool from the working tree (`PYTHONPATH=src python -m
-elemixsizer`), never an installed copy. `make views`, `make layout` and `make signoff` run
-the steps of `make run` one at a time, and `make timing` times one LO-on transient of the
-core on the schematic and on the extracted netlist (`reports/timing.md`).
+Both install the package and its few dependencies into a virtual environment, `.venv`
+in the project, which every target uses. Every make target runs the tool from the working
+tree (`PYTHONPATH=src .venv/bin/python -m elemixsizer`). `make views`, `make layout` and
+`make signoff` run the steps of `make run` one at a time. The views are written into
+`build/views`, where the sign-off compares them with the committed ones in
+`design/gilbert_mixer/`. After a change of the sizes or of a writer, `make update-views`
+copies the views just built over the committed ones. `make timing` times one LO-on
+transient of the core on the schematic and on the extracted netlist
+(`reports/timing.md`).
+
+Two variables of the environment name the tools' own places, and every target that needs
+them stops with one line when either is missing:
+
+| Variable | Names |
+|---|---|
+| `PDK_ROOT` | the folder that holds the SKY130 PDK (`sky130A`) |
+| `PYTHON_EXE` | a Python interpreter that has the `klayout.db` module |
+
+On the project's machine both are already exported by the machine image
+(`echo $PDK_ROOT $PYTHON_EXE` prints them). Elsewhere, export them before `make`.
 
 ## Tools
 
@@ -34,9 +50,7 @@ core on the schematic and on the extracted netlist (`reports/timing.md`).
 | Magic | the unit devices, drawn by the PDK's own generators |
 | KLayout (Python module `klayout.db`, in `$PYTHON_EXE`) | placement and wiring |
 | ngspice | simulation |
-| Python 3.10 or newer | numpy, scipy, PyYAML, pydantic, matplotlib, and pytest for the tests |
-
-The SKY130 PDK is expected in `$PDK_ROOT` (default `/opt/pdk`).
+| Python 3.11 or newer, with its `venv` module | PyYAML and pydantic, and pytest for the tests |
 
 ## Sign-off
 
