@@ -135,6 +135,8 @@ TRACK_MAX = 1600
 # A rail track stays at 3 um or less, so the wide-metal spacing rules never apply to it.
 RAIL_MAX = 3000
 GATE_TRACK, GATE_SPACE, GATE_MARGIN = 700, 400, 100
+# Risers from a lower unit's pads up to the gate block stay narrow, so no met1 there is 3 um wide both ways.
+RISER_MAX = 1000
 CHANNEL_SPACE = 300
 VIA1_SIZE, VIA1_PITCH, VIA1_ENCLOSURE = 150, 320, 85
 VIA2_SIZE, VIA2_PITCH, VIA2_ENCLOSURE = 200, 400, 100
@@ -189,11 +191,11 @@ class Unit:
         metal = regions[MET1].moved(-diffusion.left, -diffusion.bottom).merged()
         boxes = [polygon.bbox() for polygon in metal.each()]
         self.stripes = sorted((box for box in boxes if box.bottom < self.height and box.top > 0), key=lambda box: box.left)
-        pads = [box for box in boxes if box.bottom >= self.height]
-        self.pad_left = min(box.left for box in pads)
-        self.pad_right = max(box.right for box in pads)
-        self.pad_low = min(box.bottom for box in pads) - self.height
-        self.pad_high = max(box.top for box in pads) - self.height
+        self.pads = sorted((box for box in boxes if box.bottom >= self.height), key=lambda box: box.left)
+        self.pad_left = min(box.left for box in self.pads)
+        self.pad_right = max(box.right for box in self.pads)
+        self.pad_low = min(box.bottom for box in self.pads) - self.height
+        self.pad_high = max(box.top for box in self.pads) - self.height
         self.reach_up = self.box.top - self.height
         self.reach_down = -self.box.bottom
         self.reach_side = max(-self.box.left, self.box.right - self.width)
@@ -216,9 +218,12 @@ class Slot:
             return self.y - self.unit.pad_low, -1
         return self.y + self.unit.height + self.unit.pad_low, 1
 
+    def pads(self):
+        return [box.transformed(self.trans) for box in self.unit.pads]
+
     def centre(self):
-        box = self.unit.box.transformed(self.trans)
-        return [round(box.center().x / 1000, 4), round(box.center().y / 1000, 4)]
+        # the diffusion's centre, which is what the matching of a group depends on
+        return [round((self.x + self.unit.width / 2) / 1000, 4), round((self.y + self.unit.height / 2) / 1000, 4)]
 
 
 class Drawing:
@@ -293,7 +298,12 @@ def stripe_net(slot, group, index):
 def track_spans(nets, rail, bottom, height):
     # the rail gets a double share of the row's height, since it carries both sides' current
     shares = [2 if net == rail else 1 for net in nets]
-    share = (height - len(nets) * TRACK_SPACE) / sum(shares)
+
+    # A low row closes its gaps down to the met2 spacing before its tracks get too narrow for a via2.
+    space, narrowest = TRACK_SPACE, VIA2_SIZE + 2 * VIA2_ENCLOSURE
+    if (height - len(nets) * space) / sum(shares) < narrowest:
+        space = max(MET2_SPACE, (height - narrowest * sum(shares)) // len(nets))
+    share = (height - len(nets) * space) / sum(shares)
     widths = [snap(min(RAIL_MAX if net == rail else TRACK_MAX, share * weight)) for net, weight in zip(nets, shares)]
     gap = (height - sum(widths)) / len(nets)
     spans, y = [], bottom + gap / 2
@@ -303,67 +313,102 @@ def track_spans(nets, rail, bottom, height):
     return spans
 
 
-def group_heights(unit, sides, gate_count):
-    # room below the first diffusion, the rows' pitch, room above the last diffusion, and the gate block's height
+def row_reach(units, flip):
+    # furthest reach from the row's centre line over all its units, on the gate side and on the far side
+    reach = {"pad": 0, "pad_far": 0, "gate_side": 0, "back_side": 0}
+    for unit in units:
+        below = half(unit.height)
+        gate, back = (below, unit.height - below) if flip else (unit.height - below, below)
+        reach["pad"] = max(reach["pad"], gate + unit.pad_low)
+        reach["pad_far"] = max(reach["pad_far"], gate + unit.pad_high)
+        reach["gate_side"] = max(reach["gate_side"], gate + unit.reach_up)
+        reach["back_side"] = max(reach["back_side"], back + unit.reach_down)
+    return reach
+
+
+def group_frame(reaches, sides, gate_count):
+    # row centre lines and gate block measured from the bottom of the group's contents, and the contents' height
     tracks = gate_count * GATE_TRACK + (gate_count - 1) * GATE_SPACE + 2 * GATE_MARGIN
     if len(sides) == 2:
-        block = max(tracks, 2 * (unit.reach_up - unit.pad_low) + CHANNEL_SPACE)
-        return unit.reach_down, [unit.height + 2 * unit.pad_low + block], unit.reach_down, block
-    block = max(tracks, unit.pad_high - unit.pad_low)
-    gates = max(unit.reach_up, unit.pad_low + block)
+        lower, upper = reaches
+        pitch = max(lower["pad"] + upper["pad"] + tracks, lower["gate_side"] + upper["gate_side"] + CHANNEL_SPACE)
+        centres = [lower["back_side"], lower["back_side"] + pitch]
+        return centres, (centres[0] + lower["pad"], centres[1] - upper["pad"]), centres[1] + upper["back_side"]
+    reach = reaches[0]
+    block = max(tracks, reach["pad_far"] - reach["pad"])
+    gates = max(reach["gate_side"], reach["pad"] + block)
     if sides[0] == "down":
-        return gates, [], unit.reach_down, block
-    return unit.reach_down, [], gates, block
+        return [gates], (gates - reach["pad"] - block, gates - reach["pad"]), gates + reach["back_side"]
+    centre = reach["back_side"]
+    return [centre], (centre + reach["pad"], centre + reach["pad"] + block), centre + gates
 
 
-def place_rows(drawing, units, group, ys):
+def row_units(units, group):
+    return [[units[DUMMY_UNITS[group] if name == "dummy" else name] for name in ["dummy"] + list(row) + ["dummy"]]
+            for row in ROWS[group]]
+
+
+def column_widths(group, rows):
+    # the two rows of a group share their columns, so that the gates meeting across the channel line up
+    if len({len(row) for row in rows}) != 1:
+        raise SystemExit(f"{group}: rows of {[len(row) - 2 for row in rows]} units cannot share their gate columns")
+    return [max(unit.width for unit in column) for column in zip(*rows)]
+
+
+def place_rows(drawing, group, rows, centres):
+    widths = column_widths(group, rows)
+    total = sum(widths) + UNIT_GAP * (len(widths) - 1)
     placed = []
-    for row_index, (row, y) in enumerate(zip(ROWS[group], ys)):
-        names = ["dummy"] + list(row) + ["dummy"]
-        row_units = [units[DUMMY_UNITS[group] if name == "dummy" else name] for name in names]
-        total = sum(unit.width for unit in row_units) + UNIT_GAP * (len(names) - 1)
+    for row_index, (row, centre) in enumerate(zip(rows, centres)):
+        names = ["dummy"] + list(ROWS[group][row_index]) + ["dummy"]
+        flip = FACING[group][row_index] == "down"
         x = -half(total)
         slots = []
-        for column, (name, unit) in enumerate(zip(names, row_units)):
-            slot = Slot(unit, name, row_index, column - 1, x, y, FACING[group][row_index] == "down")
+        for column, (name, unit, width) in enumerate(zip(names, row, widths)):
+            left, bottom = x + half(width - unit.width), centre - half(unit.height)
+            slot = Slot(unit, name, row_index, column - 1, left, bottom, flip)
             drawing.top.insert(db.CellInstArray(unit.cell.cell_index(), slot.trans))
             slots.append(slot)
-            x += unit.width + UNIT_GAP
+            x += width + UNIT_GAP
         placed.append(slots)
     return placed
 
 
-def draw_gates(drawing, group, placed, block, ys, height):
-    # met1 blocks over each unit's pads, crossed by the gate tracks in met2
+def draw_gates(drawing, group, placed, block):
+    # met1 over the pads of each column across the gate block, crossed by the gate tracks in met2
     nets = GATE_TRACKS[group]
-    unit = placed[0][0].unit
-    if len(placed) == 2:
-        low = ys[0] + height + unit.pad_low
-        block_bottom = half(low + ys[1] - unit.pad_low) - half(block)
-        for lower, upper in zip(*placed):
-            if gate_net(lower, group) != gate_net(upper, group):
-                raise SystemExit(f"{group}: the gates that meet in column {lower.column} differ")
-    else:
-        edge, away = placed[0][0].pad_edge()
-        block_bottom = edge if away > 0 else edge - block
+    bottom, top = block
     used = len(nets) * GATE_TRACK + (len(nets) - 1) * GATE_SPACE
-    first = block_bottom + half(block - used)
+    first = bottom + half(top - bottom - used)
     tracks = {net: (first + index * (GATE_TRACK + GATE_SPACE), first + index * (GATE_TRACK + GATE_SPACE) + GATE_TRACK)
               for index, net in enumerate(nets)}
 
-    for slots in placed:
-        for slot in slots:
+    # The units that meet across a channel get one block and one via array, because two arrays
+    # centred on pad spans of different widths would sit half a pitch apart.
+    for column in zip(*placed):
+        net = gate_net(column[0], group)
+        if any(gate_net(slot, group) != net for slot in column):
+            raise SystemExit(f"{group}: the gates that meet in column {column[0].column} differ")
+        left = min(slot.x + slot.unit.pad_left for slot in column)
+        right = max(slot.x + slot.unit.pad_right for slot in column)
+        drawing.box(MET1, left, bottom, right, top)
+        if net in tracks:
+            drawing.via1(left, tracks[net][0], right, tracks[net][1])
+
+        # a unit lower than the row's tallest reaches the block with a riser from each pad
+        for slot in column:
             edge, away = slot.pad_edge()
-            far = block_bottom + block if away > 0 else block_bottom
-            left, right = slot.x + slot.unit.pad_left, slot.x + slot.unit.pad_right
-            drawing.box(MET1, left, min(edge, far), right, max(edge, far))
-            net = gate_net(slot, group)
-            if net in tracks:
-                drawing.via1(left, tracks[net][0], right, tracks[net][1])
+            near = bottom if away > 0 else top
+            if edge == near:
+                continue
+            for pad in slot.pads():
+                width = min(pad.width(), RISER_MAX)
+                riser_left = pad.center().x - half(width)
+                drawing.box(MET1, riser_left, min(edge, near), riser_left + width, max(edge, near))
     return tracks
 
 
-def draw_dummy_ties(drawing, placed, ring, height):
+def draw_dummy_ties(drawing, placed, ring):
     # a dummy's stripes, gate and the ring become one piece of met1
     for slots in placed:
         for slot in (slots[0], slots[-1]):
@@ -372,20 +417,29 @@ def draw_dummy_ties(drawing, placed, ring, height):
             inner = edge - away * (slot.unit.pad_low + DUMMY_REACH)
             drawing.box(MET1, stripes[0][0], min(edge, inner), stripes[-1][1], max(edge, inner))
             if slot is slots[0]:
-                drawing.box(MET1, ring[0], slot.y, stripes[0][1], slot.y + height)
+                drawing.box(MET1, ring[0], slot.y, stripes[0][1], slot.y + slot.unit.height)
             else:
-                drawing.box(MET1, stripes[-1][0], slot.y, ring[2], slot.y + height)
+                drawing.box(MET1, stripes[-1][0], slot.y, ring[2], slot.y + slot.unit.height)
 
 
-def draw_tracks(drawing, group, placed, ring, height):
+def draw_tracks(drawing, group, placed, ring):
     # source and drain tracks in met2 over the rows, with a via column on each stripe of the track's net
-    spans = {}
+    by_row = []
     rail = RAILS[group]
     for row_index, slots in enumerate(placed):
         nets = TRACKS[group][row_index]
         left, right = slots[0].x, slots[-1].x + slots[-1].unit.width
-        for net, (bottom, top) in zip(nets, track_spans(nets, rail, slots[0].y, height)):
-            spans.setdefault(net, []).append((bottom, top))
+
+        # Tracks stay within the height that every unit of the row covers, so that each via patch lands on its stripe.
+        low = max(slot.y for slot in slots)
+        high = min(slot.y + slot.unit.height for slot in slots)
+        row_spans = track_spans(nets, rail, low, high - low)
+        if min(top - bottom for bottom, top in row_spans) < VIA2_SIZE + 2 * VIA2_ENCLOSURE:
+            raise SystemExit(f"{group}: row {row_index} is common to all its units over {high - low} nm, "
+                             f"too little for {len(nets)} tracks")
+
+        by_row.append(dict(zip(nets, row_spans)))
+        for net, (bottom, top) in zip(nets, row_spans):
             if net == rail:
                 drawing.box(MET2, ring[0], bottom, ring[2], top)
                 drawing.via1(ring[0], bottom, ring[0] + RING_WIDTH, top)
@@ -403,26 +457,32 @@ def draw_tracks(drawing, group, placed, ring, height):
                                  centre + half(VIA1_SIZE) + VIA1_ENCLOSURE, patch_bottom + span)
                         drawing.box(MET1, *patch)
                         drawing.via1(*patch)
-    return spans
+    return by_row
 
 
 def draw_group(drawing, units, group, ring_bottom):
-    members = [units[name] for row in ROWS[group] for name in row] + [units[DUMMY_UNITS[group]]]
-    unit = members[0]
-    below, pitches, above, block = group_heights(unit, FACING[group], len(GATE_TRACKS[group]))
-    ys = [ring_bottom + RING_WIDTH + RING_CLEARANCE + below]
-    for pitch in pitches:
-        ys.append(ys[-1] + pitch)
-    ring_top = ys[-1] + unit.height + above + RING_CLEARANCE + RING_WIDTH
+    # each unit is centred on its row's centre line, so a device keeps its centroid in y whatever its units' widths
+    rows = row_units(units, group)
+    reaches = [row_reach(row, side == "down") for row, side in zip(rows, FACING[group])]
+    centres, block, height = group_frame(reaches, FACING[group], len(GATE_TRACKS[group]))
+    base = ring_bottom + RING_WIDTH + RING_CLEARANCE
+    centres = [base + centre for centre in centres]
+    block = (base + block[0], base + block[1])
+    ring_top = base + height + RING_CLEARANCE + RING_WIDTH
 
-    placed = place_rows(drawing, units, group, ys)
-    widest = max(slots[-1].x + slots[-1].unit.width for slots in placed)
-    ring_half = widest + max(member.reach_side for member in members) + RING_CLEARANCE + RING_WIDTH
+    placed = place_rows(drawing, group, rows, centres)
+    widest = max(slot.x + slot.unit.width for slots in placed for slot in slots)
+    reach_side = max(unit.reach_side for row in rows for unit in row)
+    ring_half = widest + reach_side + RING_CLEARANCE + RING_WIDTH
     ring = (-ring_half, ring_bottom, ring_half, ring_top)
 
-    gate_tracks = draw_gates(drawing, group, placed, block, ys, unit.height)
-    draw_dummy_ties(drawing, placed, ring, unit.height)
-    tracks = draw_tracks(drawing, group, placed, ring, unit.height)
+    gate_tracks = draw_gates(drawing, group, placed, block)
+    draw_dummy_ties(drawing, placed, ring)
+    row_tracks = draw_tracks(drawing, group, placed, ring)
+    tracks = {}
+    for row in row_tracks:
+        for net, span in row.items():
+            tracks.setdefault(net, []).append(span)
 
     # tap ring, and the n-well of a PMOS group
     drawing.ring(*ring, NSDM if WELLS[group] == "n" else PSDM)
@@ -430,7 +490,8 @@ def draw_group(drawing, units, group, ring_bottom):
     if WELLS[group] == "n":
         outline = (ring[0] - WELL_OVERLAP, ring[1] - WELL_OVERLAP, ring[2] + WELL_OVERLAP, ring[3] + WELL_OVERLAP)
         drawing.box(NWELL, *outline)
-    return {"slots": placed, "ring": ring, "outline": outline, "tracks": tracks, "gate_tracks": gate_tracks}
+    return {"slots": placed, "ring": ring, "outline": outline, "tracks": tracks, "row_tracks": row_tracks,
+            "gate_tracks": gate_tracks}
 
 
 def draw_trunks(drawing, groups, top_edge):
@@ -528,17 +589,24 @@ def microns(box):
     return [round(value / 1000, 3) for value in (box.left, box.bottom, box.right, box.top)]
 
 
+def span_microns(spans):
+    return {net: [round(bottom / 1000, 3), round(top / 1000, 3)] for net, (bottom, top) in spans.items()}
+
+
 def write_placement(groups, size, supplies):
     units = []
     for group, entry in groups.items():
         for slots in entry["slots"]:
             for slot in slots:
                 record = {"device": slot.name, "group": group, "row": slot.row, "column": slot.column,
-                          "centre_um": slot.centre(), "flipped": slot.flip}
+                          "centre_um": slot.centre(), "diffusion_um": [slot.unit.width / 1000, slot.unit.height / 1000],
+                          "flipped": slot.flip}
                 if slot.name == "dummy":
                     record["nets"] = DUMMIES[group]
                 units.append(record)
-    summary = {"cell": CELL, "size_um": size, "units": units, "supplies": supplies}
+    tracks = {group: {"rows": [span_microns(row) for row in entry["row_tracks"]],
+                      "gates": span_microns(entry["gate_tracks"])} for group, entry in groups.items()}
+    summary = {"cell": CELL, "size_um": size, "units": units, "tracks_um": tracks, "supplies": supplies}
     OUTPUT.with_suffix(".place.json").write_text(json.dumps(summary, indent=1) + "\n")
 
 

@@ -1,0 +1,100 @@
+import json
+import os
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+import yaml
+
+from elemixsizer.emit import klayout, magic
+
+SIZES = Path(__file__).parent.parent / "design" / "gilbert_mixer" / "sizes.yaml"
+
+
+def quad_unit_wide(sizes):
+    sizes["transistors"]["M3"]["w"] = 10.0
+
+
+def bleeder_fault(sizes):
+    # one bleeder 1.5 times as wide as the other
+    sizes["transistors"]["M7"]["w"] = 1.5 * sizes["transistors"]["M8"]["w"]
+
+
+def draw(sizes, folder):
+    python, kit = os.environ.get("PYTHON_EXE"), os.environ.get("PDK_ROOT")
+    # a missing tool fails the test, because a drawing that never ran would pass unseen
+    if not (python and kit and shutil.which("magic")):
+        pytest.fail("needs magic on PATH, PDK_ROOT and PYTHON_EXE")
+    magicrc = Path(kit) / "sky130A/libs.tech/magic/sky130A.magicrc"
+    magic.write_devices_tcl(sizes, folder / "devices.tcl")
+    klayout.write_place_py(sizes, folder / "place.py")
+    subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(magicrc), "devices.tcl"], cwd=folder,
+                   stdin=subprocess.DEVNULL, capture_output=True, check=True, timeout=60)
+    subprocess.run([python, "place.py"], cwd=folder, capture_output=True, check=True, timeout=60)
+    return json.loads((folder / "build/gds/gilbert_core.place.json").read_text())
+
+
+@pytest.fixture(scope="module", params=[quad_unit_wide, bleeder_fault], ids=lambda edit: edit.__name__)
+def drawn(request, tmp_path_factory):
+    sizes = yaml.safe_load(SIZES.read_text())
+    request.param(sizes)
+    return sizes, draw(sizes, tmp_path_factory.mktemp(request.param.__name__))
+
+
+def rows_of(summary):
+    rows = {}
+    for unit in summary["units"]:
+        rows.setdefault((unit["group"], unit["row"]), []).append(unit)
+    return rows
+
+
+def diffusion_span(unit):
+    centre, height = unit["centre_um"][1], unit["diffusion_um"][1]
+    return centre - height / 2, centre + height / 2
+
+
+def test_units_keep_their_widths(drawn):
+    sizes, summary = drawn
+    for unit in summary["units"]:
+        if unit["device"] != "dummy":
+            assert unit["diffusion_um"][1] == pytest.approx(sizes["transistors"][unit["device"]]["w"]), unit
+
+    # the edit has to leave a row of unequal units, or nothing here is tested
+    assert any(len({unit["diffusion_um"][1] for unit in row}) > 1 for row in rows_of(summary).values())
+
+
+def test_rows_share_a_centre_line(drawn):
+    for key, row in rows_of(drawn[1]).items():
+        assert len({unit["centre_um"][1] for unit in row}) == 1, key
+
+
+def test_devices_share_the_group_centroid(drawn):
+    sizes, summary = drawn
+    for group in sizes["placement"]:
+        spots = {}
+        for unit in summary["units"]:
+            if unit["group"] == group:
+                spots.setdefault(unit["device"], []).append(unit["centre_um"])
+        means = {name: tuple(round(sum(spot[axis] for spot in places) / len(places), 3) for axis in (0, 1))
+                 for name, places in spots.items()}
+        assert len(set(means.values())) == 1, (group, means)
+
+
+def test_tracks_clear_of_unequal_units(drawn):
+    sizes, summary = drawn
+    rows = rows_of(summary)
+    for group, tracks in summary["tracks_um"].items():
+        # source and drain tracks lie where every unit of the row has diffusion
+        for index, row_tracks in enumerate(tracks["rows"]):
+            spans = [diffusion_span(unit) for unit in rows[(group, index)]]
+            low, high = max(span[0] for span in spans), min(span[1] for span in spans)
+            for net, (bottom, top) in row_tracks.items():
+                assert low <= bottom < top <= high, (group, index, net)
+
+        # gate tracks pass beside every diffusion of the group, the tallest included
+        units = [unit for (name, _), row in rows.items() if name == group for unit in row]
+        for net, (bottom, top) in tracks["gates"].items():
+            for unit in units:
+                span = diffusion_span(unit)
+                assert top < span[0] or bottom > span[1], (group, net, unit["device"], unit["row"])
