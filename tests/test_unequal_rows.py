@@ -5,20 +5,18 @@ import subprocess
 from pathlib import Path
 
 import pytest
-import yaml
 
+from conftest import VALID_SIZES, edited
 from elemixsizer.emit import klayout, magic
+from elemixsizer.sizes import load_sizes
 
-SIZES = Path(__file__).parent.parent / "design" / "gilbert_mixer" / "sizes.yaml"
-
-
-def quad_unit_wide(sizes):
-    sizes["transistors"]["M3"]["w"] = 10.0
-
-
-def bleeder_fault(sizes):
-    # one bleeder 1.5 times as wide as the other
-    sizes["transistors"]["M7"]["w"] = 1.5 * sizes["transistors"]["M8"]["w"]
+# one quad unit wider than the others, one bleeder 1.5 times as wide as the other, and in each
+# group one device as narrow as the sizes model lets its row be
+EDITS = {
+    "quad_unit_wide": {"transistors.M3.w": 10.0},
+    "bleeder_fault": {"transistors.M7.w": 13.5},
+    "narrowest_units": {"transistors.M3.w": 2.8, "transistors.M1.w": 2.5, "transistors.M8.w": 2.5},
+}
 
 
 def draw(sizes, folder):
@@ -27,19 +25,19 @@ def draw(sizes, folder):
     if not (python and kit and shutil.which("magic")):
         pytest.fail("needs magic on PATH, PDK_ROOT and PYTHON_EXE")
     magicrc = Path(kit) / "sky130A/libs.tech/magic/sky130A.magicrc"
-    magic.write_devices_tcl(sizes, folder / "devices.tcl")
-    klayout.write_place_py(sizes, folder / "place.py")
+    (folder / "devices.tcl").write_text(magic.devices_tcl(sizes, "test drawing"))
+    (folder / "place.py").write_text(klayout.place_py(sizes, "test drawing"))
     subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(magicrc), "devices.tcl"], cwd=folder,
                    stdin=subprocess.DEVNULL, capture_output=True, check=True, timeout=60)
     subprocess.run([python, "place.py"], cwd=folder, capture_output=True, check=True, timeout=60)
     return json.loads((folder / "build/gds/gilbert_core.place.json").read_text())
 
 
-@pytest.fixture(scope="module", params=[quad_unit_wide, bleeder_fault], ids=lambda edit: edit.__name__)
+@pytest.fixture(scope="module", params=list(EDITS))
 def drawn(request, tmp_path_factory):
-    sizes = yaml.safe_load(SIZES.read_text())
-    request.param(sizes)
-    return sizes, draw(sizes, tmp_path_factory.mktemp(request.param.__name__))
+    folder = tmp_path_factory.mktemp(request.param)
+    sizes = load_sizes(edited(VALID_SIZES, folder, EDITS[request.param], "sizes.yaml"))
+    return sizes, draw(sizes, folder)
 
 
 def rows_of(summary):
@@ -58,7 +56,7 @@ def test_units_keep_their_widths(drawn):
     sizes, summary = drawn
     for unit in summary["units"]:
         if unit["device"] != "dummy":
-            assert unit["diffusion_um"][1] == pytest.approx(sizes["transistors"][unit["device"]]["w"]), unit
+            assert unit["diffusion_um"][1] == pytest.approx(sizes.transistors[unit["device"]].w), unit
 
     # the edit has to leave a row of unequal units, or nothing here is tested
     assert any(len({unit["diffusion_um"][1] for unit in row}) > 1 for row in rows_of(summary).values())
@@ -71,7 +69,7 @@ def test_rows_share_a_centre_line(drawn):
 
 def test_devices_share_the_group_centroid(drawn):
     sizes, summary = drawn
-    for group in sizes["placement"]:
+    for group in sizes.placement:
         spots = {}
         for unit in summary["units"]:
             if unit["group"] == group:

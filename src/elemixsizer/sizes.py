@@ -2,13 +2,20 @@ from typing import Literal
 
 from pydantic import field_validator, model_validator
 
-from .cells import BLOCK, CELLS, CORE, KIT
+from .cells import BLOCK, CELLS, CORE, DIFFERENTIAL, KIT, RAILS
 from .loading import FieldProblem, Strict, read_yaml, validate
 from .units import SUPPLY_V, bounded, counted
 
 RESISTOR_WIDTHS = (0.35, 0.69, 1.41, 2.85, 5.73)
 TERMINALS = ("d", "g", "s", "b")
 CURRENT_UA = bounded(0.1, 1e4, "uA", "amperes")
+
+# The source and drain tracks of a core row run in met2 over the diffusion that all its units
+# share, at least 0.3 um apart and 0.4 um wide, the rail's twice as wide.
+TRACK_SPACE_UM, TRACK_WIDTH_UM = 0.3, 0.4
+
+# A taller core unit leaves diffusion more than 15 um from its guard ring (LU.2, LU.3).
+CORE_WIDTH_MAX_UM = 24.0
 NODE_V = bounded(0.0, 1.95, "V")
 
 
@@ -105,6 +112,17 @@ class Sizes(Strict):
                                    f"a placement group, since every {CORE} device is placed (got {device.group!r})")
         for group, plan in self.placement.items():
             check_group(group, plan, {name: device for name, device in core.items() if device.group == group})
+        rails = [plan.rail for plan in self.placement.values()]
+        if sum(below != above for below, above in zip(rails, rails[1:])) > 1:
+            raise FieldProblem("placement", f"the groups of each rail stacked together, not {rails}")
+
+        # each source and drain net runs on a rail or on a trunk of a differential pair, which both sides need
+        paired = {net for pair in DIFFERENTIAL for net in pair}
+        for name, device in core.items():
+            for terminal in ("d", "s"):
+                net = getattr(device, terminal)
+                if net not in paired and net not in RAILS:
+                    raise FieldProblem(f"transistors.{name}.{terminal}", f"a rail or a differential net, not {net}")
 
         if set(self.ports) != set(CELLS):
             raise FieldProblem("ports", f"ports for exactly {CELLS}")
@@ -114,6 +132,9 @@ class Sizes(Strict):
         core_nets = {net for device in core.values() for net in device.nets().values()}
         if set(self.ports[CORE]) != core_nets:
             raise FieldProblem(f"ports.{CORE}", f"exactly the nets of its devices {sorted(core_nets)}")
+        for positive, negative in DIFFERENTIAL:
+            if (positive in core_nets) != (negative in core_nets):
+                raise FieldProblem(f"ports.{CORE}", f"{positive} and {negative} together")
         block_nets = set(self.ports[CORE])
         for device in self.devices_of(BLOCK).values():
             block_nets |= set(device.nets().values())
@@ -140,11 +161,28 @@ def check_group(group, plan, members):
     for name, device in members.items():
         if placed.count(name) != device.units:
             raise FieldProblem(key, f"{name} placed {device.units} times as its units give, not {placed.count(name)}")
+        if device.w > CORE_WIDTH_MAX_UM:
+            raise FieldProblem(f"transistors.{name}.w", f"at most {CORE_WIDTH_MAX_UM:g} um in a {CORE} unit, "
+                                                        f"which its guard ring must reach, not {device.w:g}")
         if device.b != plan.rail:
             raise FieldProblem(key, f"the rail {plan.rail} as the body of every device, not {device.b} of {name}")
     models = {device.model for device in members.values()}
     if len(models) != 1:
         raise FieldProblem(key, f"devices of one model, not {sorted(models)}")
+    gates = {device.g for device in members.values()}
+    if len(gates) > 2:
+        raise FieldProblem(key, f"at most two gate nets, whose tracks fit one gate block, not {sorted(gates)}")
+
+    # the row-end dummies are one finger of the group's first device
+    dummy = next(iter(members.values()))
+    for index, row in enumerate(plan.rows):
+        nets = {members[name].s for name in row} | {members[name].d for name in row}
+        shares = sum(2 if net == plan.rail else 1 for net in nets)
+        need = round(len(nets) * TRACK_SPACE_UM + shares * TRACK_WIDTH_UM, 6)
+        narrowest = min([members[name].w for name in row] + [dummy.w])
+        if narrowest < need:
+            raise FieldProblem(key, f"units of w {need:g} um or more in row {index + 1}, which carries "
+                                    f"{len(nets)} tracks over them, not {narrowest:g}")
 
     # facing units meet in the gate channel between two rows
     if len(plan.rows) == 2:

@@ -1,10 +1,7 @@
 import pprint
 
-from ..cells import CORE
+from ..cells import CORE, DIFFERENTIAL
 from .magic import DEVICE_FOLDER, dummy_name
-
-# differential nets, P side first
-DIFFERENTIAL = [("SA", "SB"), ("IFP", "IFN"), ("LOP", "LON"), ("RFP", "RFN")]
 
 # the IF loads sit above the core, so the IF trunks run up to the top edge
 EXITS = {"IFP": "top", "IFN": "top"}
@@ -59,15 +56,9 @@ def gate_orders(sizes):
 
 
 def trunk_nets(sizes):
-    """Nets that run vertically in met3 between rows, as (P, N) pairs."""
-    rails = {plan.rail for plan in sizes.placement.values()}
-    counts = {}
-    for rows in track_orders(sizes).values():
-        for nets in rows:
-            for net in nets:
-                counts[net] = counts.get(net, 0) + 1
-    shared = {net for net, count in counts.items() if count > 1 and net not in rails}
-    return [pair for pair in DIFFERENTIAL if pair[0] in shared or pair[1] in shared]
+    """Differential nets of the source and drain tracks, which run vertically in met3 and carry their labels."""
+    nets = {net for rows in track_orders(sizes).values() for row in rows for net in row}
+    return [pair for pair in DIFFERENTIAL if pair[0] in nets or pair[1] in nets]
 
 
 def layout_data(sizes):
