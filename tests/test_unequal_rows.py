@@ -96,3 +96,21 @@ def test_tracks_clear_of_unequal_units(drawn):
             for unit in units:
                 span = diffusion_span(unit)
                 assert top < span[0] or bottom > span[1], (group, net, unit["device"], unit["row"])
+
+
+# arrangements that the sizes model takes, drawn to see that place.py finishes with every port labelled
+ARRANGEMENTS = {
+    "quad_in_one_row": {"placement.quad.rows": [["M3", "M4", "M5", "M6"]],
+                        **{f"transistors.M{index}.units": 1 for index in (3, 4, 5, 6)}},
+    "supply_group_first": {"placement": {"bleed": {"rail": "VDD", "rows": [["M7", "M8", "M8", "M7"]]},
+                                         "quad": {"rail": "GND", "rows": [["M3", "M4", "M5", "M6"],
+                                                                          ["M6", "M5", "M4", "M3"]]},
+                                         "pair": {"rail": "GND", "rows": [["M1", "M2", "M2", "M1"]]}}},
+}
+
+
+@pytest.mark.parametrize("name", ARRANGEMENTS)
+def test_other_arrangements_draw(tmp_path, name):
+    sizes = load_sizes(edited(VALID_SIZES, tmp_path, ARRANGEMENTS[name], "sizes.yaml"))
+    summary = draw(sizes, tmp_path)
+    assert [group for group in summary["tracks_um"]] == list(sizes.placement)
