@@ -3,7 +3,6 @@ KIT = "sky130A"
 BLOCK = "gilbert_mixer"
 CORE = "gilbert_core"
 CELLS = (CORE, BLOCK)
-RAILS = ("GND", "VDD")
 
 # differential nets, P side first
 DIFFERENTIAL = (("SA", "SB"), ("IFP", "IFN"), ("LOP", "LON"), ("RFP", "RFN"))

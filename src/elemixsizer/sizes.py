@@ -2,13 +2,14 @@ from typing import Literal
 
 from pydantic import field_validator, model_validator
 
-from .cells import BLOCK, CELLS, CORE, DIFFERENTIAL, KIT, RAILS
+from .cells import BLOCK, CELLS, CORE, DIFFERENTIAL, KIT
 from .loading import FieldProblem, Strict, read_yaml, validate
 from .units import SUPPLY_V, bounded, counted
 
 RESISTOR_WIDTHS = (0.35, 0.69, 1.41, 2.85, 5.73)
 TERMINALS = ("d", "g", "s", "b")
 CURRENT_UA = bounded(0.1, 1e4, "uA", "amperes")
+NODE_V = bounded(0.0, 1.95, "V")
 
 # The source and drain tracks of a core row run in met2 over the diffusion that all its units
 # share, at least 0.3 um apart and 0.4 um wide, the rail's twice as wide.
@@ -16,7 +17,6 @@ TRACK_SPACE_UM, TRACK_WIDTH_UM = 0.3, 0.4
 
 # A taller core unit leaves diffusion more than 15 um from its guard ring (LU.2, LU.3).
 CORE_WIDTH_MAX_UM = 24.0
-NODE_V = bounded(0.0, 1.95, "V")
 
 
 class Transistor(Strict):
@@ -116,17 +116,19 @@ class Sizes(Strict):
         if sum(below != above for below, above in zip(rails, rails[1:])) > 1:
             raise FieldProblem("placement", f"the groups of each rail stacked together, not {rails}")
 
-        # each source and drain net runs on a rail or on a trunk of a differential pair, which both sides need
+        # each source and drain net runs on its group's rail or on a trunk of a differential pair, which both sides need
         paired = {net for pair in DIFFERENTIAL for net in pair}
         for name, device in core.items():
+            rail = self.placement[device.group].rail
             for terminal in ("d", "s"):
                 net = getattr(device, terminal)
-                if net not in paired and net not in RAILS:
-                    raise FieldProblem(f"transistors.{name}.{terminal}", f"a rail or a differential net, not {net}")
+                if net not in paired and net != rail:
+                    raise FieldProblem(f"transistors.{name}.{terminal}",
+                                       f"the rail {rail} or a differential net, not {net}")
 
         if set(self.ports) != set(CELLS):
             raise FieldProblem("ports", f"ports for exactly {CELLS}")
-        for cell, nets in (self.ports.items()):
+        for cell, nets in self.ports.items():
             if len(set(nets)) != len(nets):
                 raise FieldProblem(f"ports.{cell}", "each port named once")
         core_nets = {net for device in core.values() for net in device.nets().values()}
