@@ -1,4 +1,6 @@
+import json
 import os
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -7,6 +9,7 @@ import pytest
 import yaml
 
 from elemixsizer import __main__ as cli
+from elemixsizer.emit import klayout, magic
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests/cases"
@@ -54,3 +57,18 @@ def stops(capsys):
         return code, captured.err.strip().splitlines(), captured.out
 
     return run
+
+
+def draw(sizes, folder, note="test drawing"):
+    """Draws the core of a sizes model through Magic and place.py in a folder and gives its placement summary."""
+    python, kit = os.environ.get("PYTHON_EXE"), os.environ.get("PDK_ROOT")
+    # a missing tool fails the test, because a drawing that never ran would pass unseen
+    if not (python and kit and shutil.which("magic")):
+        pytest.fail("needs magic on PATH, PDK_ROOT and PYTHON_EXE")
+    magicrc = Path(kit) / "sky130A/libs.tech/magic/sky130A.magicrc"
+    (folder / "devices.tcl").write_text(magic.devices_tcl(sizes, note))
+    (folder / "place.py").write_text(klayout.place_py(sizes, note))
+    subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(magicrc), "devices.tcl"], cwd=folder,
+                   stdin=subprocess.DEVNULL, capture_output=True, check=True, timeout=60)
+    subprocess.run([python, "place.py"], cwd=folder, capture_output=True, check=True, timeout=60)
+    return json.loads((folder / "build/gds/gilbert_core.place.json").read_text())

@@ -1,14 +1,9 @@
 import ast
-import json
-import os
 import re
-import shutil
-import subprocess
-from pathlib import Path
 
 import pytest
 
-from conftest import SIZES
+from conftest import SIZES, draw
 from elemixsizer.emit import klayout, magic
 from elemixsizer.emit.header import generator_note
 from elemixsizer.sizes import load_sizes
@@ -84,23 +79,9 @@ def test_tracks_and_ports(scripts, sizes):
     assert gates == {"RFP", "RFN", "LOP", "LON", "VBP"}
 
 
-def tools():
-    python, kit = os.environ.get("PYTHON_EXE"), os.environ.get("PDK_ROOT")
-    # a missing tool fails the test, because a skipped drawing would pass unseen
-    if not (python and kit and shutil.which("magic")):
-        pytest.fail("needs magic on PATH, PDK_ROOT and PYTHON_EXE")
-    return python, Path(kit) / "sky130A/libs.tech/magic/sky130A.magicrc"
-
-
-def test_drawn_placement(scripts, sizes, tmp_path):
-    python, magicrc = tools()
-    for name, text in scripts.items():
-        (tmp_path / name).write_text(text)
-    subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(magicrc), "devices.tcl"], cwd=tmp_path,
-                   stdin=subprocess.DEVNULL, capture_output=True, check=True, timeout=60)
-    subprocess.run([python, "place.py"], cwd=tmp_path, capture_output=True, check=True, timeout=60)
+def test_drawn_placement(sizes, tmp_path):
+    summary = draw(sizes, tmp_path)
     assert (tmp_path / "build/gds/gilbert_core.gds").stat().st_size > 0
-    summary = json.loads((tmp_path / "build/gds/gilbert_core.place.json").read_text())
     placed = summary["units"]
 
     # each supply port is on a strap across the whole cell, GND along the bottom and VDD along the top

@@ -1,13 +1,6 @@
-import json
-import os
-import shutil
-import subprocess
-from pathlib import Path
-
 import pytest
 
-from conftest import VALID_SIZES, edited
-from elemixsizer.emit import klayout, magic
+from conftest import VALID_SIZES, draw, edited
 from elemixsizer.sizes import load_sizes
 
 # one quad unit wider than the others, one bleeder 1.5 times as wide as the other, and in each
@@ -17,20 +10,6 @@ EDITS = {
     "bleeder_fault": {"transistors.M7.w": 13.5},
     "narrowest_units": {"transistors.M3.w": 2.8, "transistors.M1.w": 2.5, "transistors.M8.w": 2.5},
 }
-
-
-def draw(sizes, folder):
-    python, kit = os.environ.get("PYTHON_EXE"), os.environ.get("PDK_ROOT")
-    # a missing tool fails the test, because a drawing that never ran would pass unseen
-    if not (python and kit and shutil.which("magic")):
-        pytest.fail("needs magic on PATH, PDK_ROOT and PYTHON_EXE")
-    magicrc = Path(kit) / "sky130A/libs.tech/magic/sky130A.magicrc"
-    (folder / "devices.tcl").write_text(magic.devices_tcl(sizes, "test drawing"))
-    (folder / "place.py").write_text(klayout.place_py(sizes, "test drawing"))
-    subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(magicrc), "devices.tcl"], cwd=folder,
-                   stdin=subprocess.DEVNULL, capture_output=True, check=True, timeout=60)
-    subprocess.run([python, "place.py"], cwd=folder, capture_output=True, check=True, timeout=60)
-    return json.loads((folder / "build/gds/gilbert_core.place.json").read_text())
 
 
 @pytest.fixture(scope="module", params=list(EDITS))

@@ -111,7 +111,7 @@ class Sizes(Strict):
                 raise FieldProblem(f"transistors.{name}.group",
                                    f"a placement group, since every {CORE} device is placed (got {device.group!r})")
         for group, plan in self.placement.items():
-            check_group(group, plan, {name: device for name, device in core.items() if device.group == group})
+            check_group(group, plan, self.members_of(group))
         rails = [plan.rail for plan in self.placement.values()]
         if sum(below != above for below, above in zip(rails, rails[1:])) > 1:
             raise FieldProblem("placement", f"the groups of each rail stacked together, not {rails}")
@@ -150,6 +150,10 @@ class Sizes(Strict):
     def devices_of(self, cell):
         return {name: device for name, device in self.transistors.items() if device.cell == cell}
 
+    def members_of(self, group):
+        """The core devices of a placement group, the first of which lends its size to the row-end dummies."""
+        return {name: device for name, device in self.devices_of(CORE).items() if device.group == group}
+
     def resistors_of(self, cell):
         return {name: device for name, device in self.resistors.items() if device.cell == cell}
 
@@ -175,7 +179,6 @@ def check_group(group, plan, members):
     if len(gates) > 2:
         raise FieldProblem(key, f"at most two gate nets, whose tracks fit one gate block, not {sorted(gates)}")
 
-    # the row-end dummies are one finger of the group's first device
     dummy = next(iter(members.values()))
     for index, row in enumerate(plan.rows):
         nets = {members[name].s for name in row} | {members[name].d for name in row}

@@ -332,15 +332,13 @@ def row_units(units, group):
             for row in ROWS[group]]
 
 
-def column_widths(group, rows):
+def column_widths(rows):
     # the two rows of a group share their columns, so that the gates meeting across the channel line up
-    if len({len(row) for row in rows}) != 1:
-        raise SystemExit(f"{group}: rows of {[len(row) - 2 for row in rows]} units cannot share their gate columns")
     return [max(unit.width for unit in column) for column in zip(*rows)]
 
 
 def place_rows(drawing, group, rows, centres):
-    widths = column_widths(group, rows)
+    widths = column_widths(rows)
     total = sum(widths) + UNIT_GAP * (len(widths) - 1)
     placed = []
     for row_index, (row, centre) in enumerate(zip(rows, centres)):
@@ -371,8 +369,6 @@ def draw_gates(drawing, group, placed, block):
     # centred on pad spans of different widths would sit half a pitch apart.
     for column in zip(*placed):
         net = gate_net(column[0], group)
-        if any(gate_net(slot, group) != net for slot in column):
-            raise SystemExit(f"{group}: the gates that meet in column {column[0].column} differ")
         left = min(slot.x + slot.unit.pad_left for slot in column)
         right = max(slot.x + slot.unit.pad_right for slot in column)
         drawing.box(MET1, left, bottom, right, top)

@@ -14,7 +14,7 @@ def unit_devices(sizes):
 
     # one finger of the group's own device at each row end
     for group in sizes.placement:
-        first = next(device for device in transistors.values() if device.group == group)
+        first = next(iter(sizes.members_of(group).values()))
         units[dummy_name(group)] = (first.model, unit_parameters(first, 1))
     return units
 
