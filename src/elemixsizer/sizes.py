@@ -93,11 +93,19 @@ class Bias(Strict):
         return self
 
 
+class Benches(Strict):
+    expected_iip3_dbm: bounded(-40.0, 20.0, "dBm")
+    coupling_pf: bounded(0.1, 1000.0, "pF", "farads")
+    slowest_tau_ns: bounded(0.01, 1000.0, "ns", "seconds")
+    settle_taus: counted(1, 100)
+
+
 class Sizes(Strict):
     block: Literal[BLOCK]
     kit: Literal[KIT]
     vdd_v: SUPPLY_V
     bias: Bias
+    benches: Benches
     transistors: dict[str, Transistor]
     resistors: dict[str, Resistor]
     placement: dict[str, Group]

@@ -14,6 +14,13 @@ bias:
   node_a_lo_on_v: 0.45
   load_drop_v: 0.45
 
+# what the conv and dc benches need from the design
+benches:
+  expected_iip3_dbm: -8.0
+  coupling_pf: 10
+  slowest_tau_ns: 20
+  settle_taus: 5
+
 # one entry a transistor; width of the device is w * nf * units, in um
 # units are the separately drawn pieces that the placement interleaves
 transistors:
@@ -33,8 +40,8 @@ transistors:
 
 # poly resistors, w and l of one strip in um; strips of one resistor are in parallel
 resistors:
-  RL1:  {cell: gilbert_mixer, model: res_high_po,  w: 2.85, l: 27.0, units: 2, p: VDD, n: IFP}
-  RL2:  {cell: gilbert_mixer, model: res_high_po,  w: 2.85, l: 27.0, units: 2, p: VDD, n: IFN}
+  RL1:  {cell: gilbert_mixer, model: res_high_po,  w: 2.85, l: 27.0, units: 2, p: VDDL, n: IFP}
+  RL2:  {cell: gilbert_mixer, model: res_high_po,  w: 2.85, l: 27.0, units: 2, p: VDDL, n: IFN}
   RB1:  {cell: gilbert_mixer, model: res_xhigh_po, w: 0.69, l: 6.9,  units: 1, p: IBIAS, n: RFP}
   RB2:  {cell: gilbert_mixer, model: res_xhigh_po, w: 0.69, l: 6.9,  units: 1, p: IBIAS, n: RFN}
   RO1:  {cell: gilbert_mixer, model: res_xhigh_po, w: 0.69, l: 1.73, units: 1, p: VLO, n: LOP}
@@ -49,4 +56,4 @@ placement:
 
 ports:
   gilbert_core: [VDD, GND, RFP, RFN, LOP, LON, IFP, IFN, VBP, SA, SB]
-  gilbert_mixer: [VDD, GND, RFP, RFN, LOP, LON, IFP, IFN, IBIAS, SA, SB]
+  gilbert_mixer: [VDD, VDDL, GND, RFP, RFN, LOP, LON, IFP, IFN, IBIAS, SA, SB]
