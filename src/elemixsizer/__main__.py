@@ -6,7 +6,7 @@ from .errors import InputError, staged_outputs
 
 
 def emit(arguments):
-    from .emit import klayout, magic, xschem
+    from .emit import benches, klayout, magic, xschem
     from .emit.header import generator_note
     from .sizes import load_sizes
 
@@ -15,6 +15,7 @@ def emit(arguments):
     views = xschem.schematic_views(sizes, note)
     views["devices.tcl"] = magic.devices_tcl(sizes, note)
     views["place.py"] = klayout.place_py(sizes, note)
+    views.update(benches.bench_views(sizes, note))
     with staged_outputs() as write:
         for name, text in views.items():
             write(Path(arguments.out) / name, text)
@@ -33,7 +34,7 @@ def target(arguments):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="elemixsizer")
     commands = parser.add_subparsers(dest="command", required=True)
-    emit_parser = commands.add_parser("emit", help="write the schematic, symbol and layout scripts from sizes")
+    emit_parser = commands.add_parser("emit", help="write the schematics, symbols, testbenches and layout scripts from sizes")
     emit_parser.add_argument("sizes")
     emit_parser.add_argument("--out", default="build/views", help="folder of the views (default build/views)")
     emit_parser.set_defaults(run=emit)

@@ -1,0 +1,179 @@
+import math
+import re
+
+from ..cells import BLOCK
+from .xschem import Sheet, symbol_text
+
+# The tones sit this far under the design's expected IIP3, so that IM3 stays clear of both the
+# numerical floor and compression. The designer tunes it against the slope of IM3.
+BACKOFF_DB = 30
+LEVEL_SPACING_DB = 10
+
+WINDOW_NS = 400
+DC_LO_PERIODS = 37
+STEPS_PER_LO_PERIOD = 48
+
+CONV_COLUMNS = ("v(ifp)-v(ifn)", "v(rfp)-v(rfn)", "v(emfp)-v(emfn)")
+DC_COLUMNS = ("vsupply#branch", "vload#branch", "v(sa)", "v(sb)", "v(ifp)", "v(ifn)")
+OPEN_PORTS = ("SA", "SB")
+
+TWO_PINS = {"p": (0, -30), "m": (0, 30)}
+COLUMN = 120
+
+# per-side amplitude of a sine whose available power from the 100 ohm differential source is DBM
+AMPLITUDE = "sqrt(8*2*rsrc_ohm*1e-3*pow(10, {dbm}/10))/2"
+
+
+def tone_levels(sizes):
+    """Upper and lower conv tone levels in dBm a tone."""
+    upper = math.floor(sizes.benches.expected_iip3_dbm - BACKOFF_DB + 0.5)
+    return upper, upper - LEVEL_SPACING_DB
+
+
+def settle_ns(sizes):
+    return sizes.benches.settle_taus * sizes.benches.slowest_tau_ns
+
+
+def net_of(port):
+    return "0" if port == "GND" else port.lower()
+
+
+def quoted(value):
+    escaped = re.sub(r'([\\{}"])', r"\\\1", value)
+    return f'"{escaped}"' if re.search(r"\s", value) else escaped
+
+
+def symbol_pins(sizes):
+    """Pin positions of the block's symbol, read from the symbol that emit writes."""
+    pins = {}
+    for line in symbol_text(sizes.ports[BLOCK], "").splitlines():
+        match = re.match(r"B 5 (\S+) (\S+) (\S+) (\S+) \{name=(\w+)", line)
+        if match:
+            left, top, right, bottom = map(float, match.groups()[:4])
+            pins[match.group(5)] = ((left + right) / 2, (top + bottom) / 2)
+    return pins
+
+
+class Bench(Sheet):
+    def __init__(self, sizes):
+        super().__init__()
+        self.column = 0
+        self.lines.append(f"C {{{BLOCK}.sym}} 0 0 0 0 {{name=xdut}}")
+        for port, (x, y) in symbol_pins(sizes).items():
+            self.label(round(x), round(y), net_of(port))
+            if port in OPEN_PORTS:
+                self.lines.append(f"C {{noconn.sym}} {round(x)} {round(y)} 0 0 {{name=nc_{port.lower()}}}")
+
+    def element(self, symbol, name, value, plus, minus, row):
+        x, y = self.column * COLUMN, 500 + 200 * row
+        properties = f"name={name} value={quoted(value)}"
+        if symbol == "vsource.sym":
+            properties += " savecurrent=false"
+        elif symbol in ("res.sym", "capa.sym"):
+            properties += " m=1"
+        self.place(symbol, x, y, properties, TWO_PINS, {"p": plus, "m": minus})
+
+    def next_column(self):
+        self.column += 1
+
+    def commands(self, text):
+        self.lines.append(f"C {{code_shown.sym}} 0 1500 0 0 {{name=commands only_toplevel=false "
+                          f"value={quoted(text)}}}")
+
+
+def supplies(bench, sizes):
+    bench.element("vsource.sym", "Vsupply", "{vdd}", "vdd", "0", 0)
+    bench.element("vsource.sym", "Vload", "0", "vdd", "vddl", 1)
+    bench.next_column()
+    bench.element("isource.sym", "Ibias", f"{sizes.bias.ibias_ua:g}u", "vdd", "ibias", 0)
+    bench.next_column()
+
+
+def lo_drive(bench, coupling):
+    for side, sign in (("p", ""), ("n", "-")):
+        bench.element("vsource.sym", f"Vlo{side}", f"sin(0 {{{sign}a_lo}} {{f_lo}})", f"lo_emf{side}", "0", 0)
+        bench.element("res.sym", f"Rlo{side}", "{rsrc_ohm}", f"lo_emf{side}", f"lo_c{side}", 1)
+        bench.element("capa.sym", f"Clo{side}", coupling, f"lo_c{side}", f"lo{side}", 2)
+        bench.next_column()
+
+
+def if_load(bench):
+    bench.element("res.sym", "Rload", "{rload_ohm}", "ifp", "ifn", 0)
+    bench.next_column()
+    for side in ("p", "n"):
+        bench.element("capa.sym", f"Cif{side}", "{cload_f}", f"if{side}", "0", 0)
+        bench.next_column()
+
+
+def control(cases, columns):
+    """One run a case, each linearized over the window and written to its data file."""
+    vectors = []
+    for column in columns:
+        vectors += [vector for vector in re.findall(r"v\(\w+\)|\w+#branch", column) if vector not in vectors]
+    lines = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
+    for index, (data, change) in enumerate(cases):
+        if index:
+            lines += [f"alterparam {change}", "reset"]
+        lines += ["run", f"linearize {' '.join(vectors)}", f"wrdata {data} {' '.join(columns)}"]
+    lines.append(".endc")
+    return lines
+
+
+def window(sizes, length):
+    """The transient, saved from the end of settling over a window of the given length."""
+    return [f".param t_step={{1/({STEPS_PER_LO_PERIOD}*f_lo)}} t_settle={settle_ns(sizes):g}n "
+            f"t_stop={{t_settle+{length}}}",
+            ".tran {t_step} {t_stop} {t_settle} {t_step}"]
+
+
+def conv_schematic(sizes, note):
+    upper, lower = tone_levels(sizes)
+    coupling = f"{sizes.benches.coupling_pf:g}p"
+    bench = Bench(sizes)
+    supplies(bench, sizes)
+    lo_drive(bench, coupling)
+
+    # two tones in series a side, equal and opposite on the n side
+    for side, sign in (("p", ""), ("n", "-")):
+        bench.element("vsource.sym", f"Vrf1{side}", f"sin(0 {{{sign}a_rf}} {{f_rf}})", f"rf_mid{side}", "0", 0)
+        bench.element("vsource.sym", f"Vrf2{side}", f"sin(0 {{{sign}a_rf}} {{f_rf2}})", f"emf{side}",
+                      f"rf_mid{side}", 1)
+        bench.element("res.sym", f"Rrf{side}", "{rsrc_ohm}", f"emf{side}", f"rf_c{side}", 2)
+        bench.element("capa.sym", f"Crf{side}", coupling, f"rf_c{side}", f"rf{side}", 3)
+        bench.next_column()
+    if_load(bench)
+
+    settings = [f".param tone_dbm={upper}",
+                f".param a_rf={{{AMPLITUDE.format(dbm='tone_dbm')}}}",
+                f".param a_lo={{{AMPLITUDE.format(dbm='lo_dbm')}}}",
+                ".param f_rf2={f_lo+1.5*f_if}"]
+    settings += window(sizes, f"{WINDOW_NS}n")
+    cases = [("conv_upper.txt", None), ("conv_lower.txt", f"tone_dbm={lower}")]
+    bench.commands("\n".join(settings + control(cases, CONV_COLUMNS)))
+    return bench.text(note)
+
+
+def dc_schematic(sizes, note):
+    coupling = f"{sizes.benches.coupling_pf:g}p"
+    bench = Bench(sizes)
+    supplies(bench, sizes)
+    lo_drive(bench, coupling)
+
+    # RF pins terminated as by an idle source
+    for side in ("p", "n"):
+        bench.element("res.sym", f"Rrf{side}", "{rsrc_ohm}", f"rf_c{side}", "0", 0)
+        bench.element("capa.sym", f"Crf{side}", coupling, f"rf_c{side}", f"rf{side}", 1)
+        bench.next_column()
+    if_load(bench)
+
+    settings = [".param lo_scale=1",
+                f".param a_lo={{lo_scale*{AMPLITUDE.format(dbm='lo_dbm')}}}"]
+    settings += window(sizes, f"{DC_LO_PERIODS}/f_lo")
+    cases = [("dc_on.txt", None), ("dc_off.txt", "lo_scale=0")]
+    bench.commands("\n".join(settings + control(cases, DC_COLUMNS)))
+    return bench.text(note)
+
+
+def bench_views(sizes, note):
+    """The conv and dc testbench schematics, by file name."""
+    return {"conv.sch": conv_schematic(sizes, note), "dc.sch": dc_schematic(sizes, note)}
