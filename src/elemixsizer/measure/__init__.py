@@ -1,0 +1,1 @@
+"""Post-processing of the conv and dc bench output, standard library only."""

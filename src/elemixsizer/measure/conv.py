@@ -1,0 +1,68 @@
+import math
+from dataclasses import dataclass
+from typing import Optional
+
+from .waveform import read_waveform
+
+OUTPUT = "v(ifp)-v(ifn)"
+PINS = "v(rfp)-v(rfn)"
+SOURCE = "v(emfp)-v(emfn)"
+
+
+def dbm(watts):
+    return 10 * math.log10(watts / 1e-3)
+
+
+def iip3_dbm(tone_dbm, fundamental, product):
+    return tone_dbm + 20 * math.log10(fundamental / product) / 2
+
+
+@dataclass(frozen=True)
+class Level:
+    gain_db: float
+    tone_dbm: float
+    iip3_dbm: float
+    cross_dbm: Optional[float]
+
+
+def read_level(path, plan, rsrc_ohm, cross=False):
+    waveform = read_waveform(path, [OUTPUT, PINS, SOURCE])
+    tones = plan.tones()
+
+    # whole periods
+    waveform.multiple_of(plan.period, "the tone plan's common period")
+    bins = {label: waveform.periods(frequency, label) for label, frequency in tones.items()}
+    fastest = max(bins, key=bins.get)
+    waveform.resolves(bins[fastest], fastest)
+
+    # bins
+    def tone(name, label):
+        return waveform.tone(name, bins[label], f"{tones[label] / 1e6:.6g} MHz")
+
+    output = tone(OUTPUT, "IF tone 1")
+    product = tone(OUTPUT, "the IM3 product 2 f2 - f1")
+    pins = tone(PINS, "RF tone 1")
+    source = tone(SOURCE, "RF tone 1")
+
+    # available power of one tone from the differential source of 2 rsrc_ohm
+    tone_dbm = dbm(source ** 2 / (8 * 2 * rsrc_ohm))
+    cross_dbm = iip3_dbm(tone_dbm, output, tone(OUTPUT, "the IM3 product 2 f1 - f2")) if cross else None
+    return Level(gain_db=20 * math.log10(output / pins), tone_dbm=tone_dbm, iip3_dbm=iip3_dbm(tone_dbm, output, product),
+                 cross_dbm=cross_dbm)
+
+
+def figures(folder, plan, rsrc_ohm):
+    upper = read_level(folder / "conv_upper.txt", plan, rsrc_ohm, cross=True)
+    lower = read_level(folder / "conv_lower.txt", plan, rsrc_ohm)
+    return [
+        ("gain_db", upper.gain_db),
+        ("gain_db", lower.gain_db),
+        ("iip3_dbm", min(upper.iip3_dbm, lower.iip3_dbm)),
+        ("iip3_upper_dbm", upper.iip3_dbm),
+        ("iip3_lower_dbm", lower.iip3_dbm),
+        ("iip3_spread_db", abs(upper.iip3_dbm - lower.iip3_dbm)),
+        ("gain_spread_db", abs(upper.gain_db - lower.gain_db)),
+        ("iip3_cross_dbm", upper.cross_dbm),
+        ("tone_upper_dbm", upper.tone_dbm),
+        ("tone_lower_dbm", lower.tone_dbm),
+    ]

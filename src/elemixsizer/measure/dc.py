@@ -1,0 +1,38 @@
+from .waveform import MeasureError, read_waveform
+
+SUPPLY = "vsupply#branch"
+LOAD = "vload#branch"
+NODES = ["v(sa)", "v(sb)", "v(ifp)", "v(ifn)"]
+
+
+def read_point(path, f_lo):
+    waveform = read_waveform(path, [SUPPLY, LOAD, *NODES])
+    periods = waveform.periods(f_lo, "the LO")
+    waveform.resolves(periods, "the LO")
+    mean = waveform.mean
+    return {
+        "idd_ma": -mean(SUPPLY) * 1e3,
+        "iq_ua": mean(LOAD) / 2 * 1e6,
+        "sa_v": mean("v(sa)"),
+        "sb_v": mean("v(sb)"),
+        "ifcm_v": (mean("v(ifp)") + mean("v(ifn)")) / 2,
+    }
+
+
+def figures(folder, f_lo):
+    running = read_point(folder / "dc_on.txt", f_lo)
+    still = read_point(folder / "dc_off.txt", f_lo)
+    if still["iq_ua"] == 0:
+        raise MeasureError(folder / "dc_off.txt", f"{LOAD} has a mean of exactly 0, so the quad current's change has no reference")
+    return [
+        ("idd_ma", running["idd_ma"]),
+        ("iq_on_ua", running["iq_ua"]),
+        ("sa_v", running["sa_v"]),
+        ("sb_v", running["sb_v"]),
+        ("ifcm_v", running["ifcm_v"]),
+        ("iq_off_ua", still["iq_ua"]),
+        ("sa_off_v", still["sa_v"]),
+        ("sb_off_v", still["sb_v"]),
+        ("ifcm_off_v", still["ifcm_v"]),
+        ("iq_change_pct", 100 * (running["iq_ua"] - still["iq_ua"]) / still["iq_ua"]),
+    ]

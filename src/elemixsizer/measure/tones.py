@@ -1,0 +1,45 @@
+from dataclasses import dataclass
+
+
+@dataclass(frozen=True)
+class TonePlan:
+    """Frequencies of the coherent two-tone test, in Hz, for a low-side LO."""
+
+    f_lo: float
+    f_rf: float
+    f_rf2: float
+    f_if: float
+    f1: float
+    f2: float
+    im3: float
+    im3_low: float
+
+    @property
+    def spacing(self):
+        return self.f_if / 2
+
+    @property
+    def period(self):
+        return 1 / self.spacing
+
+    def tones(self):
+        """Every tone that the window must hold whole periods of, by the name an error message gives it."""
+        return {
+            "RF tone 1": self.f_rf,
+            "RF tone 2": self.f_rf2,
+            "the LO": self.f_lo,
+            "IF tone 1": self.f1,
+            "IF tone 2": self.f2,
+            "the IM3 product 2 f2 - f1": self.im3,
+            "the IM3 product 2 f1 - f2": self.im3_low,
+        }
+
+
+def tone_plan(f_lo, f_rf):
+    if not 0 < f_lo < f_rf:
+        raise ValueError(f"the RF tone ({f_rf:g} Hz) must lie above the LO ({f_lo:g} Hz)")
+    f_if = f_rf - f_lo
+
+    # RF tone 2 sits 1.5 IF above the LO, so every IM3 bin is shared only with an even-order product
+    f1, f2 = f_if, 1.5 * f_if
+    return TonePlan(f_lo=f_lo, f_rf=f_rf, f_rf2=f_lo + f2, f_if=f_if, f1=f1, f2=f2, im3=2 * f2 - f1, im3_low=2 * f1 - f2)

@@ -1,0 +1,491 @@
+import math
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from conftest import ROOT
+from elemixsizer.measure.__main__ import main
+from elemixsizer.measure.tones import tone_plan
+from elemixsizer.measure.waveform import RESOLUTION, MeasureError, Waveform
+
+F_LO, F_RF, RSRC_OHM = 1.845e9, 1.85e9, 50.0
+PLAN = tone_plan(F_LO, F_RF)
+START = 100e-9
+STEPS_PER_LO = 48
+CONDITIONS = {"SIGNOFF_F_LO": "1845000000.0", "SIGNOFF_F_RF": "1850000000.0", "SIGNOFF_RSRC_OHM": "50"}
+
+DC_COLUMNS = ["vsupply#branch", "vload#branch", "v(sa)", "v(sb)", "v(ifp)", "v(ifn)"]
+CONV_NAMES = ["gain_db", "gain_db", "iip3_dbm", "iip3_upper_dbm", "iip3_lower_dbm", "iip3_spread_db", "gain_spread_db",
+              "iip3_cross_dbm", "tone_upper_dbm", "tone_lower_dbm"]
+DC_NAMES = ["idd_ma", "iq_on_ua", "sa_v", "sb_v", "ifcm_v", "iq_off_ua", "sa_off_v", "sb_off_v", "ifcm_off_v", "iq_change_pct"]
+
+# signoff's reading of a figure line
+FIGURE = re.compile(r"([A-Za-z_]\w*) = ([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)")
+
+# pins see 0.87 of the EMF, so a swap of the two moves gain and IIP3 by 1.2 dB
+PIN_SHARE = 0.87
+TOLERANCE_DB = 0.1
+
+
+# synthetic wrdata files
+
+def grid(window, steps_per_lo=STEPS_PER_LO):
+    intervals = round(window * F_LO) * steps_per_lo
+    step = window / intervals
+    return [index * step for index in range(intervals + 1)]
+
+
+def signal(offsets, offset=0.0, tones=()):
+    """A DC value plus cosines given as (amplitude, frequency, phase), at offsets from the window start."""
+    return [offset + sum(amplitude * math.cos(2 * math.pi * frequency * at + phase) for amplitude, frequency, phase in tones)
+            for at in offsets]
+
+
+def write_wrdata(path, offsets, columns):
+    """Writes columns as ngspice wrdata does with wr_singlescale and wr_vecnames (9 significant digits)."""
+    names = ["time", *columns]
+    lines = [" " + "".join(f"{name:<16}" for name in names)]
+    for index, at in enumerate(offsets):
+        lines.append("".join(f"{value: .8e} " for value in [START + at, *(column[index] for column in columns.values())]))
+    path.write_text("\n".join(lines) + "\n")
+
+
+def emf_amplitude(tone_dbm):
+    """Differential EMF amplitude of a tone of given available power from the 2 rsrc_ohm source."""
+    return math.sqrt(8 * 2 * RSRC_OHM * 1e-3 * 10 ** (tone_dbm / 10))
+
+
+def write_level(path, tone_dbm, gain_db, iip3_dbm, cross_dbm, harmonic=0.0, window=None, steps_per_lo=STEPS_PER_LO):
+    """One conv level whose IF tones give the gain and IIP3 figures asked for, with LO leakage and offsets."""
+    emf = emf_amplitude(tone_dbm)
+    pins = PIN_SHARE * emf
+    output = pins * 10 ** (gain_db / 20)
+    # the IM3 product falls 2 dB for each dB that the IIP3 lies above the tone
+    product = output / 10 ** ((iip3_dbm - tone_dbm) / 10)
+    product_low = output / 10 ** ((cross_dbm - tone_dbm) / 10)
+    offsets = grid(window or PLAN.period, steps_per_lo)
+    tones_if = [(output, PLAN.f1, 0.3), (0.97 * output, PLAN.f2, 1.1), (product, PLAN.im3, -0.7),
+                (product_low, PLAN.im3_low, 2.0), (2e-3, PLAN.f_lo, 0.5)]
+    if harmonic:
+        tones_if.append((harmonic, 3 * PLAN.f1, 0.9))
+    columns = {
+        "v(ifp)-v(ifn)": signal(offsets, -1.2e-3, tones_if),
+        "v(rfp)-v(rfn)": signal(offsets, 0.0, [(pins, PLAN.f_rf, 0.2), (pins, PLAN.f_rf2, -1.3), (1e-4, PLAN.f_lo, 0.4)]),
+        "v(emfp)-v(emfn)": signal(offsets, 0.0, [(emf, PLAN.f_rf, 0.2), (emf, PLAN.f_rf2, -1.3)]),
+    }
+    write_wrdata(path, offsets, columns)
+
+
+def write_pair(folder, upper, lower, **options):
+    """upper and lower are (tone_dbm, gain_db, iip3_dbm, cross_dbm)."""
+    write_level(folder / "conv_upper.txt", *upper, **options)
+    write_level(folder / "conv_lower.txt", *lower, **options)
+    return folder
+
+
+UPPER = (-30.0, 17.4, -8.2, -9.1)
+LOWER = (-40.0, 17.35, -8.6, -9.5)
+
+
+def write_dc(path, supply_ma, load_ua, nodes, periods=37, steps_per_lo=STEPS_PER_LO):
+    """A dc file whose whole-period means are the given values, under ripple at f_lo and 2 f_lo."""
+    offsets = grid(periods / F_LO, steps_per_lo)
+    ripple = [(0.3, F_LO, 0.4), (0.1, 2 * F_LO, 1.7)]
+
+    def column(value):
+        return signal(offsets, value, [(abs(value) * scale + 1e-3, frequency, phase) for scale, frequency, phase in ripple])
+
+    columns = {"vsupply#branch": column(-supply_ma * 1e-3), "vload#branch": column(load_ua * 1e-6)}
+    columns.update({name: column(value) for name, value in zip(DC_COLUMNS[2:], nodes)})
+    write_wrdata(path, offsets, columns)
+
+
+ON_NODES = (0.52, 0.53, 1.01, 0.99)
+OFF_NODES = (0.41, 0.40, 1.05, 1.06)
+
+
+def write_dc_pair(folder, iq_on_ua=280.0, iq_off_ua=250.0):
+    write_dc(folder / "dc_on.txt", 3.2, 2 * iq_on_ua, ON_NODES)
+    write_dc(folder / "dc_off.txt", 3.1, 2 * iq_off_ua, OFF_NODES)
+    return folder
+
+
+# running the command
+
+def measured(bench, folder, capsys, environment=CONDITIONS):
+    code = main([bench, "--dir", str(folder)], dict(environment))
+    captured = capsys.readouterr()
+    assert (code, captured.err) == (0, "")
+    found = [FIGURE.fullmatch(line) for line in captured.out.splitlines()]
+    assert all(found), captured.out
+    return [(match[1], float(match[2])) for match in found]
+
+
+def by_name(figures):
+    """The figures by name, where gain_db keeps its last value, the lower level's."""
+    return {name: value for name, value in figures}
+
+
+def command(bench, folder, environment=None, *extra):
+    """Runs the command line as signoff's post script does, under the system python3."""
+    python = shutil.which("python3")
+    if not python:
+        pytest.fail("needs python3 on PATH")
+    settings = {name: value for name, value in os.environ.items() if not name.startswith("SIGNOFF_")}
+    settings.update(CONDITIONS if environment is None else environment, PYTHONPATH=str(ROOT / "src"))
+    if folder is not None:
+        settings["SIGNOFF_DIR"] = str(folder)
+    return subprocess.run([python, "-m", "elemixsizer.measure", bench, *extra], cwd=ROOT, env=settings,
+                          capture_output=True, text=True, timeout=60)
+
+
+@pytest.fixture(scope="module")
+def conv_folder(tmp_path_factory):
+    return write_pair(tmp_path_factory.mktemp("conv"), UPPER, LOWER)
+
+
+@pytest.fixture(scope="module")
+def dc_folder(tmp_path_factory):
+    return write_dc_pair(tmp_path_factory.mktemp("dc"))
+
+
+# conv hand check
+
+def expected_iip3(tone_dbm, output, product):
+    return tone_dbm + (20 * math.log10(output / product)) / 2
+
+
+@pytest.mark.parametrize("harmonic", [0.0, 5e-3], ids=["plain", "with HD3 at 15 MHz"])
+def test_conv_reads_known_tones(tmp_path, capsys, harmonic):
+    tone_dbm, gain_db = -32.0, 17.6
+    emf = emf_amplitude(tone_dbm)
+    output = PIN_SHARE * emf * 10 ** (gain_db / 20)
+    product, product_low = output * 10 ** -2.2, output * 10 ** -2.3
+    iip3, cross = expected_iip3(tone_dbm, output, product), expected_iip3(tone_dbm, output, product_low)
+    level = (tone_dbm, gain_db, iip3, cross)
+    write_pair(tmp_path, level, level, harmonic=harmonic)
+    figures = by_name(measured("conv", tmp_path, capsys))
+
+    # closed forms, worked by hand: -32 dBm is 22.5 mV of EMF behind 100 ohm, IM3 44 dB down gives 22 dB more
+    assert emf == pytest.approx(0.022467, rel=1e-4)
+    assert iip3 == pytest.approx(-10.0, abs=1e-9) and cross == pytest.approx(-9.0, abs=1e-9)
+    assert figures["gain_db"] == pytest.approx(gain_db, abs=TOLERANCE_DB)
+    assert figures["tone_upper_dbm"] == pytest.approx(tone_dbm, abs=TOLERANCE_DB)
+    assert figures["iip3_dbm"] == pytest.approx(-10.0, abs=TOLERANCE_DB)
+    assert figures["iip3_cross_dbm"] == pytest.approx(-9.0, abs=TOLERANCE_DB)
+
+    # exact bins read far tighter than the hand-check tolerance
+    assert figures["gain_db"] == pytest.approx(gain_db, abs=1e-4)
+    assert figures["iip3_dbm"] == pytest.approx(-10.0, abs=1e-4)
+
+
+def test_hd3_leaves_the_10_mhz_reading_alone(tmp_path, conv_folder, capsys):
+    write_pair(tmp_path, UPPER, LOWER, harmonic=20e-3)
+    plain = measured("conv", conv_folder, capsys)
+    with_hd3 = measured("conv", tmp_path, capsys)
+    assert [name for name, _ in with_hd3] == [name for name, _ in plain]
+    for (name, value), (_, reference) in zip(with_hd3, plain):
+        assert value == pytest.approx(reference, abs=1e-4), name
+
+
+def test_conv_prints_its_figures_in_order(conv_folder, capsys):
+    figures = measured("conv", conv_folder, capsys)
+    assert [name for name, _ in figures] == CONV_NAMES
+    assert [value for name, value in figures if name == "gain_db"] == pytest.approx([UPPER[1], LOWER[1]], abs=1e-4)
+
+
+# worst level and spreads
+
+@pytest.mark.parametrize("upper_iip3, lower_iip3", [(-8.0, -9.3), (-9.3, -8.0)], ids=["lower level worse", "upper level worse"])
+def test_lower_iip3_of_the_two_levels(tmp_path, capsys, upper_iip3, lower_iip3):
+    write_pair(tmp_path, (-30.0, 17.0, upper_iip3, -9.0), (-40.0, 17.0, lower_iip3, -9.0))
+    figures = by_name(measured("conv", tmp_path, capsys))
+    assert figures["iip3_dbm"] == pytest.approx(-9.3, abs=1e-3)
+    assert figures["iip3_upper_dbm"] == pytest.approx(upper_iip3, abs=1e-3)
+    assert figures["iip3_lower_dbm"] == pytest.approx(lower_iip3, abs=1e-3)
+    assert figures["iip3_spread_db"] == pytest.approx(1.3, abs=1e-3)
+
+
+@pytest.mark.parametrize("flip", [False, True], ids=["upper higher", "lower higher"])
+def test_spreads_just_past_their_limits(tmp_path, capsys, flip):
+    upper, lower = (-30.0, 17.0, -8.0, -9.0), (-40.0, 17.11, -8.51, -9.0)
+    if flip:
+        upper, lower = (-30.0, 17.11, -8.51, -9.0), (-40.0, 17.0, -8.0, -9.0)
+    write_pair(tmp_path, upper, lower)
+    figures = by_name(measured("conv", tmp_path, capsys))
+    assert figures["iip3_spread_db"] == pytest.approx(0.51, abs=0.005)
+    assert figures["gain_spread_db"] == pytest.approx(0.11, abs=0.005)
+    assert figures["iip3_dbm"] == pytest.approx(-8.51, abs=0.005)
+
+
+def test_window_of_two_common_periods(tmp_path, capsys):
+    write_pair(tmp_path, UPPER, LOWER, window=2 * PLAN.period, steps_per_lo=8)
+    figures = by_name(measured("conv", tmp_path, capsys))
+    assert figures["iip3_upper_dbm"] == pytest.approx(UPPER[2], abs=1e-4)
+    assert figures["iip3_cross_dbm"] == pytest.approx(UPPER[3], abs=1e-4)
+
+
+def stretch_times(factor):
+    """Scales every time from the window start, so the grid stays uniform and the window grows."""
+    def edit(lines):
+        rows = [line.split() for line in lines[1:]]
+        start = float(rows[0][0])
+        return [lines[0]] + [" ".join([f"{start + (float(row[0]) - start) * factor:.8e}", *row[1:]]) for row in rows]
+    return edit
+
+
+@pytest.mark.parametrize("steps, accepted", [(0.005, True), (0.02, False)])
+def test_whole_window_tolerance(tmp_path, conv_folder, capsys, steps, accepted):
+    shutil.copytree(conv_folder, tmp_path / "run")
+    intervals = round(PLAN.period * F_LO) * STEPS_PER_LO
+    rewrite(tmp_path / "run/conv_upper.txt", stretch_times(1 + steps / intervals))
+    assert main(["conv", "--dir", str(tmp_path / "run")], dict(CONDITIONS)) == (0 if accepted else 1)
+    assert ("not a whole multiple" in capsys.readouterr().err) != accepted
+
+
+@pytest.mark.parametrize("steps, accepted", [(0.005, True), (0.02, False)])
+def test_uniform_grid_tolerance(tmp_path, dc_folder, capsys, steps, accepted):
+    shutil.copytree(dc_folder, tmp_path / "run")
+    rewrite(tmp_path / "run/dc_off.txt", shift_time(500, steps))
+    assert main(["dc", "--dir", str(tmp_path / "run")], dict(CONDITIONS)) == (0 if accepted else 1)
+    assert ("off the uniform grid" in capsys.readouterr().err) != accepted
+
+
+def test_coarsest_grid_that_resolves_every_tone(tmp_path, capsys):
+    # three points a LO period are the fewest above two a period of RF tone 2
+    write_pair(tmp_path, UPPER, LOWER, steps_per_lo=3)
+    figures = measured("conv", tmp_path, capsys)
+    assert [value for name, value in figures if name == "gain_db"] == pytest.approx([UPPER[1], LOWER[1]], abs=1e-4)
+    assert by_name(figures)["iip3_dbm"] == pytest.approx(LOWER[2], abs=1e-4)
+
+
+@pytest.mark.parametrize("share, accepted", [(3 * RESOLUTION, True), (RESOLUTION / 3, False)])
+def test_tone_under_the_printed_resolution(share, accepted):
+    count = 64
+    time = [index * 1e-9 for index in range(count + 1)]
+    column = [math.cos(2 * math.pi * 3 * index / count) + share * math.cos(2 * math.pi * 5 * index / count)
+              for index in range(count + 1)]
+    waveform = Waveform(Path("case.txt"), time, {"v(out)": column})
+    if accepted:
+        assert waveform.tone("v(out)", 5, "5 MHz") == pytest.approx(share, rel=1e-3)
+    else:
+        with pytest.raises(MeasureError, match="no tone at 5 MHz"):
+            waveform.tone("v(out)", 5, "5 MHz")
+
+
+# refused inputs, each through the command line
+
+def rewrite(path, edit):
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(edit(lines)) + "\n")
+
+
+def replace_word(row, column, word):
+    def edit(lines):
+        words = lines[row].split()
+        words[column] = word
+        lines[row] = " ".join(words)
+        return lines
+    return edit
+
+
+def shift_time(row, steps):
+    def edit(lines):
+        words = lines[row].split()
+        step = float(lines[2].split()[0]) - float(lines[1].split()[0])
+        words[0] = f"{float(words[0]) + steps * step:.8e}"
+        lines[row] = " ".join(words)
+        return lines
+    return edit
+
+
+def coarse_conv(folder):
+    write_level(folder / "conv_upper.txt", *UPPER, steps_per_lo=2)
+
+
+def without_im3(folder):
+    write_level(folder / "conv_upper.txt", *UPPER[:2], math.inf, UPPER[3])
+
+
+def zero_column(column):
+    def edit(lines):
+        return [lines[0]] + [" ".join(word if index != column else "0.0" for index, word in enumerate(line.split()))
+                             for line in lines[1:]]
+    return edit
+
+
+# name: (bench, file that the line must name, change to a good folder, environment)
+REFUSED = {
+    "window one step short": ("conv", "conv_upper.txt", ("conv_upper.txt", lambda lines: lines[:-1]), None),
+    "window truncated to half": ("conv", "conv_lower.txt", ("conv_lower.txt", lambda lines: lines[:len(lines) // 2 + 1]), None),
+    "missing file": ("conv", "conv_lower.txt", ("conv_lower.txt", None), None),
+    "NaN": ("conv", "conv_upper.txt", ("conv_upper.txt", replace_word(900, 1, "nan")), None),
+    "-inf": ("conv", "conv_upper.txt", ("conv_upper.txt", replace_word(900, 2, "-inf")), None),
+    "overflow": ("conv", "conv_upper.txt", ("conv_upper.txt", replace_word(900, 2, "1e999")), None),
+    "garbled word": ("conv", "conv_lower.txt", ("conv_lower.txt", replace_word(77, 3, "2.5e-0x")), None),
+    "field missing": ("conv", "conv_upper.txt", ("conv_upper.txt", lambda lines: lines[:5] + [lines[5].rsplit(None, 1)[0]] + lines[6:]), None),
+    "field added": ("conv", "conv_upper.txt", ("conv_upper.txt", lambda lines: lines[:5] + [lines[5] + " 1.0"] + lines[6:]), None),
+    "second block": ("conv", "conv_upper.txt", ("conv_upper.txt", lambda lines: lines + [""] + lines), None),
+    "missing column": ("conv", "conv_upper.txt", ("conv_upper.txt", lambda lines: [lines[0].replace("v(emfp)-v(emfn)", "v(emfp)        ")] + lines[1:]), None),
+    "no header": ("conv", "conv_upper.txt", ("conv_upper.txt", lambda lines: lines[1:]), None),
+    "header only": ("conv", "conv_upper.txt", ("conv_upper.txt", lambda lines: lines[:1]), None),
+    "non-uniform grid": ("conv", "conv_upper.txt", ("conv_upper.txt", shift_time(1000, 0.05)), None),
+    "too few points": ("conv", "conv_upper.txt", ("", coarse_conv), None),
+    "no EMF tone": ("conv", "conv_lower.txt", ("conv_lower.txt", zero_column(3)), None),
+    "no IM3 product": ("conv", "conv_upper.txt", ("", without_im3), None),
+    "IF off the tone plan's grid": ("conv", "conv_upper.txt", None, dict(CONDITIONS, SIGNOFF_F_LO="1.8451e9")),
+    "LO off the tone plan's grid": ("conv", "conv_upper.txt", None, dict(CONDITIONS, SIGNOFF_F_LO="1.8451e9", SIGNOFF_F_RF="1.8551e9")),
+    "RF below the LO": ("conv", "SIGNOFF_F_RF", None, dict(CONDITIONS, SIGNOFF_F_RF="1.84e9")),
+    "missing SIGNOFF_F_LO": ("conv", "SIGNOFF_F_LO", None, {name: value for name, value in CONDITIONS.items() if name != "SIGNOFF_F_LO"}),
+    "missing SIGNOFF_RSRC_OHM": ("conv", "SIGNOFF_RSRC_OHM", None, {name: value for name, value in CONDITIONS.items() if name != "SIGNOFF_RSRC_OHM"}),
+    "non-numeric SIGNOFF_F_RF": ("conv", "SIGNOFF_F_RF", None, dict(CONDITIONS, SIGNOFF_F_RF="1.85GHz")),
+    "zero SIGNOFF_RSRC_OHM": ("conv", "SIGNOFF_RSRC_OHM", None, dict(CONDITIONS, SIGNOFF_RSRC_OHM="0")),
+    "dc window one step short": ("dc", "dc_on.txt", ("dc_on.txt", lambda lines: lines[:-1]), None),
+    "dc missing file": ("dc", "dc_off.txt", ("dc_off.txt", None), None),
+    "dc missing column": ("dc", "dc_off.txt", ("dc_off.txt", lambda lines: [lines[0].replace("vload#branch", "vdd#branch  ")] + lines[1:]), None),
+    "dc NaN": ("dc", "dc_on.txt", ("dc_on.txt", replace_word(300, 4, "NaN")), None),
+    "dc garbled word": ("dc", "dc_off.txt", ("dc_off.txt", replace_word(300, 2, "0.3.1")), None),
+    "dc non-uniform grid": ("dc", "dc_on.txt", ("dc_on.txt", shift_time(200, -0.05)), None),
+    "dc missing SIGNOFF_F_LO": ("dc", "SIGNOFF_F_LO", None, {}),
+}
+
+
+@pytest.mark.parametrize("case", REFUSED)
+def test_refused_input_prints_one_line_and_no_figure(tmp_path, conv_folder, dc_folder, case):
+    bench, named, change, environment = REFUSED[case]
+    folder = tmp_path / "run"
+    shutil.copytree(conv_folder if bench == "conv" else dc_folder, folder)
+    if change:
+        name, edit = change
+        if edit is None:
+            (folder / name).unlink()
+        elif name:
+            rewrite(folder / name, edit)
+        else:
+            edit(folder)
+    done = command(bench, folder, environment)
+    lines = done.stderr.strip().splitlines()
+    assert (done.returncode, done.stdout) == (1, ""), done.stderr
+    assert len(lines) == 1 and named in lines[0], done.stderr
+
+
+def test_refused_run_folder(tmp_path):
+    done = command("conv", None)
+    assert (done.returncode, done.stdout) == (1, "")
+    assert done.stderr.strip().splitlines() == ["measure: SIGNOFF_DIR: not set and no --dir given"]
+    done = command("dc", None, None, "--dir", str(tmp_path / "absent"))
+    assert (done.returncode, done.stdout, len(done.stderr.splitlines())) == (1, "", 1)
+    assert "absent" in done.stderr
+
+
+def test_command_line_prints_only_figures(conv_folder, dc_folder):
+    for bench, folder, names in ("conv", conv_folder, CONV_NAMES), ("dc", dc_folder, DC_NAMES):
+        done = command(bench, folder)
+        assert (done.returncode, done.stderr) == (0, "")
+        found = [FIGURE.fullmatch(line) for line in done.stdout.splitlines()]
+        assert all(found) and [match[1] for match in found] == names, done.stdout
+
+
+def test_dir_option_wins_over_signoff_dir(conv_folder, tmp_path):
+    done = command("conv", tmp_path, None, "--dir", str(conv_folder))
+    assert done.returncode == 0 and done.stdout.count("gain_db = ") == 2
+
+
+def test_only_the_standard_library(conv_folder):
+    """signoff runs the post script under the system python3, which has neither pydantic nor yaml."""
+    probe = ("import sys, runpy; sys.argv = ['measure', 'conv']; code = 0; before = set(sys.modules)\n"
+             "try:\n    runpy.run_module('elemixsizer.measure', run_name='__main__')\n"
+             "except SystemExit as done:\n    code = done.code\n"
+             "loaded = {name.split('.')[0] for name in set(sys.modules) - before}\n"
+             "outside = sorted(loaded - set(sys.stdlib_module_names) - {'elemixsizer'})\n"
+             "print('outside =', len(outside), outside, file=sys.stderr); sys.exit(code)")
+    python = shutil.which("python3")
+    settings = dict(CONDITIONS, PATH=os.environ["PATH"], PYTHONPATH=str(ROOT / "src"), SIGNOFF_DIR=str(conv_folder))
+    done = subprocess.run([python, "-c", probe], cwd=ROOT, env=settings, capture_output=True, text=True, timeout=60)
+    assert done.returncode == 0, done.stderr
+    assert done.stderr.strip() == "outside = 0 []"
+
+
+# dc
+
+def test_dc_means_over_whole_lo_periods(dc_folder, capsys):
+    figures = measured("dc", dc_folder, capsys)
+    assert [name for name, _ in figures] == DC_NAMES
+    figures = by_name(figures)
+
+    # the file holds -3.2 mA on the supply, 560 uA on the load, under ripple of a third of those
+    assert figures["idd_ma"] == pytest.approx(3.2, rel=1e-6)
+    assert figures["iq_on_ua"] == pytest.approx(280.0, rel=1e-6)
+    assert figures["iq_off_ua"] == pytest.approx(250.0, rel=1e-6)
+    assert (figures["sa_v"], figures["sb_v"]) == pytest.approx(ON_NODES[:2], abs=1e-7)
+    assert (figures["sa_off_v"], figures["sb_off_v"]) == pytest.approx(OFF_NODES[:2], abs=1e-7)
+    assert figures["ifcm_v"] == pytest.approx(1.0, abs=1e-7)
+    assert figures["ifcm_off_v"] == pytest.approx(1.055, abs=1e-7)
+    assert figures["iq_change_pct"] == pytest.approx(12.0, rel=1e-5)
+
+
+@pytest.mark.parametrize("iq_on_ua, iq_off_ua, change_pct", [(180.0, 240.0, -25.0), (240.0, 180.0, 33.3333)])
+def test_dc_quad_current_change(tmp_path, capsys, iq_on_ua, iq_off_ua, change_pct):
+    figures = by_name(measured("dc", write_dc_pair(tmp_path, iq_on_ua, iq_off_ua), capsys))
+    assert (figures["iq_on_ua"], figures["iq_off_ua"]) == pytest.approx((iq_on_ua, iq_off_ua), rel=1e-6)
+    assert figures["iq_change_pct"] == pytest.approx(change_pct, rel=1e-5)
+
+
+def test_dc_refuses_a_quad_without_current(tmp_path, capsys):
+    write_dc_pair(tmp_path, 280.0, 0.0)
+    rewrite(tmp_path / "dc_off.txt", zero_column(2))
+    assert main(["dc", "--dir", str(tmp_path)], dict(CONDITIONS)) == 1
+    captured = capsys.readouterr()
+    assert captured.out == "" and "dc_off.txt" in captured.err
+
+
+# tone plan
+
+def product_name(a, b):
+    """The IF product of a RF1 + b RF2 - (a + b) LO, written in the IF tones, such as 2 f2 - f1."""
+    terms = sorted(((coefficient, tone) for coefficient, tone in ((b, "f2"), (a, "f1")) if coefficient),
+                   key=lambda term: term[0] < 0)
+    text = ""
+    for coefficient, tone in terms:
+        size = f"{abs(coefficient)} " if abs(coefficient) > 1 else ""
+        text += f" {'-' if coefficient < 0 else '+'} {size}{tone}"
+    return text[3:] if text.startswith(" + ") else text.strip()
+
+
+def products_in_bin(plan, frequency):
+    """Products a RF1 + b RF2 + c LO with |a| + |b| <= 3 and c = -(a + b) that fold onto a bin, with their order.
+
+    A product and its negative fold onto the same bin, so only the one at positive frequency is kept."""
+    found = {}
+    for a in range(-3, 4):
+        for b in range(-3, 4):
+            if not 0 < abs(a) + abs(b) <= 3:
+                continue
+            landing = a * plan.f_rf + b * plan.f_rf2 - (a + b) * plan.f_lo
+            if landing > 0 and abs(landing - frequency) < plan.spacing / 1000:
+                found[product_name(a, b)] = abs(a) + abs(b)
+    return found
+
+
+def test_tone_plan():
+    assert (PLAN.f_if, PLAN.f_rf2, PLAN.f1, PLAN.f2, PLAN.im3, PLAN.im3_low) == pytest.approx(
+        (5e6, 1.8525e9, 5e6, 7.5e6, 10e6, 2.5e6), rel=1e-12)
+    assert PLAN.period == pytest.approx(400e-9, rel=1e-12)
+    for label, frequency in PLAN.tones().items():
+        assert frequency * PLAN.period == pytest.approx(round(frequency * PLAN.period), abs=1e-6), label
+    with pytest.raises(ValueError):
+        tone_plan(F_RF, F_LO)
+
+
+def test_im3_bins_hold_no_other_odd_order_product():
+    # 10 MHz also holds the second harmonic of f1, and 2.5 MHz the difference f2 - f1, both of even order
+    assert products_in_bin(PLAN, PLAN.im3) == {"2 f2 - f1": 3, "2 f1": 2}
+    assert products_in_bin(PLAN, PLAN.im3_low) == {"2 f1 - f2": 3, "f2 - f1": 2}
+
+    # fundamentals alone in theirs
+    assert products_in_bin(PLAN, PLAN.f1) == {"f1": 1}
+    assert products_in_bin(PLAN, PLAN.f2) == {"f2": 1}
