@@ -24,16 +24,18 @@ Findings of the first review
        devices are renumbered, so supply_current fails at every corner.
      - Benches run by signoff probe only ports and nets labelled in the top cell. Saturation
        margins come from schematic runs.
-     - Not built yet. The dc bench is the next issue, with a test that no signoff bench holds
-       ``@m``. The rows ``gilbert_mixer:spec:*`` stay open until then.
+     - ``tests/test_benches.py`` holds every deck that ``signoff/gilbert_mixer.toml`` names
+       free of ``@`` probes. The dc run on the extracted netlist waits for the layout of the
+       whole mixer, and the rows ``gilbert_mixer:spec:*`` stay open until then.
    * - D2
      - high
      - With IF tones at 5 and 10 MHz the 15 MHz product also holds third-order terms of one
        tone and of the LO, so IIP3 can read up to 1.8 dB high.
      - Tones at 5 and 7.5 MHz IF, a 400 ns window and IM3 read at 10 MHz, with the
        2.5 MHz product printed as a cross-check.
-     - Not built yet. The conv bench and its post-processing test (a synthetic waveform with
-       an HD3 term) come with step 5.
+     - ``tests/test_measure.py`` reads a synthetic waveform with an HD3 term, and
+       ``tests/test_benches.py`` runs the conv deck through signoff on an ideal cubic block
+       against the closed-form IIP3. The slope check at tt waits for the re-sized design.
    * - D3
      - high
      - The pelgrom_power fault is missed when the patched code is not what runs, or ends

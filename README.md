@@ -25,9 +25,10 @@ in the project, which every target uses. Every make target runs the tool from th
 tree (`PYTHONPATH=src .venv/bin/python -m elemixsizer`). `make views`, `make layout` and
 `make signoff` run the steps of `make run` one at a time. The views are written into
 `build/views`, where the sign-off compares them with the committed ones in
-`design/gilbert_mixer/`. After a change of the sizes or of a writer, `make update-views`
-copies the views just built over the committed ones. `make timing` times one LO-on
-transient of the core on the schematic and on the extracted netlist
+`design/gilbert_mixer/`. The conv and dc testbenches are written and netlisted with them, and
+their committed copies are in `benches/mixer/`. After a change of the sizes or of a writer,
+`make update-views` copies the views just built over the committed ones. `make timing` times
+one LO-on transient of the core on the schematic and on the extracted netlist
 (`reports/timing.md`).
 
 Two variables of the environment name the tools' own places, and every target that needs
