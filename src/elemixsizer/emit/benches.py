@@ -107,6 +107,9 @@ def if_load(bench):
 
 def control(cases, columns):
     """One run a case, each linearized over the window and written to its data file."""
+    # linearize puts its grid at t_settle + k t_step up to t_stop and interpolates linearly. The
+    # simulator's own points sit a fixed part of a step off that grid (0.28 in our runs), which
+    # reads a 1.85 GHz tone about 0.2 % (0.015 dB) low and leaves the IF bins alone.
     vectors = []
     for column in columns:
         vectors += [vector for vector in re.findall(r"v\(\w+\)|\w+#branch", column) if vector not in vectors]
