@@ -38,8 +38,10 @@ def test_devices_script_draws_every_unit(scripts, sizes):
     assert "gds write build/devices/$name.gds" in text
     for name in [*sizes.devices_of("gilbert_core"), *(f"dummy_{group}" for group in sizes.placement)]:
         assert re.search(rf"^    {name} sky130::sky130_fd_pr__(n|p)fet_01v8_lvt \{{w ", text, re.M), name
-    assert re.search(r"^    M1 \S+ \{w 8 l 0.35 nf 10 ", text, re.M)
-    assert re.search(r"^    dummy_bleed sky130::sky130_fd_pr__pfet_01v8_lvt \{w 9 l 0.5 nf 1 ", text, re.M)
+    pair = sizes.transistors["M1"]
+    assert re.search(rf"^    M1 \S+ \{{w {pair.w:g} l {pair.l:g} nf {pair.nf} ", text, re.M)
+    bleeder = sizes.transistors["M7"]
+    assert re.search(rf"^    dummy_bleed sky130::sky130_fd_pr__pfet_01v8_lvt \{{w {bleeder.w:g} l {bleeder.l:g} nf 1 ", text, re.M)
 
 
 def test_row_orders(scripts, sizes):

@@ -3,7 +3,7 @@
 * Each RF pin sees rin to ground, so the pins take a known share of the source EMF.
 * The other pins have resistors to ground only to give every node a DC path.
 .subckt gilbert_mixer VDD VDDL GND RFP RFN LOP LON IFP IFN IBIAS SA SB
-.param a1=4 a3=-64 rin=200
+.param a1=4 a3=-16 rin=200
 rinp RFP GND {rin}
 rinn RFN GND {rin}
 bstage Y GND v = {a1}*v(RFP,RFN) + {a3}*v(RFP,RFN)*v(RFP,RFN)*v(RFP,RFN)

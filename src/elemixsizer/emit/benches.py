@@ -6,7 +6,7 @@ from .xschem import Sheet, symbol_text
 
 # The tones sit this far under the design's expected IIP3, so that IM3 stays clear of both the
 # numerical floor and compression. The designer tunes it against the slope of IM3.
-BACKOFF_DB = 30
+BACKOFF_DB = 25
 LEVEL_SPACING_DB = 10
 
 WINDOW_NS = 400
