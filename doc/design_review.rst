@@ -35,7 +35,9 @@ Findings of the first review
        2.5 MHz product printed as a cross-check.
      - ``tests/test_measure.py`` reads a synthetic waveform with an HD3 term, and
        ``tests/test_benches.py`` runs the conv deck through signoff on an ideal cubic block
-       against the closed-form IIP3. The slope check at tt waits for the re-sized design.
+       against the closed-form IIP3. The slope check is the iip3_spread row of our own, which
+       holds the two conv levels within 0.5 dB at every corner (0.15 dB at most on the
+       schematic, ``signoff run signoff/gilbert_mixer.toml``).
    * - D3
      - high
      - The pelgrom_power fault is missed when the patched code is not what runs, or ends
@@ -91,15 +93,17 @@ Findings of the first review
      - Heavy bleeding starves the quad, whose nonlinear input conductance sets IIP3, so gain
        and IIP3 cannot both hold at 85 C.
      - An IIP3 model and a sizing constraint at 85 C.
-     - The first cut takes 80 % bleed instead of 93 % (``doc/first_cut.md``). The model and
-       its verify comparison are not built yet (steps 4 to 6).
+     - The re-sized design holds gain and IIP3 at 85 C and at -40 C on the schematic
+       (conv at seven corners, ``doc/first_cut.md``). The IIP3 model and its verify
+       comparison are not built yet.
    * - D11
      - medium
      - Sizing with the LO off misplaces node A by about 0.1 V, and with it the quad current,
        headroom and load offset.
      - Node A is solved with the LO running, and dc takes means over whole LO periods.
-     - The first-cut run gave 0.403 V static and 0.535 V with the LO on. The LO-on solver is
-       not built yet (step 4).
+     - dc runs the LO on and off and takes means over 37 LO periods. On the re-sized design
+       node A rises from 0.346 V to 0.488 V at tt, and the quad current rows hold with the LO on
+       and off at seven corners. The LO-on solver is not built yet.
    * - D12
      - medium
      - Dummies with only the gate tied add devices to LVS, and an ABBA quad cannot centre
@@ -139,11 +143,118 @@ These cases were found by reading the plan. Each holds for the plan as written.
        runs only at tt.
      - conv runs both tone levels at every corner, reports the lower IIP3 and fails unless
        the two agree within 0.5 dB.
-     - Not built yet. The conv bench comes with step 5 and stands as
-       ``gilbert_mixer:spec:iip3`` in ``signoff/pending``.
+     - conv runs -33 and -43 dBm a tone at every corner and prints the lower IIP3 as
+       iip3_dbm. The row iip3_spread holds the two within 0.5 dB and gain_spread their gains
+       within 0.1 dB. On the schematic the spreads are at most 0.15 dB and 0.09 dB
+       (``signoff run signoff/gilbert_mixer.toml``). The rows on the extracted netlist wait
+       for the layout of the whole mixer.
    * - R3
      - The resistor and capacitor crossings run only dc, which cannot see a gain loss from
        low poly resistance.
      - conv runs beside dc at every resistor and capacitor crossing, at -40 C and 85 C,
        held to the gain and IIP3 limits.
      - Not built yet, and stands as ``brief:crossings`` in ``signoff/pending``.
+
+Findings of the review of the first cut
+---------------------------------------
+
+The first cut was worked through ngspice on the schematic, and its extraction was timed. The
+re-sized design in ``doc/first_cut.md`` answers the rows below. Figures on the schematic come from
+``signoff run signoff/gilbert_mixer.toml`` unless a row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 30
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - C1
+     - high
+     - IIP3 of -13.4 dBm at tt and -12.9 dBm at 85 C, with only 0.62 to 0.65 of the RF current
+       reaching the quad.
+     - Node A's capacitance is cut (bleeders of 64 um at L 0.35 um, pair of 112 um), and gain
+       margin is traded for IIP3.
+     - conv at seven corners: IIP3 at least -9.32 dBm (ff_cold), gain at least 15.89 dB
+       (ss_hot). The attempts are in ``doc/first_cut.md``.
+   * - C2
+     - high
+     - The quad carries 0.18 mA a side against 0.28 mA designed, because the bleeder mirror's
+       diode runs below the bleeders' source-drain voltage.
+     - A replica of one side of node A held at the sensed mean of SA and SB by an amplifier
+       sets the bleeder ratio by geometry.
+     - The quad_current_lo_on and quad_current_lo_off rows of dc at seven corners (304 to
+       349 uA a side against 360 uA designed).
+   * - C3
+     - high
+     - The quad empties at every LO crossing, which neither model carried.
+     - The LO-on operating point carries C_A dV_A/dt.
+     - Not built yet (the physics and verify). The conv figures at seven corners include the
+       effect.
+   * - C4
+     - medium
+     - The quad current under mismatch has a sigma of 23 %.
+     - A row of our own holds the quad current in every mismatch sample.
+     - The 40-seed run of the quad current per side at tt (``reports/characterisation.md``).
+       The row on the offset bench comes with that bench.
+   * - C5
+     - medium
+     - A variant settled with node A at 1.0 V and the quad off.
+     - A floor on the static quad current, and dc rows that catch a starved side.
+     - quad_current_lo_off (at least 250 uA) and node_a, node_b (0.35 V to 0.65 V) at seven
+       corners, and the start-up device MS, added after attempt M settled with no quad current
+       at ss_cold. The supply ramp and the bad-guess operating point are in
+       ``reports/characterisation.md``.
+   * - C6
+     - high
+     - The extracted core simulates 556 times slower than the schematic.
+     - KLU, a planning ratio of 100, a conv window no longer than it must be.
+     - ``reports/timing.md``. KLU in the configuration and the budget report come with the
+       layout of the whole mixer.
+
+Findings of the review of the revised plan
+------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 30
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - P1
+     - high
+     - The recount needs 66 minutes on 2 cores against 60.
+     - Three levers measured before the first extracted sign-off.
+     - Not built yet (the layout of the whole mixer). The conv window here is 300 ns of
+       settling and 400 ns of window a level, against 440 ns planned.
+   * - P2
+     - high
+     - No tone plan on a 5 MHz grid keeps both IM3 products in bins of their own.
+     - Tones at 5 and 7.5 MHz, a 400 ns window, IM3 at 10 MHz.
+     - ``tests/test_measure.py`` (every IM3 bin free of other odd products of order three or
+       lower) and the conv bench.
+   * - P3
+     - high
+     - A static replica of node A sits 0.1 V under its LO-on mean, which moves the quad current
+       by 19 % to 41 %.
+     - The replica's drain follows the sensed mean of SA and SB.
+     - quad_current_lo_change at seven corners: the LO-on current is 4.6 % to 12 % above the
+       LO-off current. conv holds IIP3 at the three cold corners.
+   * - P4
+     - high
+     - Gain times the IIP3 voltage does not depend on gm1, and 85 C costs 1 to 2 dB of it.
+     - The sizing works on the sum of gain and IIP3 at the worst corners, with res_high_po
+       loads.
+     - conv at tt_hot, ss_hot and ff_hot (gain 15.89 to 16.47 dB) and at the cold corners,
+       where IIP3 binds. The attempts in ``doc/first_cut.md`` list the sum of each.
+   * - P5
+     - medium
+     - The quad current read from the IF common mode errs by the loads' temperature
+       coefficient.
+     - The loads take their current from VDDL, fed through a 0 V source.
+     - The dc bench's Vload and the quad current rows at seven corners.

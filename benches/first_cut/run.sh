@@ -2,7 +2,7 @@
 # Runs a deck of this folder on the committed mixer netlist: run.sh [DECK] [CORNER] [TEMP] [SEED]
 set -euo pipefail
 root=$(cd "$(dirname "$0")/../.." && pwd)
-deck=${1:-mixer_lo_on.sp}
+deck=${1:-devices_tt.sp}
 corner=${2:-tt}
 temp=${3:-27}
 seed=${4:-}

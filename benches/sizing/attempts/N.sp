@@ -1,0 +1,5 @@
+* attempt N
+.param w1=160 nf1=20 wq=64 nfq=8 lq=0.35 w7=100 nf7=16 l7=0.35 lrl=24.6
+.param wb1=8 lrb=4.4 wb2=3.5 wb3=3.1 wb4=3.1 wb5=6 lrx=3.45 lro=1.73
+.param wr2=8 wr3=6.4 lrs=6.9 la=1 wa=4 lan=1 wan=2 wat=1
+.param ibias_ua=80

@@ -66,12 +66,12 @@ no limit in it is eased.
 | Path | Contents |
 |---|---|
 | `targets/` | YAML targets |
-| `src/elemixsizer/` | the tool: target and sizes readers, and the writers in `emit/` |
+| `src/elemixsizer/` | the tool: target and sizes readers, the writers in `emit/`, and the benches' post-processing in `measure/` |
 | `design/gilbert_mixer/` | `sizes.yaml` and the views written from it |
-| `benches/` | testbenches and probe decks |
+| `benches/` | the conv and dc testbenches (`mixer/`), the sizing probes (`sizing/`) and other probe decks |
 | `signoff/` | sign-off configuration, locked limits and `pending` |
 | `tests/` | tests, with our own inputs in `tests/cases/` |
-| `doc/` | the first-cut hand calculation and the design review table |
+| `doc/` | the hand calculation of the sizes and the design review table |
 | `reports/` | short reports, such as the simulation timing |
 
 A bad input stops the tool with one line that names the file, the key and what was

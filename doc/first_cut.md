@@ -1,152 +1,208 @@
-# First-cut sizes of the Gilbert mixer
+# Sizes of the Gilbert mixer
 
-These are the sizes in `design/gilbert_mixer/sizes.yaml` before the tool sizes anything.
-They come from the hand calculation below, at tt and 27 C, with device data read off
-`benches/first_cut/devices_tt.sp` (run by `benches/first_cut/run.sh devices_tt.sp`). The
-sizing in a later step replaces them, and verify holds its predictions to ngspice.
+These are the sizes in `design/gilbert_mixer/sizes.yaml`, chosen by hand before the tool sizes
+anything. The first cut missed IIP3 (-13.4 dBm at tt against -10 dBm) and carried 0.18 mA of quad
+current a side against 0.28 mA designed. This version repairs the quad bias at its cause and
+trades gain margin for IIP3 until both rows hold at the seven corners on the schematic. The
+figures come from `signoff run signoff/gilbert_mixer.toml`, which runs the conv and dc benches on
+the schematic netlist while `gilbert_mixer` has no layout.
 
 ## Circuit
 
-The RF pair M1 and M2 has its sources on GND, as in Fig. 3 of "Low Noise And High Gain CMOS
-Down Conversion Mixer" (section II) without the inductors. The bleeders M7 and M8 feed most
-of each pair current into nodes A (SA) and B (SB), and the quad (M3 to M6) carries the rest
-to the loads. The IFP-drain devices are M3 and M5, the IFN-drain devices M4 and M6.
+The RF pair M1 and M2 has its sources on GND, as in Fig. 3 of "Low Noise And High Gain CMOS Down
+Conversion Mixer" (section II) without the inductors. The bleeders M7 and M8 feed most of each pair
+current into nodes A (SA) and B (SB), and the quad (M3 to M6) carries the rest to the loads. The
+IFP-drain devices are M3 and M5, the IFN-drain devices M4 and M6. The loads RL1 and RL2 hang on
+their own port, VDDL, so that a bench reads the quad current of both sides from the current of
+that port.
 
-The bias mirror takes IBIAS into the diode MB1, whose gate also biases the RF gates through
-RB1 and RB2, so M1 and M2 mirror MB1. MB2 copies the same current into the PMOS diode MB3,
-which sets the bleeder gate (VBP). MB4 feeds a small current through MB5, a diode-connected
-replica of one quad device, into RX. The quad gate bias VLO is then the replica's VGS above
-the drop on RX, so the static node A sits near that drop. RO1 and RO2 carry VLO to the quad
-gates.
-
-| Net | Set by | First-cut value |
+| Net | Set by | About, at tt with the LO running |
 |---|---|---|
-| IBIAS | reference current into MB1 | 140 uA |
-| VBP | MB3 diode at 70 uA | 0.72 V |
-| VLO | MB5 diode at 35 uA on RX | 1.00 V |
-| VX (replica of node A) | 35 uA in RX | 0.35 V |
+| IBIAS | reference current into the diode MB1, which biases the RF gates through RB1 and RB2 | 80 uA, 0.67 V |
+| VR | drain of the replica branch MB2 (pair replica) and MB3 (bleeder replica) | equal to VM |
+| VM | mean of SA and SB through RS1 and RS2 | 0.49 V |
+| VBP | amplifier MA1 to MA5, which holds VR at VM | 0.83 V |
+| VBL | MB4 (35 uA) into the diode MB5 | |
+| VLO | MB6 (160 uA) into MB7, a quad replica, on VX | 1.03 V |
+| VX | 160 uA in RX | 0.36 V |
 
-## Current budget
+### Quad bias
 
-The budget is 4 mA including the reference. Each pair device gets 1.4 mA, so the pair takes
-2.8 mA. The reference (140 uA), the VBP branch (70 uA) and the LO bias stack (35 uA) add
-0.245 mA. The total of 3.05 mA leaves 0.95 mA (24 %) for corners and for the rise of the
-mean current with the LO running.
+The quad current is the small difference between the pair current and the bleeder current, so
+the bias must set that difference and not only the two large currents. In the first cut the
+bleeder mirror's diode MB3 ran at a source-drain voltage 0.19 V below the bleeders', and node A
+rose 0.13 V when the LO started, which moved the pair and the bleeders through their output
+conductance. A static replica of node A is not enough, because node A's mean follows the LO.
 
-## Pair
+We hold a replica of one side of node A at the sensed mean of SA and SB instead. MB2 is the pair
+device scaled by 1/14 (8 um against 112 um, same gate), and MB3 is the bleeder scaled by 1/9.5
+(6.74 um against 64 um, same gate VBP). Both drains meet at VR. RS1 and RS2 (about 20 kohm each)
+average SA and SB into VM, which cancels the differential RF and, with the amplifier's input
+capacitance, filters the ripple at twice the LO frequency. The amplifier (PMOS input pair MA1 and
+MA2 on an 11 uA tail MA5, NMOS mirror MA3 and MA4) drives VBP until VR equals VM. The replica
+devices then see the same gate and drain voltages as M1 and M7 with the LO running, so
 
-M1 runs at a gm/ID of 12, a compromise between gain per current and the expansive third
-order of a pseudo-differential pair in weak inversion. At L = 0.35 um and VDS = 0.4 V the
-device data give 8.75 uA/um at that gm/ID (VGS near 0.67 V), so 1.4 mA needs W = 160 um,
-drawn as 2 units of 10 fingers of 8 um. That gives gm1 = 12 x 1.4 mA = 16.8 mS. MB1 is two
-of the same fingers (16 um), so the mirror ratio is 10 and IBIAS is 140 uA.
+    I7 / I1 = (64 / 6.74) / (112 / 8) = 0.678,   I_quad = 0.322 I1
 
-## Bleed ratio
+whatever node A's mean does, and at every corner. The amplifier's loop is local to the replica.
+It carries no RF, and SA and SB move at IF only through the quad's low input impedance, so the
+loop adds no distortion of its own.
 
-The plan's probe at 93 % bleed left the quad 0.105 mA and gave an IIP3 near -12 dBm at tt,
-below the -10 dBm row. We take 80 %, so each bleeder gives 1.12 mA and the quad carries
-0.28 mA a side, 2.7 times the probe's. The quad's input conductance then rises by the same
-factor against node A's capacitance, which is the term that limited IIP3. The lower ratio
-also keeps the quad alive under mismatch. If both bleeders are 4 % strong (45 uA more), the
-quad keeps 0.235 mA (84 %), where the probe's quad would have lost more than half.
+We also tried a common-mode loop that senses the IF common mode and drives VBP (a five-transistor
+OTA against a divider at 1.0 V). It held the quad current best, but its loop reacts to the
+even-order common mode at the IF (f2 - f1 and 2 f1) and modulates the quad current there, which
+put an IM3 product of its own into the 10 MHz bin. IIP3 at tt fell from -9.1 dBm (the same
+circuit with VBP held by an ideal source) to -10.9 dBm. A loop slow enough to stay out of the IF
+band would settle in microseconds, which every conv run would pay for. So the replica loop was
+kept.
 
-Each bleeder is a pfet_01v8_lvt of L = 0.5 um at a gm/ID of 5.5, which keeps its noise and
-its current mismatch low. The device data give 7.8 uA/um there (VSG near 0.75 V), so
-1.12 mA needs 144 um, drawn as 2 units of 8 fingers of 9 um. MB3 is one such finger
-(ratio 16), and MB2 is one 8 um NMOS finger (70 uA).
+With node A pulled high (bleeders on hard, quad off) the amplifier's PMOS inputs sit near VDD and
+the amplifier stops. At ss and -40 C the operating point of an earlier attempt (M, below) settled
+there, with no quad current. MS, an NMOS follower from VDD to VBP with its gate on VM, lifts VBP
+whenever VM rises above VBP by a threshold, which turns the bleeders down until the quad conducts.
+In normal operation VM is 0.35 V below VBP and MS is off.
 
-## Quad
+### Quad gate bias
 
-Each quad device carries half the quad current at the LO zero crossing, 0.14 mA. We bias
-it near threshold, at about 2.9 uA/um (gm/ID near 17.5), so W = 48 um at L = 0.35 um, drawn
-as 2 units of 4 fingers of 6 um. The gate area of 16.8 um2 a device sets the flicker relation
-of equation (1) of the same paper. The gate capacitance on each LO node (two devices) is
-under 0.3 pF, about 290 ohm at 1.845 GHz against the 50 ohm source, so the LO reaches the
-gates with little loss. MB5 is 12 um at 35 uA, the same density as a quad device.
+VLO is a quad replica MB7 (28 um at 160 uA, the density of a quad device at the LO crossing) on
+VX. RO1 and RO2 carry VLO to the quad gates. The LO is AC-coupled outside the block through 10 pF,
+so the gate bias network is the slowest node of the block: the quad gates draw a little DC current
+once the LO swings them, and the coupling capacitors settle to the new bias with a time constant of
+2 C_c (RO/2 + R_VLO). With the first cut's RO (5.4 kohm) and RX (10.8 kohm at 35 uA) that was about
+300 ns. We raised the stack current to 160 uA, made RX 2.4 kohm and RO 1.1 kohm (both res_high_po),
+which gives about 75 ns in the trace of attempt X. The RF gate bias (RB of 2.2 kohm, the diode MB1
+and the 10 pF coupling) settles in about 40 ns.
 
-## Node A with the LO running
+## Operating point and current budget
 
-The static node A sits near VX, 0.35 V to 0.40 V. With the LO running node A follows the
-higher of the two quad gates, so its mean rises. The first-cut run (`benches/first_cut/run.sh`,
-deck `mixer_lo_on.sp` at tt and 27 C) gave 0.403 V static and 0.535 V mean with the LO on, a rise of 0.13 V.
-M1 keeps VDS well above its VDSAT of about 0.15 V at either value. The quad drain sits at
-the IF common mode, 1.21 V mean with the LO on, so each quad device has at least 0.6 V of
-VDS when it conducts.
+| Quantity | Hand value | dc bench at tt |
+|---|---|---|
+| Pair current a side | 14 x 80 uA = 1.12 mA | |
+| Bleeder current a side | 0.678 x 1.12 = 0.76 mA | |
+| Quad current a side, LO off | 0.36 mA | 331 uA |
+| Quad current a side, LO running | 0.36 mA | 346 uA |
+| Node A, LO off | VX, 0.36 V | 0.346 V |
+| Node A, LO running | 0.36 V plus 0.1 V | 0.488 V |
+| IF common mode | 1.5 V - 1.3 kohm x 0.35 mA = 1.05 V | 1.051 V |
+| Supply current with IBIAS | 2.24 + 0.08 + 0.08 + 0.035 + 0.16 + 0.01 = 2.61 mA | 2.478 mA |
 
-## Loads
+The quad current with the LO running is 4.6 % to 12 % above the LO-off value over the corners,
+where the first cut moved by 96 %. Node A rises 0.14 V when the LO starts. The same dc run with
+the window starting twice as late (600 ns) gave the same currents and voltages to 0.01 %. The budget is 4 mA, so 1.46 mA is left at the worst corner.
 
-RL is set by the drop at the design quad current, 0.45 V at 0.28 mA, so RL = 1.6 kohm. The
-differential IF load is 20 kohm, so each side sees RL in parallel with 10 kohm, 1.38 kohm.
+## Headroom
 
-The loads are sized by area for offset. The kit gives res_high_po a mismatch coefficient of
-2.06 % um and res_xhigh_po 4.64 % um. Each load is two parallel res_high_po strips of
-2.85 um by 27 um (3.3 kohm each in the first-cut run's model, 1.6 kohm together), 154 um2
-in all, so sigma(dR/R) of one load is 0.17 % and of the pair difference 0.24 %. With 0.45 V
-across the loads that is 1.1 mV of offset sigma. The same loads in res_xhigh_po at 33 um2
-would give about 5 mV. The bias resistors carry no signal current, so they are narrow
-res_xhigh_po (RB 21.7 kohm, RO 5.4 kohm, RX 10.8 kohm in the same model).
+The dc rows of our own hold node A and the IF common mode where every device keeps its margin.
 
-## Gain
+- M1 and M2 need V_DS above their V_DSAT (about 0.12 V at 10 uA/um) with room for the RF swing
+  at node A, so node A's mean stays at 0.35 V or more.
+- The quad device that carries the whole quad current needs V_DS of about 0.15 V, plus the IF
+  swing. With node A at most 0.65 V and the IF common mode at least 0.95 V, it keeps 0.3 V.
+- The bleeders need a source-drain voltage of about 0.25 V, which node A at 0.65 V leaves with
+  0.6 V to spare.
+- The IF common mode stays at 1.2 V or less, because a smaller load drop gives up the gain and
+  IIP3 product (see below).
 
-The gain model is Av = (2/pi) gm1 R_eff eta_A eta_sw. With gm1 = 16.8 mS, R_eff = 1.38 kohm,
-eta_A near 0.86 (node A's 0.3 pF against the quad's conductance) and eta_sw near 0.8, the
-hand value is 10.2, or 20.1 dB. The first-cut run gave 0.0910 V of IF at 5 MHz for 10 mV
-of differential RF, 9.1 or 19.2 dB. The 0.9 dB between them is mostly the lower quad current
-in the run (0.18 mA a side against 0.28 mA), which lowers eta_A. The bleeders run at a larger
-VSD than their mirror MB3 and so carry more than the mirror ratio, and the quad gets the
-difference. The next sizing step takes the mirror's VDS into account. The run leaves
-4.2 dB over the 15 dB row at tt. The mean supply current in the same run was 2.98 mA with the reference.
+The quad current rows hold 250 uA to 500 uA a side with the LO on and off. Below about 250 uA the
+IIP3 of this design falls under the row at the cold corners (attempts E and N, below, at
+0.33 to 0.39 mA already sit at the edge). The LO-on and LO-off values must agree within 15 %.
 
-## Corners
+## Gain and IIP3
 
-The same deck at the seven corners of the specification (`benches/first_cut/corners.sh`,
-on the schematic netlist, one IF period after 40 ns of settling) gave the table below. The
-gain is the IF at 5 MHz over the 10 mV differential RF EMF, which the gates see nearly
-whole because the block's input is high-impedance at the pins.
+The gain model is Av = (2/pi) gm1 R_eff eta, with R_eff = RL parallel to half the 20 kohm load.
+At tt, gm1 is near 11 x 1.12 mA = 12.3 mS and R_eff = 1.3 kohm || 10 kohm = 1.15 kohm, so
+(2/pi) gm1 R_eff = 9.0 (19.1 dB). The conv bench reads 17.0 dB, so eta (node A's split times the
+switching efficiency) is about 0.79.
 
-| Corner | Temp (C) | IF at 5 MHz (V) | Gain (dB) | Mean supply current (mA) | Mean node A (V) | Mean IFP (V) |
-|---|---|---|---|---|---|---|
-| tt | 27 | 0.0910 | 19.2 | 2.975 | 0.535 | 1.209 |
-| tt | -40 | 0.1073 | 20.6 | 2.936 | 0.513 | 1.198 |
-| tt | 85 | 0.0803 | 18.1 | 3.000 | 0.552 | 1.221 |
-| ss | -40 | 0.1064 | 20.5 | 2.908 | 0.481 | 1.155 |
-| ss | 85 | 0.0796 | 18.0 | 2.974 | 0.522 | 1.182 |
-| ff | -40 | 0.1075 | 20.6 | 2.965 | 0.546 | 1.241 |
-| ff | 85 | 0.0800 | 18.1 | 3.028 | 0.585 | 1.263 |
+Gain times the IIP3 voltage does not depend on gm1 (gain goes as gm1 R_eff eta(r), the IIP3
+voltage as (I_q / gm1) y(r), with r = 2 pi f C_A n U_T / I_q). So we judged each attempt by the
+sum of gain in dB and IIP3 in dBm, which must be at least 5 at every corner, and then set gm1 to
+split the margin between the rows. The sum of the final design is 8.9 dB at ss_hot and 9.2 dB at
+ff_cold. Two facts from the attempts set the design:
 
-The worst gain is at 85 C, 3.0 dB over the row, and the current stays under 3.1 mA. These
-are schematic figures from a short window, not the conv bench, so they only show that the
-first cut is a working starting point.
+- The cold corners bind IIP3 and the hot corners bind gain. Gain falls by 2.1 dB from -40 C to
+  85 C (gm/ID falls with U_T), and IIP3 rises by 1.8 dB, so each row has its worst case at
+  the opposite temperature and the sum must cover both margins plus that spread.
+- Node A's capacitance sets the sum more than the load drop does. Smaller bleeders (L of 0.35 um
+  at 64 um instead of 0.5 um at 144 um) and a smaller pair at the same gm/ID raised it, more load
+  drop at hot corners pushed the quad towards triode (attempt T2), and more pair current with
+  bigger bleeders lowered it (attempt R).
 
-## Quad current under mismatch
+## Attempts
 
-The quad current is the small difference between the pair current and the bleeder current,
-so mirror mismatch moves it much more than either. The same deck with the kit's mismatch at
-tt (`benches/first_cut/mismatch.sh 12`, seeds 1 to 12, corner `tt_mm`) gave these figures:
+Attempts A to X ran on a parametrised copy of the circuit (`benches/sizing/`, one tone level a
+run, `bash benches/sizing/run.sh ATTEMPT CORNER TEMP LEVEL`, window of 400 ns after 300 ns). That
+copy leaves out the drain and source junction areas, which the xschem netlist carries, so it reads
+about 0.5 dB more gain and 0.3 dB more IIP3 than the signoff runs. Attempts A to P ran before MS was
+added. The figures are at -43 dBm a tone, the gain in dB and IIP3 in dBm.
 
-| Figure | Mean | Sigma | Worst of 12 |
-|---|---|---|---|
-| Quad current a side, from the mean IFP drop (mA) | 0.169 | 0.030 | 0.122 |
-| Gain (dB) | 19.0 | 0.38 | 18.2 |
+| Attempt | Change against the one before | Corner | Gain | IIP3 | Sum |
+|---|---|---|---|---|---|
+| A | replica bias, pair 160 um at 1.55 mA, quad 48 um, bleeders 144 um L 0.5, RL 1.0 kohm, Iq 0.52 mA | tt_hot | 17.60 | -8.58 | 9.02 |
+| B | A with Iq 0.67 mA and RL 0.72 kohm | tt_hot | 15.36 | -7.03 | 8.33 |
+| C | B with the quad at 32 um | tt_hot | 14.92 | -7.25 | 7.67 |
+| D | B with the pair at 120 um and its current at 1.2 mA | tt_hot | 13.05 | -6.35 | 6.70 |
+| E | A with Iq 0.39 mA and RL 1.25 kohm | tt_hot | 19.09 | -9.48 | 9.61 |
+| F | A with the pair at 120 um, same current | tt_hot | 16.65 | -9.07 | 7.58 |
+| J | A with the quad at 64 um | tt_hot | 17.72 | -8.14 | 9.58 |
+| L | A with bleeders of L 0.35 um at 100 um | tt_hot | 17.47 | -8.17 | 9.30 |
+| M | E, J and L together | tt_hot | 19.05 | -9.00 | 10.05 |
+| M | the same, worst IIP3 of six corners (ss_cold latched with no quad current) | ff_cold | 21.44 | -10.86 | 10.58 |
+| Q | M with MS, the pair at 128 um (1.28 mA) and bleeders at 80 um | ff_cold | 19.71 | -9.79 | 9.92 |
+| Q | the same, worst gain | ss_hot | 17.12 | -7.49 | 9.63 |
+| R | Q with the pair at 1.8 mA and bleeders at 126 um | ff_cold | 21.05 | -11.49 | 9.56 |
+| S | Q with the pair at 96 um and 1.5 mA | ff_cold | 19.29 | -10.31 | 8.98 |
+| T | Q with the pair at 112 um, bleeders 64 um, RL 1.6 kohm | ff_cold | 20.32 | -9.80 | 10.52 |
+| T2 | Q with RL 1.6 kohm | tt_hot | 18.92 | -10.05 | 8.87 |
+| U | T with RL 1.25 kohm | ff_cold | 18.64 | -9.31 | 9.33 |
+| U | the same, worst gain | ss_hot | 16.08 | -6.88 | 9.20 |
+| V | U with the pair at 120 um | ff_cold | 19.18 | -9.65 | 9.53 |
+| X | U with the faster quad gate bias (the design) | ff_cold | 18.67 | -9.39 | 9.28 |
+| X | the same, worst gain | ss_hot | 16.14 | -7.13 | 9.01 |
 
-The quad current spreads by 18 % (one sigma). Its sigma of 0.030 mA is 2.7 % of the
-bleeder current. A hand estimate from the kit's VT mismatch coefficients and the areas of
-MB2 and MB3 (2.8 and 4.5 um2) gives 4.8 %, so the hand figure is pessimistic by about 1.8
-times, and the Pelgrom tables will settle it. MB1 moves the pair and the bleeders together
-and so matters little here. The gain moves much less because it
-is set mainly by gm1 and RL. Twelve samples are enough to show the size of the spread, not
-its tail, so the sizing must bound the bleed ratio by this sigma, and verify must run the
-gain, IIP3 and current benches with mismatch.
+Attempt X, netlisted by xschem and run by signoff, gave 15.57 dB at ss_hot and -9.08 dBm at
+ff_cold. Raising RL to 21.5 um of strip (1.3 kohm), the bleeder replica to 6.74 um and the quad to
+80 um moved 0.3 dB from the IIP3 margin to the gain margin, which gives the figures below.
 
-## Offset
+## Figures at the seven corners
 
-The offset follows the load mismatch above (1.1 mV sigma) and the quad threshold mismatch.
-The kit's lvt NMOS coefficient gives sigma(VT) of about 1.3 mV for one 16.8 um2 quad device,
-so a pair of switches differs by 1.9 mV. Seen as a duty-cycle error of a 0.6 V differential
-LO, that moves the IF by 0.45 V x 1.9 mV / (pi x 0.6 V) for each pair, about 0.5 mV, so the
-loads dominate and the sum is well under the 10 mV row.
+`signoff run signoff/gilbert_mixer.toml` on the schematic (conv at -33 and -43 dBm a tone, dc with
+the LO on and off). The gain is the lower of the two levels.
 
-## Not covered here
+| Corner | Gain (dB) | IIP3 (dBm) | IIP3 spread (dB) | Gain spread (dB) | Supply (mA) | Quad on / off (uA) | Node A (V) | IF CM (V) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 17.04 | -7.96 | 0.094 | 0.063 | 2.478 | 346 / 331 | 0.488 | 1.051 |
+| tt_cold | 18.26 | -9.13 | 0.130 | 0.080 | 2.428 | 339 / 324 | 0.458 | 1.073 |
+| tt_hot | 16.19 | -7.33 | 0.069 | 0.055 | 2.512 | 349 / 326 | 0.515 | 1.034 |
+| ss_cold | 17.99 | -8.97 | 0.121 | 0.077 | 2.405 | 335 / 319 | 0.425 | 1.079 |
+| ss_hot | 15.89 | -7.02 | 0.081 | 0.051 | 2.487 | 349 / 334 | 0.480 | 1.035 |
+| ff_cold | 18.53 | -9.32 | 0.146 | 0.085 | 2.455 | 341 / 326 | 0.494 | 1.068 |
+| ff_hot | 16.47 | -7.79 | 0.050 | 0.061 | 2.542 | 341 / 304 | 0.556 | 1.043 |
 
-IIP3, the corners and the Monte Carlo rows are not calculated by hand. The IIP3 model, the
-sizing over corners and verify come in later steps.
+Every row holds. The margins on the schematic are 0.89 dB of gain (ss_hot), 0.68 dB of IIP3
+(ff_cold) and 1.46 mA of supply current (ff_hot). That is thin for extraction, which adds
+capacitance at node A and at the IF. If the extracted block misses, the resonant tail inductor
+between SA and SB is the lever that the stretch step measures, since it tunes out node A's
+capacitance and raises gain and IIP3 together.
+
+## Settling of the conv window
+
+The conv window starts after four time constants of the slowest node (300 ns), then holds 400 ns.
+The same run with the window starting at 600 ns (`settle_taus: 8`, otherwise the same views, all
+seven corners) gave the same gains to 0.001 dB and IIP3 at most 0.064 dB higher (tt_hot), so the
+300 ns window reads IIP3 slightly low and never high.
+
+## Tone levels
+
+The levels sit 25 and 35 dB under the expected IIP3 of -8 dBm. In an early attempt (IIP3 of
+-9.3 dBm at tt) the gain at -30 dBm a tone was 0.13 dB under the gain at -40 dBm, more than the 0.1 dB row allows, and at -50 dBm IM3 is
+80 dB under the tones, where the settling residue of a 100 ns window was larger than IM3 itself.
+The two levels agree within 0.15 dB in IIP3 and 0.09 dB in gain at every corner.
+
+## Loads and offset
+
+Each load is two parallel res_high_po strips of 2.85 um by 21.5 um (about 2.6 kohm each), 123 um2
+in all. The kit gives res_high_po a mismatch coefficient of 2.06 % um, so sigma(dR/R) of one load is
+0.19 % and of the pair difference 0.26 %, which is 1.2 mV of offset sigma with 0.45 V across the
+loads. The quad devices are 28 um2 of gate each, which gives about 1 mV of threshold mismatch a
+device. The offset bench and its Monte Carlo come with a later step.
