@@ -25,6 +25,17 @@ def run_tool(*arguments, cwd=ROOT):
                           capture_output=True, text=True, env=environment)
 
 
+def deck_lines(path):
+    """The deck's lines, continuation lines joined."""
+    lines = []
+    for line in path.read_text().splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line.strip())
+    return lines
+
+
 @pytest.fixture
 def tool():
     return run_tool

@@ -8,7 +8,7 @@ import tomllib
 
 import pytest
 
-from conftest import CASES, ROOT, SIZES, VALID_SIZES, edited
+from conftest import CASES, ROOT, SIZES, VALID_SIZES, deck_lines, edited
 from elemixsizer.emit import benches
 from elemixsizer.measure import conv, dc
 from elemixsizer.measure.tones import tone_plan
@@ -31,17 +31,6 @@ def corner(name="tt"):
     limits = tomllib.loads(LIMITS.read_text())
     found = next(entry for entry in limits["corner"] if entry["name"] == name)
     return {"vdd": found["vdd"], **found["params"]}
-
-
-def deck_lines(path):
-    """The deck's lines, continuation lines joined."""
-    lines = []
-    for line in path.read_text().splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line.strip())
-    return lines
 
 
 class Deck:

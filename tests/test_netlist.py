@@ -1,6 +1,6 @@
 import re
 
-from conftest import ROOT, SIZES
+from conftest import ROOT, SIZES, deck_lines
 from elemixsizer.sizes import load_sizes
 
 NETLIST = ROOT / "design/gilbert_mixer/gilbert_mixer.spice"
@@ -9,14 +9,8 @@ VIEWS = ROOT / "design/gilbert_mixer"
 
 def subcircuits():
     """Instance lines of each subcircuit, continuation lines joined."""
-    lines = []
-    for line in NETLIST.read_text().splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line.strip())
     cells, current = {}, None
-    for line in lines:
+    for line in deck_lines(NETLIST):
         words = line.split()
         if not words or words[0].startswith("*"):
             continue
