@@ -133,11 +133,11 @@ These cases were found by reading the plan. Each holds for the plan as written.
      - verify runs a mismatch Monte Carlo of conv and dc at tt, held to the locked gain,
        IIP3 and current limits, and the sizing bounds the bleed ratio by the quad
        current's sigma.
-     - The first cut takes 80 % bleed, where the same 4 % leaves the quad 84 % of its
-       current. A 12-seed mismatch run of the first cut at tt (``benches/first_cut/mismatch.sh``)
-       showed the quad current spread by 18 % (one sigma) and the gain by 0.38 dB, so the
-       case holds in a milder form. The Monte Carlo in verify is not built yet and stands as
-       ``brief:predict:gain`` in ``signoff/pending``.
+     - The bleed ratio is set by the replica branch's geometry (0.68), and the quad current
+       is read per side over 40 mismatch seeds at tt (``reports/characterisation.md``). One conv
+       run over 40 seeds at tt on the schematic (``doc/first_cut.md``) held gain at 16.49 dB or
+       more and IIP3 at -9.07 dBm or more. The Monte Carlo in verify, held to the limits in CI,
+       is not built yet and stands as ``brief:predict:gain`` in ``signoff/pending``.
    * - R2
      - The IM3 slope check accepts a slope of 2.5, which lets IIP3 read 2.5 dB high, and it
        runs only at tt.

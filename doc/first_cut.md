@@ -192,6 +192,26 @@ The same run with the window starting at 600 ns (`settle_taus: 8`, otherwise the
 seven corners) gave the same gains to 0.001 dB and IIP3 at most 0.064 dB higher (tt_hot), so the
 300 ns window reads IIP3 slightly low and never high.
 
+## Gain and IIP3 under mismatch
+
+One conv run over 40 fixed-seed mismatch samples at tt on the schematic, outside CI:
+`signoff sim signoff/gilbert_mixer.toml conv --schematic --samples 40 --corner tt` (207 s on the
+shared machine, 1131 s of CPU).
+
+| Figure | Nominal | Least of 40 | Greatest of 40 | Sigma |
+|---|---|---|---|---|
+| Gain, lower of the two levels (dB) | 17.04 | 16.49 (sample 39) | 17.41 | 0.21 |
+| IIP3 (dBm) | -7.96 | -9.07 (sample 15) | -7.32 | 0.44 |
+| IIP3 spread of the two levels (dB) | 0.09 | 0.005 | 0.64 (sample 27) | 0.15 |
+| Gain spread of the two levels (dB) | 0.06 | 0.054 | 0.072 | 0.004 |
+
+Gain and IIP3 hold in every sample, with 1.5 dB and 0.9 dB to spare at tt. The IIP3 spread
+exceeds 0.5 dB in two samples (0.64 dB in sample 27, 0.53 dB in sample 26). Mismatch lets the
+second harmonic of the 5 MHz tone through, and it shares the 10 MHz bin with IM3 but grows with the
+square of the tone level, so the two levels stop agreeing. iip3_dbm takes the lower level, which
+moves less than the upper one in those samples. The spread row runs without mismatch in signoff,
+so CI does not see this, and it is listed as a miss below.
+
 ## Tone levels
 
 The levels sit 25 and 35 dB under the expected IIP3 of -8 dBm. In an early attempt (IIP3 of
@@ -206,3 +226,12 @@ in all. The kit gives res_high_po a mismatch coefficient of 2.06 % um, so sigma(
 0.19 % and of the pair difference 0.26 %, which is 1.2 mV of offset sigma with 0.45 V across the
 loads. The quad devices are 28 um2 of gate each, which gives about 1 mV of threshold mismatch a
 device. The offset bench and its Monte Carlo come with a later step.
+
+## Open misses
+
+- The IIP3 spread of the two conv levels exceeds 0.5 dB in 2 of 40 mismatch samples at tt (the
+  second harmonic of the 5 MHz tone in the 10 MHz bin). signoff judges the spread without
+  mismatch only.
+- The margins for extraction are 0.89 dB of gain and 0.68 dB of IIP3 on the schematic.
+- The sizing attempts ran on a copy of the circuit without junction areas, which reads about
+  0.5 dB more gain than the xschem netlist.

@@ -1,0 +1,29 @@
+# CI budget
+
+CI runs the README's two commands on a clean clone: the tests, then the views, the layout of
+`gilbert_core` and `signoff run`. The spec benches run on the schematic while `gilbert_mixer` has
+no layout, so their cost here is the schematic's.
+
+## Benches on the schematic
+
+Measured with `/usr/bin/time signoff sim signoff/gilbert_mixer.toml BENCH --schematic --corner tt`
+on this machine, one ngspice thread a run.
+
+| Bench | Runs a corner | Simulated time a run | CPU a corner | Seven corners |
+|---|---|---|---|---|
+| conv | 1 deck, two tone levels | 2 x 700 ns (300 ns settling, 400 ns window) | 31 s | 3.6 min |
+| dc | 1 deck, LO on and off | 2 x 320 ns (300 ns settling, 37 LO periods) | 14 s | 1.6 min |
+
+That is 5.2 CPU minutes, about 2.6 minutes on 2 cores.
+
+## Whole CI
+
+| Run | Command | Wall time |
+|---|---|---|
+| clean clone, 2 cores | `HOME= taskset -c 0,1 bash .ci/run` | 192 s, while another job shared the machine |
+
+The planned extracted runs scale the conv cost by about 100 (`reports/timing.md`). At 0.5 s of CPU
+a simulated nanosecond, conv at seven corners would take 7 x 1400 ns x 0.5 s = 82 CPU minutes,
+against 51 planned for 14 runs of 440 ns. The settling time of 300 ns is set by the quad gate bias
+(about 75 ns) and was checked against a run with twice that settling (`doc/first_cut.md`), so the
+levers of the next step must recover the difference.
