@@ -197,8 +197,10 @@ re-sized design in ``doc/first_cut.md`` answers the rows below. Figures on the s
      - medium
      - The quad current under mismatch has a sigma of 23 %.
      - A row of our own holds the quad current in every mismatch sample.
-     - The 40-seed run of the quad current per side at tt (``reports/characterisation.md``).
-       The row on the offset bench comes with that bench.
+     - The 40-seed run of the quad current per side at tt (``reports/characterisation.md``,
+       on the sizes before the last trim): mean 368 uA, sigma 32 uA (8.6 %), least 290 uA
+       (seed 15), so mean less 3 sigma is 270 uA, above the 250 uA floor of the dc rows. The row
+       on the offset bench comes with that bench.
    * - C5
      - medium
      - A variant settled with node A at 1.0 V and the quad off.

@@ -105,7 +105,10 @@ The dc rows of our own hold node A and the IF common mode where every device kee
 
 The quad current rows hold 250 uA to 500 uA a side with the LO on and off. Below about 250 uA the
 IIP3 of this design falls under the row at the cold corners (attempts E and N, below, at
-0.33 to 0.39 mA already sit at the edge). The LO-on and LO-off values must agree within 15 %.
+0.33 to 0.39 mA already sit at the edge). Over 40 mismatch samples at tt the quad current had a
+sigma of 32 uA a side and a mean less 3 sigma of 270 uA (`reports/characterisation.md`), so the
+floor keeps every sample that the mismatch makes at tt. The LO-on and LO-off values must agree
+within 15 %.
 
 ## Gain and IIP3
 
@@ -229,6 +232,17 @@ device. The offset bench and its Monte Carlo come with a later step.
 
 ## Open misses
 
+- The amplifier that sets VBP runs out of range at the hot corners. VBP must rise to about
+  0.98 V at ff_hot, above what the PMOS input pair's tail node allows, so MA2 and MA5 leave
+  saturation and VR stands 115 mV above VM there with the LO off (50 mV at tt_hot,
+  `reports/characterisation.md`). The quad current rows still hold at every corner, but the bias
+  is then set by the replica's output conductance rather than by the loop. A trial with bleeders
+  of 40 um (higher VSG, so a lower VBP) and input devices of 2 um cut the error at ff_hot to 48 mV
+  but left the tail MA5 short of saturation. It is not landed, and the amplifier needs more
+  headroom before the whole block is drawn.
+- Over 40 mismatch samples at ff_hot (characterisation, commit 3d323a2 sizes) the LO-off quad
+  current of one side fell to 243 uA (seed 15), under the 250 uA floor of the dc row, and the
+  LO-on against LO-off change exceeded 15 % in two samples. The dc rows run without mismatch.
 - The IIP3 spread of the two conv levels exceeds 0.5 dB in 2 of 40 mismatch samples at tt (the
   second harmonic of the 5 MHz tone in the 10 MHz bin). signoff judges the spread without
   mismatch only.

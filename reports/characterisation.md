@@ -7,6 +7,12 @@ amplifier (MA1 to MA5) that holds the replica drain VR at VM, the mean of SA and
 current is therefore a small difference of two large currents, and the figures below look at how
 well it holds over corners, mismatch and start-up.
 
+These runs were made on the sizes of commit 3d323a2 (quad devices of 64 um, load strips of
+20.5 um, bleeder replica MB3 of 6.9 um). The landed sizes trimmed those three afterwards
+(80 um, 21.5 um, 6.74 um), which moved gain and IIP3 by about 0.3 dB (`doc/first_cut.md`).
+The quad-current probe on the landed sizes gave 345 uA a side at tt with the LO running and
+329 uA with it off, within 5 % of the figures below.
+
 Every run was on the schematic netlist (`design/gilbert_mixer/gilbert_mixer.spice`) through
 `signoff sim`, one ngspice thread per run and at most two runs at a time. The probe decks are in
 `benches/probes`, and they run from a scratch configuration, `build/char.toml`, which is not
