@@ -21,6 +21,7 @@ That is 5.2 CPU minutes, about 2.6 minutes on 2 cores.
 | Run | Command | Wall time |
 |---|---|---|
 | clean clone, 2 cores | `HOME= taskset -c 0,1 bash .ci/run` | 192 s, while another job shared the machine |
+| clean clone of commit 7bcd59f, 2 cores | `HOME= taskset -c 0,1 bash .ci/run` | 176 s, of which the spec benches took 127 s |
 
 The planned extracted runs scale the conv cost by about 100 (`reports/timing.md`). At 0.5 s of CPU
 a simulated nanosecond, conv at seven corners would take 7 x 1400 ns x 0.5 s = 82 CPU minutes,
