@@ -177,7 +177,7 @@ re-sized design in ``doc/first_cut.md`` answers the rows below. Figures on the s
        reaching the quad.
      - Node A's capacitance is cut (bleeders of 64 um at L 0.35 um, pair of 112 um), and gain
        margin is traded for IIP3.
-     - conv at seven corners: IIP3 at least -9.32 dBm (ff_cold), gain at least 15.89 dB
+     - conv at seven corners: IIP3 at least -9.33 dBm (ff_cold), gain at least 15.87 dB
        (ss_hot). The attempts are in ``doc/first_cut.md``.
    * - C2
      - high
@@ -215,6 +215,16 @@ re-sized design in ``doc/first_cut.md`` answers the rows below. Figures on the s
      - KLU, a planning ratio of 100, a conv window no longer than it must be.
      - ``reports/timing.md``. KLU in the configuration and the budget report come with the
        layout of the whole mixer.
+   * - C7
+     - high
+     - The extracted core alone gives -6.6 mV of IF offset at tt with no mismatch, against 0 on
+       the schematic. Unequal LO coupling into SA and SB, and substrate terminals that Magic
+       joins across rows, each make half of it.
+     - The IF tracks lie next to the LO channel, and every row is its own mirror image with the
+       A and B sides exchanged.
+     - The core_offset row of our own holds the extracted core to 0.3 mV at tt, ss_cold and
+       ff_hot in every sign-off run. ``tests/test_layout_emit.py`` holds the rows and the drawn
+       units to their mirror images. The experiments are in ``reports/core_symmetry.md``.
 
 Findings of the review of the revised plan
 ------------------------------------------
@@ -252,7 +262,7 @@ Findings of the review of the revised plan
      - Gain times the IIP3 voltage does not depend on gm1, and 85 C costs 1 to 2 dB of it.
      - The sizing works on the sum of gain and IIP3 at the worst corners, with res_high_po
        loads.
-     - conv at tt_hot, ss_hot and ff_hot (gain 15.89 to 16.47 dB) and at the cold corners,
+     - conv at tt_hot, ss_hot and ff_hot (gain 15.87 to 16.46 dB) and at the cold corners,
        where IIP3 binds. The attempts in ``doc/first_cut.md`` list the sum of each.
    * - P5
      - medium

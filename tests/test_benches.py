@@ -153,34 +153,56 @@ def test_dc_window_holds_37_lo_periods():
 
 # wiring
 
-@pytest.mark.parametrize("name", ["conv", "dc"])
-def test_every_block_port_wired_once(name):
-    ports = load_sizes(SIZES).ports["gilbert_mixer"]
+CELLS = {"conv": "gilbert_mixer", "dc": "gilbert_mixer", "core_offset": "gilbert_core"}
+
+
+@pytest.mark.parametrize("name", CELLS)
+def test_every_cell_port_wired_once(name):
+    cell = CELLS[name]
+    ports = load_sizes(SIZES).ports[cell]
     words = Deck(COMMITTED / f"{name}.spice").instance()
     nets = words[1:-1]
-    assert words[-1] == "gilbert_mixer"
+    assert words[-1] == cell
     assert nets == ["0" if port == "GND" else port.lower() for port in ports]
     assert len(set(nets)) == len(nets)
 
     # one label on each pin of the symbol in the schematic
     schematic = (COMMITTED / f"{name}.sch").read_text()
     labels = re.findall(r"^C \{lab_pin\.sym\} (\S+) (\S+) .*lab=(\S+)\}", schematic, re.MULTILINE)
-    for port, (x, y) in benches.symbol_pins(load_sizes(SIZES)).items():
+    for port, (x, y) in benches.symbol_pins(load_sizes(SIZES), cell).items():
         on_pin = [net for left, top, net in labels if float(left) == x and float(top) == y]
         assert on_pin == [benches.net_of(port)], port
 
 
-@pytest.mark.parametrize("name", ["conv", "dc"])
+@pytest.mark.parametrize("name", CELLS)
 def test_instance_has_no_multiplier(name):
     words = Deck(COMMITTED / f"{name}.spice").instance()
     assert not [word for word in words if re.match(r"(m|mult)=", word, re.IGNORECASE)]
 
 
-@pytest.mark.parametrize("name", ["conv", "dc"])
+@pytest.mark.parametrize("name", CELLS)
 def test_bench_holds_nothing_that_signoff_supplies(name):
     lines = Deck(COMMITTED / f"{name}.spice").lines
     assert not [line for line in lines if re.match(r"\.(lib|include|inc|temp|options?|subckt|model)\b", line, re.I)]
     assert not [line for line in lines if re.match(r"\.param\b.*\b(" + "|".join(SUPPLIED) + r")\s*=", line, re.I)]
+
+
+def test_core_offset_window_and_bias():
+    deck = Deck(COMMITTED / "core_offset.spice")
+    step, stop, start, largest = deck.transient()
+    assert (stop - start) * deck["f_lo"] == pytest.approx(9, abs=1e-9)
+    assert step == largest == pytest.approx(1 / (48 * deck["f_lo"]), rel=1e-12)
+
+    # every figure is a mean or rms over exactly the saved window
+    measures = [line.split() for line in deck.lines if line.lower().startswith(".meas")]
+    assert [words[2] for words in measures] == ["offset_mv", "if_rms_mv", "sa_v", "sb_v", "idd_ma"]
+    for words in measures:
+        assert words[-2:] == ["from={t_settle}", "to={t_stop}"]
+    assert "par('1000*(v(ifp)-v(ifn))')" in measures[0]
+
+    core = load_sizes(SIZES).benches.core
+    assert (deck["v_rf"], deck["v_lo"], deck["v_bp"], deck["r_load"]) == \
+        (core.rf_bias_v, core.lo_bias_v, core.vbp_v, core.load_ohm)
 
 
 def test_data_columns_are_the_ones_measure_reads():

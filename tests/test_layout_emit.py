@@ -48,12 +48,30 @@ def test_row_orders(scripts, sizes):
     rows = literals(scripts["place.py"])["ROWS"]
     assert rows == klayout.row_orders(sizes)
     assert rows["quad"] == [["M3", "M4", "M5", "M6"], ["M6", "M5", "M4", "M3"]]
-    assert rows["pair"] == [["M1", "M2", "M2", "M1"]]
-    assert rows["bleed"] == [["M7", "M8", "M8", "M7"]]
+    assert rows["pair"] == [["M1", "M2", "M2", "M1", "M2", "M1", "M1", "M2"]]
+    assert rows["bleed"] == [["M7", "M8", "M8", "M7", "M8", "M7", "M7", "M8"]]
 
 
-def test_quad_is_common_centroid(sizes):
-    rows = klayout.row_orders(sizes)["quad"]
+def partner(sizes, name):
+    """The device that takes this one's place when the A and B sides are exchanged."""
+    swap = {"SA": "SB", "SB": "SA", "IFP": "IFN", "IFN": "IFP", "RFP": "RFN", "RFN": "RFP"}
+    device = sizes.transistors[name]
+    image = {terminal: swap.get(net, net) for terminal, net in device.nets().items()}
+    (found,) = [other for other, candidate in sizes.devices_of("gilbert_core").items() if candidate.nets() == image]
+    return found
+
+
+def test_every_row_mirrors_into_its_partners(sizes):
+    # The mirror image of each row is the same row with the A and B sides exchanged, so the
+    # wiring and substrate that Magic extracts for one side are the other side's mirror image.
+    for group, rows in klayout.row_orders(sizes).items():
+        for row in rows:
+            assert row[::-1] == [partner(sizes, name) for name in row], group
+
+
+@pytest.mark.parametrize("group", ["pair", "quad", "bleed"])
+def test_group_is_common_centroid(sizes, group):
+    rows = klayout.row_orders(sizes)[group]
     places = {}
     for row_index, row in enumerate(rows):
         for column, name in enumerate(row):
@@ -74,8 +92,9 @@ def test_dummies_sit_on_their_rails(scripts, sizes):
 def test_tracks_and_ports(scripts, sizes):
     data = literals(scripts["place.py"])
     assert data["PORTS"] == sizes.ports["gilbert_core"]
-    assert data["TRACKS"]["quad"] == [["SA", "IFP", "IFN", "SB"]] * 2
-    assert data["TRACKS"]["pair"] == [["SA", "GND", "SB"]]
+    assert data["TRACKS"]["quad"] == [["SB", "SA", "IFP", "IFN"], ["IFN", "IFP", "SB", "SA"]]
+    assert data["TRACKS"]["pair"] == [["GND", "SB", "SA"]]
+    assert data["TRACKS"]["bleed"] == [["SA", "SB", "VDD"]]
     assert [tuple(pair) for pair in data["TRUNKS"]] == [("SA", "SB"), ("IFP", "IFN")]
     gates = {net for nets in data["GATE_TRACKS"].values() for net in nets}
     assert gates == {"RFP", "RFN", "LOP", "LON", "VBP"}
@@ -111,4 +130,9 @@ def test_drawn_placement(sizes, tmp_path):
         if unit["device"] == "dummy":
             rail = sizes.placement[unit["group"]].rail
             assert set(unit["nets"].values()) == {rail}
-            assert unit["column"] in (-1, 4)
+            assert unit["column"] in (-1, len(sizes.placement[unit["group"]].rows[0]))
+
+    # the drawn units are their partners' mirror images about the centre line
+    spots = {tuple(unit["centre_um"]): unit["device"] for unit in placed}
+    for (x, y), name in spots.items():
+        assert spots[(round(-x, 4) + 0.0, y)] == (name if name == "dummy" else partner(sizes, name)), (x, y)

@@ -8,9 +8,9 @@ DEVICE_FOLDER = Path("build/devices")
 OUTPUT = Path("build/gds/gilbert_core.gds")
 
 CELL = 'gilbert_core'
-ROWS = {'pair': [['M1', 'M2', 'M2', 'M1']],
+ROWS = {'pair': [['M1', 'M2', 'M2', 'M1', 'M2', 'M1', 'M1', 'M2']],
  'quad': [['M3', 'M4', 'M5', 'M6'], ['M6', 'M5', 'M4', 'M3']],
- 'bleed': [['M7', 'M8', 'M8', 'M7']]}
+ 'bleed': [['M7', 'M8', 'M8', 'M7', 'M8', 'M7', 'M7', 'M8']]}
 FACING = {'pair': ['down'], 'quad': ['up', 'down'], 'bleed': ['up']}
 RAILS = {'pair': 'GND', 'quad': 'GND', 'bleed': 'VDD'}
 WELLS = {'pair': 'p', 'quad': 'p', 'bleed': 'n'}
@@ -26,9 +26,9 @@ DEVICES = {'M1': {'group': 'pair', 'model': 'nfet_01v8_lvt', 'd': 'SA', 'g': 'RF
  'M6': {'group': 'quad', 'model': 'nfet_01v8_lvt', 'd': 'IFN', 'g': 'LOP', 's': 'SB', 'b': 'GND'},
  'M7': {'group': 'bleed', 'model': 'pfet_01v8_lvt', 'd': 'SA', 'g': 'VBP', 's': 'VDD', 'b': 'VDD'},
  'M8': {'group': 'bleed', 'model': 'pfet_01v8_lvt', 'd': 'SB', 'g': 'VBP', 's': 'VDD', 'b': 'VDD'}}
-TRACKS = {'pair': [['SA', 'GND', 'SB']],
- 'quad': [['SA', 'IFP', 'IFN', 'SB'], ['SA', 'IFP', 'IFN', 'SB']],
- 'bleed': [['SA', 'VDD', 'SB']]}
+TRACKS = {'pair': [['GND', 'SB', 'SA']],
+ 'quad': [['SB', 'SA', 'IFP', 'IFN'], ['IFN', 'IFP', 'SB', 'SA']],
+ 'bleed': [['SA', 'SB', 'VDD']]}
 GATE_TRACKS = {'pair': ['RFP', 'RFN'], 'quad': ['LOP', 'LON'], 'bleed': ['VBP']}
 TRUNKS = [('SA', 'SB'), ('IFP', 'IFN')]
 N_SIDE = ['SB', 'IFN', 'LON', 'RFN']
@@ -213,7 +213,13 @@ def stripe_net(slot, group, index):
     if slot.name == "dummy":
         return RAILS[group]
     device = DEVICES[slot.name]
-    # the inner stripes are drains, so that no drain lies on a unit's edge
+
+    # A source on GND takes the inner stripes, which serve two fingers each. Magic's resistance
+    # extraction gives a pair finger on a unit's edge stripe about 90 ohm more than the others,
+    # which as source resistance starves the pair by 5 %. The bleeders' edge stripes extract
+    # like their inner ones, so they keep their drains inside, off node A.
+    if device["s"] == "GND":
+        return device["s"] if index % 2 else device["d"]
     return device["d"] if index % 2 else device["s"]
 
 

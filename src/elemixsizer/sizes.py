@@ -93,11 +93,19 @@ class Bias(Strict):
         return self
 
 
+class CoreBench(Strict):
+    rf_bias_v: NODE_V
+    lo_bias_v: NODE_V
+    vbp_v: NODE_V
+    load_ohm: bounded(10.0, 1e6, "ohm")
+
+
 class Benches(Strict):
     expected_iip3_dbm: bounded(-40.0, 20.0, "dBm")
     coupling_pf: bounded(0.1, 1000.0, "pF", "farads")
     slowest_tau_ns: bounded(0.01, 1000.0, "ns", "seconds")
     settle_taus: counted(1, 100)
+    core: CoreBench
 
 
 class Sizes(Strict):

@@ -1,7 +1,7 @@
 import math
 import re
 
-from ..cells import BLOCK
+from ..cells import BLOCK, CORE
 from .xschem import Sheet, symbol_text
 
 # The tones sit this far under the design's expected IIP3, so that IM3 stays clear of both the
@@ -11,6 +11,10 @@ LEVEL_SPACING_DB = 10
 
 WINDOW_NS = 400
 DC_LO_PERIODS = 37
+# The core bench has ideal sources, so only the IF nodes settle (1.4 ns); 20 ns and nine LO
+# periods read the same offset as 40 ns and 37 periods within 0.001 mV, in a third of the time.
+CORE_SETTLE_NS = 20
+CORE_LO_PERIODS = 9
 STEPS_PER_LO_PERIOD = 48
 
 CONV_COLUMNS = ("v(ifp)-v(ifn)", "v(rfp)-v(rfn)", "v(emfp)-v(emfn)")
@@ -43,10 +47,10 @@ def quoted(value):
     return f'"{escaped}"' if re.search(r"\s", value) else escaped
 
 
-def symbol_pins(sizes):
-    """Pin positions of the block's symbol, read from the symbol that emit writes."""
+def symbol_pins(sizes, cell=BLOCK):
+    """Pin positions of a cell's symbol, read from the symbol that emit writes."""
     pins = {}
-    for line in symbol_text(sizes.ports[BLOCK], "").splitlines():
+    for line in symbol_text(sizes.ports[cell], "").splitlines():
         match = re.match(r"B 5 (\S+) (\S+) (\S+) (\S+) \{name=(\w+)", line)
         if match:
             left, top, right, bottom = map(float, match.groups()[:4])
@@ -55,11 +59,11 @@ def symbol_pins(sizes):
 
 
 class Bench(Sheet):
-    def __init__(self, sizes):
+    def __init__(self, sizes, cell=BLOCK):
         super().__init__()
         self.column = 0
-        self.lines.append(f"C {{{BLOCK}.sym}} 0 0 0 0 {{name=xdut}}")
-        for port, (x, y) in symbol_pins(sizes).items():
+        self.lines.append(f"C {{{cell}.sym}} 0 0 0 0 {{name=xdut}}")
+        for port, (x, y) in symbol_pins(sizes, cell).items():
             self.label(round(x), round(y), net_of(port))
             if port in OPEN_PORTS:
                 self.lines.append(f"C {{noconn.sym}} {round(x)} {round(y)} 0 0 {{name=nc_{port.lower()}}}")
@@ -177,6 +181,43 @@ def dc_schematic(sizes, note):
     return bench.text(note)
 
 
+def core_offset_schematic(sizes, note):
+    """gilbert_core alone on ideal sources and loads, with the LO running and the RF ports terminated."""
+    bench = Bench(sizes, CORE)
+    bench.element("vsource.sym", "Vsupply", "{vdd}", "vdd", "0", 0)
+    bench.element("vsource.sym", "Vbp", "{v_bp}", "vbp", "0", 1)
+    bench.next_column()
+    bench.element("vsource.sym", "Vrf", "{v_rf}", "rf_mid", "0", 0)
+    bench.element("vsource.sym", "Vlo", "{v_lo}", "lo_mid", "0", 1)
+    bench.next_column()
+    for side, sign in (("p", ""), ("n", "-")):
+        bench.element("res.sym", f"Rrf{side}", "{rsrc_ohm}", "rf_mid", f"rf{side}", 0)
+        bench.element("vsource.sym", f"Vlo{side}", f"sin(0 {{{sign}a_lo}} {{f_lo}})", f"lo_emf{side}", "lo_mid", 1)
+        bench.element("res.sym", f"Rlo{side}", "{rsrc_ohm}", f"lo_emf{side}", f"lo{side}", 2)
+        bench.next_column()
+    for side in ("p", "n"):
+        bench.element("res.sym", f"Rif{side}", "{r_load}", "vdd", f"if{side}", 0)
+        bench.element("capa.sym", f"Cif{side}", "{cload_f}", f"if{side}", "0", 1)
+        bench.next_column()
+
+    core = sizes.benches.core
+    window = "from={t_settle} to={t_stop}"
+    settings = [f".param v_rf={core.rf_bias_v:g} v_lo={core.lo_bias_v:g} v_bp={core.vbp_v:g} r_load={core.load_ohm:g}",
+                f".param a_lo={{{AMPLITUDE.format(dbm='lo_dbm')}}}",
+                f".param t_step={{1/({STEPS_PER_LO_PERIOD}*f_lo)}} t_settle={CORE_SETTLE_NS}n "
+                f"t_stop={{t_settle+{CORE_LO_PERIODS}/f_lo}}",
+                ".tran {t_step} {t_stop} {t_settle} {t_step}",
+                f".meas tran offset_mv avg par('1000*(v(ifp)-v(ifn))') {window}",
+                f".meas tran if_rms_mv rms par('1000*(v(ifp)-v(ifn))') {window}",
+                f".meas tran sa_v avg v(sa) {window}",
+                f".meas tran sb_v avg v(sb) {window}",
+                f".meas tran idd_ma avg par('-1000*i(vsupply)') {window}",
+                ".control", "set num_threads=1", "run", ".endc"]
+    bench.commands("\n".join(settings))
+    return bench.text(note)
+
+
 def bench_views(sizes, note):
-    """The conv and dc testbench schematics, by file name."""
-    return {"conv.sch": conv_schematic(sizes, note), "dc.sch": dc_schematic(sizes, note)}
+    """The testbench schematics, by file name."""
+    return {"conv.sch": conv_schematic(sizes, note), "dc.sch": dc_schematic(sizes, note),
+            "core_offset.sch": core_offset_schematic(sizes, note)}

@@ -36,16 +36,35 @@ def nested_order(nets, outer):
     return [pair[0] for pair in pairs] + singles + [pair[1] for pair in reversed(pairs)]
 
 
+def shielded_order(rail, drains, sources, row_index):
+    """Nets of a row's tracks from the gate side outwards.
+
+    The gate tracks carry the RF and the LO, so the track next to them is the rail or, in a row
+    without one, the drains, whose IF nets are held by the load capacitance. Both rows of a group
+    put the same N net beside the gates, so that the two gate nets couple into it alike, and the
+    sources, furthest out, swap between the rows.
+    """
+    def pair_order(nets, flipped):
+        ordered = [net for pair in DIFFERENTIAL for net in (pair[1], pair[0]) if net in nets]
+        return ordered[::-1] if flipped else ordered
+
+    near = [rail] if rail in drains | sources else []
+    drains, sources = drains - {rail}, sources - {rail}
+    return near + pair_order(drains, False) + pair_order(sources - drains, row_index % 2 == 0)
+
+
 def track_orders(sizes):
     """Nets of the source and drain tracks over each row, bottom to top."""
     transistors = sizes.devices_of(CORE)
+    sides = facing(sizes)
     tracks = {}
     for group, plan in sizes.placement.items():
         tracks[group] = []
-        for row in plan.rows:
+        for row_index, row in enumerate(plan.rows):
             sources = {transistors[name].s for name in row}
             drains = {transistors[name].d for name in row}
-            tracks[group].append(nested_order(sources | drains, outer=sources))
+            outwards = shielded_order(plan.rail, drains, sources, row_index)
+            tracks[group].append(outwards[::-1] if sides[group][row_index] == "up" else outwards)
     return tracks
 
 
@@ -275,7 +294,13 @@ def stripe_net(slot, group, index):
     if slot.name == "dummy":
         return RAILS[group]
     device = DEVICES[slot.name]
-    # the inner stripes are drains, so that no drain lies on a unit's edge
+
+    # A source on GND takes the inner stripes, which serve two fingers each. Magic's resistance
+    # extraction gives a pair finger on a unit's edge stripe about 90 ohm more than the others,
+    # which as source resistance starves the pair by 5 %. The bleeders' edge stripes extract
+    # like their inner ones, so they keep their drains inside, off node A.
+    if device["s"] == "GND":
+        return device["s"] if index % 2 else device["d"]
     return device["d"] if index % 2 else device["s"]
 
 

@@ -1,0 +1,282 @@
+"""Coupling capacitance between nets and wiring resistance in an extracted netlist."""
+import argparse
+import math
+import re
+import sys
+from collections import defaultdict
+from pathlib import Path
+
+UNITS = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
+
+
+class NetlistError(Exception):
+    def __init__(self, where, message):
+        super().__init__(f"{where}: {message}")
+
+
+def number(text, where):
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[fpnumkgt])?[a-z]*", text.lower())
+    if match is None:
+        raise NetlistError(where, f"'{text}' is not a number")
+    value = float(match.group(1)) * UNITS.get(match.group(2) or "", 1)
+    if not math.isfinite(value):
+        raise NetlistError(where, f"'{text}' is not finite")
+    return value
+
+
+def net_of(node):
+    # Magic names the pieces of a net NET__...
+    return node.split("__")[0]
+
+
+class Netlist:
+    def __init__(self, cell, ports, devices, resistors, capacitors):
+        self.cell, self.ports = cell, ports
+        self.devices, self.resistors, self.capacitors = devices, resistors, capacitors
+
+
+def parse(text, where="netlist"):
+    """Reads one flat subcircuit of transistors, resistors and capacitors."""
+    cell, ports, ended = None, [], False
+    devices, resistors, capacitors = [], [], []
+    for number_, line in enumerate(text.splitlines(), 1):
+        place = f"{where}:{number_}"
+        fields = line.split()
+        if not fields or fields[0].startswith("*"):
+            continue
+        head = fields[0].lower()
+        if head == ".subckt":
+            if cell is not None or len(fields) < 3:
+                raise NetlistError(place, "a second or empty .subckt")
+            cell, ports = fields[1], fields[2:]
+        elif head == ".ends":
+            ended = True
+        elif cell is None or ended:
+            raise NetlistError(place, "an element outside the subcircuit")
+        elif head[0] == "x" and len(fields) >= 6:
+            parameters = dict(field.split("=", 1) for field in fields[6:] if "=" in field)
+            devices.append({"name": fields[0], "d": fields[1], "g": fields[2], "s": fields[3], "b": fields[4],
+                            "model": fields[5], **parameters})
+        elif head[0] in "rc" and len(fields) == 4:
+            value = number(fields[3], place)
+            if value < 0 or (head[0] == "r" and value == 0):
+                raise NetlistError(place, f"{fields[0]} has the value {fields[3]}")
+            (resistors if head[0] == "r" else capacitors).append((fields[1], fields[2], value))
+        else:
+            raise NetlistError(place, f"an unread line: {line.strip()[:60]}")
+    if cell is None or not ended:
+        raise NetlistError(where, "no whole .subckt")
+    if not devices:
+        raise NetlistError(where, "no transistor")
+    return Netlist(cell, ports, devices, resistors, capacitors)
+
+
+def read(path):
+    path = Path(path)
+    if not path.is_file():
+        raise NetlistError(str(path), "missing")
+    return parse(path.read_text(), str(path))
+
+
+def couplings(netlist):
+    """Capacitance in fF between each pair of different nets, keyed by the sorted pair."""
+    total = defaultdict(float)
+    for first, second, farads in netlist.capacitors:
+        nets = tuple(sorted((net_of(first), net_of(second))))
+        if nets[0] != nets[1]:
+            total[nets] += farads * 1e15
+    return dict(total)
+
+
+def terminals(netlist, net, gates):
+    """Nodes where the devices gated by one of gates touch net with their drain or source."""
+    nodes = set()
+    for device in netlist.devices:
+        if net_of(device["g"]) in gates:
+            nodes.update(device[key] for key in "ds" if net_of(device[key]) == net)
+    return nodes
+
+
+def effective_resistance(netlist, port, ends):
+    """Ohms from the port's node to the nodes in ends, all of them joined, through the net's resistors.
+
+    The network is reduced by eliminating one inner node at a time (star-mesh), fewest neighbours first.
+    """
+    if not ends:
+        raise NetlistError(port, "no device terminal to reach")
+    end = "__ends__"
+    conductance = defaultdict(lambda: defaultdict(float))
+    for first, second, ohms in netlist.resistors:
+        if net_of(first) != net_of(port):
+            continue
+        first, second = (end if node in ends else node for node in (first, second))
+        if first != second:
+            conductance[first][second] += 1 / ohms
+            conductance[second][first] += 1 / ohms
+    if port in ends:
+        return 0.0
+    if port not in conductance or end not in conductance:
+        raise NetlistError(port, "the port and the device terminals are not joined by resistors")
+
+    inner = [node for node in conductance if node not in (port, end)]
+    while inner:
+        node = min(inner, key=lambda name: len(conductance[name]))
+        inner.remove(node)
+        neighbours = conductance.pop(node)
+        total = sum(neighbours.values())
+        for neighbour in neighbours:
+            del conductance[neighbour][node]
+        for first, g_first in neighbours.items():
+            for second, g_second in neighbours.items():
+                if first < second:
+                    added = g_first * g_second / total
+                    conductance[first][second] += added
+                    conductance[second][first] += added
+    joined = conductance[port].get(end, 0.0)
+    if joined <= 0:
+        raise NetlistError(port, "the port and the device terminals are not joined by resistors")
+    return 1 / joined
+
+
+def evened(netlist, groups):
+    """Capacitors of each group of net pairs scaled so that every pair holds the group's mean."""
+    totals = couplings(netlist)
+    scale = {}
+    for group in groups:
+        pairs = [tuple(sorted(pair)) for pair in group]
+        missing = [pair for pair in pairs if pair not in totals]
+        if missing:
+            raise NetlistError("even", f"no capacitance between {missing[0][0]} and {missing[0][1]}")
+        mean = sum(totals[pair] for pair in pairs) / len(pairs)
+        scale.update({pair: mean / totals[pair] for pair in pairs})
+    capacitors = []
+    for first, second, farads in netlist.capacitors:
+        pair = tuple(sorted((net_of(first), net_of(second))))
+        capacitors.append((first, second, farads * scale.get(pair, 1.0)))
+    return Netlist(netlist.cell, netlist.ports, netlist.devices, netlist.resistors, capacitors)
+
+
+def without_resistance(netlist, nets=None):
+    """The resistors of the given nets (default every net) shorted, with each such net joined into its port's node."""
+    def node(name):
+        return net_of(name) if nets is None or net_of(name) in nets else name
+    devices = [{**device, **{key: node(device[key]) for key in "dgsb"}} for device in netlist.devices]
+    capacitors = [(node(first), node(second), farads) for first, second, farads in netlist.capacitors
+                  if node(first) != node(second)]
+    resistors = [(first, second, ohms) for first, second, ohms in netlist.resistors if node(first) != node(second)]
+    return Netlist(netlist.cell, netlist.ports, devices, resistors, capacitors)
+
+
+def tied(netlist, gates, terminals="dsb", net=None):
+    """The given terminals of the devices on gates moved onto their net's port node (only those on net, if given)."""
+    devices = []
+    for device in netlist.devices:
+        device = dict(device)
+        if net_of(device["g"]) in gates:
+            for key in terminals:
+                if net is None or net_of(device[key]) == net:
+                    device[key] = net_of(device[key])
+        devices.append(device)
+    return Netlist(netlist.cell, netlist.ports, devices, netlist.resistors, netlist.capacitors)
+
+
+def without_capacitance(netlist, nets=None):
+    """The capacitors that touch one of the given nets (default every capacitor) removed."""
+    kept = [(first, second, farads) for first, second, farads in netlist.capacitors
+            if nets is not None and not {net_of(first), net_of(second)} & nets]
+    return Netlist(netlist.cell, netlist.ports, netlist.devices, netlist.resistors, kept)
+
+
+def spice(netlist, note):
+    lines = [f"* {note}", f".subckt {netlist.cell} {' '.join(netlist.ports)}"]
+    for device in netlist.devices:
+        extra = " ".join(f"{key}={value}" for key, value in device.items() if key not in ("name", "d", "g", "s", "b", "model"))
+        lines.append(f"{device['name']} {device['d']} {device['g']} {device['s']} {device['b']} {device['model']} {extra}".rstrip())
+    lines += [f"R{index} {first} {second} {ohms:.6g}" for index, (first, second, ohms) in enumerate(netlist.resistors)]
+    lines += [f"C{index} {first} {second} {farads:.6g}" for index, (first, second, farads) in enumerate(netlist.capacitors)]
+    lines.append(f".ends {netlist.cell}")
+    return "\n".join(lines) + "\n"
+
+
+def pair_argument(text):
+    nets = text.split(":")
+    if len(nets) != 2 or not all(nets):
+        raise argparse.ArgumentTypeError(f"'{text}' is not NET:NET")
+    return tuple(nets)
+
+
+def tie_argument(text):
+    gates, _, net = text.partition(":")
+    if not gates or not net:
+        raise argparse.ArgumentTypeError(f"'{text}' is not GATE[,GATE]:NET")
+    return tuple(gates.split(",")), net
+
+
+def path_argument(text):
+    port, _, gates = text.partition(":")
+    if not port or not gates:
+        raise argparse.ArgumentTypeError(f"'{text}' is not PORT:GATE[,GATE]")
+    return port, tuple(gates.split(","))
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m elemixsizer.parasitics",
+                                     description="couplings and wiring resistance of an extracted netlist")
+    commands = parser.add_subparsers(dest="command", required=True)
+    show = commands.add_parser("couplings", help="fF between pairs of nets")
+    show.add_argument("netlist")
+    show.add_argument("pairs", nargs="+", type=pair_argument, metavar="NET:NET")
+    resistance = commands.add_parser("resistance", help="ohms from a port to the terminals of the devices on some gates, "
+                                                        "the mean over the terminals one at a time and all joined")
+    resistance.add_argument("netlist")
+    resistance.add_argument("paths", nargs="+", type=path_argument, metavar="PORT:GATE[,GATE]")
+    edit = commands.add_parser("edit", help="a copy for an experiment")
+    edit.add_argument("netlist")
+    edit.add_argument("output")
+    edit.add_argument("--even", nargs="+", action="append", type=pair_argument, default=[], metavar="NET:NET",
+                      help="one group of pairs brought to their mean (repeat for more groups)")
+    edit.add_argument("--no-resistance", nargs="*", metavar="NET", help="short the resistors of these nets (of all without one)")
+    edit.add_argument("--no-capacitance", nargs="*", metavar="NET", help="remove the capacitors on these nets (all without one)")
+    edit.add_argument("--tie", action="append", type=tie_argument, default=[], metavar="GATE[,GATE]:NET",
+                      help="every terminal on NET of the devices on these gates joined to the port NET")
+    edit.add_argument("--tie-bulk", action="append", type=lambda text: tuple(text.split(",")), default=[],
+                      metavar="GATE[,GATE]", help="the bulk terminals of the devices on these gates joined to their port")
+    arguments = parser.parse_args(argv)
+
+    try:
+        netlist = read(arguments.netlist)
+        if arguments.command == "couplings":
+            totals = couplings(netlist)
+            for pair in arguments.pairs:
+                key = tuple(sorted(pair))
+                print(f"{pair[0]} {pair[1]} {totals.get(key, 0.0):.3f} fF")
+        elif arguments.command == "resistance":
+            for port, gates in arguments.paths:
+                ends = terminals(netlist, port, gates)
+                joined = effective_resistance(netlist, port, ends)
+                each = sum(effective_resistance(netlist, port, {end}) for end in ends) / len(ends)
+                print(f"{port} {','.join(gates)} {each:.3f} ohm mean of {len(ends)}, {joined:.3f} ohm joined")
+        else:
+            if arguments.even:
+                netlist = evened(netlist, arguments.even)
+            if arguments.no_resistance is not None:
+                netlist = without_resistance(netlist, set(arguments.no_resistance) or None)
+            if arguments.no_capacitance is not None:
+                netlist = without_capacitance(netlist, set(arguments.no_capacitance) or None)
+            for gates, net in arguments.tie:
+                netlist = tied(netlist, gates, net=net)
+            for gates in arguments.tie_bulk:
+                netlist = tied(netlist, gates, "b")
+            steps = [flag for flag, chosen in (("even", arguments.even), ("no resistance", arguments.no_resistance is not None),
+                                               ("no capacitance", arguments.no_capacitance is not None), ("tied", arguments.tie),
+                                               ("bulk tied", arguments.tie_bulk)) if chosen]
+            note = f"{Path(arguments.netlist).name} edited for an experiment ({', '.join(steps) or 'unchanged'})"
+            Path(arguments.output).write_text(spice(netlist, note))
+    except NetlistError as error:
+        print(f"parasitics: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -25,8 +25,9 @@ in the project, which every target uses. Every make target runs the tool from th
 tree (`PYTHONPATH=src .venv/bin/python -m elemixsizer`). `make views`, `make layout` and
 `make signoff` run the steps of `make run` one at a time. The views are written into
 `build/views`, where the sign-off compares them with the committed ones in
-`design/gilbert_mixer/`. The conv and dc testbenches are written and netlisted with them, and
-their committed copies are in `benches/mixer/`. After a change of the sizes or of a writer,
+`design/gilbert_mixer/`. The conv and dc testbenches of the block, and the core_offset bench of
+the core alone, are written and netlisted with them, and their committed copies are in
+`benches/mixer/`. After a change of the sizes or of a writer,
 `make update-views` copies the views just built over the committed ones. `make timing` times
 one LO-on transient of the core on the schematic and on the extracted netlist
 (`reports/timing.md`).
@@ -66,13 +67,13 @@ no limit in it is eased.
 | Path | Contents |
 |---|---|
 | `targets/` | YAML targets |
-| `src/elemixsizer/` | the tool: target and sizes readers, the writers in `emit/`, and the benches' post-processing in `measure/` |
+| `src/elemixsizer/` | the tool: target and sizes readers, the writers in `emit/`, the benches' post-processing in `measure/`, and `parasitics.py`, which reads couplings and wiring resistance from an extracted netlist |
 | `design/gilbert_mixer/` | `sizes.yaml` and the views written from it |
-| `benches/` | the conv and dc testbenches (`mixer/`), the sizing probes (`sizing/`) and other probe decks |
+| `benches/` | the testbenches (`mixer/`), the sizing probes (`sizing/`), the layout symmetry experiments (`symmetry/`) and other probe decks |
 | `signoff/` | sign-off configuration, locked limits and `pending` |
 | `tests/` | tests, with our own inputs in `tests/cases/` |
 | `doc/` | the hand calculation of the sizes and the design review table |
-| `reports/` | short reports, such as the simulation timing |
+| `reports/` | short reports, such as the simulation timing and the symmetry of the drawn core |
 
 A bad input stops the tool with one line that names the file, the key and what was
 expected, and exit code 2. No output file is left half written.

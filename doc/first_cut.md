@@ -170,19 +170,20 @@ ff_cold. Raising RL to 21.5 um of strip (1.3 kohm), the bleeder replica to 6.74 
 ## Figures at the seven corners
 
 `signoff run signoff/gilbert_mixer.toml` on the schematic (conv at -33 and -43 dBm a tone, dc with
-the LO on and off). The gain is the lower of the two levels.
+the LO on and off), with the pair and bleeders in four units a device and KLU. The gain is the
+lower of the two levels.
 
 | Corner | Gain (dB) | IIP3 (dBm) | IIP3 spread (dB) | Gain spread (dB) | Supply (mA) | Quad on / off (uA) | Node A (V) | IF CM (V) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 17.04 | -7.96 | 0.094 | 0.063 | 2.478 | 346 / 331 | 0.488 | 1.051 |
-| tt_cold | 18.26 | -9.13 | 0.130 | 0.080 | 2.428 | 339 / 324 | 0.458 | 1.073 |
-| tt_hot | 16.19 | -7.33 | 0.069 | 0.055 | 2.512 | 349 / 326 | 0.515 | 1.034 |
-| ss_cold | 17.99 | -8.97 | 0.121 | 0.077 | 2.405 | 335 / 319 | 0.425 | 1.079 |
-| ss_hot | 15.89 | -7.02 | 0.081 | 0.051 | 2.487 | 349 / 334 | 0.480 | 1.035 |
-| ff_cold | 18.53 | -9.32 | 0.146 | 0.085 | 2.455 | 341 / 326 | 0.494 | 1.068 |
-| ff_hot | 16.47 | -7.79 | 0.050 | 0.061 | 2.542 | 341 / 304 | 0.556 | 1.043 |
+| tt | 17.02 | -7.98 | 0.095 | 0.063 | 2.474 | 344 / 329 | 0.488 | 1.054 |
+| tt_cold | 18.25 | -9.15 | 0.129 | 0.081 | 2.424 | 336 / 321 | 0.458 | 1.076 |
+| tt_hot | 16.17 | -7.34 | 0.071 | 0.055 | 2.509 | 347 / 324 | 0.515 | 1.036 |
+| ss_cold | 17.97 | -9.00 | 0.119 | 0.077 | 2.399 | 332 / 316 | 0.426 | 1.083 |
+| ss_hot | 15.87 | -7.03 | 0.082 | 0.051 | 2.482 | 346 / 331 | 0.481 | 1.039 |
+| ff_cold | 18.52 | -9.33 | 0.146 | 0.085 | 2.452 | 340 / 324 | 0.494 | 1.070 |
+| ff_hot | 16.46 | -7.79 | 0.052 | 0.061 | 2.540 | 340 / 303 | 0.556 | 1.044 |
 
-Every row holds. The margins on the schematic are 0.89 dB of gain (ss_hot), 0.68 dB of IIP3
+Every row holds. The margins on the schematic are 0.87 dB of gain (ss_hot), 0.67 dB of IIP3
 (ff_cold) and 1.46 mA of supply current (ff_hot). That is thin for extraction, which adds
 capacitance at node A and at the IF. If the extracted block misses, the resonant tail inductor
 between SA and SB is the lever that the stretch step measures, since it tunes out node A's
@@ -230,6 +231,17 @@ in all. The kit gives res_high_po a mismatch coefficient of 2.06 % um, so sigma(
 loads. The quad devices are 28 um2 of gate each, which gives about 1 mV of threshold mismatch a
 device. The offset bench and its Monte Carlo come with a later step.
 
+## Drawing of the core
+
+Each row of `gilbert_core` is its own mirror image with the A and B sides exchanged, because
+Magic's extraction joins the substrate terminals of fingers drawn at the same x, across rows,
+and any difference between the sides then shows as offset (`reports/core_symmetry.md`). The
+quad rows were already drawn so. The pair and the bleeders now take four units a device in the
+order M1 M2 M2 M1 M2 M1 M1 M2, which is both common centroid and a mirror image of itself. The
+pair is 16 fingers of 7 um (112 um as before) and the bleeders 16 fingers of 4 um (64 um as
+before). On the schematic this moved the worst gain from 15.89 to 15.87 dB and the worst IIP3
+from -9.32 to -9.33 dBm (`signoff run signoff/gilbert_mixer.toml`).
+
 ## Open misses
 
 - The amplifier that sets VBP runs out of range at the hot corners. VBP must rise to about
@@ -246,6 +258,11 @@ device. The offset bench and its Monte Carlo come with a later step.
 - The IIP3 spread of the two conv levels exceeds 0.5 dB in 2 of 40 mismatch samples at tt (the
   second harmonic of the 5 MHz tone in the 10 MHz bin). signoff judges the spread without
   mismatch only.
-- The margins for extraction are 0.89 dB of gain and 0.68 dB of IIP3 on the schematic.
+- The margins for extraction are 0.87 dB of gain and 0.67 dB of IIP3 on the schematic.
+- The extracted core's offset sigma over 40 mismatch samples at tt is 3.10 mV against 1.88 mV on
+  the schematic. The wiring capacitance of SA and SB (about 110 fF each) causes it, not an
+  asymmetry (`reports/core_symmetry.md`).
+- The symmetric core extracts with a larger GND mesh (6901 resistors against 4876), and its
+  transient costs 2.3 times as much a step as the core it replaces.
 - The sizing attempts ran on a copy of the circuit without junction areas, which reads about
   0.5 dB more gain than the xschem netlist.

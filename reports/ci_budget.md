@@ -16,6 +16,22 @@ on this machine, one ngspice thread a run.
 
 That is 5.2 CPU minutes, about 2.6 minutes on 2 cores.
 
+## Benches on the extracted core
+
+The core_offset bench runs the core alone on signoff's RC extraction with KLU, at tt, ss_cold and
+ff_hot only. Measured with `/usr/bin/time signoff sim signoff/gilbert_mixer.toml core_offset -j 1`
+on this machine:
+
+| Bench | Runs | Simulated time a run | Analysis time tt / ss_cold / ff_hot | CPU in all |
+|---|---|---|---|---|
+| core_offset | 3 corners, no mismatch | 24.9 ns (20 ns settling, 9 LO periods) | 45 / 39 / 60 s | 150 s |
+
+That is 2.5 CPU minutes, about 1.3 minutes on 2 cores. The symmetric core extracts with 10478
+resistors against 7873 before (6901 of them on GND against 4876), and one step of its transient
+costs 2.3 times as much (104 s against 46 s for 60 ns at tt, `benches/symmetry/experiment.py`).
+The extracted conv and dc of the whole block will carry that factor, so the projection below
+grows by it until the own-extraction lever is measured.
+
 ## Whole CI
 
 | Run | Command | Wall time |
