@@ -5,7 +5,9 @@ mismatch once extracted, against 0 on the schematic. Half of it came from unequa
 the common-source nodes SA and SB, and half from the way Magic's resistance extraction joins the
 substrate terminals of fingers across rows. The mended core gives -0.0013 mV, and the core_offset
 row of our own now holds it within 0.3 mV at tt, ss_cold and ff_hot in every sign-off run
-(-0.0013, -0.0055 and +0.0015 mV, `signoff sim signoff/gilbert_mixer.toml core_offset`).
+(-0.0013, -0.0055 and +0.0015 mV, `signoff sim signoff/gilbert_mixer.toml core_offset`). Two
+extractions of the same layout differ by up to 0.001 mV here, so CI's run of commit b5595cb read
+-0.0008, -0.0054 and +0.0005 mV.
 
 ## Bench
 
