@@ -73,6 +73,7 @@ def test_a_terminal_off_the_mesh_fails(network):
     (".subckt cell A B\nX1 A G A A nfet w=1\nR1 A B 0\n.ends\n", "has the value"),
     (".subckt cell A B\nX1 A G A A nfet w=1\nC1 A B\n.ends\n", "an unread line"),
     (".subckt cell A B\nX1 A G A A nfet w=1\nL1 A B 1n\n.ends\n", "an unread line"),
+    (".subckt cell A B\nX1 A G A A nfet w\n.ends\n", "not NAME=VALUE"),
     (".subckt cell A B\nX1 A G A A nfet w=1\n", "no whole .subckt"),
     ("R1 A B 10\n.subckt cell A B\n.ends\n", "outside the subcircuit"),
 ])

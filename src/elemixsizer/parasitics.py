@@ -54,7 +54,9 @@ def parse(text, where="netlist"):
         elif cell is None or ended:
             raise NetlistError(place, "an element outside the subcircuit")
         elif head[0] == "x" and len(fields) >= 6:
-            parameters = dict(field.split("=", 1) for field in fields[6:] if "=" in field)
+            if not all(re.fullmatch(r"\w+=\S+", field) for field in fields[6:]):
+                raise NetlistError(place, f"a device parameter that is not NAME=VALUE: {line.strip()[:60]}")
+            parameters = dict(field.split("=", 1) for field in fields[6:])
             devices.append({"name": fields[0], "d": fields[1], "g": fields[2], "s": fields[3], "b": fields[4],
                             "model": fields[5], **parameters})
         elif head[0] in "rc" and len(fields) == 4:
@@ -167,13 +169,13 @@ def without_resistance(netlist, nets=None):
     return Netlist(netlist.cell, netlist.ports, devices, resistors, capacitors)
 
 
-def tied(netlist, gates, terminals="dsb", net=None):
-    """The given terminals of the devices on gates moved onto their net's port node (only those on net, if given)."""
+def tied(netlist, gates, keys="dsb", net=None):
+    """The terminals keys of the devices on gates moved onto their net's port node (only those on net, if given)."""
     devices = []
     for device in netlist.devices:
         device = dict(device)
         if net_of(device["g"]) in gates:
-            for key in terminals:
+            for key in keys:
                 if net is None or net_of(device[key]) == net:
                     device[key] = net_of(device[key])
         devices.append(device)

@@ -27,10 +27,9 @@ def dummy_terminals(sizes):
     return {group: dict.fromkeys("dgsb", plan.rail) for group, plan in sizes.placement.items()}
 
 
-def nested_order(nets, outer):
-    """Differential pairs nested around the single nets, with the pairs in outer furthest out."""
+def nested_order(nets):
+    """Differential pairs nested around the single nets."""
     pairs = [pair for pair in DIFFERENTIAL if pair[0] in nets and pair[1] in nets]
-    pairs.sort(key=lambda pair: pair[0] not in outer)
     paired = {net for pair in pairs for net in pair}
     singles = sorted(net for net in nets if net not in paired)
     return [pair[0] for pair in pairs] + singles + [pair[1] for pair in reversed(pairs)]
@@ -70,7 +69,7 @@ def track_orders(sizes):
 
 def gate_orders(sizes):
     transistors = sizes.devices_of(CORE)
-    return {group: nested_order({transistors[name].g for row in plan.rows for name in row}, outer=set())
+    return {group: nested_order({transistors[name].g for row in plan.rows for name in row})
             for group, plan in sizes.placement.items()}
 
 
