@@ -22,6 +22,12 @@ export PIP_DISABLE_PIP_VERSION_CHECK = 1
 
 .PHONY: install environment test views netlist layout signoff run update-views timing clean
 
+# A target that reads what another builds stops with one line that names that target. The test runs
+# in a shell when the recipe starts, because make's own file cache misses files that a recipe made,
+# and a dry run (make -n) skips it.
+dry_run = $(findstring n,$(firstword -$(MAKEFLAGS)))
+need = $(if $(dry_run)$(shell test -e $(1) && echo found),,$(error $(1) is missing; run 'make $(2)' first))
+
 $(VENV)/installed: pyproject.toml
 	python3 -m venv $(VENV)
 	$(PYTHON) -m pip install -q -e '.[test]'
@@ -44,6 +50,7 @@ views: install environment
 
 # xschem writes absolute schematic paths into comments, so they are replaced to keep the netlist portable
 netlist: environment
+	$(call need,$(VIEWS)/gilbert_mixer.sch,views)
 	mkdir -p $(HOME)/.xschem
 	cd $(VIEWS) && xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
 		-o . -N gilbert_mixer.spice gilbert_mixer.sch > /dev/null
@@ -61,12 +68,16 @@ define bench_netlist
 endef
 
 layout: environment
+	$(call need,$(VIEWS)/devices.tcl,views)
+	$(call need,$(VIEWS)/place.py,views)
 	mkdir -p build/devices build/gds
 	magic -dnull -noconsole -rcfile $(MAGICRC) $(VIEWS)/devices.tcl < /dev/null > build/devices/magic.log 2>&1 \
 		|| { tail -20 build/devices/magic.log; exit 1; }
 	"$$PYTHON_EXE" $(VIEWS)/place.py
 
 signoff:
+	$(call need,build/views/gilbert_mixer.spice,views)
+	$(call need,build/gds/gilbert_core.gds,layout)
 	signoff run signoff/gilbert_mixer.toml
 
 run: views layout signoff
@@ -78,6 +89,7 @@ update-views: views
 	cp $(addprefix $(VIEWS)/,$(BENCH_FILES)) $(COMMITTED_BENCHES)/
 
 timing: install environment
+	$(call need,build/gds/gilbert_core.gds,layout)
 	signoff extract signoff/gilbert_mixer.toml gilbert_core
 	$(PYTHON) benches/timing/run_timing.py
 

@@ -32,8 +32,9 @@ Findings of the first review
      - With IF tones at 5 and 10 MHz the 15 MHz product also holds third-order terms of one
        tone and of the LO, so IIP3 can read up to 1.8 dB high.
      - Tones at 5 and 7.5 MHz IF, a 400 ns window and IM3 read at 10 MHz, with the
-       2.5 MHz product printed as a cross-check.
-     - ``tests/test_measure.py`` reads a synthetic waveform with an HD3 term, and
+       2.5 MHz product printed as a cross-check. Replaced by the plan of E1.
+     - ``tests/test_measure.py`` reads a synthetic waveform with every other product of order
+       two and three, and
        ``tests/test_benches.py`` runs the conv deck through signoff on an ideal cubic block
        against the closed-form IIP3. The slope check is the iip3_spread row of our own, which
        holds the two conv levels within 0.5 dB at every corner (0.15 dB at most on the
@@ -247,7 +248,7 @@ Findings of the review of the revised plan
    * - P2
      - high
      - No tone plan on a 5 MHz grid keeps both IM3 products in bins of their own.
-     - Tones at 5 and 7.5 MHz, a 400 ns window, IM3 at 10 MHz.
+     - Tones at 5 and 7.5 MHz, a 400 ns window, IM3 at 10 MHz. Replaced by the plan of E1.
      - ``tests/test_measure.py`` (every IM3 bin free of other odd products of order three or
        lower) and the conv bench.
    * - P3
@@ -270,3 +271,56 @@ Findings of the review of the revised plan
        coefficient.
      - The loads take their current from VDDL, fed through a 0 V source.
      - The dc bench's Vload and the quad current rows at seven corners.
+
+Findings of the review of the re-sized block
+--------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 30
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - E1
+     - high
+     - With IF tone 2 at 7.5 MHz both IM3 bins held a second-order product (2 f1 at 10 MHz,
+       f2 - f1 at 2.5 MHz), and under mismatch one sample's IIP3 spread read 0.64 dB.
+     - IF tone 2 at 12.5 MHz (RF tone 2 at f_LO + 2.5 f_IF), IIP3 read at 2 f1 - f2 = 2.5 MHz,
+       and 2 f2 - f1 = 20 MHz printed as the cross-check figure iip3_cross_dbm. The ratio is
+       one constant of ``measure/tones.py``, which the bench writer imports.
+     - ``tests/test_measure.py`` enumerates every product of order four or lower and holds each
+       IM3 bin free of all of order three or lower, naming 3 f1 - f2 and 4 f1 as the sharers.
+       It also reads a waveform with every other product to order three at 20 mV unchanged.
+       The cubic block gives the closed-form IIP3 within 0.2 dB through the real deck
+       (``tests/test_benches.py``). conv over 40 samples at tt: the worst spread is 0.109 dB
+       (``doc/first_cut.md``).
+   * - E2
+     - high
+     - conv samples 7 and 39 at tt did not simulate: an overflow in the body of RS2, and a
+       failed transient operating point.
+     - The res_xhigh_po body model falls through zero resistance at about 58 V across a
+       6.9 um strip, which Newton's early iterates reach. RS1 and RS2 are now res_high_po
+       strips of the same resistance, whose body is linear, and dc and conv start the
+       operating point from a nodeset on SA, SB, IFP and IFN.
+     - conv and dc over 40 samples at tt print every figure in every sample, with no
+       gmin or source stepping and no singular matrix (``doc/first_cut.md``, Operating point).
+   * - E5
+     - medium
+     - measure took a lower-level file equal to the upper one, a dc window of one LO period
+       and an all-zero supply column, and 13 of 37 small mutations left the tests green.
+       ``parasitics couplings`` printed 0 fF for a net that does not exist.
+     - measure refuses tone levels not 10 dB apart within 0.1 dB (so swapped or repeated
+       files too), a dc window under 37 LO periods, a supply or quad current column that is
+       zero everywhere and a repeated column name. The dc mean is trapezoidal, exact for a
+       drift. ``parasitics couplings`` refuses an unknown net.
+     - ``tests/test_measure.py`` and ``tests/test_parasitics.py``, with cases just past each
+       limit in both directions. Eleven mutations of the kinds the review named (the mean one
+       point late, two points a period accepted, the tolerances of whole periods and of the
+       level step doubled, the dc count off by one, the maximum in place of the mean of a
+       port's terminals, negative values accepted, m read before meg, a port terminal at
+       1 ohm) were applied one at a time outside CI, and each turned a test red. The review's
+       own list of 37 was not at hand, so its 13 survivors were not replayed one by one. The dc chain is checked against a stub of resistors and
+       sources through ``signoff sim`` (``tests/test_benches.py``, within 0.1 %).

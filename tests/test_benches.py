@@ -11,7 +11,7 @@ import pytest
 from conftest import CASES, ROOT, SIZES, VALID_SIZES, deck_lines, edited
 from elemixsizer.emit import benches
 from elemixsizer.measure import conv, dc
-from elemixsizer.measure.tones import tone_plan
+from elemixsizer.measure.tones import IF2_RATIO, tone_plan
 from elemixsizer.sizes import load_sizes
 
 COMMITTED = ROOT / "benches/mixer"
@@ -132,7 +132,7 @@ def test_conv_window_holds_400_ns():
 def test_conv_window_holds_whole_periods_of_every_tone():
     deck = Deck(COMMITTED / "conv.spice")
     _, stop, start, _ = deck.transient()
-    for frequency in (deck["f_rf"], deck["f_rf2"], deck["f_lo"], deck["f_if"], 1.5 * deck["f_if"]):
+    for frequency in (deck["f_rf"], deck["f_rf2"], deck["f_lo"], deck["f_if"], IF2_RATIO * deck["f_if"]):
         periods = (stop - start) * frequency
         assert periods == pytest.approx(round(periods), abs=1e-6)
 
@@ -276,6 +276,21 @@ def printed_figures(result, bench, corner_name):
     return figures
 
 
+def simulate_stub(netlist, bench, name):
+    """signoff sim of one sign-off bench at tt on a stand-in for gilbert_mixer."""
+    config = ROOT / f"build/{name}.toml"
+    config.parent.mkdir(exist_ok=True)
+    config.write_text(f'include = "signoff/gilbert_mixer.limits.toml"\n\n'
+                      f'[library]\nschematic = "{netlist.relative_to(ROOT)}"\n\n'
+                      f'[[cell]]\nname = "gilbert_mixer"\nlayout = ""\n'
+                      f'ports = "{" ".join(load_sizes(SIZES).ports["gilbert_mixer"])}"\n\n'
+                      f'[[bench]]\nname = "{bench}"\ndeck = "benches/mixer/{bench}.spice"\n'
+                      f'post = "env PYTHONPATH=src python3 -m elemixsizer.measure {bench}"\n')
+    return subprocess.run(["signoff", "sim", str(config.relative_to(ROOT)), bench, "--schematic", "--corner", "tt",
+                           "--out", f"build/{name}"], cwd=ROOT, capture_output=True, text=True, timeout=600,
+                          env=dict(os.environ, OMP_NUM_THREADS="1"))
+
+
 def test_conv_chain_on_a_cubic_block():
     if not shutil.which("signoff"):
         pytest.fail("needs signoff on PATH")
@@ -291,23 +306,42 @@ def test_conv_chain_on_a_cubic_block():
     iip3_dbm = tone_power_dbm(pins / divider / 2, rsrc_ohm)
 
     # the closed form ignores compression, 3 (A / A_iip3)^2 of the fundamental, so both tones sit far below
-    upper, _ = benches.tone_levels(load_sizes(SIZES))
+    upper, lower = benches.tone_levels(load_sizes(SIZES))
     assert iip3_dbm - upper >= 27
 
-    config = ROOT / "build/cubic_check.toml"
-    config.parent.mkdir(exist_ok=True)
-    config.write_text(f'include = "signoff/gilbert_mixer.limits.toml"\n\n'
-                      f'[library]\nschematic = "{CUBIC.relative_to(ROOT)}"\n\n'
-                      f'[[cell]]\nname = "gilbert_mixer"\nlayout = ""\n'
-                      f'ports = "{" ".join(load_sizes(SIZES).ports["gilbert_mixer"])}"\n\n'
-                      f'[[bench]]\nname = "conv"\ndeck = "benches/mixer/conv.spice"\n'
-                      f'post = "env PYTHONPATH=src python3 -m elemixsizer.measure conv"\n')
-    result = subprocess.run(["signoff", "sim", str(config.relative_to(ROOT)), "conv", "--schematic", "--corner", "tt"],
-                            cwd=ROOT, capture_output=True, text=True, timeout=600,
-                            env=dict(os.environ, OMP_NUM_THREADS="1"))
-    figures = printed_figures(result, "conv", "tt")
+    figures = printed_figures(simulate_stub(CUBIC, "conv", "cubic_check"), "conv", "tt")
+    assert figures["iip3_dbm"] == [pytest.approx(iip3_dbm, abs=0.2)]
+
+    # linearize reads the RF tones about 0.015 dB low
+    assert figures["tone_upper_dbm"] == [pytest.approx(upper, abs=0.05)]
+    assert figures["tone_lower_dbm"] == [pytest.approx(lower, abs=0.05)]
 
     # signoff prints the two levels' gains as their range
-    assert figures["iip3_dbm"] == [pytest.approx(iip3_dbm, abs=0.2)]
     for gain_db in figures["gain_db"]:
         assert gain_db == pytest.approx(20 * math.log10(a1), abs=0.1)
+
+
+# hand check of the dc chain on resistors and sources
+
+def test_dc_chain_on_a_resistive_stub():
+    if not shutil.which("signoff"):
+        pytest.fail("needs signoff on PATH")
+    figures = printed_figures(simulate_stub(CASES / "dc_stub.spice", "dc", "dc_stub_check"), "dc", "tt")
+
+    # the values worked by hand in the stub's header, LO running and off alike
+    expected = {"idd_ma": 1.595, "iq_on_ua": 320.0, "iq_off_ua": 320.0, "sa_v": 0.5, "sb_v": 0.375, "ifcm_v": 1.02,
+                "sa_off_v": 0.5, "sb_off_v": 0.375, "ifcm_off_v": 1.02}
+    for name, value in expected.items():
+        assert figures[name] == [pytest.approx(value, rel=1e-3)], name
+    assert figures["iq_change_pct"] == [pytest.approx(0.0, abs=0.1)]
+
+
+def test_operating_point_starts_from_the_guess_on_ports():
+    guess = load_sizes(SIZES).benches.guess
+    ports = {benches.net_of(port) for port in load_sizes(SIZES).ports["gilbert_mixer"]}
+    for name in ("conv", "dc"):
+        (line,) = [line for line in Deck(COMMITTED / f"{name}.spice").lines if line.lower().startswith(".nodeset")]
+        values = dict(re.findall(r"v\((\w+)\)=(\S+)", line))
+        assert set(values) <= ports, name
+        assert {node: float(value) for node, value in values.items()} == {
+            "sa": guess.node_a_v, "sb": guess.node_a_v, "ifp": guess.if_v, "ifn": guess.if_v}

@@ -38,6 +38,8 @@ SIZES_BOUNDS = [
     ("benches.coupling_pf", 0.1, 1000, 0.099, 1000.1),
     ("benches.slowest_tau_ns", 0.01, 1000, 0.0099, 1000.1),
     ("benches.settle_taus", 1, 100, 0, 101),
+    ("benches.guess.node_a_v", 0, 1.95, -0.001, 1.951),
+    ("benches.guess.if_v", 0, 1.95, -0.001, 1.951),
     ("benches.core.rf_bias_v", 0, 1.95, -0.001, 1.951),
     ("benches.core.lo_bias_v", 0, 1.95, -0.001, 1.951),
     ("benches.core.vbp_v", 0, 1.95, -0.001, 1.951),

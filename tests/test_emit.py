@@ -90,3 +90,13 @@ def test_make_run_writes_only_under_build():
     assert result.returncode == 0, result.stderr
     assert "emit design/gilbert_mixer/sizes.yaml --out build/views" in result.stdout
     assert "--out design" not in result.stdout and "cd design" not in result.stdout
+
+
+@pytest.mark.parametrize("target, first", [("layout", "devices.tcl"), ("netlist", "gilbert_mixer.sch")])
+def test_a_target_without_views_names_the_step(tmp_path, target, first):
+    result = subprocess.run(["make", "-s", target, f"VIEWS={tmp_path}"], cwd=ROOT, capture_output=True, text=True,
+                            env=dict(os.environ, MAKEFLAGS=""))
+    assert result.returncode != 0
+    (line,) = result.stderr.splitlines()
+    missing = re.escape(str(tmp_path / first))
+    assert re.fullmatch(rf"Makefile:\d+: \*\*\* {missing} is missing; run 'make views' first\.  Stop\.", line)

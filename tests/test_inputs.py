@@ -74,9 +74,9 @@ def text_case(tmp_path, text):
 
 
 TEXT_CASES = {
-    "garbled": (lambda text: text.replace(b"  M4:  {", b"  M4:  {{"), "line 32", "well-formed YAML"),
-    "repeated key": (lambda text: text + b"vdd_v: 1.2\n", "line 61", "'vdd_v' is repeated"),
-    "repeated device": (lambda text: text.replace(b"  M2:  {", b"  M1:  {"), "line 29", "'M1' is repeated"),
+    "garbled": (lambda text: text.replace(b"  M4:  {", b"  M4:  {{"), "line 33", "well-formed YAML"),
+    "repeated key": (lambda text: text + b"vdd_v: 1.2\n", "line 62", "'vdd_v' is repeated"),
+    "repeated device": (lambda text: text.replace(b"  M2:  {", b"  M1:  {"), "line 30", "'M1' is repeated"),
     "not UTF-8": (lambda text: text.replace(b"Gilbert", b"Gilb\xe9rt"), "byte", "UTF-8 text"),
     "not a mapping": (lambda text: b"- M1\n- M2\n", "(top)", "a mapping"),
 }

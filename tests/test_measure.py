@@ -59,19 +59,23 @@ def emf_amplitude(tone_dbm):
     return math.sqrt(8 * 2 * RSRC_OHM * 1e-3 * 10 ** (tone_dbm / 10))
 
 
-def write_level(path, tone_dbm, gain_db, iip3_dbm, cross_dbm, harmonic=0.0, window=None, steps_per_lo=STEPS_PER_LO):
+# every product of order two or three outside the IM3 bins, as m f1 + n f2
+SPURS = [(2, 0), (0, 2), (1, 1), (-1, 1), (3, 0), (0, 3), (2, 1), (1, 2)]
+
+
+def write_level(path, tone_dbm, gain_db, iip3_dbm, cross_dbm, spurs=0.0, window=None, steps_per_lo=STEPS_PER_LO):
     """One conv level whose IF tones give the gain and IIP3 figures asked for, with LO leakage and offsets."""
     emf = emf_amplitude(tone_dbm)
     pins = PIN_SHARE * emf
     output = pins * 10 ** (gain_db / 20)
     # the IM3 product falls 2 dB for each dB that the IIP3 lies above the tone
     product = output / 10 ** ((iip3_dbm - tone_dbm) / 10)
-    product_low = output / 10 ** ((cross_dbm - tone_dbm) / 10)
+    product_cross = output / 10 ** ((cross_dbm - tone_dbm) / 10)
     offsets = grid(window or PLAN.period, steps_per_lo)
     tones_if = [(output, PLAN.f1, 0.3), (0.97 * output, PLAN.f2, 1.1), (product, PLAN.im3, -0.7),
-                (product_low, PLAN.im3_low, 2.0), (2e-3, PLAN.f_lo, 0.5)]
-    if harmonic:
-        tones_if.append((harmonic, 3 * PLAN.f1, 0.9))
+                (product_cross, PLAN.im3_cross, 2.0), (2e-3, PLAN.f_lo, 0.5)]
+    if spurs:
+        tones_if += [(spurs, abs(m * PLAN.f1 + n * PLAN.f2), 0.9 + m - n) for m, n in SPURS]
     columns = {
         "v(ifp)-v(ifn)": signal(offsets, -1.2e-3, tones_if),
         "v(rfp)-v(rfn)": signal(offsets, 0.0, [(pins, PLAN.f_rf, 0.2), (pins, PLAN.f_rf2, -1.3), (1e-4, PLAN.f_lo, 0.4)]),
@@ -159,36 +163,37 @@ def expected_iip3(tone_dbm, output, product):
     return tone_dbm + (20 * math.log10(output / product)) / 2
 
 
-@pytest.mark.parametrize("harmonic", [0.0, 5e-3], ids=["plain", "with HD3 at 15 MHz"])
-def test_conv_reads_known_tones(tmp_path, capsys, harmonic):
-    tone_dbm, gain_db = -32.0, 17.6
-    emf = emf_amplitude(tone_dbm)
-    output = PIN_SHARE * emf * 10 ** (gain_db / 20)
-    product, product_low = output * 10 ** -2.2, output * 10 ** -2.3
-    iip3, cross = expected_iip3(tone_dbm, output, product), expected_iip3(tone_dbm, output, product_low)
-    level = (tone_dbm, gain_db, iip3, cross)
-    write_pair(tmp_path, level, level, harmonic=harmonic)
+@pytest.mark.parametrize("spurs", [0.0, 5e-3], ids=["plain", "with every other product to order three"])
+def test_conv_reads_known_tones(tmp_path, capsys, spurs):
+    gain_db = 17.6
+    upper_emf, lower_emf = emf_amplitude(-30.0), emf_amplitude(-40.0)
+    output = PIN_SHARE * upper_emf * 10 ** (gain_db / 20)
+    product, product_cross = output * 10 ** -2.0, output * 10 ** -1.9
+    iip3, cross = expected_iip3(-30.0, output, product), expected_iip3(-30.0, output, product_cross)
+    write_pair(tmp_path, (-30.0, gain_db, iip3, cross), (-40.0, gain_db, iip3, cross), spurs=spurs)
     figures = by_name(measured("conv", tmp_path, capsys))
 
-    # closed forms, worked by hand: -32 dBm is 22.5 mV of EMF behind 100 ohm, IM3 44 dB down gives 22 dB more
-    assert emf == pytest.approx(0.022467, rel=1e-4)
-    assert iip3 == pytest.approx(-10.0, abs=1e-9) and cross == pytest.approx(-9.0, abs=1e-9)
+    # worked by hand: -30 dBm is 28.28 mV of EMF behind 100 ohm and -40 dBm 8.944 mV, and IM3 40 dB down gives 20 dB more
+    assert (upper_emf, lower_emf) == pytest.approx((0.028284, 0.0089443), rel=1e-4)
+    assert iip3 == pytest.approx(-10.0, abs=1e-9) and cross == pytest.approx(-11.0, abs=1e-9)
     assert figures["gain_db"] == pytest.approx(gain_db, abs=TOLERANCE_DB)
-    assert figures["tone_upper_dbm"] == pytest.approx(tone_dbm, abs=TOLERANCE_DB)
+    assert figures["tone_upper_dbm"] == pytest.approx(-30.0, abs=TOLERANCE_DB)
+    assert figures["tone_lower_dbm"] == pytest.approx(-40.0, abs=TOLERANCE_DB)
     assert figures["iip3_dbm"] == pytest.approx(-10.0, abs=TOLERANCE_DB)
-    assert figures["iip3_cross_dbm"] == pytest.approx(-9.0, abs=TOLERANCE_DB)
+    assert figures["iip3_cross_dbm"] == pytest.approx(-11.0, abs=TOLERANCE_DB)
 
     # exact bins read far tighter than the hand-check tolerance
     assert figures["gain_db"] == pytest.approx(gain_db, abs=1e-4)
     assert figures["iip3_dbm"] == pytest.approx(-10.0, abs=1e-4)
+    assert figures["tone_lower_dbm"] == pytest.approx(-40.0, abs=1e-4)
 
 
-def test_hd3_leaves_the_10_mhz_reading_alone(tmp_path, conv_folder, capsys):
-    write_pair(tmp_path, UPPER, LOWER, harmonic=20e-3)
+def test_other_products_leave_every_reading_alone(tmp_path, conv_folder, capsys):
+    write_pair(tmp_path, UPPER, LOWER, spurs=20e-3)
     plain = measured("conv", conv_folder, capsys)
-    with_hd3 = measured("conv", tmp_path, capsys)
-    assert [name for name, _ in with_hd3] == [name for name, _ in plain]
-    for (name, value), (_, reference) in zip(with_hd3, plain):
+    with_spurs = measured("conv", tmp_path, capsys)
+    assert [name for name, _ in with_spurs] == [name for name, _ in plain]
+    for (name, value), (_, reference) in zip(with_spurs, plain):
         assert value == pytest.approx(reference, abs=1e-4), name
 
 
@@ -255,6 +260,45 @@ def test_uniform_grid_tolerance(tmp_path, dc_folder, capsys, steps, accepted):
     assert ("off the uniform grid" in capsys.readouterr().err) != accepted
 
 
+@pytest.mark.parametrize("step, accepted", [(9.89, False), (9.91, True), (10.09, True), (10.11, False)])
+def test_level_step_tolerance(tmp_path, capsys, step, accepted):
+    write_pair(tmp_path, UPPER, (UPPER[0] - step, *LOWER[1:]))
+    assert main(["conv", "--dir", str(tmp_path)], dict(CONDITIONS)) == (0 if accepted else 1)
+    captured = capsys.readouterr()
+    assert ("not the bench's step of 10 dB" in captured.err) != accepted
+    if accepted:
+        assert float(by_name(FIGURE.findall(captured.out))["tone_lower_dbm"]) == pytest.approx(UPPER[0] - step, abs=1e-4)
+
+
+@pytest.mark.parametrize("periods, accepted", [(36, False), (37, True), (38, True)])
+def test_dc_window_of_the_bench_periods(tmp_path, capsys, periods, accepted):
+    write_dc_pair(tmp_path)
+    write_dc(tmp_path / "dc_off.txt", 3.1, 500.0, OFF_NODES, periods=periods)
+    assert main(["dc", "--dir", str(tmp_path)], dict(CONDITIONS)) == (0 if accepted else 1)
+    assert ("shorter than the bench's 37" in capsys.readouterr().err) != accepted
+
+
+@pytest.mark.parametrize("steps, accepted", [(0.005, True), (0.02, False)])
+def test_whole_lo_periods_tolerance(tmp_path, dc_folder, capsys, steps, accepted):
+    shutil.copytree(dc_folder, tmp_path / "run")
+    rewrite(tmp_path / "run/dc_on.txt", stretch_times(1 + steps / (37 * STEPS_PER_LO)))
+    assert main(["dc", "--dir", str(tmp_path / "run")], dict(CONDITIONS)) == (0 if accepted else 1)
+    assert ("not a whole number" in capsys.readouterr().err) != accepted
+
+
+def test_dc_mean_of_a_drifting_node(tmp_path, capsys):
+    # SA ramps from 0.4 V to 0.6 V across the window under LO ripple, so its true mean is 0.5 V,
+    # and a window one point late or early reads 0.1 V / 1776 away
+    write_dc_pair(tmp_path)
+    offsets = grid(37 / F_LO)
+    drift = [0.4 + 0.2 * at / offsets[-1] for at in offsets]
+    ripple = signal(offsets, 0.0, [(0.05, F_LO, 0.4)])
+    rewrite(tmp_path / "dc_on.txt", replace_column(3, [value + wave for value, wave in zip(drift, ripple)]))
+    figures = by_name(measured("dc", tmp_path, capsys))
+    assert figures["sa_v"] == pytest.approx(0.5, abs=2e-8)
+    assert figures["sb_v"] == pytest.approx(ON_NODES[1], abs=1e-7)
+
+
 def test_coarsest_grid_that_resolves_every_tone(tmp_path, capsys):
     # three points a LO period are the fewest above two a period of RF tone 2
     write_pair(tmp_path, UPPER, LOWER, steps_per_lo=3)
@@ -311,6 +355,15 @@ def without_im3(folder):
     write_level(folder / "conv_upper.txt", *UPPER[:2], math.inf, UPPER[3])
 
 
+def replace_column(column, values):
+    def edit(lines):
+        rows = [line.split() for line in lines[1:]]
+        assert len(rows) == len(values)
+        return [lines[0]] + [" ".join(word if index != column else f"{value:.8e}" for index, word in enumerate(row))
+                             for row, value in zip(rows, values)]
+    return edit
+
+
 def zero_column(column):
     def edit(lines):
         return [lines[0]] + [" ".join(word if index != column else "0.0" for index, word in enumerate(line.split()))
@@ -318,8 +371,39 @@ def zero_column(column):
     return edit
 
 
+def repeat_upper(folder):
+    shutil.copy(folder / "conv_upper.txt", folder / "conv_lower.txt")
+
+
+def swap_levels(folder):
+    (folder / "conv_upper.txt").rename(folder / "upper.txt")
+    (folder / "conv_lower.txt").rename(folder / "conv_upper.txt")
+    (folder / "upper.txt").rename(folder / "conv_lower.txt")
+
+
+def repeat_column(old, new):
+    def edit(lines):
+        return [lines[0].replace(old, new)] + lines[1:]
+    return edit
+
+
+def dc_window(**options):
+    def edit(folder):
+        write_dc(folder / "dc_on.txt", 3.2, 560.0, ON_NODES, **options)
+    return edit
+
+
 # name: (bench, file that the line must name, change to a good folder, environment)
 REFUSED = {
+    "lower level repeats the upper": ("conv", "conv_lower.txt", ("", repeat_upper), None),
+    "levels swapped": ("conv", "conv_lower.txt", ("", swap_levels), None),
+    "repeated column": ("conv", "conv_upper.txt", ("conv_upper.txt", repeat_column("v(emfp)-v(emfn)", "v(rfp)-v(rfn)  ")), None),
+    "dc repeated column": ("dc", "dc_off.txt", ("dc_off.txt", repeat_column("v(sb) ", "v(sa) ")), None),
+    "dc supply zero everywhere": ("dc", "dc_on.txt", ("dc_on.txt", zero_column(1)), None),
+    "dc quad current zero everywhere": ("dc", "dc_on.txt", ("dc_on.txt", zero_column(2)), None),
+    "dc window of 36 LO periods": ("dc", "dc_on.txt", ("", dc_window(periods=36)), None),
+    "dc window half a LO period long": ("dc", "dc_on.txt", ("", dc_window(periods=37.5)), None),
+    "dc window at two points a LO period": ("dc", "dc_on.txt", ("", dc_window(steps_per_lo=2)), None),
     "window one step short": ("conv", "conv_upper.txt", ("conv_upper.txt", lambda lines: lines[:-1]), None),
     "window truncated to half": ("conv", "conv_lower.txt", ("conv_lower.txt", lambda lines: lines[:len(lines) // 2 + 1]), None),
     "missing file": ("conv", "conv_lower.txt", ("conv_lower.txt", None), None),
@@ -445,9 +529,12 @@ def test_dc_refuses_a_quad_without_current(tmp_path, capsys):
 
 # tone plan
 
-def product_name(a, b):
-    """The IF product of a RF1 + b RF2 - (a + b) LO, written in the IF tones, such as 2 f2 - f1."""
-    terms = sorted(((coefficient, tone) for coefficient, tone in ((b, "f2"), (a, "f1")) if coefficient),
+def product_name(plan, m, n):
+    """The IF product m f1 + n f2 by its magnitude, with the larger coefficient positive, such as 2 f1 - f2."""
+    larger = m if abs(m) > abs(n) else n if abs(n) > abs(m) else m * plan.f1 + n * plan.f2
+    if larger < 0:
+        m, n = -m, -n
+    terms = sorted(((coefficient, tone) for coefficient, tone in ((m, "f1"), (n, "f2")) if coefficient),
                    key=lambda term: term[0] < 0)
     text = ""
     for coefficient, tone in terms:
@@ -456,24 +543,19 @@ def product_name(a, b):
     return text[3:] if text.startswith(" + ") else text.strip()
 
 
-def products_in_bin(plan, frequency):
-    """Products a RF1 + b RF2 + c LO with |a| + |b| <= 3 and c = -(a + b) that fold onto a bin, with their order.
-
-    A product and its negative fold onto the same bin, so only the one at positive frequency is kept."""
+def products_in_bin(plan, frequency, highest=4):
+    """Every product |m f1 + n f2| with 0 < |m| + |n| <= highest that lands on a bin, with its order."""
     found = {}
-    for a in range(-3, 4):
-        for b in range(-3, 4):
-            if not 0 < abs(a) + abs(b) <= 3:
-                continue
-            landing = a * plan.f_rf + b * plan.f_rf2 - (a + b) * plan.f_lo
-            if landing > 0 and abs(landing - frequency) < plan.spacing / 1000:
-                found[product_name(a, b)] = abs(a) + abs(b)
+    for m in range(-highest, highest + 1):
+        for n in range(-highest, highest + 1):
+            if 0 < abs(m) + abs(n) <= highest and abs(abs(m * plan.f1 + n * plan.f2) - frequency) < plan.spacing / 1000:
+                found[product_name(plan, m, n)] = abs(m) + abs(n)
     return found
 
 
 def test_tone_plan():
-    assert (PLAN.f_if, PLAN.f_rf2, PLAN.f1, PLAN.f2, PLAN.im3, PLAN.im3_low) == pytest.approx(
-        (5e6, 1.8525e9, 5e6, 7.5e6, 10e6, 2.5e6), rel=1e-12)
+    assert (PLAN.f_if, PLAN.f_rf2, PLAN.f1, PLAN.f2, PLAN.im3, PLAN.im3_cross) == pytest.approx(
+        (5e6, 1.8575e9, 5e6, 12.5e6, 2.5e6, 20e6), rel=1e-12)
     assert PLAN.period == pytest.approx(400e-9, rel=1e-12)
     for label, frequency in PLAN.tones().items():
         assert frequency * PLAN.period == pytest.approx(round(frequency * PLAN.period), abs=1e-6), label
@@ -481,11 +563,20 @@ def test_tone_plan():
         tone_plan(F_RF, F_LO)
 
 
-def test_im3_bins_hold_no_other_odd_order_product():
-    # 10 MHz also holds the second harmonic of f1, and 2.5 MHz the difference f2 - f1, both of even order
-    assert products_in_bin(PLAN, PLAN.im3) == {"2 f2 - f1": 3, "2 f1": 2}
-    assert products_in_bin(PLAN, PLAN.im3_low) == {"2 f1 - f2": 3, "f2 - f1": 2}
+def test_im3_bins_share_only_with_fourth_order_products():
+    assert products_in_bin(PLAN, PLAN.im3) == {"2 f1 - f2": 3, "3 f1 - f2": 4}
+    assert products_in_bin(PLAN, PLAN.im3_cross) == {"2 f2 - f1": 3, "4 f1": 4}
 
-    # fundamentals alone in theirs
+    # nothing of order two or three besides IM3 itself, and the fundamentals alone in theirs
+    for frequency in (PLAN.im3, PLAN.im3_cross):
+        assert len(products_in_bin(PLAN, frequency, highest=3)) == 1
     assert products_in_bin(PLAN, PLAN.f1) == {"f1": 1}
     assert products_in_bin(PLAN, PLAN.f2) == {"f2": 1}
+
+
+def test_bin_finder_sees_the_old_plans_second_order_sharers():
+    # with IF tone 2 at 1.5 f1 both IM3 bins held a second-order product
+    old = tone_plan(F_LO, F_RF)
+    old = type(old)(**{**old.__dict__, "f2": 1.5 * old.f1})
+    assert products_in_bin(old, 2.5e6, highest=3) == {"2 f1 - f2": 3, "f2 - f1": 2}
+    assert products_in_bin(old, 10e6, highest=3) == {"2 f2 - f1": 3, "2 f1": 2}

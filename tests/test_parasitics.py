@@ -71,6 +71,8 @@ def test_a_terminal_off_the_mesh_fails(network):
     (".subckt cell A B\nR1 A B 10\n.ends\n", "no transistor"),
     (".subckt cell A B\nX1 A G A A nfet w=1\nR1 A B ten\n.ends\n", "not a number"),
     (".subckt cell A B\nX1 A G A A nfet w=1\nR1 A B 0\n.ends\n", "has the value"),
+    (".subckt cell A B\nX1 A G A A nfet w=1\nR1 A B -10\n.ends\n", "has the value"),
+    (".subckt cell A B\nX1 A G A A nfet w=1\nC1 A B -1f\n.ends\n", "has the value"),
     (".subckt cell A B\nX1 A G A A nfet w=1\nC1 A B\n.ends\n", "an unread line"),
     (".subckt cell A B\nX1 A G A A nfet w=1\nL1 A B 1n\n.ends\n", "an unread line"),
     (".subckt cell A B\nX1 A G A A nfet w\n.ends\n", "not NAME=VALUE"),
@@ -99,12 +101,43 @@ def test_the_command_line_prints_figures(capsys):
 
 def test_tying_moves_only_the_named_terminals(network):
     bulk = parasitics.tied(network, {"G1"}, "b")
-    assert [device["b"] for device in bulk.devices] == ["B", "B__2"]
+    assert [device["b"] for device in bulk.devices] == ["B", "B__2", "B__3", "B"]
     drains = parasitics.tied(network, {"G1", "G2"}, net="A")
-    assert [device["d"] for device in drains.devices] == ["A", "A"]
+    assert [device["d"] for device in drains.devices] == ["A", "A", "A__1", "A"]
     assert parasitics.effective_resistance(drains, "A", {"A__2"}) == pytest.approx(30)
 
 
 def test_removing_capacitance_of_one_net(network):
     assert parasitics.couplings(parasitics.without_capacitance(network, {"G1"})) == pytest.approx({("A", "B"): 3.0})
     assert parasitics.without_capacitance(network).capacitors == []
+
+
+def test_terminals_at_unequal_resistance(capsys):
+    # X3 sits on A__1, 10 ohm from the port, and X1 30 ohm away, so the mean is 20 ohm, not the 30 ohm maximum
+    assert parasitics.main(["resistance", str(NETWORK), "A:G1,G3"]) == 0
+    assert capsys.readouterr().out == "A G1,G3 20.000 ohm mean of 2, 10.000 ohm joined\n"
+    assert parasitics.main(["resistance", str(NETWORK), "A:G3,G1"]) == 0
+    assert capsys.readouterr().out == "A G3,G1 20.000 ohm mean of 2, 10.000 ohm joined\n"
+
+
+def test_a_port_that_is_a_device_terminal(network, capsys):
+    assert parasitics.effective_resistance(network, "A", {"A"}) == 0.0
+    assert parasitics.main(["resistance", str(NETWORK), "A:G4", "A:G1,G4"]) == 0
+    assert capsys.readouterr().out.splitlines() == ["A G4 0.000 ohm mean of 1, 0.000 ohm joined",
+                                                    "A G1,G4 15.000 ohm mean of 2, 0.000 ohm joined"]
+
+
+@pytest.mark.parametrize("text, value", [
+    ("2f", 2e-15), ("2p", 2e-12), ("2n", 2e-9), ("2u", 2e-6), ("2m", 2e-3), ("2k", 2e3), ("2meg", 2e6), ("2MEG", 2e6),
+    ("2g", 2e9), ("2t", 2e12), ("2mil", 50.8e-6), ("2e3", 2e3), ("2.5", 2.5), ("2kohm", 2e3), ("2Meg", 2e6),
+])
+def test_every_spice_suffix(text, value):
+    assert parasitics.number(text, "case") == pytest.approx(value, rel=1e-12)
+
+
+def test_couplings_refuse_a_net_that_does_not_exist(capsys):
+    assert parasitics.main(["couplings", str(NETWORK), "A:Q"]) == 1
+    captured = capsys.readouterr()
+    assert captured.out == "" and "Q: no such net" in captured.err
+    assert parasitics.main(["couplings", str(NETWORK), "A:G2"]) == 0
+    assert capsys.readouterr().out == "A G2 0.000 fF\n"

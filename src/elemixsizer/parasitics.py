@@ -6,7 +6,8 @@ import sys
 from collections import defaultdict
 from pathlib import Path
 
-UNITS = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
+UNITS = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12,
+         "mil": 25.4e-6}
 
 
 class NetlistError(Exception):
@@ -15,7 +16,7 @@ class NetlistError(Exception):
 
 
 def number(text, where):
-    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[fpnumkgt])?[a-z]*", text.lower())
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|mil|[fpnumkgt])?[a-z]*", text.lower())
     if match is None:
         raise NetlistError(where, f"'{text}' is not a number")
     value = float(match.group(1)) * UNITS.get(match.group(2) or "", 1)
@@ -78,6 +79,16 @@ def read(path):
     if not path.is_file():
         raise NetlistError(str(path), "missing")
     return parse(path.read_text(), str(path))
+
+
+def nets(netlist):
+    """Every net that a port, a device terminal or a resistor or capacitor touches."""
+    found = set(netlist.ports)
+    for device in netlist.devices:
+        found.update(net_of(device[key]) for key in "dgsb")
+    for first, second, _ in netlist.resistors + netlist.capacitors:
+        found.update((net_of(first), net_of(second)))
+    return found
 
 
 def couplings(netlist):
@@ -249,6 +260,10 @@ def main(argv=None):
         netlist = read(arguments.netlist)
         if arguments.command == "couplings":
             totals = couplings(netlist)
+            known = nets(netlist)
+            for net in (net for pair in arguments.pairs for net in pair):
+                if net not in known:
+                    raise NetlistError(net, f"no such net in {arguments.netlist}")
             for pair in arguments.pairs:
                 key = tuple(sorted(pair))
                 print(f"{pair[0]} {pair[1]} {totals.get(key, 0.0):.3f} fF")

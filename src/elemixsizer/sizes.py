@@ -100,11 +100,17 @@ class CoreBench(Strict):
     load_ohm: bounded(10.0, 1e6, "ohm")
 
 
+class Guess(Strict):
+    node_a_v: NODE_V
+    if_v: NODE_V
+
+
 class Benches(Strict):
     expected_iip3_dbm: bounded(-40.0, 20.0, "dBm")
     coupling_pf: bounded(0.1, 1000.0, "pF", "farads")
     slowest_tau_ns: bounded(0.01, 1000.0, "ns", "seconds")
     settle_taus: counted(1, 100)
+    guess: Guess
     core: CoreBench
 
 

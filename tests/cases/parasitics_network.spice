@@ -1,7 +1,9 @@
-* two devices on net A behind a small resistor network, and couplings to B and G1
-.subckt cell A B G1 G2
+* four devices on net A behind a small resistor network, and couplings to B and G1
+.subckt cell A B G1 G2 G3 G4
 X1 A__2 G1__1 B B__1 nfet w=1 l=0.35
 X2 A__3 G2 B B__2 nfet w=1 l=0.35
+X3 A__1 G3 B B__3 nfet w=1 l=0.35
+X4 A G4 B B nfet w=1 l=0.35
 R1 A A__1 10
 R2 A__1 A__2 20
 R3 A__1 A__3 40

@@ -20,6 +20,7 @@ benches:
   coupling_pf: 10
   slowest_tau_ns: 20
   settle_taus: 5
+  guess: {node_a_v: 0.4, if_v: 1.1}
   core: {rf_bias_v: 0.67, lo_bias_v: 1.0, vbp_v: 0.73, load_ohm: 1600}
 
 # one entry a transistor; width of the device is w * nf * units, in um

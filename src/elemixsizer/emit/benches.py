@@ -2,15 +2,14 @@ import math
 import re
 
 from ..cells import BLOCK, CORE
+from ..measure.tones import DC_LO_PERIODS, IF2_RATIO, LEVEL_STEP_DB
 from .xschem import Sheet, symbol_text
 
 # The tones sit this far under the design's expected IIP3, so that IM3 stays clear of both the
 # numerical floor and compression. The designer tunes it against the slope of IM3.
 BACKOFF_DB = 25
-LEVEL_SPACING_DB = 10
 
 WINDOW_NS = 400
-DC_LO_PERIODS = 37
 # The core bench has ideal sources, so only the IF nodes settle (1.4 ns); 20 ns and nine LO
 # periods read the same offset as 40 ns and 37 periods within 0.001 mV, in a third of the time.
 CORE_SETTLE_NS = 20
@@ -31,7 +30,7 @@ AMPLITUDE = "sqrt(8*2*rsrc_ohm*1e-3*pow(10, {dbm}/10))/2"
 def tone_levels(sizes):
     """Upper and lower conv tone levels in dBm a tone."""
     upper = math.floor(sizes.benches.expected_iip3_dbm - BACKOFF_DB + 0.5)
-    return upper, upper - LEVEL_SPACING_DB
+    return upper, upper - LEVEL_STEP_DB
 
 
 def settle_ns(sizes):
@@ -126,6 +125,13 @@ def control(cases, columns):
     return lines
 
 
+def nodeset(sizes):
+    """A start near the operating point, on ports only, so that Newton converges without gmin or source stepping."""
+    guess = sizes.benches.guess
+    return (f".nodeset v(sa)={guess.node_a_v:g} v(sb)={guess.node_a_v:g} "
+            f"v(ifp)={guess.if_v:g} v(ifn)={guess.if_v:g}")
+
+
 def window(sizes, length):
     """The transient, saved from the end of settling over a window of the given length."""
     return [f".param t_step={{1/({STEPS_PER_LO_PERIOD}*f_lo)}} t_settle={settle_ns(sizes):g}n "
@@ -153,7 +159,8 @@ def conv_schematic(sizes, note):
     settings = [f".param tone_dbm={upper}",
                 f".param a_rf={{{AMPLITUDE.format(dbm='tone_dbm')}}}",
                 f".param a_lo={{{AMPLITUDE.format(dbm='lo_dbm')}}}",
-                ".param f_rf2={f_lo+1.5*f_if}"]
+                f".param f_rf2={{f_lo+{IF2_RATIO:g}*f_if}}",
+                nodeset(sizes)]
     settings += window(sizes, f"{WINDOW_NS}n")
     cases = [("conv_upper.txt", None), ("conv_lower.txt", f"tone_dbm={lower}")]
     bench.commands("\n".join(settings + control(cases, CONV_COLUMNS)))
@@ -174,7 +181,8 @@ def dc_schematic(sizes, note):
     if_load(bench)
 
     settings = [".param lo_scale=1",
-                f".param a_lo={{lo_scale*{AMPLITUDE.format(dbm='lo_dbm')}}}"]
+                f".param a_lo={{lo_scale*{AMPLITUDE.format(dbm='lo_dbm')}}}",
+                nodeset(sizes)]
     settings += window(sizes, f"{DC_LO_PERIODS}/f_lo")
     cases = [("dc_on.txt", None), ("dc_off.txt", "lo_scale=0")]
     bench.commands("\n".join(settings + control(cases, DC_COLUMNS)))

@@ -2,11 +2,15 @@ import math
 from dataclasses import dataclass
 from typing import Optional
 
-from .waveform import read_waveform
+from .tones import LEVEL_STEP_DB
+from .waveform import MeasureError, read_waveform
 
 OUTPUT = "v(ifp)-v(ifn)"
 PINS = "v(rfp)-v(rfn)"
 SOURCE = "v(emfp)-v(emfn)"
+
+# the two files' tones must lie the level step apart within this, so that a swap or a repeat is refused
+STEP_TOLERANCE_DB = 0.1
 
 
 def dbm(watts):
@@ -40,13 +44,13 @@ def read_level(path, plan, rsrc_ohm, cross=False):
         return waveform.tone(name, bins[label], f"{tones[label] / 1e6:.6g} MHz")
 
     output = tone(OUTPUT, "IF tone 1")
-    product = tone(OUTPUT, "the IM3 product 2 f2 - f1")
+    product = tone(OUTPUT, "the IM3 product 2 f1 - f2")
     pins = tone(PINS, "RF tone 1")
     source = tone(SOURCE, "RF tone 1")
 
     # available power of one tone from the differential source of 2 rsrc_ohm
     tone_dbm = dbm(source ** 2 / (8 * 2 * rsrc_ohm))
-    cross_dbm = iip3_dbm(tone_dbm, output, tone(OUTPUT, "the IM3 product 2 f1 - f2")) if cross else None
+    cross_dbm = iip3_dbm(tone_dbm, output, tone(OUTPUT, "the IM3 product 2 f2 - f1")) if cross else None
     return Level(gain_db=20 * math.log10(output / pins), tone_dbm=tone_dbm, iip3_dbm=iip3_dbm(tone_dbm, output, product),
                  cross_dbm=cross_dbm)
 
@@ -54,6 +58,10 @@ def read_level(path, plan, rsrc_ohm, cross=False):
 def figures(folder, plan, rsrc_ohm):
     upper = read_level(folder / "conv_upper.txt", plan, rsrc_ohm, cross=True)
     lower = read_level(folder / "conv_lower.txt", plan, rsrc_ohm)
+    step = upper.tone_dbm - lower.tone_dbm
+    if abs(step - LEVEL_STEP_DB) > STEP_TOLERANCE_DB:
+        raise MeasureError(folder / "conv_lower.txt", f"its tone of {lower.tone_dbm:.2f} dBm lies {step:.2f} dB under "
+                                                      f"conv_upper.txt's, not the bench's step of {LEVEL_STEP_DB} dB")
     return [
         ("gain_db", upper.gain_db),
         ("gain_db", lower.gain_db),

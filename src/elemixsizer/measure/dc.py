@@ -1,3 +1,4 @@
+from .tones import DC_LO_PERIODS
 from .waveform import MeasureError, read_waveform
 
 SUPPLY = "vsupply#branch"
@@ -8,7 +9,15 @@ NODES = ["v(sa)", "v(sb)", "v(ifp)", "v(ifn)"]
 def read_point(path, f_lo):
     waveform = read_waveform(path, [SUPPLY, LOAD, *NODES])
     periods = waveform.periods(f_lo, "the LO")
+    if periods < DC_LO_PERIODS:
+        raise MeasureError(path, f"window of {periods} LO periods is shorter than the bench's {DC_LO_PERIODS}")
     waveform.resolves(periods, "the LO")
+
+    # a current source that the deck does not probe prints zeros
+    for name in (SUPPLY, LOAD):
+        if not any(waveform.columns[name]):
+            raise MeasureError(path, f"{name} is 0 at every point")
+
     mean = waveform.mean
     return {
         "idd_ma": -mean(SUPPLY) * 1e3,

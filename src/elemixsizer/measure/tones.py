@@ -1,5 +1,15 @@
 from dataclasses import dataclass
 
+# IF tone 2 over IF tone 1. At 2.5 the IM3 bins (2.5 and 20 MHz for a 5 MHz IF) hold no other
+# product of order three or lower; each shares only with one of order four (3 f1 - f2, 4 f1).
+IF2_RATIO = 2.5
+
+# conv runs its two tone levels this far apart
+LEVEL_STEP_DB = 10
+
+# dc and offset average over this many whole LO periods (20.054 ns at 1.845 GHz)
+DC_LO_PERIODS = 37
+
 
 @dataclass(frozen=True)
 class TonePlan:
@@ -12,7 +22,7 @@ class TonePlan:
     f1: float
     f2: float
     im3: float
-    im3_low: float
+    im3_cross: float
 
     @property
     def spacing(self):
@@ -30,8 +40,8 @@ class TonePlan:
             "the LO": self.f_lo,
             "IF tone 1": self.f1,
             "IF tone 2": self.f2,
-            "the IM3 product 2 f2 - f1": self.im3,
-            "the IM3 product 2 f1 - f2": self.im3_low,
+            "the IM3 product 2 f1 - f2": self.im3,
+            "the IM3 product 2 f2 - f1": self.im3_cross,
         }
 
 
@@ -39,7 +49,6 @@ def tone_plan(f_lo, f_rf):
     if not 0 < f_lo < f_rf:
         raise ValueError(f"the RF tone ({f_rf:g} Hz) must lie above the LO ({f_lo:g} Hz)")
     f_if = f_rf - f_lo
-
-    # RF tone 2 sits 1.5 IF above the LO, so every IM3 bin is shared only with an even-order product
-    f1, f2 = f_if, 1.5 * f_if
-    return TonePlan(f_lo=f_lo, f_rf=f_rf, f_rf2=f_lo + f2, f_if=f_if, f1=f1, f2=f2, im3=2 * f2 - f1, im3_low=2 * f1 - f2)
+    f1, f2 = f_if, IF2_RATIO * f_if
+    return TonePlan(f_lo=f_lo, f_rf=f_rf, f_rf2=f_lo + f2, f_if=f_if, f1=f1, f2=f2, im3=abs(2 * f1 - f2),
+                    im3_cross=2 * f2 - f1)

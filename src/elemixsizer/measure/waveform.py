@@ -92,7 +92,9 @@ class Waveform:
         return value
 
     def mean(self, name):
-        return math.fsum(self.columns[name][:self.intervals]) / self.intervals
+        """Trapezoidal mean over the window, exact for a periodic signal and for a linear drift."""
+        values = self.columns[name]
+        return (math.fsum(values[:self.intervals]) + (values[-1] - values[0]) / 2) / self.intervals
 
 
 def read_waveform(path, names):

@@ -1,0 +1,20 @@
+* Resistors and sources with the ports of gilbert_mixer, for a hand check of the dc chain
+* IF: 1.5 kohm from VDDL to each IF net and sinks of 300 and 340 uA, so VDDL carries 640 uA and the
+* IF common mode is 1.5 - 1.5k * 320u = 1.02 V whatever the bench's load between IFP and IFN.
+* SA and SB: dividers from VDD of 2k over 1k (0.5 V, 0.5 mA) and 3k over 1k (0.375 V, 0.375 mA).
+* VDD then supplies 0.64 + 0.5 + 0.375 mA, and the bench's 80 uA into IBIAS makes 1.595 mA.
+.subckt gilbert_mixer VDD VDDL GND RFP RFN LOP LON IFP IFN IBIAS SA SB
+rlp VDDL IFP 1.5k
+rln VDDL IFN 1.5k
+iqp IFP GND 300u
+iqn IFN GND 340u
+rsa1 VDD SA 2k
+rsa2 SA GND 1k
+rsb1 VDD SB 3k
+rsb2 SB GND 1k
+rbias IBIAS GND 5k
+rrfp RFP GND 1k
+rrfn RFN GND 1k
+rlop LOP GND 1k
+rlon LON GND 1k
+.ends

@@ -23,7 +23,8 @@ make test    # installs the package and runs the tests
 Both install the package and its few dependencies into a virtual environment, `.venv`
 in the project, which every target uses. Every make target runs the tool from the working
 tree (`PYTHONPATH=src .venv/bin/python -m elemixsizer`). `make views`, `make layout` and
-`make signoff` run the steps of `make run` one at a time. The views are written into
+`make signoff` run the steps of `make run` one at a time, and each stops with one line that
+names the step to run first when what it reads is missing. The views are written into
 `build/views`, where the sign-off compares them with the committed ones in
 `design/gilbert_mixer/`. The conv and dc testbenches of the block, and the core_offset bench of
 the core alone, are written and netlisted with them, and their committed copies are in

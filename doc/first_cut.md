@@ -36,7 +36,7 @@ conductance. A static replica of node A is not enough, because node A's mean fol
 
 We hold a replica of one side of node A at the sensed mean of SA and SB instead. MB2 is the pair
 device scaled by 1/14 (8 um against 112 um, same gate), and MB3 is the bleeder scaled by 1/9.5
-(6.74 um against 64 um, same gate VBP). Both drains meet at VR. RS1 and RS2 (about 20 kohm each)
+(6.74 um against 64 um, same gate VBP). Both drains meet at VR. RS1 and RS2 (about 22 kohm each)
 average SA and SB into VM, which cancels the differential RF and, with the amplifier's input
 capacitance, filters the ripple at twice the LO frequency. The amplifier (PMOS input pair MA1 and
 MA2 on an 11 uA tail MA5, NMOS mirror MA3 and MA4) drives VBP until VR equals VM. The replica
@@ -51,10 +51,10 @@ loop adds no distortion of its own.
 We also tried a common-mode loop that senses the IF common mode and drives VBP (a five-transistor
 OTA against a divider at 1.0 V). It held the quad current best, but its loop reacts to the
 even-order common mode at the IF (f2 - f1 and 2 f1) and modulates the quad current there, which
-put an IM3 product of its own into the 10 MHz bin. IIP3 at tt fell from -9.1 dBm (the same
-circuit with VBP held by an ideal source) to -10.9 dBm. A loop slow enough to stay out of the IF
-band would settle in microseconds, which every conv run would pay for. So the replica loop was
-kept.
+put an IM3 product of its own into the 10 MHz bin of the tone plan then in use. IIP3 at tt fell
+from -9.1 dBm (the same circuit with VBP held by an ideal source) to -10.9 dBm. A loop slow
+enough to stay out of the IF band would settle in microseconds, which every conv run would pay
+for. So the replica loop was kept.
 
 With node A pulled high (bleeders on hard, quad off) the amplifier's PMOS inputs sit near VDD and
 the amplifier stops. At ss and -40 C the operating point of an earlier attempt (M, below) settled
@@ -169,21 +169,28 @@ ff_cold. Raising RL to 21.5 um of strip (1.3 kohm), the bleeder replica to 6.74 
 
 ## Figures at the seven corners
 
-`signoff run signoff/gilbert_mixer.toml` on the schematic (conv at -33 and -43 dBm a tone, dc with
-the LO on and off), with the pair and bleeders in four units a device and KLU. The gain is the
-lower of the two levels.
+`signoff sim signoff/gilbert_mixer.toml conv dc --schematic -j 6 --out build/mc/final/corners`
+on the schematic (conv at -33 and -43 dBm a tone, dc with the LO on and off), with IF tone 2 at
+12.5 MHz, RS1 and RS2 on res_high_po and KLU. `signoff run` reads the same figures. The gain is
+the lower of the two levels.
 
 | Corner | Gain (dB) | IIP3 (dBm) | IIP3 spread (dB) | Gain spread (dB) | Supply (mA) | Quad on / off (uA) | Node A (V) | IF CM (V) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 17.02 | -7.98 | 0.095 | 0.063 | 2.474 | 344 / 329 | 0.488 | 1.054 |
-| tt_cold | 18.25 | -9.15 | 0.129 | 0.081 | 2.424 | 336 / 321 | 0.458 | 1.076 |
-| tt_hot | 16.17 | -7.34 | 0.071 | 0.055 | 2.509 | 347 / 324 | 0.515 | 1.036 |
-| ss_cold | 17.97 | -9.00 | 0.119 | 0.077 | 2.399 | 332 / 316 | 0.426 | 1.083 |
-| ss_hot | 15.87 | -7.03 | 0.082 | 0.051 | 2.482 | 346 / 331 | 0.481 | 1.039 |
-| ff_cold | 18.52 | -9.33 | 0.146 | 0.085 | 2.452 | 340 / 324 | 0.494 | 1.070 |
-| ff_hot | 16.46 | -7.79 | 0.052 | 0.061 | 2.540 | 340 / 303 | 0.556 | 1.044 |
+| tt | 17.02 | -7.90 | 0.082 | 0.063 | 2.474 | 344 / 329 | 0.488 | 1.054 |
+| tt_cold | 18.24 | -9.07 | 0.130 | 0.080 | 2.424 | 336 / 321 | 0.458 | 1.076 |
+| tt_hot | 16.17 | -7.24 | 0.032 | 0.055 | 2.509 | 347 / 324 | 0.515 | 1.036 |
+| ss_cold | 17.96 | -8.94 | 0.130 | 0.076 | 2.399 | 332 / 316 | 0.426 | 1.083 |
+| ss_hot | 15.86 | -6.96 | 0.063 | 0.050 | 2.482 | 346 / 331 | 0.481 | 1.039 |
+| ff_cold | 18.51 | -9.22 | 0.126 | 0.085 | 2.452 | 340 / 324 | 0.494 | 1.070 |
+| ff_hot | 16.45 | -7.68 | 0.005 | 0.061 | 2.540 | 340 / 303 | 0.556 | 1.044 |
 
-Every row holds. The margins on the schematic are 0.87 dB of gain (ss_hot), 0.67 dB of IIP3
+Against the previous run (IF tone 2 at 7.5 MHz with IM3 read at 10 MHz, and RS1 and RS2 on
+res_xhigh_po) IIP3 reads 0.06 to 0.11 dB higher at every corner, and the gains agree within
+0.01 dB. The dc figures at tt moved by less than 0.1 mV and 0.1 uA, so we put the change down
+to the tone plan. The IIP3 spread at ff_hot fell from 0.052 to 0.005 dB, because the 2.5 MHz bin
+no longer holds f2 - f1.
+
+Every row holds. The margins on the schematic are 0.86 dB of gain (ss_hot), 0.78 dB of IIP3
 (ff_cold) and 1.46 mA of supply current (ff_hot). That is thin for extraction, which adds
 capacitance at node A and at the IF. If the extracted block misses, the resonant tail inductor
 between SA and SB is the lever that the stretch step measures, since it tunes out node A's
@@ -198,23 +205,108 @@ seven corners) gave the same gains to 0.001 dB and IIP3 at most 0.064 dB higher 
 
 ## Gain and IIP3 under mismatch
 
-One conv run over 40 fixed-seed mismatch samples at tt on the schematic, outside CI:
-`signoff sim signoff/gilbert_mixer.toml conv --schematic --samples 40 --corner tt` (207 s on the
-shared machine, 1131 s of CPU).
+conv over 40 fixed-seed mismatch samples at tt on the schematic, outside CI:
+`signoff sim signoff/gilbert_mixer.toml conv --schematic --samples 40 --corner tt -j 6 --out
+build/mc/final/conv40` (148 s on 6 cores, 838 s of CPU). IF tone 2 is at 12.5 MHz, IIP3 is read
+from the product at 2.5 MHz, and the cross-check reads the product at 20 MHz of the upper level.
+Every sample printed every figure.
 
-| Figure | Nominal | Least of 40 | Greatest of 40 | Sigma |
+| Sample | Gain, upper / lower (dB) | IIP3 upper (dBm) | IIP3 lower (dBm) | IIP3 spread (dB) | IIP3 at 20 MHz (dBm) |
+|---|---|---|---|---|---|
+| nominal | 17.02 / 17.08 | -7.82 | -7.90 | 0.082 | -7.89 |
+| 1 | 17.19 / 17.26 | -8.27 | -8.32 | 0.052 | -8.34 |
+| 2 | 16.96 / 17.03 | -8.29 | -8.36 | 0.077 | -8.36 |
+| 3 | 17.25 / 17.31 | -7.42 | -7.41 | 0.015 | -7.48 |
+| 4 | 16.88 / 16.95 | -7.80 | -7.90 | 0.095 | -7.87 |
+| 5 | 16.64 / 16.69 | -7.61 | -7.72 | 0.107 | -7.66 |
+| 6 | 17.32 / 17.39 | -7.87 | -7.84 | 0.026 | -7.93 |
+| 7 | 16.72 / 16.78 | -7.87 | -7.97 | 0.099 | -7.94 |
+| 8 | 16.94 / 17.00 | -7.45 | -7.47 | 0.027 | -7.50 |
+| 9 | 17.00 / 17.06 | -7.49 | -7.49 | 0.004 | -7.55 |
+| 10 | 17.00 / 17.07 | -8.07 | -8.14 | 0.074 | -8.13 |
+| 11 | 17.08 / 17.14 | -7.40 | -7.46 | 0.060 | -7.46 |
+| 12 | 17.30 / 17.37 | -7.75 | -7.68 | 0.074 | -7.80 |
+| 13 | 17.29 / 17.36 | -8.17 | -8.22 | 0.048 | -8.25 |
+| 14 | 16.99 / 17.05 | -7.63 | -7.71 | 0.082 | -7.70 |
+| 15 | 16.54 / 16.61 | -8.67 | -8.74 | 0.071 | -8.72 |
+| 16 | 17.13 / 17.19 | -7.88 | -7.95 | 0.072 | -7.96 |
+| 17 | 17.24 / 17.30 | -7.68 | -7.74 | 0.058 | -7.75 |
+| 18 | 17.11 / 17.18 | -7.93 | -8.01 | 0.084 | -8.01 |
+| 19 | 16.99 / 17.06 | -8.27 | -8.34 | 0.074 | -8.33 |
+| 20 | 16.88 / 16.94 | -7.07 | -7.14 | 0.068 | -7.13 |
+| 21 | 17.08 / 17.14 | -7.37 | -7.42 | 0.051 | -7.44 |
+| 22 | 17.24 / 17.30 | -7.86 | -7.88 | 0.018 | -7.92 |
+| 23 | 17.16 / 17.23 | -8.18 | -8.25 | 0.069 | -8.26 |
+| 24 | 16.76 / 16.83 | -8.58 | -8.65 | 0.071 | -8.65 |
+| 25 | 16.98 / 17.04 | -7.59 | -7.65 | 0.060 | -7.65 |
+| 26 | 16.95 / 17.01 | -7.61 | -7.69 | 0.082 | -7.67 |
+| 27 | 17.02 / 17.08 | -7.69 | -7.75 | 0.061 | -7.75 |
+| 28 | 16.76 / 16.82 | -8.01 | -8.10 | 0.093 | -8.07 |
+| 29 | 17.25 / 17.31 | -7.71 | -7.77 | 0.056 | -7.79 |
+| 30 | 16.58 / 16.64 | -7.34 | -7.44 | 0.098 | -7.39 |
+| 31 | 17.08 / 17.14 | -8.17 | -8.24 | 0.075 | -8.25 |
+| 32 | 16.91 / 16.97 | -7.55 | -7.63 | 0.074 | -7.61 |
+| 33 | 17.24 / 17.30 | -7.84 | -7.91 | 0.067 | -7.92 |
+| 34 | 16.99 / 17.06 | -8.12 | -8.20 | 0.078 | -8.20 |
+| 35 | 17.05 / 17.11 | -7.87 | -7.95 | 0.082 | -7.94 |
+| 36 | 17.06 / 17.12 | -7.59 | -7.64 | 0.051 | -7.65 |
+| 37 | 17.05 / 17.11 | -7.90 | -7.98 | 0.078 | -7.97 |
+| 38 | 17.05 / 17.12 | -7.83 | -7.89 | 0.064 | -7.89 |
+| 39 | 16.47 / 16.53 | -7.80 | -7.91 | 0.109 | -7.85 |
+| 40 | 17.06 / 17.12 | -7.67 | -7.75 | 0.082 | -7.74 |
+
+Gain and IIP3 hold in every sample, the least gain 16.47 dB (sample 39) and the least IIP3
+-8.74 dBm (sample 15). The largest IIP3 spread is 0.109 dB (sample 39), against 0.64 dB in
+sample 27 with the earlier plan, where mismatch let the second harmonic of the 5 MHz tone into
+the 10 MHz bin. Sample 27 now reads 0.061 dB. No sample comes near 0.5 dB. The 20 MHz
+cross-check sits within 0.09 dB of the upper level's IIP3 in every sample.
+
+dc over the same 40 samples (`signoff sim signoff/gilbert_mixer.toml dc --schematic --samples 40
+--corner tt -j 6 --out build/mc/final/dc40`, 49 s on 6 cores) also printed every figure in every
+sample:
+
+| Figure | Nominal | Least of 40 (sample) | Greatest of 40 (sample) | Sigma |
 |---|---|---|---|---|
-| Gain, lower of the two levels (dB) | 17.04 | 16.49 (sample 39) | 17.41 | 0.21 |
-| IIP3 (dBm) | -7.96 | -9.07 (sample 15) | -7.32 | 0.44 |
-| IIP3 spread of the two levels (dB) | 0.09 | 0.005 | 0.64 (sample 27) | 0.15 |
-| Gain spread of the two levels (dB) | 0.06 | 0.054 | 0.072 | 0.004 |
+| Supply (mA) | 2.474 | 2.238 (39) | 2.629 (13) | 0.098 |
+| Quad current a side, LO on (uA) | 344.1 | 272.9 (15) | 414.0 (3) | 32.4 |
+| Quad current a side, LO off (uA) | 328.8 | 260.1 (15) | 396.4 (3) | 31.5 |
+| Quad current change (%) | 4.67 | 3.51 (13) | 8.24 (39) | 0.81 |
+| SA, LO on (V) | 0.488 | 0.419 (39) | 0.539 (1) | 0.024 |
+| SB, LO on (V) | 0.488 | 0.423 (39) | 0.544 (1) | 0.024 |
+| IF common mode, LO on (V) | 1.054 | 0.963 (3) | 1.146 (15) | 0.042 |
 
-Gain and IIP3 hold in every sample, with 1.5 dB and 0.9 dB to spare at tt. The IIP3 spread
-exceeds 0.5 dB in two samples (0.64 dB in sample 27, 0.53 dB in sample 26). Mismatch lets the
-second harmonic of the 5 MHz tone through, and it shares the 10 MHz bin with IM3 but grows with the
-square of the tone level, so the two levels stop agreeing. iip3_dbm takes the lower level, which
-moves less than the upper one in those samples. The spread row runs without mismatch in signoff,
-so CI does not see this, and it is listed as a miss below.
+Every dc row holds in every sample at tt. The IF common mode comes within 13 mV of its 0.95 V
+floor in sample 3, the sample with the most quad current.
+
+## Operating point
+
+With RS1 and RS2 on res_xhigh_po, conv samples 7 and 39 did not simulate (`signoff sim ... conv
+--samples 40`, build/mc/conv40 of this study). Sample 7 stopped with "1.70865e+166, 2 out of
+range for ^" in the body of RS2, and sample 39's transient operating point failed after gmin and
+source stepping. dc simulated both seeds, with warnings, because its idle RF terminations give
+Newton a different matrix and path. Nearly every run, at most corners, first failed both gmin
+methods and converged only by source stepping, with "singular matrix: check node xdut.vm" on
+the way.
+
+The cause is the kit's res_xhigh_po body model. Its resistance is rbody (1 - bp2 + bp2 sqrt(1 +
+(bq2 V Efac)^2)) with bp2 = -0.1228, which falls through zero at about 58 V across a 6.9 um strip
+and is negative beyond. Newton's first iterates from a zero start reach hundreds of volts (sample
+39's last iterate put SA at -311 V). VM has no DC path but RS1 and RS2, so when their bodies
+collapse or overflow, its row of the matrix is singular, and the overflow is an ngspice error,
+which voids the run.
+
+Two changes mend it:
+
+- RS1 and RS2 are res_high_po strips of 0.69 um by 45 um, about 22 kohm each as before, whose
+  body is a linear resistor. VM is only a common-mode sense, so the larger strip costs no figure.
+  With this alone all 40 samples simulated, with no singular matrix and no error, but 38 of the
+  41 runs still needed source stepping.
+- dc and conv set `.nodeset` on SA, SB (0.35 V) and IFP, IFN (1.07 V), the tt operating point
+  with the LO off, from `benches.guess` in sizes.yaml. Only ports are set, so the same line
+  serves the extracted netlist. Newton then converges directly in 46 of 47 runs (seven corners
+  and 40 samples), against 6 of 47 with no nodeset. At tt_cold it still falls back to source
+  stepping and converges, while the same run with no nodeset, or with a nodeset at that corner's
+  own values, converges directly. A nodeset on the IF nets alone converged directly in 17 of 47.
 
 ## Tone levels
 
@@ -255,10 +347,9 @@ from -9.32 to -9.33 dBm (`signoff run signoff/gilbert_mixer.toml`).
 - Over 40 mismatch samples at ff_hot (characterisation, commit 3d323a2 sizes) the LO-off quad
   current of one side fell to 243 uA (seed 15), under the 250 uA floor of the dc row, and the
   LO-on against LO-off change exceeded 15 % in two samples. The dc rows run without mismatch.
-- The IIP3 spread of the two conv levels exceeds 0.5 dB in 2 of 40 mismatch samples at tt (the
-  second harmonic of the 5 MHz tone in the 10 MHz bin). signoff judges the spread without
-  mismatch only.
-- The margins for extraction are 0.87 dB of gain and 0.67 dB of IIP3 on the schematic.
+- The margins for extraction are 0.86 dB of gain and 0.78 dB of IIP3 on the schematic.
+- The operating point at tt_cold still needs source stepping with the nodeset (see Operating
+  point). It converges, but the path is not the direct one.
 - The extracted core's offset sigma over 40 mismatch samples at tt is 3.10 mV against 1.88 mV on
   the schematic. The wiring capacitance of SA and SB (about 110 fF each) causes it, not an
   asymmetry (`reports/core_symmetry.md`).
