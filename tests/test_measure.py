@@ -1,3 +1,4 @@
+import dataclasses
 import math
 import os
 import re
@@ -576,7 +577,6 @@ def test_im3_bins_share_only_with_fourth_order_products():
 
 def test_bin_finder_sees_the_old_plans_second_order_sharers():
     # with IF tone 2 at 1.5 f1 both IM3 bins held a second-order product
-    old = tone_plan(F_LO, F_RF)
-    old = type(old)(**{**old.__dict__, "f2": 1.5 * old.f1})
+    old = dataclasses.replace(PLAN, f2=1.5 * PLAN.f1)
     assert products_in_bin(old, 2.5e6, highest=3) == {"2 f1 - f2": 3, "f2 - f1": 2}
     assert products_in_bin(old, 10e6, highest=3) == {"2 f2 - f1": 3, "2 f1": 2}

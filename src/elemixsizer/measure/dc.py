@@ -13,7 +13,7 @@ def read_point(path, f_lo):
         raise MeasureError(path, f"window of {periods} LO periods is shorter than the bench's {DC_LO_PERIODS}")
     waveform.resolves(periods, "the LO")
 
-    # a current source that the deck does not probe prints zeros
+    # a current that never flows through its source reads 0 at every point
     for name in (SUPPLY, LOAD):
         if not any(waveform.columns[name]):
             raise MeasureError(path, f"{name} is 0 at every point")

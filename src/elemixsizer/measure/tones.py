@@ -7,7 +7,7 @@ IF2_RATIO = 2.5
 # conv runs its two tone levels this far apart
 LEVEL_STEP_DB = 10
 
-# dc and offset average over this many whole LO periods (20.054 ns at 1.845 GHz)
+# dc averages over this many whole LO periods (20.054 ns at 1.845 GHz)
 DC_LO_PERIODS = 37
 
 

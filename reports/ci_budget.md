@@ -39,6 +39,7 @@ grows by it until the own-extraction lever is measured.
 | clean clone, 2 cores | `HOME= taskset -c 0,1 bash .ci/run` | 192 s, while another job shared the machine |
 | clean clone of commit 7bcd59f, 2 cores | `HOME= taskset -c 0,1 bash .ci/run` | 176 s, of which the spec benches took 127 s |
 | clean clone of commit b5595cb, 2 cores | `HOME= taskset -c 0,1 bash .ci/run` | 281 s, of which the spec benches, with core_offset on the extraction, took 238 s |
+| clean clone of commit 989fb5e, 2 cores | `HOME= taskset -c 0,1 bash .ci/run` | 304 s, of which the spec benches took 248 s |
 
 The planned extracted runs scale the conv cost by about 100 (`reports/timing.md`). At 0.5 s of CPU
 a simulated nanosecond, conv at seven corners would take 7 x 1400 ns x 0.5 s = 82 CPU minutes,
