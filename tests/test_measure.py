@@ -272,11 +272,14 @@ def test_level_step_tolerance(tmp_path, capsys, step, accepted):
 
 
 @pytest.mark.parametrize("periods, accepted", [(36, False), (37, True), (38, True)])
-def test_dc_window_of_the_bench_periods(tmp_path, capsys, periods, accepted):
+def test_dc_window_of_the_bench_periods(tmp_path, periods, accepted):
     write_dc_pair(tmp_path)
     write_dc(tmp_path / "dc_off.txt", 3.1, 500.0, OFF_NODES, periods=periods)
-    assert main(["dc", "--dir", str(tmp_path)], dict(CONDITIONS)) == (0 if accepted else 1)
-    assert ("shorter than the bench's 37" in capsys.readouterr().err) != accepted
+    done = command("dc", tmp_path)
+    assert done.returncode == (0 if accepted else 1)
+    if not accepted:
+        (line,) = done.stderr.splitlines()
+        assert "dc_off.txt" in line and "shorter than the bench's 37" in line and done.stdout == ""
 
 
 @pytest.mark.parametrize("steps, accepted", [(0.005, True), (0.02, False)])
@@ -402,7 +405,6 @@ REFUSED = {
     "dc repeated column": ("dc", "dc_off.txt", ("dc_off.txt", repeat_column("v(sb) ", "v(sa) ")), None),
     "dc supply zero everywhere": ("dc", "dc_on.txt", ("dc_on.txt", zero_column(1)), None),
     "dc quad current zero everywhere": ("dc", "dc_on.txt", ("dc_on.txt", zero_column(2)), None),
-    "dc window of 36 LO periods": ("dc", "dc_on.txt", ("", dc_window(periods=36)), None),
     "dc window half a LO period long": ("dc", "dc_on.txt", ("", dc_window(periods=37.5)), None),
     "dc window at two points a LO period": ("dc", "dc_on.txt", ("", dc_window(steps_per_lo=2)), None),
     "window one step short": ("conv", "conv_upper.txt", ("conv_upper.txt", lambda lines: lines[:-1]), None),
