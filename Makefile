@@ -20,7 +20,7 @@ endif
 export OMP_NUM_THREADS = 1
 export PIP_DISABLE_PIP_VERSION_CHECK = 1
 
-.PHONY: install environment test views netlist layout signoff run update-views timing clean
+.PHONY: install environment test views netlist layout extraction signoff run update-views timing clean
 
 # A target that reads what another builds stops with one line that names that target. The test runs
 # in a shell when the recipe starts, because make's own file cache misses files that a recipe made,
@@ -75,12 +75,29 @@ layout: environment
 		|| { tail -20 build/devices/magic.log; exit 1; }
 	"$$PYTHON_EXE" $(VIEWS)/place.py
 
+# The project's own extraction of each drawn cell: signoff's Magic RC network cut to the nodes that a
+# device, a capacitor or a port touches, and thinned where an edge carries under a hundredth of its
+# nodes' conductance, which runs conv four to five times faster within 0.05 dB (reports/ci_budget.md).
+DRAWN = gilbert_core
+REDUCE_FRACTION = 0.01
+
+define reduce
+	$(TOOL).parasitics reduce build/extracted/$(1).spice build/own/$(1).spice --fraction $(REDUCE_FRACTION)
+
+endef
+
+extraction: install
+	$(foreach cell,$(DRAWN),$(call need,build/gds/$(cell).gds,layout))
+	mkdir -p build/own
+	signoff extract signoff/gilbert_mixer.toml $(DRAWN)
+	$(foreach cell,$(DRAWN),$(call reduce,$(cell)))
+
 signoff:
 	$(call need,build/views/gilbert_mixer.spice,views)
 	$(call need,build/gds/gilbert_core.gds,layout)
 	signoff run signoff/gilbert_mixer.toml
 
-run: views layout signoff
+run: views layout extraction signoff
 
 # after a change of sizes or writers, the views just built become the committed ones
 update-views: views

@@ -307,6 +307,20 @@ Findings of the review of the re-sized block
        operating point from a nodeset on SA, SB, IFP and IFN.
      - conv and dc over 40 samples at tt print every figure in every sample, with no
        gmin or source stepping and no singular matrix (``doc/first_cut.md``, Operating point).
+   * - E4
+     - high
+     - One conv run at two levels on the block around signoff's extraction of the core took
+       1,184 s of CPU and one dc run 280 s, so the seven corners of the two benches alone came
+       to 173 CPU minutes, 87 minutes on 2 cores.
+     - conv steps at a 32nd of the LO period, dc reads its LO-off figures from the operating
+       point, and the block is simulated on the project's own extraction: signoff's RC network
+       cut to the nodes that a device, a capacitor or a port touches and thinned where an edge
+       carries under a hundredth of its nodes' conductance (``make extraction``). The settling
+       stays at four time constants of the quad gate bias (72 ns measured). dc keeps a 48th,
+       because a 32nd moves node A by up to 0.47 mV.
+     - ``reports/ci_budget.md``: each lever against signoff's extraction at tt, ss_hot, ff_cold
+       and ff_hot through ``benches/postlayout/assemble.py`` and ``compare.py``, with the
+       commands. One conv run now takes 144 s of CPU and one dc run 45 s with the extracted core.
    * - E5
      - medium
      - measure took a lower-level file equal to the upper one, a dc window of one LO period

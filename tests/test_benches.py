@@ -111,10 +111,14 @@ def test_lo_drive_and_its_off_case():
         deck = Deck(COMMITTED / f"{name}.spice")
         assert deck["a_lo"] == pytest.approx(0.3166, abs=1e-4)
         assert tone_power_dbm(deck["a_lo"], deck["rsrc_ohm"]) == pytest.approx(deck["lo_dbm"], abs=1e-9)
+
+    # the LO-off case is the operating point, where a sine source holds its offset of 0
     deck = Deck(COMMITTED / "dc.spice")
-    (change,) = deck.commands("alterparam")
-    name, value = change[0].split("=")
-    assert deck.alter(name, value)["a_lo"] == 0
+    assert deck.commands("alterparam") == []
+    controls = [line.split()[0] for line in deck.lines if line.split()[:1] in (["op"], ["run"], ["wrdata"])]
+    assert controls == ["op", "wrdata", "run", "wrdata"]
+    sources = deck.commands("Vlop") + deck.commands("Vlon")
+    assert len(sources) == 2 and all(words[2] == "sin(0" for words in sources)
 
 
 # windows
@@ -125,7 +129,7 @@ def test_conv_window_holds_400_ns():
     sizes = load_sizes(SIZES)
     assert start == pytest.approx(sizes.benches.settle_taus * sizes.benches.slowest_tau_ns * 1e-9, rel=1e-12)
     assert stop - start == pytest.approx(400e-9, rel=1e-12)
-    assert step == largest == pytest.approx(1 / (48 * deck["f_lo"]), rel=1e-12)
+    assert step == largest == pytest.approx(1 / (32 * deck["f_lo"]), rel=1e-12)
     assert (stop - start) / step == pytest.approx(round((stop - start) / step), abs=1e-6)
 
 
@@ -209,7 +213,7 @@ def test_data_columns_are_the_ones_measure_reads():
     written = {name: Deck(COMMITTED / f"{name}.spice").commands("wrdata") for name in ("conv", "dc")}
     assert written["conv"] == [["conv_upper.txt", conv.OUTPUT, conv.PINS, conv.SOURCE],
                                ["conv_lower.txt", conv.OUTPUT, conv.PINS, conv.SOURCE]]
-    assert written["dc"] == [["dc_on.txt", dc.SUPPLY, dc.LOAD, *dc.NODES], ["dc_off.txt", dc.SUPPLY, dc.LOAD, *dc.NODES]]
+    assert written["dc"] == [["dc_off.txt", dc.SUPPLY, dc.LOAD, *dc.NODES], ["dc_on.txt", dc.SUPPLY, dc.LOAD, *dc.NODES]]
 
 
 # generated files

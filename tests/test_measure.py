@@ -109,13 +109,21 @@ def write_dc(path, supply_ma, load_ua, nodes, periods=37, steps_per_lo=STEPS_PER
     write_wrdata(path, offsets, columns)
 
 
+def write_op(path, supply_ma, load_ua, nodes):
+    """An operating point as wrdata writes it, one row after the op plot's scale (ngspice puts v(sa) there)."""
+    values = [-supply_ma * 1e-3, load_ua * 1e-6, *nodes]
+    lines = [" " + "".join(f"{name:<18}" for name in ["sa", *DC_COLUMNS]),
+             "".join(f"{value: .10e} " for value in [nodes[0], *values])]
+    path.write_text("\n".join(lines) + "\n")
+
+
 ON_NODES = (0.52, 0.53, 1.01, 0.99)
 OFF_NODES = (0.41, 0.40, 1.05, 1.06)
 
 
 def write_dc_pair(folder, iq_on_ua=280.0, iq_off_ua=250.0):
     write_dc(folder / "dc_on.txt", 3.2, 2 * iq_on_ua, ON_NODES)
-    write_dc(folder / "dc_off.txt", 3.1, 2 * iq_off_ua, OFF_NODES)
+    write_op(folder / "dc_off.txt", 3.1, 2 * iq_off_ua, OFF_NODES)
     return folder
 
 
@@ -256,7 +264,7 @@ def test_whole_window_tolerance(tmp_path, conv_folder, capsys, steps, accepted):
 @pytest.mark.parametrize("steps, accepted", [(0.005, True), (0.02, False)])
 def test_uniform_grid_tolerance(tmp_path, dc_folder, capsys, steps, accepted):
     shutil.copytree(dc_folder, tmp_path / "run")
-    rewrite(tmp_path / "run/dc_off.txt", shift_time(500, steps))
+    rewrite(tmp_path / "run/dc_on.txt", shift_time(500, steps))
     assert main(["dc", "--dir", str(tmp_path / "run")], dict(CONDITIONS)) == (0 if accepted else 1)
     assert ("off the uniform grid" in capsys.readouterr().err) != accepted
 
@@ -274,12 +282,12 @@ def test_level_step_tolerance(tmp_path, capsys, step, accepted):
 @pytest.mark.parametrize("periods, accepted", [(36, False), (37, True), (38, True)])
 def test_dc_window_of_the_bench_periods(tmp_path, periods, accepted):
     write_dc_pair(tmp_path)
-    write_dc(tmp_path / "dc_off.txt", 3.1, 500.0, OFF_NODES, periods=periods)
+    write_dc(tmp_path / "dc_on.txt", 3.2, 560.0, ON_NODES, periods=periods)
     done = command("dc", tmp_path)
     assert done.returncode == (0 if accepted else 1)
     if not accepted:
         (line,) = done.stderr.splitlines()
-        assert "dc_off.txt" in line and "shorter than the bench's 37" in line and done.stdout == ""
+        assert "dc_on.txt" in line and "shorter than the bench's 37" in line and done.stdout == ""
 
 
 @pytest.mark.parametrize("steps, accepted", [(0.005, True), (0.02, False)])
@@ -435,7 +443,12 @@ REFUSED = {
     "dc missing file": ("dc", "dc_off.txt", ("dc_off.txt", None), None),
     "dc missing column": ("dc", "dc_off.txt", ("dc_off.txt", lambda lines: [lines[0].replace("vload#branch", "vdd#branch  ")] + lines[1:]), None),
     "dc NaN": ("dc", "dc_on.txt", ("dc_on.txt", replace_word(300, 4, "NaN")), None),
-    "dc garbled word": ("dc", "dc_off.txt", ("dc_off.txt", replace_word(300, 2, "0.3.1")), None),
+    "dc garbled word": ("dc", "dc_on.txt", ("dc_on.txt", replace_word(300, 2, "0.3.1")), None),
+    "dc garbled operating point": ("dc", "dc_off.txt", ("dc_off.txt", replace_word(1, 3, "0.3.1")), None),
+    "dc operating point with a second row": ("dc", "dc_off.txt", ("dc_off.txt", lambda lines: lines + lines[1:]), None),
+    "dc operating point with no row": ("dc", "dc_off.txt", ("dc_off.txt", lambda lines: lines[:1]), None),
+    "dc transient where the operating point belongs": ("dc", "dc_off.txt", ("", lambda folder: shutil.copy(folder / "dc_on.txt", folder / "dc_off.txt")), None),
+    "dc operating point without supply current": ("dc", "dc_off.txt", ("dc_off.txt", zero_column(1)), None),
     "dc non-uniform grid": ("dc", "dc_on.txt", ("dc_on.txt", shift_time(200, -0.05)), None),
     "dc missing SIGNOFF_F_LO": ("dc", "SIGNOFF_F_LO", None, {}),
 }

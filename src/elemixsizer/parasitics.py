@@ -110,30 +110,24 @@ def terminals(netlist, net, gates):
     return nodes
 
 
-def effective_resistance(netlist, port, ends):
-    """Ohms from the port's node to the nodes in ends, all of them joined, through the net's resistors.
-
-    The network is reduced by eliminating one inner node at a time (star-mesh), fewest neighbours first.
-    """
-    if not ends:
-        raise NetlistError(port, "no device terminal to reach")
-    end = "__ends__"
+def conductances(netlist, merged=None):
+    """Siemens between the nodes of the resistor network, both ways, with the nodes in merged joined into one."""
+    merged = merged or {}
     conductance = defaultdict(lambda: defaultdict(float))
     for first, second, ohms in netlist.resistors:
-        if net_of(first) != net_of(port):
-            continue
-        first, second = (end if node in ends else node for node in (first, second))
+        first, second = merged.get(first, first), merged.get(second, second)
         if first != second:
             conductance[first][second] += 1 / ohms
             conductance[second][first] += 1 / ohms
-    if port in ends:
-        return 0.0
-    if port not in conductance or end not in conductance:
-        raise NetlistError(port, "the port and the device terminals are not joined by resistors")
+    return conductance
 
-    inner = [node for node in conductance if node not in (port, end)]
+
+def eliminate(conductance, kept):
+    """Removes every node not in kept by star-mesh reduction, fewest neighbours first, which is exact for
+    nodes that carry only resistors."""
+    inner = {node for node in conductance if node not in kept}
     while inner:
-        node = min(inner, key=lambda name: len(conductance[name]))
+        node = min(inner, key=lambda name: (len(conductance[name]), name))
         inner.remove(node)
         neighbours = conductance.pop(node)
         total = sum(neighbours.values())
@@ -145,10 +139,71 @@ def effective_resistance(netlist, port, ends):
                     added = g_first * g_second / total
                     conductance[first][second] += added
                     conductance[second][first] += added
+    return conductance
+
+
+def effective_resistance(netlist, port, ends):
+    """Ohms from the port's node to the nodes in ends, all of them joined, through the net's resistors."""
+    if not ends:
+        raise NetlistError(port, "no device terminal to reach")
+    end = "__ends__"
+    own = Netlist(netlist.cell, netlist.ports, [], [resistor for resistor in netlist.resistors
+                                                   if net_of(resistor[0]) == net_of(port)], [])
+    conductance = conductances(own, {node: end for node in ends})
+    if port in ends:
+        return 0.0
+    if port not in conductance or end not in conductance:
+        raise NetlistError(port, "the port and the device terminals are not joined by resistors")
+    conductance = eliminate(conductance, {port, end})
     joined = conductance[port].get(end, 0.0)
     if joined <= 0:
         raise NetlistError(port, "the port and the device terminals are not joined by resistors")
     return 1 / joined
+
+
+def spanning_edges(conductance):
+    """The edges of a spanning forest of largest conductance, so that no net falls apart when others go."""
+    parent = {node: node for node in conductance}
+
+    def root(node):
+        while parent[node] != node:
+            parent[node] = parent[parent[node]]
+            node = parent[node]
+        return node
+
+    edges = sorted(((g, first, second) for first, row in conductance.items() for second, g in row.items()
+                    if first < second), reverse=True)
+    kept = set()
+    for _, first, second in edges:
+        a, b = root(first), root(second)
+        if a != b:
+            parent[a] = b
+            kept.add((first, second))
+    return kept
+
+
+def reduced(netlist, fraction):
+    """The resistor network cut down to the nodes that a device, a capacitor or a port touches, and then
+    thinned: an edge goes when its conductance is under fraction of the smaller of its two nodes' totals,
+    unless the net needs it to stay joined. With fraction 0 the network is exact."""
+    if not 0 <= fraction < 1:
+        raise NetlistError("reduce", f"fraction {fraction} is not in [0, 1)")
+    kept = set(netlist.ports)
+    for device in netlist.devices:
+        kept.update(device[key] for key in "dgsb")
+    for first, second, _ in netlist.capacitors:
+        kept.update((first, second))
+    conductance = eliminate(conductances(netlist), kept)
+
+    totals = {node: sum(row.values()) for node, row in conductance.items()}
+    needed = spanning_edges(conductance)
+    resistors = []
+    for first, row in sorted(conductance.items()):
+        for second, g in sorted(row.items()):
+            if first < second and g > 0 and ((first, second) in needed
+                                             or g >= fraction * min(totals[first], totals[second])):
+                resistors.append((first, second, 1 / g))
+    return Netlist(netlist.cell, netlist.ports, netlist.devices, resistors, netlist.capacitors)
 
 
 def evened(netlist, groups):
@@ -254,6 +309,11 @@ def main(argv=None):
                       help="every terminal on NET of the devices on these gates joined to the port NET")
     edit.add_argument("--tie-bulk", action="append", type=lambda text: tuple(text.split(",")), default=[],
                       metavar="GATE[,GATE]", help="the bulk terminals of the devices on these gates joined to their port")
+    reduce = commands.add_parser("reduce", help="the resistor network cut to the nodes that matter and thinned")
+    reduce.add_argument("netlist")
+    reduce.add_argument("output")
+    reduce.add_argument("--fraction", type=float, required=True,
+                        help="an edge under this share of its nodes' conductance goes (0 keeps the network exact)")
     arguments = parser.parse_args(argv)
 
     try:
@@ -273,6 +333,11 @@ def main(argv=None):
                 joined = effective_resistance(netlist, port, ends)
                 each = sum(effective_resistance(netlist, port, {end}) for end in ends) / len(ends)
                 print(f"{port} {','.join(gates)} {each:.3f} ohm mean of {len(ends)}, {joined:.3f} ohm joined")
+        elif arguments.command == "reduce":
+            smaller = reduced(netlist, arguments.fraction)
+            note = (f"generated by python3 -m elemixsizer.parasitics reduce --fraction {arguments.fraction:g} "
+                    f"from {Path(arguments.netlist).name}: {len(netlist.resistors)} resistors became {len(smaller.resistors)}")
+            Path(arguments.output).write_text(spice(smaller, note))
         else:
             if arguments.even:
                 netlist = evened(netlist, arguments.even)

@@ -15,6 +15,9 @@ WINDOW_NS = 400
 CORE_SETTLE_NS = 20
 CORE_LO_PERIODS = 9
 STEPS_PER_LO_PERIOD = 48
+# conv reads dB figures, which a 32nd of the LO period leaves within 0.03 dB of a 48th, while the
+# dc node voltages move by up to 0.5 mV at a 32nd (reports/ci_budget.md)
+CONV_STEPS_PER_LO_PERIOD = 32
 
 CONV_COLUMNS = ("v(ifp)-v(ifn)", "v(rfp)-v(rfn)", "v(emfp)-v(emfn)")
 DC_COLUMNS = ("vsupply#branch", "vload#branch", "v(sa)", "v(sb)", "v(ifp)", "v(ifn)")
@@ -108,15 +111,24 @@ def if_load(bench):
         bench.next_column()
 
 
-def control(cases, columns):
-    """One run a case, each linearized over the window and written to its data file."""
-    # linearize puts its grid at t_settle + k t_step up to t_stop and interpolates linearly. The
-    # simulator's own points sit a fixed part of a step off that grid (0.28 in our runs), which
-    # reads a 1.85 GHz tone about 0.2 % (0.015 dB) low and leaves the IF bins alone.
+def vectors_of(columns):
     vectors = []
     for column in columns:
         vectors += [vector for vector in re.findall(r"v\(\w+\)|\w+#branch", column) if vector not in vectors]
+    return vectors
+
+
+def control(cases, columns, still=None):
+    """One run a case, each linearized over the window and written to its data file, after the operating
+    point written to still, if given."""
+    # linearize puts its grid at t_settle + k t_step up to t_stop and interpolates linearly. The
+    # simulator's own points sit a fixed part of a step off that grid (0.28 in our runs), which
+    # reads a 1.85 GHz tone 0.015 dB low at a 48th of the LO period and 0.034 dB low at a 32nd,
+    # and leaves the IF bins alone.
+    vectors = vectors_of(columns)
     lines = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
+    if still:
+        lines += ["op", f"wrdata {still} {' '.join(columns)}"]
     for index, (data, change) in enumerate(cases):
         if index:
             lines += [f"alterparam {change}", "reset"]
@@ -132,9 +144,9 @@ def nodeset(sizes):
             f"v(ifp)={guess.if_v:g} v(ifn)={guess.if_v:g}")
 
 
-def window(sizes, length):
+def window(sizes, length, steps=STEPS_PER_LO_PERIOD):
     """The transient, saved from the end of settling over a window of the given length."""
-    return [f".param t_step={{1/({STEPS_PER_LO_PERIOD}*f_lo)}} t_settle={settle_ns(sizes):g}n "
+    return [f".param t_step={{1/({steps}*f_lo)}} t_settle={settle_ns(sizes):g}n "
             f"t_stop={{t_settle+{length}}}",
             ".tran {t_step} {t_stop} {t_settle} {t_step}"]
 
@@ -161,7 +173,7 @@ def conv_schematic(sizes, note):
                 f".param a_lo={{{AMPLITUDE.format(dbm='lo_dbm')}}}",
                 f".param f_rf2={{f_lo+{IF2_RATIO:g}*f_if}}",
                 nodeset(sizes)]
-    settings += window(sizes, f"{WINDOW_NS}n")
+    settings += window(sizes, f"{WINDOW_NS}n", CONV_STEPS_PER_LO_PERIOD)
     cases = [("conv_upper.txt", None), ("conv_lower.txt", f"tone_dbm={lower}")]
     bench.commands("\n".join(settings + control(cases, CONV_COLUMNS)))
     return bench.text(note)
@@ -180,12 +192,11 @@ def dc_schematic(sizes, note):
         bench.next_column()
     if_load(bench)
 
-    settings = [".param lo_scale=1",
-                f".param a_lo={{lo_scale*{AMPLITUDE.format(dbm='lo_dbm')}}}",
-                nodeset(sizes)]
+    # The operating point has the LO off, because a sine source holds its offset there, and nothing
+    # moves with the LO off, so a transient would only repeat it.
+    settings = [f".param a_lo={{{AMPLITUDE.format(dbm='lo_dbm')}}}", nodeset(sizes)]
     settings += window(sizes, f"{DC_LO_PERIODS}/f_lo")
-    cases = [("dc_on.txt", None), ("dc_off.txt", "lo_scale=0")]
-    bench.commands("\n".join(settings + control(cases, DC_COLUMNS)))
+    bench.commands("\n".join(settings + control([("dc_on.txt", None)], DC_COLUMNS, still="dc_off.txt")))
     return bench.text(note)
 
 

@@ -1,12 +1,12 @@
 from .tones import DC_LO_PERIODS
-from .waveform import MeasureError, read_waveform
+from .waveform import MeasureError, read_operating_point, read_waveform
 
 SUPPLY = "vsupply#branch"
 LOAD = "vload#branch"
 NODES = ["v(sa)", "v(sb)", "v(ifp)", "v(ifn)"]
 
 
-def read_point(path, f_lo):
+def read_running(path, f_lo):
     waveform = read_waveform(path, [SUPPLY, LOAD, *NODES])
     periods = waveform.periods(f_lo, "the LO")
     if periods < DC_LO_PERIODS:
@@ -28,11 +28,25 @@ def read_point(path, f_lo):
     }
 
 
+def read_still(path):
+    """The LO-off operating point, where nothing moves, so no transient is needed."""
+    point = read_operating_point(path, [SUPPLY, LOAD, *NODES])
+    if point[SUPPLY] == 0:
+        raise MeasureError(path, f"{SUPPLY} is 0")
+    return {
+        "idd_ma": -point[SUPPLY] * 1e3,
+        "iq_ua": point[LOAD] / 2 * 1e6,
+        "sa_v": point["v(sa)"],
+        "sb_v": point["v(sb)"],
+        "ifcm_v": (point["v(ifp)"] + point["v(ifn)"]) / 2,
+    }
+
+
 def figures(folder, f_lo):
-    running = read_point(folder / "dc_on.txt", f_lo)
-    still = read_point(folder / "dc_off.txt", f_lo)
+    running = read_running(folder / "dc_on.txt", f_lo)
+    still = read_still(folder / "dc_off.txt")
     if still["iq_ua"] == 0:
-        raise MeasureError(folder / "dc_off.txt", f"{LOAD} has a mean of exactly 0, so the quad current's change has no reference")
+        raise MeasureError(folder / "dc_off.txt", f"{LOAD} is exactly 0, so the quad current's change has no reference")
     return [
         ("idd_ma", running["idd_ma"]),
         ("iq_on_ua", running["iq_ua"]),

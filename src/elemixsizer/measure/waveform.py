@@ -97,8 +97,8 @@ class Waveform:
         return (math.fsum(values[:self.intervals]) + (values[-1] - values[0]) / 2) / self.intervals
 
 
-def read_waveform(path, names):
-    """Reads a wrdata file with vector names and checks that it holds the named columns on a uniform grid."""
+def read_table(path, wanted):
+    """Rows of the wanted columns of a wrdata file with vector names."""
     path = Path(path)
     try:
         text = path.read_text()
@@ -117,7 +117,6 @@ def read_waveform(path, names):
     for name in header:
         if header.count(name) > 1:
             raise MeasureError(path, f"column {name} appears {header.count(name)} times")
-    wanted = ["time", *names]
     for name in wanted:
         if name not in header:
             raise MeasureError(path, f"no column {name} (the header names {' '.join(header)})")
@@ -140,6 +139,20 @@ def read_waveform(path, names):
                 raise MeasureError(path, f"line {number}: {word} overflows to inf")
             row.append(value)
         rows.append([row[position] for position in positions])
+    return rows
+
+
+def read_operating_point(path, names):
+    """The named vectors of an operating point, which wrdata writes as one row after its plot's scale."""
+    rows = read_table(path, names)
+    if len(rows) != 1:
+        raise MeasureError(path, f"{len(rows)} rows where an operating point has exactly one")
+    return dict(zip(names, rows[0]))
+
+
+def read_waveform(path, names):
+    """Reads a wrdata file with vector names and checks that it holds the named columns on a uniform grid."""
+    rows = read_table(path, ["time", *names])
 
     # grid
     if len(rows) < 3:

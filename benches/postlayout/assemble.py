@@ -1,0 +1,158 @@
+"""Runs a bench of the sign-off on gilbert_mixer with an extracted gilbert_core in place of the schematic one."""
+import argparse
+import json
+import os
+import re
+import shutil
+import subprocess
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[2]
+CONFIG = "signoff/gilbert_mixer.toml"
+CORE = re.compile(r"^\.subckt gilbert_core .*?^\.ends gilbert_core[^\n]*\n", re.MULTILINE | re.DOTALL)
+PORTS = "VDD GND RFP RFN LOP LON IFP IFN VBP SA SB"
+FIGURE = re.compile(r"^(\w+) = (\S+)$")
+
+# conditions that measure reads from the environment, as signoff passes them
+CONDITIONS = {"SIGNOFF_F_LO": "f_lo", "SIGNOFF_F_RF": "f_rf", "SIGNOFF_RSRC_OHM": "rsrc_ohm"}
+
+# every deck edit must match exactly once
+EDITS = {
+    "steps": (re.compile(r"t_step=\{1/\((\d+)\*f_lo\)\}"), lambda value: f"t_step={{1/({value}*f_lo)}}"),
+    "settle_ns": (re.compile(r"t_settle=(\S+)n "), lambda value: f"t_settle={value:g}n "),
+}
+
+
+def fail(message):
+    sys.exit(f"assemble: {message}")
+
+
+def schematic_runs(benches, corners, folder, jobs):
+    """The decks that signoff writes for the schematic, with its own figures beside them."""
+    command = ["signoff", "sim", CONFIG, *benches, "--schematic", "--corner", ",".join(corners),
+               "--out", str(folder), "-j", str(jobs)]
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    (folder.parent / f"{folder.name}.txt").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        fail(f"'{' '.join(command)}' exited {result.returncode}")
+
+
+def core_netlist(path):
+    text = Path(path).read_text()
+    header = re.search(r"^\.subckt gilbert_core (.+)$", text, re.MULTILINE)
+    if header is None or header.group(1).split() != PORTS.split():
+        fail(f"{path}: no .subckt gilbert_core with the ports {PORTS}")
+    if not re.search(r"^\.ends", text[header.end():], re.MULTILINE):
+        fail(f"{path}: gilbert_core has no .ends")
+    return text
+
+
+def edited(deck, edits):
+    for key, value in edits.items():
+        pattern, replacement = EDITS[key]
+        if len(pattern.findall(deck)) != 1:
+            fail(f"the deck has no single {key} to edit")
+        deck = pattern.sub(replacement(value), deck)
+    return deck
+
+
+def condition(deck, name):
+    match = re.search(rf"^\.param {name}=(\S+)$", deck, re.MULTILINE)
+    if match is None:
+        fail(f"the deck sets no {name}")
+    return match.group(1)
+
+
+def cpu_seconds(usage):
+    return usage.ru_utime + usage.ru_stime
+
+
+def run(source, spiceinit, folder, core, edits, bench):
+    """Copies signoff's run folder, swaps the core and edits the deck, then runs ngspice and measure."""
+    if folder.exists():
+        shutil.rmtree(folder)
+    (folder / "spice").mkdir(parents=True)
+    shutil.copy(spiceinit, folder / "spice/.spiceinit")
+    cells = (source / "cells.spice").read_text()
+    if len(CORE.findall(cells)) != 1:
+        fail(f"{source / 'cells.spice'}: no single gilbert_core to replace")
+    if core is not None:
+        cells = CORE.sub(lambda _: core_netlist(core) + "\n", cells)
+    (folder / "cells.spice").write_text(cells)
+    deck = edited((source / "run.sp").read_text(), edits)
+    (folder / "run.sp").write_text(deck)
+
+    # signoff's .spiceinit sets one thread and the mismatch draw, so ngspice must read it
+    environment = dict(os.environ, SPICE_USERINIT_DIR=str((folder / "spice").resolve()),
+                       PDK="sky130A", OMP_NUM_THREADS="1")
+    start = time.perf_counter()
+    with open(folder / "run.log", "w") as log:
+        process = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
+                                   stdin=subprocess.DEVNULL, env=environment)
+        _, status, usage = os.wait4(process.pid, 0)
+    wall = time.perf_counter() - start
+    if os.waitstatus_to_exitcode(status) != 0:
+        fail(f"{folder}: ngspice exited {os.waitstatus_to_exitcode(status)} (see run.log)")
+    result = {"bench": bench, "core": str(core or "schematic"), "edits": edits, "cpu_s": round(cpu_seconds(usage), 2),
+              "wall_s": round(wall, 2)}
+    (folder / "result.json").write_text(json.dumps(result, indent=1) + "\n")
+
+    environment = dict(os.environ, PYTHONPATH=str(ROOT / "src"), SIGNOFF_DIR=str(folder),
+                       **{name: condition(deck, param) for name, param in CONDITIONS.items()})
+    post = subprocess.run([sys.executable, "-m", "elemixsizer.measure", bench, "--dir", str(folder)],
+                          cwd=ROOT, capture_output=True, text=True, env=environment)
+    (folder / "post.log").write_text(post.stdout + post.stderr)
+    if post.returncode != 0:
+        fail(f"{folder}: measure exited {post.returncode}: {post.stderr.strip()}")
+    figures = {}
+    for line in post.stdout.splitlines():
+        match = FIGURE.match(line)
+        if match is None:
+            fail(f"{folder}: measure printed '{line}'")
+        figures.setdefault(match.group(1), []).append(float(match.group(2)))
+    result["figures"] = figures
+    (folder / "result.json").write_text(json.dumps(result, indent=1) + "\n")
+    return result
+
+
+def main():
+    parser = argparse.ArgumentParser(description="runs conv or dc of the sign-off on the block with another core")
+    parser.add_argument("benches", nargs="+", choices=("conv", "dc"))
+    parser.add_argument("--corner", default="tt", help="corners, with commas between them")
+    parser.add_argument("--core", help="an extracted gilbert_core (default: the schematic's own, as a proof)")
+    parser.add_argument("--out", required=True, type=Path, help="folder of the runs")
+    parser.add_argument("--decks", type=Path, help="signoff's schematic runs to start from (default: made in OUT)")
+    parser.add_argument("--steps", type=int, help="time steps a LO period")
+    parser.add_argument("--settle-ns", type=float, help="settling before the window")
+    parser.add_argument("--jobs", type=int, default=1)
+    arguments = parser.parse_args()
+
+    corners = arguments.corner.split(",")
+    decks = arguments.decks
+    if decks is None:
+        decks = arguments.out / "schematic"
+        schematic_runs(arguments.benches, corners, decks, arguments.jobs)
+    edits = {key: value for key, value in (("steps", arguments.steps), ("settle_ns", arguments.settle_ns))
+             if value is not None}
+    if arguments.core is not None:
+        core_netlist(arguments.core)
+
+    work = [(bench, corner) for bench in arguments.benches for corner in corners]
+    for bench, corner in work:
+        if not (decks / "spec" / bench / corner / "run.sp").is_file():
+            fail(f"{decks}: no run of {bench} at {corner}")
+    with ThreadPoolExecutor(arguments.jobs) as pool:
+        results = pool.map(lambda item: run(decks / "spec" / item[0] / item[1], decks / "spice/.spiceinit",
+                                            arguments.out / item[0] / item[1], arguments.core, edits, item[0]),
+                           work)
+        for (bench, corner), result in zip(work, results):
+            figures = ", ".join(f"{name}={'/'.join(f'{value:.6g}' for value in values)}"
+                                for name, values in result["figures"].items())
+            print(f"{bench} {corner}: cpu {result['cpu_s']:.1f} s, {figures}", flush=True)
+
+
+if __name__ == "__main__":
+    main()

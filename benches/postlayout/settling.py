@@ -1,0 +1,130 @@
+"""Time constant of every node of the dc bench as it settles after the LO starts, from one long transient."""
+import argparse
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+from assemble import CORE, core_netlist
+
+# 37 LO periods hold a whole number of steps, so the block means carry no LO ripple
+BLOCK_PERIODS = 37
+NODES = ["v(sa)", "v(sb)", "v(ifp)", "v(ifn)", "v(lop)", "v(lon)", "v(rfp)", "v(rfn)", "v(ibias)", "v(lo_cp)",
+         "v(lo_cn)", "v(rf_cp)", "v(rf_cn)", "v(xdut.vbp)", "v(xdut.vr)", "v(xdut.vm)", "v(xdut.na)", "v(xdut.ta)",
+         "v(xdut.vbl)", "v(xdut.vlo)", "v(xdut.vx)", "vsupply#branch", "vload#branch"]
+
+# a step between block means under this is below what the printed digits resolve
+FLOOR = {"v": 2e-7, "i": 2e-10}
+
+# the dc bench's tolerance on a voltage, and a current's equivalent share
+WITHIN = {"v": 1e-4, "i": 1e-9}
+
+
+def fail(message):
+    sys.exit(f"settling: {message}")
+
+
+def deck(source, blocks):
+    text = source.read_text()
+    timing = re.compile(r"t_settle=\S+ t_stop=\{t_settle\+37/f_lo\}")
+    control = re.compile(r"^\.control$.*?^\.endc$", re.MULTILINE | re.DOTALL)
+    if len(timing.findall(text)) != 1 or len(control.findall(text)) != 1:
+        fail(f"{source}: not a dc deck with one window and one control block")
+    text = timing.sub(f"t_settle=0 t_stop={{{blocks * BLOCK_PERIODS}/f_lo}}", text)
+    vectors = " ".join(NODES)
+    return control.sub(lambda _: "\n".join([".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+                                            "run", f"linearize {vectors}", f"wrdata settling.txt {vectors}",
+                                            ".endc"]), text)
+
+
+def block_means(path, f_lo):
+    lines = path.read_text().splitlines()
+    names = lines[0].split()[1:]
+    rows = [[float(word) for word in line.split()] for line in lines[1:] if line.strip()]
+    step = rows[1][0] - rows[0][0]
+    per_block = round(BLOCK_PERIODS / f_lo / step)
+    count = (len(rows) - 1) // per_block
+    means = {name: [] for name in names}
+    for block in range(count):
+        part = rows[block * per_block:(block + 1) * per_block + 1]
+        for index, name in enumerate(names, start=1):
+            # trapezoidal mean over whole periods
+            total = sum(part[i][index] + part[i + 1][index] for i in range(len(part) - 1)) / 2
+            means[name].append(total / (len(part) - 1))
+    return means, per_block * step
+
+
+def time_constant(values, block_s, floor):
+    """The slowest decay of a node's block means: tau from the log of their steps over the later half."""
+    steps = [later - earlier for earlier, later in zip(values, values[1:])]
+    late = [(index, step) for index, step in enumerate(steps) if index >= len(steps) // 3 and abs(step) > floor]
+    if len(late) < 3:
+        return None, steps
+    signs = {math.copysign(1, step) for _, step in late}
+    if len(signs) > 1:
+        return math.nan, steps
+    times = [index * block_s for index, _ in late]
+    logs = [math.log(abs(step)) for _, step in late]
+    mean_t, mean_log = sum(times) / len(times), sum(logs) / len(logs)
+    slope = (sum((t - mean_t) * (y - mean_log) for t, y in zip(times, logs))
+             / sum((t - mean_t) ** 2 for t in times))
+    return (-1 / slope if slope < 0 else math.inf), steps
+
+
+def settled_after(values, block_s, tolerance):
+    """Start of the first block from which every block mean lies within tolerance of the last one."""
+    final = values[-1]
+    for index in range(len(values)):
+        if all(abs(value - final) <= tolerance for value in values[index:]):
+            return index * block_s
+    return None
+
+
+def main():
+    parser = argparse.ArgumentParser(description="prints each node's settling time constant in the dc bench")
+    parser.add_argument("run", type=Path, help="signoff's run folder of dc at one corner")
+    parser.add_argument("--core", help="an extracted gilbert_core in place of the schematic's")
+    parser.add_argument("--out", required=True, type=Path)
+    parser.add_argument("--blocks", type=int, default=60, help="blocks of 37 LO periods to simulate")
+    arguments = parser.parse_args()
+
+    out = arguments.out
+    if out.exists():
+        shutil.rmtree(out)
+    (out / "spice").mkdir(parents=True)
+    shutil.copy(arguments.run / "../../../spice/.spiceinit", out / "spice/.spiceinit")
+    cells = (arguments.run / "cells.spice").read_text()
+    if arguments.core:
+        cells = CORE.sub(lambda _: core_netlist(arguments.core) + "\n", cells)
+    (out / "cells.spice").write_text(cells)
+    text = deck(arguments.run / "run.sp", arguments.blocks)
+    (out / "run.sp").write_text(text)
+    f_lo = float(re.search(r"^\.param f_lo=(\S+)$", text, re.MULTILINE).group(1))
+
+    environment = dict(os.environ, SPICE_USERINIT_DIR=str((out / "spice").resolve()), PDK="sky130A")
+    with open(out / "run.log", "w") as log:
+        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=out, stdout=log, stderr=subprocess.STDOUT,
+                              stdin=subprocess.DEVNULL, env=environment)
+    if done.returncode != 0:
+        fail(f"{out}: ngspice exited {done.returncode}")
+
+    means, block_s = block_means(out / "settling.txt", f_lo)
+    means["v(ifp)-v(ifn)"] = [p - n for p, n in zip(means["v(ifp)"], means["v(ifn)"])]
+    print(f"blocks of {block_s * 1e9:.3f} ns, {len(next(iter(means.values())))} of them")
+    print("| Node | Time constant (ns) | Step of the first block | Step of the last block | Within 0.1 mV or 1 nA from (ns) |")
+    print("|---|---|---|---|---|")
+    found = []
+    for name, values in means.items():
+        kind = "i" if "#branch" in name else "v"
+        tau, steps = time_constant(values, block_s, FLOOR[kind])
+        found.append((name, tau, steps, settled_after(values, block_s, WITHIN[kind])))
+    for name, tau, steps, after in sorted(found, key=lambda row: -row[1] if row[1] and math.isfinite(row[1]) else 0):
+        shown = "settled" if tau is None else "not monotonic" if math.isnan(tau) else f"{tau * 1e9:.1f}"
+        print(f"| {name} | {shown} | {steps[0]:.3g} | {steps[-1]:.3g} | {after * 1e9:.0f} |")
+
+
+if __name__ == "__main__":
+    main()

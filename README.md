@@ -29,9 +29,16 @@ names the step to run first when what it reads is missing. The views are written
 `design/gilbert_mixer/`. The conv and dc testbenches of the block, and the core_offset bench of
 the core alone, are written and netlisted with them, and their committed copies are in
 `benches/mixer/`. After a change of the sizes or of a writer,
-`make update-views` copies the views just built over the committed ones. `make timing` times
-one LO-on transient of the core on the schematic and on the extracted netlist
+`make update-views` copies the views just built over the committed ones. `make extraction` writes
+the project's own extraction of each drawn cell into `build/own/` (signoff's RC network, reduced).
+`make timing` times one LO-on transient of the core on the schematic and on the extracted netlist
 (`reports/timing.md`).
+
+While `gilbert_mixer` has no layout, `benches/postlayout/assemble.py` runs conv or dc on the block with
+an extracted core, outside CI, from the decks that `signoff sim --schematic` leaves, for example
+`python3 benches/postlayout/assemble.py conv dc --corner tt,ss_hot --core build/own/gilbert_core.spice
+--out build/postlayout/own --jobs 4`. `benches/postlayout/compare.py` sets two such sets of runs side
+by side with the budget's tolerances (`reports/ci_budget.md`).
 
 Two variables of the environment name the tools' own places, and every target that needs
 them stops with one line when either is missing:
@@ -70,7 +77,7 @@ no limit in it is eased.
 | `targets/` | YAML targets |
 | `src/elemixsizer/` | the tool: target and sizes readers, the writers in `emit/`, the benches' post-processing in `measure/`, and `parasitics.py`, which reads couplings and wiring resistance from an extracted netlist |
 | `design/gilbert_mixer/` | `sizes.yaml` and the views written from it |
-| `benches/` | the testbenches (`mixer/`), the sizing probes (`sizing/`), the layout symmetry experiments (`symmetry/`) and other probe decks |
+| `benches/` | the testbenches (`mixer/`), the sizing probes (`sizing/`), the layout symmetry experiments (`symmetry/`), the block around an extracted core (`postlayout/`) and other probe decks |
 | `signoff/` | sign-off configuration, locked limits and `pending` |
 | `tests/` | tests, with our own inputs in `tests/cases/` |
 | `doc/` | the hand calculation of the sizes and the design review table |

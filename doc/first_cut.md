@@ -169,28 +169,28 @@ ff_cold. Raising RL to 21.5 um of strip (1.3 kohm), the bleeder replica to 6.74 
 
 ## Figures at the seven corners
 
-`signoff sim signoff/gilbert_mixer.toml conv dc --schematic -j 6 --out build/mc/final/corners`
-on the schematic (conv at -33 and -43 dBm a tone, dc with the LO on and off), with IF tone 2 at
-12.5 MHz, RS1 and RS2 on res_high_po and KLU. `signoff run` reads the same figures. The gain is
-the lower of the two levels.
+`signoff sim signoff/gilbert_mixer.toml conv dc --schematic -j 3 --out build/postlayout/final/schematic`
+on the schematic (conv at -33 and -43 dBm a tone with a step of a 32nd of the LO period, dc with
+the LO on and its LO-off figures from the operating point), with IF tone 2 at 12.5 MHz, RS1 and
+RS2 on res_high_po and KLU. `signoff run` reads the same figures. The gain is the lower of the
+two levels.
 
 | Corner | Gain (dB) | IIP3 (dBm) | IIP3 spread (dB) | Gain spread (dB) | Supply (mA) | Quad on / off (uA) | Node A (V) | IF CM (V) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 17.02 | -7.90 | 0.082 | 0.063 | 2.474 | 344 / 329 | 0.488 | 1.054 |
-| tt_cold | 18.24 | -9.07 | 0.130 | 0.080 | 2.424 | 336 / 321 | 0.458 | 1.076 |
-| tt_hot | 16.17 | -7.24 | 0.032 | 0.055 | 2.509 | 347 / 324 | 0.515 | 1.036 |
-| ss_cold | 17.96 | -8.94 | 0.130 | 0.076 | 2.399 | 332 / 316 | 0.426 | 1.083 |
-| ss_hot | 15.86 | -6.96 | 0.063 | 0.050 | 2.482 | 346 / 331 | 0.481 | 1.039 |
-| ff_cold | 18.51 | -9.22 | 0.126 | 0.085 | 2.452 | 340 / 324 | 0.494 | 1.070 |
-| ff_hot | 16.45 | -7.68 | 0.005 | 0.061 | 2.540 | 340 / 303 | 0.556 | 1.044 |
+| tt | 17.03 | -7.87 | 0.056 | 0.063 | 2.474 | 344 / 329 | 0.488 | 1.054 |
+| tt_cold | 18.26 | -9.09 | 0.145 | 0.080 | 2.424 | 336 / 321 | 0.458 | 1.076 |
+| tt_hot | 16.19 | -7.27 | 0.062 | 0.054 | 2.509 | 347 / 324 | 0.515 | 1.036 |
+| ss_cold | 17.98 | -8.95 | 0.132 | 0.077 | 2.399 | 332 / 316 | 0.426 | 1.083 |
+| ss_hot | 15.88 | -6.97 | 0.078 | 0.050 | 2.482 | 346 / 331 | 0.481 | 1.039 |
+| ff_cold | 18.53 | -9.22 | 0.126 | 0.085 | 2.452 | 340 / 324 | 0.494 | 1.070 |
+| ff_hot | 16.47 | -7.68 | 0.017 | 0.060 | 2.540 | 340 / 303 | 0.556 | 1.044 |
 
-Against the previous run (IF tone 2 at 7.5 MHz with IM3 read at 10 MHz, and RS1 and RS2 on
-res_xhigh_po) IIP3 reads 0.06 to 0.11 dB higher at every corner, and the gains agree within
-0.01 dB. The dc figures at tt moved by less than 0.1 mV and 0.1 uA, so we put the change down
-to the tone plan. The IIP3 spread at ff_hot fell from 0.052 to 0.005 dB, because the 2.5 MHz bin
-no longer holds f2 - f1.
+Against the run at a 48th of the LO period with the LO-off transient (build/mc/final/corners)
+every conv figure moved by at most 0.029 dB and every current by at most 0.008 %. The LO-off
+node voltages moved by up to 0.18 mV (0.05 %), which is the operating point's own tolerance, and
+no row reads them (`reports/ci_budget.md`).
 
-Every row holds. The margins on the schematic are 0.86 dB of gain (ss_hot), 0.78 dB of IIP3
+Every row holds. The margins on the schematic are 0.88 dB of gain (ss_hot), 0.78 dB of IIP3
 (ff_cold) and 1.46 mA of supply current (ff_hot). That is thin for extraction, which adds
 capacitance at node A and at the IF. If the extracted block misses, the resonant tail inductor
 between SA and SB is the lever that the stretch step measures, since it tunes out node A's
@@ -202,6 +202,15 @@ The conv window starts after four time constants of the slowest node (300 ns), t
 The same run with the window starting at 600 ns (`settle_taus: 8`, otherwise the same views, all
 seven corners) gave the same gains to 0.001 dB and IIP3 at most 0.064 dB higher (tt_hot), so the
 300 ns window reads IIP3 slightly low and never high.
+
+The slowest node was measured from one 1.2 us transient of the dc bench with the LO running, whose
+means over blocks of 37 LO periods decay as exp(-t/tau) (`benches/postlayout/settling.py`). The
+slowest mode is the quad gate bias, 72 ns on VLO, VX, LOP and LON at tt, and node A, VM and the
+amplifier's nodes follow it through the VBP loop (73 ns). The IF nets settle with 51 ns. The
+figure is the same on the schematic and with the extracted core, and two mismatch samples gave
+69 and 73 ns. The differential IF is another matter: its mean lies within 0.01 mV of its final
+value after 60 ns, and the rms of the differential tone at f_LO within 0.01 dB after 80 ns, in
+both samples, because the slow mode is common to both sides.
 
 ## Gain and IIP3 under mismatch
 
@@ -347,7 +356,7 @@ from -9.32 to -9.33 dBm (`signoff run signoff/gilbert_mixer.toml`).
 - Over 40 mismatch samples at ff_hot (characterisation, commit 3d323a2 sizes) the LO-off quad
   current of one side fell to 243 uA (seed 15), under the 250 uA floor of the dc row, and the
   LO-on against LO-off change exceeded 15 % in two samples. The dc rows run without mismatch.
-- The margins for extraction are 0.86 dB of gain and 0.78 dB of IIP3 on the schematic.
+- The margins for extraction are 0.88 dB of gain and 0.78 dB of IIP3 on the schematic.
 - The operating point at tt_cold still needs source stepping with the nodeset (see Operating
   point). It converges, but the path is not the direct one.
 - The extracted core's offset sigma over 40 mismatch samples at tt is 3.10 mV against 1.88 mV on

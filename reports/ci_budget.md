@@ -1,36 +1,196 @@
 # CI budget
 
 CI runs the README's two commands on a clean clone: the tests, then the views, the layout of
-`gilbert_core` and `signoff run`. The spec benches run on the schematic while `gilbert_mixer` has
-no layout, so their cost here is the schematic's.
+`gilbert_core`, the project's own extraction and `signoff run`. While `gilbert_mixer` has no layout
+the spec benches run on the schematic, and only core_offset runs on an extraction. The full
+sign-off will run conv, dc and offset on the extracted block, so this report measures those benches
+on the block around an extracted core and sets the whole sign-off against the 45 minutes planned
+and the 60 allowed on 2 cores.
 
-## Benches on the schematic
+Every CPU time below is the ngspice process's own user and system time, one thread a run. Runs
+marked clean ran two at a time on two cores pinned with `taskset -c 0,1` or `2,3` and nothing else
+on them. The lever runs shared the 8 cores with up to 12 other runs, which inflates their CPU time
+by about a fifth, so they are compared only with runs of the same batch.
 
-Measured with `/usr/bin/time signoff sim signoff/gilbert_mixer.toml BENCH --schematic --corner tt`
-on this machine, one ngspice thread a run.
+## The block around an extracted core
 
-| Bench | Runs a corner | Simulated time a run | CPU a corner | Seven corners |
+`benches/postlayout/assemble.py` takes the run folders that `signoff sim --schematic` leaves (deck,
+models, corner, seed and options), replaces `gilbert_core` in `cells.spice` by an extracted netlist,
+runs ngspice with signoff's own `.spiceinit` from the run's `spice/` folder and post-processes with
+`elemixsizer.measure`. `benches/postlayout/compare.py` sets two sets of runs side by side.
+
+With the schematic core it reproduces `signoff sim` exactly. Every figure of conv and dc at tt,
+ss_hot, ff_cold and ff_hot agreed to all six printed digits (80 of 80 within 0.01 dB, 0.01 % and
+0.01 mV):
+
+    python3 benches/postlayout/assemble.py conv dc --corner tt,ss_hot,ff_cold,ff_hot --out build/postlayout/proof --jobs 8
+    python3 benches/postlayout/compare.py build/postlayout/proof/schematic build/postlayout/proof --db 0.01 --pct 0.01 --mv 0.01
+
+ngspice must read signoff's `.spiceinit`. Without it (a relative `SPICE_USERINIT_DIR` in a first
+try) the same deck ran without `ngbehavior=hsa` and read the tt quad current 0.5 % low.
+
+The rows bind at ss_hot (gain), ff_cold (IIP3) and ff_hot (supply current), so every lever was
+measured at those corners and at tt. Signoff's extraction of the core (`signoff extract
+signoff/gilbert_mixer.toml gilbert_core`, 10478 resistors) is the reference throughout.
+
+## Levers
+
+| Lever | Check | Measured | CPU saved | Taken |
 |---|---|---|---|---|
-| conv | 1 deck, two tone levels | 2 x 700 ns (300 ns settling, 400 ns window) | 31 s | 3.6 min |
-| dc | 1 deck, LO on and off | 2 x 320 ns (300 ns settling, 37 LO periods) | 14 s | 1.6 min |
+| conv at a 32nd of the LO period | 0.05 dB against a 48th | 0.021 dB on signoff's extraction, 0.026 dB on the schematic | 35 to 40 % | yes |
+| dc at a 32nd of the LO period | 0.5 %, 0.1 mV against a 48th | node A 0.27 mV (extracted, tt) and 0.42 to 0.47 mV (schematic), IF CM 0.11 to 0.22 mV | 39 to 52 % | no |
+| LO-off dc figures from the operating point | 0.1 % of the LO-off transient's mean | 0.034 % extracted, 0.041 % schematic (node A at tt) | 26 to 30 % of dc | yes |
+| settling of 3 time constants (225 ns) | against 6 (450 ns) | IIP3 0.093 dB (ff_hot), node A 0.104 mV (ss_hot), schematic | 11 % of conv, 23 % of dc | no |
+| settling of 4 time constants (300 ns, as before) | against 8 (600 ns) | IIP3 0.039 dB and node A 0.043 mV (schematic), IIP3 0.012 dB and node A 0.041 mV (extracted, tt) | none | kept |
+| Magic's extresist tolerance 1 to 100 | | 10857 resistors at every tolerance from 1e-6 to 100 | none | no |
+| own extraction, reduced at 0.001 | 0.1 dB, 0.5 %, 1 mV against signoff's | 0.012 dB | 70 % of conv | no, 0.01 pays more |
+| own extraction, reduced at 0.01 | 0.1 dB, 0.5 %, 1 mV against signoff's | 0.033 dB, 0.056 % of current, 0.24 mV of IF CM | 78 % of conv, 83 % of dc | yes |
+| own extraction, reduced at 0.03 and 0.1 | | at most 6 % faster than 0.01 in the core's timing bench, node A off by 2.7 and 28 mV | none | no |
 
-That is 5.2 CPU minutes, about 2.6 minutes on 2 cores.
+The commands, in the order measured (decks from the proof above unless named):
 
-## Benches on the extracted core
+    assemble.py conv dc --corner tt,ss_hot,ff_cold,ff_hot --core build/postlayout/cores/signoff.spice --steps 48 --out build/postlayout/signoff48 --jobs 4
+    assemble.py conv dc --corner tt,ss_hot,ff_cold,ff_hot --core build/postlayout/cores/signoff.spice --steps 32 --out build/postlayout/signoff32 --jobs 4
+    assemble.py conv dc --corner tt,ss_hot,ff_cold,ff_hot --steps 32 --out build/postlayout/schematic32 --jobs 4
+    assemble.py conv dc --corner tt,ss_hot,ff_cold,ff_hot --settle-ns 225 (450, 600) --out build/postlayout/schematic_settle225 (...)
+    assemble.py dc --corner tt,ss_hot,ff_cold,ff_hot --core build/postlayout/cores/signoff.spice --decks build/postlayout/op/schematic --out build/postlayout/signoff_op
+    assemble.py conv --corner tt,ss_hot,ff_cold,ff_hot --core build/postlayout/cores/reduced_1e-2.spice --steps 32 --out build/postlayout/reduced2_32
+    assemble.py dc --corner tt,ss_hot,ff_cold,ff_hot --core build/postlayout/cores/reduced_1e-2.spice --decks build/postlayout/op/schematic --out build/postlayout/reduced2_op
+    compare.py REFERENCE OTHER [--bench dc --relative --pct 0.1] [--db 0.1]
 
-The core_offset bench runs the core alone on signoff's RC extraction with KLU, at tt, ss_cold and
-ff_hot only. Measured with `/usr/bin/time signoff sim signoff/gilbert_mixer.toml core_offset -j 1`
-on this machine:
+### Time step
 
-| Bench | Runs | Simulated time a run | Analysis time tt / ss_cold / ff_hot | CPU in all |
+The step only changes how finely ngspice follows the LO. conv reads dB figures, and at a 32nd
+every one of them stayed within 0.021 dB on signoff's extraction and 0.026 dB on the schematic of a
+48th, at all four corners. Part of that is a reading error of the RF tone: linearize interpolates
+between the simulator's points, which reads the 1.85 GHz tone 0.034 dB low at a 32nd against
+0.015 dB at a 48th, and gain and IIP3 share it. dc reads millivolts, and there a 32nd moved the mean
+of node A up by 0.27 mV on the extraction and 0.42 to 0.47 mV on the schematic, and the IF common
+mode down by up to 0.22 mV, against 0.1 mV allowed. So conv steps at a 32nd and dc and core_offset
+keep a 48th. The offset bench reads millivolts as well and starts at a 48th.
+
+### LO-off figures
+
+With the LO off nothing in the block moves, and a sine source holds its offset (0 V) in the
+operating point, so dc now writes its LO-off figures from `op` before the LO-on transient. The
+LO-off quad current, node A and IF common mode agree with the old transient's window mean within
+0.041 % on the schematic and 0.034 % on signoff's extraction at all four corners, and the LO-on
+figures are unchanged to the last digit. On signoff's extraction the dc run at tt fell from 352 s
+to 261 s of CPU, and on the own extraction from 65 s to 46 s (lever batch). The transient's own
+mean drifts 0.1 to 0.2 mV from the operating point in 300 ns, which is within the operating
+point's convergence tolerance, and no row reads the LO-off node voltages.
+
+### Settling
+
+The slowest node was measured from one 1.2 us dc transient with the LO running, as the decay of
+its means over blocks of 37 LO periods (`benches/postlayout/settling.py RUN_FOLDER --out FOLDER
+[--core NETLIST]`). It is the quad gate bias, 72 ns on VLO, VX, LOP and LON at tt. Node A, VM and
+the VBP amplifier follow it with 73 ns, the IF nets settle with 51 ns, and the RF gate bias has
+settled within the first blocks. The figure is the same on the schematic and with the own
+extraction (72.1 and 72.1 ns on VLO), and two mismatch samples on the schematic gave 69 and 73 ns.
+Four time constants (sizes.yaml, `settle_taus: 4` of `slowest_tau_ns: 75`) hold against eight on
+every figure, and three fail against six, so the count stays at four and saves nothing.
+
+The differential figures settle much faster, because the slow mode is common to both sides. In two
+mismatch samples the mean of IFP - IFN lay within 0.01 mV of its final value after 60 ns, and the
+rms of the differential tone at f_LO within 0.01 dB after 80 ns. The offset bench can therefore
+take a settling of its own, about 100 ns, checked against twice that when it is built.
+
+### Own extraction
+
+Magic's `extresist tolerance` made no difference on this layout. With resistance on every net it
+gave 10857 resistors at every tolerance from 1e-6 to 100 (`benches/postlayout/extract_own.tcl`),
+and its raw netlist lacks the device areas that signoff's carries. The own extraction therefore
+starts from signoff's netlist and reduces its resistor network
+(`python3 -m elemixsizer.parasitics reduce IN OUT --fraction F`, `make extraction`):
+
+1. Every node that carries only resistors is removed by star-mesh reduction. That is exact, and
+   with F = 0 the timing bench read the same figures to seven digits.
+2. An edge whose conductance is under F times the smaller of its two nodes' totals is dropped,
+   unless the net needs it to stay joined (a spanning forest of largest conductance is kept).
+
+Signoff's GND net is 6901 resistors among 198 nodes, a nearly dense block, and that block is what
+every time step pays to factor. At F = 0.01 the core keeps 999 resistors, every capacitor and every
+device. signoff accepts it through `extracted` (361.3 fF and 999 resistors of wiring, `signoff run
+build/postlayout/own_check.toml --only pex` on a copy of the configuration with that key). Against
+signoff's extraction at tt, ss_hot, ff_cold and ff_hot every conv figure agreed within 0.033 dB
+(both at a 32nd), every current within 0.056 % and every node within 0.24 mV (dc at a 48th). F
+above 0.01 saves nothing more, because the devices and their terminal nodes are what remains.
+
+core_offset stays on signoff's own extraction, since the resistive half of the core's earlier
+offset came from the GND mesh.
+
+### Run-to-run spread of the extraction
+
+`signoff extract` does not write the same netlist every time. Six runs on one GDS gave three
+netlists, which number the pieces of a net differently and agree in every count, capacitance and
+terminal resistance. Reduced, they read the lower-level IIP3 at tt as -7.348, -7.372 and
+-7.383 dBm, and the reduced netlist with its resistors in reverse order read -7.370 dBm, while the
+gain and the upper level's IIP3 agreed within 0.001 dB. So the order of the matrix alone moves the
+lower level's IM3 by up to 0.035 dB, about two thirds of the step check's 0.05 dB, and the lever
+comparisons above were made on one netlist each.
+
+### Solver
+
+KLU was already on (`[spice] options = "klu"`). No other solver option was measured.
+
+## Figures on the extracted core
+
+conv and dc at the seven corners with the own extraction of the core, the benches as taken
+(`assemble.py conv dc --core build/postlayout/cores/reduced_1e-2.spice --decks
+build/postlayout/final/schematic --out build/postlayout/final/reduced`). The loads and bias are
+still schematic. The gain at ss_hot misses the 15 dB row, as the review found (E3).
+
+| Corner | Gain (dB) | IIP3 (dBm) | Supply (mA) | Quad on / off (uA) | Node A (V) | IF CM (V) |
+|---|---|---|---|---|---|---|
+| tt | 16.17 | -7.35 | 2.442 | 337 / 322 | 0.487 | 1.063 |
+| tt_cold | 17.53 | -8.43 | 2.389 | 329 / 314 | 0.458 | 1.086 |
+| tt_hot | 15.17 | -6.74 | 2.478 | 340 / 318 | 0.513 | 1.045 |
+| ss_cold | 17.21 | -8.19 | 2.342 | 325 / 309 | 0.425 | 1.092 |
+| ss_hot | 14.81 | -6.35 | 2.434 | 340 / 325 | 0.478 | 1.048 |
+| ff_cold | 17.85 | -8.70 | 2.440 | 333 / 317 | 0.495 | 1.079 |
+| ff_hot | 15.49 | -7.25 | 2.528 | 334 / 298 | 0.554 | 1.051 |
+
+## Cost of each run
+
+Clean runs at tt (`taskset -c 0,1 ... --jobs 2`, build/postlayout/clean):
+
+| Bench | Netlist | Simulated time | CPU a run |
+|---|---|---|---|
+| conv, both levels | schematic | 2 x 700 ns at a 32nd | 14.4 s |
+| dc, op and LO on | schematic | 320 ns at a 48th | 5.4 s |
+| conv, both levels, as before | signoff's extraction | 2 x 700 ns at a 48th | BEFORE_CONV s |
+| dc, LO on and off, as before | signoff's extraction | 2 x 320 ns at a 48th | BEFORE_DC s |
+| conv, both levels | own extraction | 2 x 700 ns at a 32nd | 144.3 s |
+| dc, op and LO on | own extraction | 320 ns at a 48th | 45.1 s |
+| offset sample, 300 ns settling | own extraction | 320 ns at a 48th | 45.1 s |
+| offset sample, 100 ns settling | own extraction | 120 ns at a 48th | 18.6 s |
+
+The offset bench is not built yet. Its cost is projected from the dc run, which holds the same
+operating point and LO-on transient, so a sample costs what a dc run costs at the same settling.
+
+## The full sign-off
+
+Projected on 2 cores as half the CPU time, since every bench spreads over both, plus the serial
+steps at their measured wall time. The extracted benches are scaled by 1.3 for the parasitics of
+the rest of the block (below).
+
+| Work in CI | Runs | CPU a run | CPU minutes | Source |
 |---|---|---|---|---|
-| core_offset | 3 corners, no mismatch | 24.9 ns (20 ns settling, 9 LO periods) | 45 / 39 / 60 s | 150 s |
+| install and tests (`make test`) | | | TESTS | CI run below |
+| views, layout, own extraction | | | 0.2 | `make views layout extraction`, 8 s |
+| signoff lock, drc, lvs, pex, rebuilt of both cells | | | LAYOUT | CI run below, doubled for the second cell |
+| conv, seven corners | 7 | 144 s x 1.3 | 21.9 | clean run |
+| dc, seven corners | 7 | 45 s x 1.3 | 6.8 | clean run |
+| offset, 40 samples at tt, 100 ns settling | 40 | 18.6 s x 1.3 | 16.1 | projected from dc |
+| core_offset (tt, ss_cold, ff_hot) | 3 | 50 s | 2.5 | signoff's extraction |
+| faults: if_short, cut_spacing, bleeder_wide_layout | 3 | 1 min | 3 | a rebuild (8 s) and one lvs or drc |
+| fault bleeder_wide_design on one dc row at tt | 1 | 1.5 min | 1.5 | a rebuild and one dc run |
+| verify on the schematic (six corners, 160 samples, conv and dc), later step | | | 5 | the plan's figure |
+| noise and tailind (stretch), later step | | | 10 | the plan's figures |
+| total | | | TOTAL | |
 
-That is 2.5 CPU minutes, about 1.3 minutes on 2 cores. The symmetric core extracts with 10478
-resistors against 7873 before (6901 of them on GND against 4876), and one step of its transient
-costs 2.3 times as much (104 s against 46 s for 60 ns at tt, `benches/symmetry/experiment.py`).
-The extracted conv and dc of the whole block will carry that factor, so the projection below
-grows by it until the own-extraction lever is measured.
+MARGIN_TEXT
 
 ## Whole CI
 
@@ -40,9 +200,4 @@ grows by it until the own-extraction lever is measured.
 | clean clone of commit 7bcd59f, 2 cores | `HOME= taskset -c 0,1 bash .ci/run` | 176 s, of which the spec benches took 127 s |
 | clean clone of commit b5595cb, 2 cores | `HOME= taskset -c 0,1 bash .ci/run` | 281 s, of which the spec benches, with core_offset on the extraction, took 238 s |
 | clean clone of commit 989fb5e, 2 cores | `HOME= taskset -c 0,1 bash .ci/run` | 304 s, of which the spec benches took 248 s |
-
-The planned extracted runs scale the conv cost by about 100 (`reports/timing.md`). At 0.5 s of CPU
-a simulated nanosecond, conv at seven corners would take 7 x 1400 ns x 0.5 s = 82 CPU minutes,
-against 51 planned for 14 runs of 440 ns. The settling time of 300 ns is set by the quad gate bias
-(about 75 ns) and was checked against a run with twice that settling (`doc/first_cut.md`), so the
-levers of the next step must recover the difference.
+| clean clone of commit 9386e68, 2 cores | `HOME= taskset -c 0,1 bash .ci/run` | 340 s |
