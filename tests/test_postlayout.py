@@ -129,3 +129,14 @@ def test_a_deck_edit_must_match_once():
         assemble.edited(deck + deck, {"steps": 32})
     with pytest.raises(SystemExit, match="settle_ns"):
         assemble.edited(".param t_settle=300n\n", {"settle_ns": 600})
+
+
+@pytest.mark.parametrize("line, void", [
+    ("doAnalyses: TRAN:  Timestep too small; time = 3.1e-07", True),
+    ("Error: no such vector v(sx)", True),
+    ("Warning: singular matrix:  check node xdut.vm", True),
+    ("Using KLU as Direct Linear Solver", False),
+    ("Note: Compatibility modes selected: hs a", False),
+])
+def test_a_log_that_voids_the_run(line, void):
+    assert bool(assemble.VOID.search(f"Circuit: * run at tt\n{line}\n")) == void

@@ -15,6 +15,8 @@ CONFIG = "signoff/gilbert_mixer.toml"
 CORE = re.compile(r"^\.subckt gilbert_core .*?^\.ends gilbert_core[^\n]*\n", re.MULTILINE | re.DOTALL)
 PORTS = "VDD GND RFP RFN LOP LON IFP IFN VBP SA SB"
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
+# ngspice can exit 0 after these, with its results void
+VOID = re.compile(r"^\s*(error\b|fatal\b)|timestep too small|simulation\(s\) aborted|singular matrix", re.IGNORECASE | re.MULTILINE)
 
 # conditions that measure reads from the environment, as signoff passes them
 CONDITIONS = {"SIGNOFF_F_LO": "f_lo", "SIGNOFF_F_RF": "f_rf", "SIGNOFF_RSRC_OHM": "rsrc_ohm"}
@@ -96,6 +98,9 @@ def run(source, spiceinit, folder, core, edits, bench):
     wall = time.perf_counter() - start
     if os.waitstatus_to_exitcode(status) != 0:
         fail(f"{folder}: ngspice exited {os.waitstatus_to_exitcode(status)} (see run.log)")
+    void = VOID.search((folder / "run.log").read_text())
+    if void:
+        fail(f"{folder}: ngspice printed '{void.group(0).strip()}' (see run.log)")
     result = {"bench": bench, "core": str(core or "schematic"), "edits": edits, "cpu_s": round(cpu_seconds(usage), 2),
               "wall_s": round(wall, 2)}
     (folder / "result.json").write_text(json.dumps(result, indent=1) + "\n")

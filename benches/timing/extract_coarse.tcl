@@ -1,4 +1,14 @@
-# Coarse RC extraction of gilbert_core for the timing comparison only, never for sign-off
+# Coarse RC extraction of gilbert_core for the timing and budget measurements only, never for sign-off.
+# EXTRACT_TOLERANCE, EXTRACT_LUMPED (the nets drawn with no resistor mesh) and EXTRACT_OUT replace the defaults.
+set tolerance 10
+set lumped {GND VDD}
+set out build/timing/gilbert_core_coarse.spice
+foreach {name variable} {EXTRACT_TOLERANCE tolerance EXTRACT_LUMPED lumped EXTRACT_OUT out} {
+    if {[info exists ::env($name)]} {
+        set $variable $::env($name)
+    }
+}
+
 crashbackups stop
 drc off
 gds flatten true
@@ -15,11 +25,12 @@ ext2spice cthresh 0
 port makeall
 extract all
 
-# the supply nets keep their capacitance but get no resistor mesh, which is most of the nodes
-extresist tolerance 10
-extresist ignore GND
-extresist ignore VDD
+# by default the supply nets keep their capacitance but get no resistor mesh, which is most of the nodes
+extresist tolerance $tolerance
+foreach net $lumped {
+    extresist ignore $net
+}
 extresist all
 ext2spice extresist on
-ext2spice -o build/timing/gilbert_core_coarse.spice
+ext2spice -o $out
 quit -noprompt

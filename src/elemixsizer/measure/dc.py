@@ -6,6 +6,17 @@ LOAD = "vload#branch"
 NODES = ["v(sa)", "v(sb)", "v(ifp)", "v(ifn)"]
 
 
+def point_figures(value):
+    """Supply and quad current and node voltages from a function that gives each vector's value."""
+    return {
+        "idd_ma": -value(SUPPLY) * 1e3,
+        "iq_ua": value(LOAD) / 2 * 1e6,
+        "sa_v": value("v(sa)"),
+        "sb_v": value("v(sb)"),
+        "ifcm_v": (value("v(ifp)") + value("v(ifn)")) / 2,
+    }
+
+
 def read_running(path, f_lo):
     waveform = read_waveform(path, [SUPPLY, LOAD, *NODES])
     periods = waveform.periods(f_lo, "the LO")
@@ -17,15 +28,7 @@ def read_running(path, f_lo):
     for name in (SUPPLY, LOAD):
         if not any(waveform.columns[name]):
             raise MeasureError(path, f"{name} is 0 at every point")
-
-    mean = waveform.mean
-    return {
-        "idd_ma": -mean(SUPPLY) * 1e3,
-        "iq_ua": mean(LOAD) / 2 * 1e6,
-        "sa_v": mean("v(sa)"),
-        "sb_v": mean("v(sb)"),
-        "ifcm_v": (mean("v(ifp)") + mean("v(ifn)")) / 2,
-    }
+    return point_figures(waveform.mean)
 
 
 def read_still(path):
@@ -33,13 +36,7 @@ def read_still(path):
     point = read_operating_point(path, [SUPPLY, LOAD, *NODES])
     if point[SUPPLY] == 0:
         raise MeasureError(path, f"{SUPPLY} is 0")
-    return {
-        "idd_ma": -point[SUPPLY] * 1e3,
-        "iq_ua": point[LOAD] / 2 * 1e6,
-        "sa_v": point["v(sa)"],
-        "sb_v": point["v(sb)"],
-        "ifcm_v": (point["v(ifp)"] + point["v(ifn)"]) / 2,
-    }
+    return point_figures(point.__getitem__)
 
 
 def figures(folder, f_lo):

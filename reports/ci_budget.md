@@ -9,8 +9,9 @@ and the 60 allowed on 2 cores.
 
 Every CPU time below is the ngspice process's own user and system time, one thread a run. Runs
 marked clean ran two at a time on two cores pinned with `taskset -c 0,1` or `2,3` and nothing else
-on them. The lever runs shared the 8 cores with up to 12 other runs, which inflates their CPU time
-by about a fifth, so they are compared only with runs of the same batch.
+on them. The lever runs shared the 8 cores with up to 12 other runs, which inflated their CPU time
+by up to a fifth (172.7 s against a clean 144.3 s for one conv run), so they are compared only with
+runs of the same batch.
 
 ## The block around an extracted core
 
@@ -43,7 +44,7 @@ signoff/gilbert_mixer.toml gilbert_core`, 10478 resistors) is the reference thro
 | settling of 3 time constants (225 ns) | against 6 (450 ns) | IIP3 0.093 dB (ff_hot), node A 0.104 mV (ss_hot), schematic | 11 % of conv, 23 % of dc | no |
 | settling of 4 time constants (300 ns, as before) | against 8 (600 ns) | IIP3 0.039 dB and node A 0.043 mV (schematic), IIP3 0.012 dB and node A 0.041 mV (extracted, tt) | none | kept |
 | Magic's extresist tolerance 1 to 100 | | 10857 resistors at every tolerance from 1e-6 to 100 | none | no |
-| own extraction, reduced at 0.001 | 0.1 dB, 0.5 %, 1 mV against signoff's | 0.012 dB | 70 % of conv | no, 0.01 pays more |
+| own extraction, reduced at 0.001 | 0.1 dB, 0.5 %, 1 mV against signoff's | conv within 0.012 dB (dc not run) | 70 % of conv | no, 0.01 pays more |
 | own extraction, reduced at 0.01 | 0.1 dB, 0.5 %, 1 mV against signoff's | 0.033 dB, 0.056 % of current, 0.24 mV of IF CM | 78 % of conv, 83 % of dc | yes |
 | own extraction, reduced at 0.03 and 0.1 | | at most 6 % faster than 0.01 in the core's timing bench, node A off by 2.7 and 28 mV | none | no |
 
@@ -52,7 +53,8 @@ The commands, in the order measured (decks from the proof above unless named):
     assemble.py conv dc --corner tt,ss_hot,ff_cold,ff_hot --core build/postlayout/cores/signoff.spice --steps 48 --out build/postlayout/signoff48 --jobs 4
     assemble.py conv dc --corner tt,ss_hot,ff_cold,ff_hot --core build/postlayout/cores/signoff.spice --steps 32 --out build/postlayout/signoff32 --jobs 4
     assemble.py conv dc --corner tt,ss_hot,ff_cold,ff_hot --steps 32 --out build/postlayout/schematic32 --jobs 4
-    assemble.py conv dc --corner tt,ss_hot,ff_cold,ff_hot --settle-ns 225 (450, 600) --out build/postlayout/schematic_settle225 (...)
+    assemble.py conv --corner tt,ss_hot,ff_cold,ff_hot --settle-ns 225 --out build/postlayout/schematic_settle225, and so for 450 and 600
+    assemble.py dc --corner tt,ss_hot,ff_cold,ff_hot --settle-ns 225 --decks build/postlayout/op/schematic --out build/postlayout/schematic_settle225, and so for 450 and 600
     assemble.py dc --corner tt,ss_hot,ff_cold,ff_hot --core build/postlayout/cores/signoff.spice --decks build/postlayout/op/schematic --out build/postlayout/signoff_op
     assemble.py conv --corner tt,ss_hot,ff_cold,ff_hot --core build/postlayout/cores/reduced_1e-2.spice --steps 32 --out build/postlayout/reduced2_32
     assemble.py dc --corner tt,ss_hot,ff_cold,ff_hot --core build/postlayout/cores/reduced_1e-2.spice --decks build/postlayout/op/schematic --out build/postlayout/reduced2_op
@@ -88,6 +90,9 @@ its means over blocks of 37 LO periods (`benches/postlayout/settling.py RUN_FOLD
 the VBP amplifier follow it with 73 ns, the IF nets settle with 51 ns, and the RF gate bias has
 settled within the first blocks. The figure is the same on the schematic and with the own
 extraction (72.1 and 72.1 ns on VLO), and two mismatch samples on the schematic gave 69 and 73 ns.
+By hand, the two 10 pF LO coupling capacitors discharge through RO/2 (0.55 kohm) into VLO, whose
+impedance is RX (2.4 kohm, raised by MB7's body effect) plus 1/gm of MB7 (about 0.5 kohm at
+160 uA), so tau = 2 Cc (RO/2 + R_VLO) is 70 to 80 ns.
 Four time constants (sizes.yaml, `settle_taus: 4` of `slowest_tau_ns: 75`) hold against eight on
 every figure, and three fail against six, so the count stays at four and saves nothing.
 
@@ -99,7 +104,8 @@ take a settling of its own, about 100 ns, checked against twice that when it is 
 ### Own extraction
 
 Magic's `extresist tolerance` made no difference on this layout. With resistance on every net it
-gave 10857 resistors at every tolerance from 1e-6 to 100 (`benches/postlayout/extract_own.tcl`),
+gave 10857 resistors at every tolerance from 1e-6 to 100 (`benches/timing/extract_coarse.tcl` run
+by Magic with `EXTRACT_TOLERANCE` set and `EXTRACT_LUMPED` empty),
 and its raw netlist lacks the device areas that signoff's carries. The own extraction therefore
 starts from signoff's netlist and reduces its resistor network
 (`python3 -m elemixsizer.parasitics reduce IN OUT --fraction F`, `make extraction`):
@@ -159,15 +165,17 @@ Clean runs at tt (`taskset -c 0,1 ... --jobs 2`, build/postlayout/clean):
 |---|---|---|---|
 | conv, both levels | schematic | 2 x 700 ns at a 32nd | 14.4 s |
 | dc, op and LO on | schematic | 320 ns at a 48th | 5.4 s |
-| conv, both levels, as before | signoff's extraction | 2 x 700 ns at a 48th | BEFORE_CONV s |
-| dc, LO on and off, as before | signoff's extraction | 2 x 320 ns at a 48th | BEFORE_DC s |
+| conv, both levels, as before | signoff's extraction | 2 x 700 ns at a 48th | 1179.2 s |
+| dc, LO on and off, as before | signoff's extraction | 2 x 320 ns at a 48th | 333.2 s |
 | conv, both levels | own extraction | 2 x 700 ns at a 32nd | 144.3 s |
 | dc, op and LO on | own extraction | 320 ns at a 48th | 45.1 s |
 | offset sample, 300 ns settling | own extraction | 320 ns at a 48th | 45.1 s |
 | offset sample, 100 ns settling | own extraction | 120 ns at a 48th | 18.6 s |
 
-The offset bench is not built yet. Its cost is projected from the dc run, which holds the same
-operating point and LO-on transient, so a sample costs what a dc run costs at the same settling.
+The conv run as before reproduces the review's 1,184 s (E4). With the levers taken, conv costs 8.2
+times less and dc 7.4 times less. The offset bench is not built yet. Its cost is projected from
+the dc run, which holds the same operating point and LO-on transient, so a sample costs what a dc
+run costs at the same settling.
 
 ## The full sign-off
 
@@ -177,9 +185,9 @@ the rest of the block (below).
 
 | Work in CI | Runs | CPU a run | CPU minutes | Source |
 |---|---|---|---|---|
-| install and tests (`make test`) | | | TESTS | CI run below |
+| install and tests (`make test`) | | | 0.8 | 48 s of CPU in the CI clone |
 | views, layout, own extraction | | | 0.2 | `make views layout extraction`, 8 s |
-| signoff lock, drc, lvs, pex, rebuilt of both cells | | | LAYOUT | CI run below, doubled for the second cell |
+| signoff lock, drc, lvs, pex, rebuilt of both cells | | | 1.0 | 24 s in CI for the core, doubled for the block |
 | conv, seven corners | 7 | 144 s x 1.3 | 21.9 | clean run |
 | dc, seven corners | 7 | 45 s x 1.3 | 6.8 | clean run |
 | offset, 40 samples at tt, 100 ns settling | 40 | 18.6 s x 1.3 | 16.1 | projected from dc |
@@ -188,9 +196,24 @@ the rest of the block (below).
 | fault bleeder_wide_design on one dc row at tt | 1 | 1.5 min | 1.5 | a rebuild and one dc run |
 | verify on the schematic (six corners, 160 samples, conv and dc), later step | | | 5 | the plan's figure |
 | noise and tailind (stretch), later step | | | 10 | the plan's figures |
-| total | | | TOTAL | |
+| total | | | 68.8 | 34.4 minutes on 2 cores |
 
-MARGIN_TEXT
+Seven conv runs on two cores leave one core idle for the last run, which adds about 1.6 minutes
+of wall time, so the full sign-off comes to about 36 minutes on 2 cores against 45 planned. It
+fits only with the offset bench at a settling of its own. At the dc bench's 300 ns a sample costs
+45.1 s, the offset line becomes 39.1 CPU minutes, and the whole comes to about 47 minutes, over
+the plan and under the 60 allowed. That settling (about 100 ns, from the differential's own decay
+above) is the lever still to take, with the offset bench, and it is worth 23 CPU minutes.
+
+The factor of 1.3 for the rest of the block comes from what the reduced extraction keeps. Its cost
+follows the devices and their terminal nodes, since the meshes of nodes that carry only resistors
+are gone. The core's extraction holds 104 transistors. The bias adds 13 transistors (MB7 in four
+fingers) and the block 11 resistors (the four load strips, RB, RO, RX and RS), about 30 devices,
+on nets whose wiring is short. The loads' dummy strips and the guard rings add only supply nodes
+that the reduction removes. That is about 25 % more devices and nodes. The budget has room beyond
+that, since the extracted benches (34.5 CPU minutes for the core alone) could grow 1.8 times
+before the whole reaches 45 minutes and 2.7 times before it reaches 60. The timing of the whole
+block replaces this estimate once it is drawn.
 
 ## Whole CI
 
@@ -201,3 +224,4 @@ MARGIN_TEXT
 | clean clone of commit b5595cb, 2 cores | `HOME= taskset -c 0,1 bash .ci/run` | 281 s, of which the spec benches, with core_offset on the extraction, took 238 s |
 | clean clone of commit 989fb5e, 2 cores | `HOME= taskset -c 0,1 bash .ci/run` | 304 s, of which the spec benches took 248 s |
 | clean clone of commit 9386e68, 2 cores | `HOME= taskset -c 0,1 bash .ci/run` | 340 s |
+| clean clone of commit 4c23b64, 2 cores | `HOME= taskset -c 0,1 bash .ci/run` | 288 s, of which the spec benches (schematic conv at a 32nd, dc with its operating point, core_offset on the extraction) took 222 s, while another job used two other cores |
