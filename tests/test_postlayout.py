@@ -140,3 +140,10 @@ def test_a_deck_edit_must_match_once():
 ])
 def test_a_log_that_voids_the_run(line, void):
     assert bool(assemble.VOID.search(f"Circuit: * run at tt\n{line}\n")) == void
+
+
+def test_settled_after_the_last_block_out_of_tolerance():
+    # the third block is 0.11 mV off the last and the fourth 0.09 mV, so the node counts as settled from block 4
+    values = [0.5, 0.4995, 0.40011, 0.40009, 0.4]
+    assert settling.settled_after(values, BLOCK_S, 1e-4) == pytest.approx(3 * BLOCK_S)
+    assert settling.settled_after([0.4] * 5, BLOCK_S, 1e-4) == 0

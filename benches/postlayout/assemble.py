@@ -10,11 +10,12 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+from compare import CompareError, read_figures
+
 ROOT = Path(__file__).resolve().parents[2]
 CONFIG = "signoff/gilbert_mixer.toml"
 CORE = re.compile(r"^\.subckt gilbert_core .*?^\.ends gilbert_core[^\n]*\n", re.MULTILINE | re.DOTALL)
 PORTS = "VDD GND RFP RFN LOP LON IFP IFN VBP SA SB"
-FIGURE = re.compile(r"^(\w+) = (\S+)$")
 # ngspice can exit 0 after these, with its results void
 VOID = re.compile(r"^\s*(error\b|fatal\b)|timestep too small|simulation\(s\) aborted|singular matrix", re.IGNORECASE | re.MULTILINE)
 
@@ -72,8 +73,8 @@ def cpu_seconds(usage):
     return usage.ru_utime + usage.ru_stime
 
 
-def run(source, spiceinit, folder, core, edits, bench):
-    """Copies signoff's run folder, swaps the core and edits the deck, then runs ngspice and measure."""
+def prepare(source, spiceinit, folder, core, deck):
+    """A fresh run folder: signoff's .spiceinit, its cells with the core swapped, and the given deck."""
     if folder.exists():
         shutil.rmtree(folder)
     (folder / "spice").mkdir(parents=True)
@@ -84,9 +85,11 @@ def run(source, spiceinit, folder, core, edits, bench):
     if core is not None:
         cells = CORE.sub(lambda _: core_netlist(core) + "\n", cells)
     (folder / "cells.spice").write_text(cells)
-    deck = edited((source / "run.sp").read_text(), edits)
     (folder / "run.sp").write_text(deck)
 
+
+def simulate(folder):
+    """Runs the folder's deck and returns its CPU and wall seconds, failing on an error in its log."""
     # signoff's .spiceinit sets one thread and the mismatch draw, so ngspice must read it
     environment = dict(os.environ, SPICE_USERINIT_DIR=str((folder / "spice").resolve()),
                        PDK="sky130A", OMP_NUM_THREADS="1")
@@ -101,7 +104,15 @@ def run(source, spiceinit, folder, core, edits, bench):
     void = VOID.search((folder / "run.log").read_text())
     if void:
         fail(f"{folder}: ngspice printed '{void.group(0).strip()}' (see run.log)")
-    result = {"bench": bench, "core": str(core or "schematic"), "edits": edits, "cpu_s": round(cpu_seconds(usage), 2),
+    return cpu_seconds(usage), wall
+
+
+def run(source, spiceinit, folder, core, edits, bench):
+    """Copies signoff's run folder, swaps the core and edits the deck, then runs ngspice and measure."""
+    deck = edited((source / "run.sp").read_text(), edits)
+    prepare(source, spiceinit, folder, core, deck)
+    cpu, wall = simulate(folder)
+    result = {"bench": bench, "core": str(core or "schematic"), "edits": edits, "cpu_s": round(cpu, 2),
               "wall_s": round(wall, 2)}
     (folder / "result.json").write_text(json.dumps(result, indent=1) + "\n")
 
@@ -112,13 +123,10 @@ def run(source, spiceinit, folder, core, edits, bench):
     (folder / "post.log").write_text(post.stdout + post.stderr)
     if post.returncode != 0:
         fail(f"{folder}: measure exited {post.returncode}: {post.stderr.strip()}")
-    figures = {}
-    for line in post.stdout.splitlines():
-        match = FIGURE.match(line)
-        if match is None:
-            fail(f"{folder}: measure printed '{line}'")
-        figures.setdefault(match.group(1), []).append(float(match.group(2)))
-    result["figures"] = figures
+    try:
+        result["figures"] = read_figures(folder / "post.log")
+    except CompareError as error:
+        fail(str(error))
     (folder / "result.json").write_text(json.dumps(result, indent=1) + "\n")
     return result
 

@@ -1,14 +1,14 @@
 """Time constant of every node of the dc bench as it settles after the LO starts, from one long transient."""
 import argparse
 import math
-import os
 import re
-import shutil
-import subprocess
 import sys
 from pathlib import Path
 
-from assemble import CORE, core_netlist
+from assemble import ROOT, prepare, simulate
+
+sys.path.insert(0, str(ROOT / "src"))
+from elemixsizer.measure.waveform import MeasureError, Waveform, read_table  # noqa: E402
 
 # 37 LO periods hold a whole number of steps, so the block means carry no LO ripple
 BLOCK_PERIODS = 37
@@ -41,19 +41,20 @@ def deck(source, blocks):
 
 
 def block_means(path, f_lo):
-    lines = path.read_text().splitlines()
-    names = lines[0].split()[1:]
-    rows = [[float(word) for word in line.split()] for line in lines[1:] if line.strip()]
+    """Trapezoidal means of every vector over consecutive blocks of whole LO periods."""
+    try:
+        rows = read_table(path, ["time", *NODES])
+    except MeasureError as error:
+        fail(str(error))
     step = rows[1][0] - rows[0][0]
     per_block = round(BLOCK_PERIODS / f_lo / step)
-    count = (len(rows) - 1) // per_block
-    means = {name: [] for name in names}
-    for block in range(count):
+    means = {name: [] for name in NODES}
+    for block in range((len(rows) - 1) // per_block):
         part = rows[block * per_block:(block + 1) * per_block + 1]
-        for index, name in enumerate(names, start=1):
-            # trapezoidal mean over whole periods
-            total = sum(part[i][index] + part[i + 1][index] for i in range(len(part) - 1)) / 2
-            means[name].append(total / (len(part) - 1))
+        times, *columns = map(list, zip(*part))
+        waveform = Waveform(path, times, dict(zip(NODES, columns)))
+        for name in NODES:
+            means[name].append(waveform.mean(name))
     return means, per_block * step
 
 
@@ -76,11 +77,8 @@ def time_constant(values, block_s, floor):
 
 def settled_after(values, block_s, tolerance):
     """Start of the first block from which every block mean lies within tolerance of the last one."""
-    final = values[-1]
-    for index in range(len(values)):
-        if all(abs(value - final) <= tolerance for value in values[index:]):
-            return index * block_s
-    return None
+    outside = [index for index, value in enumerate(values) if abs(value - values[-1]) > tolerance]
+    return (outside[-1] + 1 if outside else 0) * block_s
 
 
 def main():
@@ -92,24 +90,10 @@ def main():
     arguments = parser.parse_args()
 
     out = arguments.out
-    if out.exists():
-        shutil.rmtree(out)
-    (out / "spice").mkdir(parents=True)
-    shutil.copy(arguments.run / "../../../spice/.spiceinit", out / "spice/.spiceinit")
-    cells = (arguments.run / "cells.spice").read_text()
-    if arguments.core:
-        cells = CORE.sub(lambda _: core_netlist(arguments.core) + "\n", cells)
-    (out / "cells.spice").write_text(cells)
     text = deck(arguments.run / "run.sp", arguments.blocks)
-    (out / "run.sp").write_text(text)
+    prepare(arguments.run, arguments.run.parents[2] / "spice/.spiceinit", out, arguments.core, text)
     f_lo = float(re.search(r"^\.param f_lo=(\S+)$", text, re.MULTILINE).group(1))
-
-    environment = dict(os.environ, SPICE_USERINIT_DIR=str((out / "spice").resolve()), PDK="sky130A")
-    with open(out / "run.log", "w") as log:
-        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=out, stdout=log, stderr=subprocess.STDOUT,
-                              stdin=subprocess.DEVNULL, env=environment)
-    if done.returncode != 0:
-        fail(f"{out}: ngspice exited {done.returncode}")
+    simulate(out)
 
     means, block_s = block_means(out / "settling.txt", f_lo)
     means["v(ifp)-v(ifn)"] = [p - n for p, n in zip(means["v(ifp)"], means["v(ifn)"])]
