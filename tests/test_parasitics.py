@@ -112,6 +112,16 @@ def test_removing_capacitance_of_one_net(network):
     assert parasitics.without_capacitance(network).capacitors == []
 
 
+@pytest.mark.parametrize("pair", [("A", "B"), ("B", "A")])
+def test_removing_one_coupling_keeps_the_others(network, pair):
+    assert parasitics.couplings(parasitics.without_couplings(network, [pair])) == pytest.approx({("B", "G1"): 0.5})
+
+
+def test_removing_a_coupling_that_does_not_exist_fails(network):
+    with pytest.raises(NetlistError, match="no capacitance between A and G1"):
+        parasitics.without_couplings(network, [("G1", "A")])
+
+
 def test_terminals_at_unequal_resistance(capsys):
     # X3 sits on A__1, 10 ohm from the port, and X1 30 ohm away, so the mean is 20 ohm, not the 30 ohm maximum
     assert parasitics.main(["resistance", str(NETWORK), "A:G1,G3"]) == 0

@@ -121,6 +121,36 @@ def test_a_core_with_other_ports_is_refused(tmp_path):
         assemble.core_netlist(netlist)
 
 
+def test_another_sizing_replaces_both_cells(tmp_path):
+    netlist = tmp_path / "block.spice"
+    netlist.write_text("* block\n.subckt gilbert_mixer A\nXM1 A A A A nfet w=2\n.ends\n"
+                       ".subckt gilbert_core " + assemble.PORTS + "\nXM1 SA RFP GND GND nfet w=3\n.ends\n.end\n")
+    source = tmp_path / "source"
+    source.mkdir()
+    (source / "cells.spice").write_text(".subckt gilbert_core " + assemble.PORTS + "\nXM1 w=1\n.ends gilbert_core\n"
+                                        ".subckt gilbert_mixer A\nXM1 w=1\n.ends gilbert_mixer\n")
+    spiceinit = tmp_path / "spiceinit"
+    spiceinit.write_text("")
+    assemble.prepare(source, spiceinit, tmp_path / "run", None, "deck", assemble.block_cells(netlist))
+    cells = (tmp_path / "run/cells.spice").read_text()
+    assert "w=1" not in cells and "nfet w=2" in cells and "nfet w=3" in cells
+
+    # an extracted core then goes in place of the sizing's own
+    core = tmp_path / "core.spice"
+    core.write_text(".subckt gilbert_core " + assemble.PORTS + "\nX0 SA RFP GND GND nfet w=4\n.ends gilbert_core\n")
+    assemble.prepare(source, spiceinit, tmp_path / "run", core, "deck", assemble.block_cells(netlist))
+    cells = (tmp_path / "run/cells.spice").read_text()
+    assert "nfet w=2" in cells and "nfet w=4" in cells and "nfet w=3" not in cells
+    assert cells.count(".subckt gilbert_core") == 1
+
+
+def test_a_sizing_without_the_core_is_refused(tmp_path):
+    netlist = tmp_path / "block.spice"
+    netlist.write_text(".subckt gilbert_mixer A\nXM1 A A A A nfet w=2\n.ends\n")
+    with pytest.raises(SystemExit, match="no single .subckt gilbert_core"):
+        assemble.block_cells(netlist)
+
+
 def test_a_deck_edit_must_match_once():
     deck = ".param t_step={1/(48*f_lo)} t_settle=300n t_stop={t_settle+400n}\n"
     assert "t_step={1/(32*f_lo)}" in assemble.edited(deck, {"steps": 32})

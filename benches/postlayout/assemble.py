@@ -14,7 +14,7 @@ from compare import CompareError, read_figures
 
 ROOT = Path(__file__).resolve().parents[2]
 CONFIG = "signoff/gilbert_mixer.toml"
-CORE = re.compile(r"^\.subckt gilbert_core .*?^\.ends gilbert_core[^\n]*\n", re.MULTILINE | re.DOTALL)
+CELLS = ("gilbert_mixer", "gilbert_core")
 PORTS = "VDD GND RFP RFN LOP LON IFP IFN VBP SA SB"
 # ngspice can exit 0 after these, with its results void
 VOID = re.compile(r"^\s*(error\b|fatal\b)|timestep too small|simulation\(s\) aborted|singular matrix", re.IGNORECASE | re.MULTILINE)
@@ -53,6 +53,22 @@ def core_netlist(path):
     return text
 
 
+def subckt(name):
+    return re.compile(rf"^\.subckt {name} .*?^\.ends\b[^\n]*\n", re.MULTILINE | re.DOTALL)
+
+
+def block_cells(path):
+    """The two cells of a schematic netlist of the block, as xschem writes them."""
+    text = Path(path).read_text()
+    found = {}
+    for name in CELLS:
+        pieces = subckt(name).findall(text)
+        if len(pieces) != 1:
+            fail(f"{path}: no single .subckt {name}")
+        found[name] = pieces[0]
+    return found
+
+
 def edited(deck, edits):
     for key, value in edits.items():
         pattern, replacement = EDITS[key]
@@ -73,18 +89,22 @@ def cpu_seconds(usage):
     return usage.ru_utime + usage.ru_stime
 
 
-def prepare(source, spiceinit, folder, core, deck):
-    """A fresh run folder: signoff's .spiceinit, its cells with the core swapped, and the given deck."""
+def prepare(source, spiceinit, folder, core, deck, cells=None):
+    """A fresh run folder: signoff's .spiceinit, its cells (or another sizing's) with the core swapped, and the given deck."""
     if folder.exists():
         shutil.rmtree(folder)
     (folder / "spice").mkdir(parents=True)
     shutil.copy(spiceinit, folder / "spice/.spiceinit")
-    cells = (source / "cells.spice").read_text()
-    if len(CORE.findall(cells)) != 1:
-        fail(f"{source / 'cells.spice'}: no single gilbert_core to replace")
+    text = (source / "cells.spice").read_text()
+    for name, piece in (cells or {}).items():
+        if len(subckt(name).findall(text)) != 1:
+            fail(f"{source / 'cells.spice'}: no single {name} to replace")
+        text = subckt(name).sub(lambda _: piece, text)
     if core is not None:
-        cells = CORE.sub(lambda _: core_netlist(core) + "\n", cells)
-    (folder / "cells.spice").write_text(cells)
+        if len(subckt("gilbert_core").findall(text)) != 1:
+            fail(f"{source / 'cells.spice'}: no single gilbert_core to replace")
+        text = subckt("gilbert_core").sub(lambda _: core_netlist(core) + "\n", text)
+    (folder / "cells.spice").write_text(text)
     (folder / "run.sp").write_text(deck)
 
 
@@ -107,12 +127,13 @@ def simulate(folder):
     return cpu_seconds(usage), wall
 
 
-def run(source, spiceinit, folder, core, edits, bench):
-    """Copies signoff's run folder, swaps the core and edits the deck, then runs ngspice and measure."""
+def run(source, spiceinit, folder, core, edits, bench, cells=None, cells_path=None):
+    """Copies signoff's run folder, swaps the cells and edits the deck, then runs ngspice and measure."""
     deck = edited((source / "run.sp").read_text(), edits)
-    prepare(source, spiceinit, folder, core, deck)
+    prepare(source, spiceinit, folder, core, deck, cells)
     cpu, wall = simulate(folder)
-    result = {"bench": bench, "core": str(core or "schematic"), "edits": edits, "cpu_s": round(cpu, 2),
+    result = {"bench": bench, "cells": str(cells_path or "signoff's"), "core": str(core or "schematic"), "edits": edits,
+              "cpu_s": round(cpu, 2),
               "wall_s": round(wall, 2)}
     (folder / "result.json").write_text(json.dumps(result, indent=1) + "\n")
 
@@ -137,6 +158,8 @@ def main():
     parser.add_argument("--corner", default="tt", help="corners, with commas between them")
     parser.add_argument("--core", help="an extracted gilbert_core (default: the schematic's own, as a proof)")
     parser.add_argument("--out", required=True, type=Path, help="folder of the runs")
+    parser.add_argument("--cells", type=Path, help="a schematic netlist of another sizing of the block, whose two cells "
+                                                   "replace signoff's (the benches must be the same)")
     parser.add_argument("--decks", type=Path, help="signoff's schematic runs to start from (default: made in OUT)")
     parser.add_argument("--steps", type=int, help="time steps a LO period")
     parser.add_argument("--settle-ns", type=float, help="settling before the window")
@@ -152,6 +175,7 @@ def main():
              if value is not None}
     if arguments.core is not None:
         core_netlist(arguments.core)
+    cells = block_cells(arguments.cells) if arguments.cells else None
 
     work = [(bench, corner) for bench in arguments.benches for corner in corners]
     for bench, corner in work:
@@ -159,7 +183,8 @@ def main():
             fail(f"{decks}: no run of {bench} at {corner}")
     with ThreadPoolExecutor(arguments.jobs) as pool:
         results = pool.map(lambda item: run(decks / "spec" / item[0] / item[1], decks / "spice/.spiceinit",
-                                            arguments.out / item[0] / item[1], arguments.core, edits, item[0]),
+                                            arguments.out / item[0] / item[1], arguments.core, edits, item[0],
+                                            cells, arguments.cells),
                            work)
         for (bench, corner), result in zip(work, results):
             figures = ", ".join(f"{name}={'/'.join(f'{value:.6g}' for value in values)}"

@@ -255,6 +255,17 @@ def without_capacitance(netlist, nets=None):
     return Netlist(netlist.cell, netlist.ports, netlist.devices, netlist.resistors, kept)
 
 
+def without_couplings(netlist, pairs):
+    """The capacitors between each of the given pairs of nets removed; a pair with none fails."""
+    wanted = {tuple(sorted(pair)) for pair in pairs}
+    missing = sorted(wanted - set(couplings(netlist)))
+    if missing:
+        raise NetlistError("no coupling", f"no capacitance between {missing[0][0]} and {missing[0][1]}")
+    kept = [(first, second, farads) for first, second, farads in netlist.capacitors
+            if tuple(sorted((net_of(first), net_of(second)))) not in wanted]
+    return Netlist(netlist.cell, netlist.ports, netlist.devices, netlist.resistors, kept)
+
+
 def spice(netlist, note):
     lines = [f"* {note}", f".subckt {netlist.cell} {' '.join(netlist.ports)}"]
     for device in netlist.devices:
@@ -305,6 +316,8 @@ def main(argv=None):
                       help="one group of pairs brought to their mean (repeat for more groups)")
     edit.add_argument("--no-resistance", nargs="*", metavar="NET", help="short the resistors of these nets (of all without one)")
     edit.add_argument("--no-capacitance", nargs="*", metavar="NET", help="remove the capacitors on these nets (all without one)")
+    edit.add_argument("--no-coupling", nargs="+", type=pair_argument, metavar="NET:NET",
+                      help="remove the capacitors between these pairs of nets")
     edit.add_argument("--tie", action="append", type=tie_argument, default=[], metavar="GATE[,GATE]:NET",
                       help="every terminal on NET of the devices on these gates joined to the port NET")
     edit.add_argument("--tie-bulk", action="append", type=lambda text: tuple(text.split(",")), default=[],
@@ -345,12 +358,15 @@ def main(argv=None):
                 netlist = without_resistance(netlist, set(arguments.no_resistance) or None)
             if arguments.no_capacitance is not None:
                 netlist = without_capacitance(netlist, set(arguments.no_capacitance) or None)
+            if arguments.no_coupling:
+                netlist = without_couplings(netlist, arguments.no_coupling)
             for gates, net in arguments.tie:
                 netlist = tied(netlist, gates, net=net)
             for gates in arguments.tie_bulk:
                 netlist = tied(netlist, gates, "b")
             steps = [flag for flag, chosen in (("even", arguments.even), ("no resistance", arguments.no_resistance is not None),
-                                               ("no capacitance", arguments.no_capacitance is not None), ("tied", arguments.tie),
+                                               ("no capacitance", arguments.no_capacitance is not None),
+                                               ("no coupling", arguments.no_coupling), ("tied", arguments.tie),
                                                ("bulk tied", arguments.tie_bulk)) if chosen]
             note = f"{Path(arguments.netlist).name} edited for an experiment ({', '.join(steps) or 'unchanged'})"
             Path(arguments.output).write_text(spice(netlist, note))
