@@ -333,19 +333,38 @@ def test_dc_chain_on_a_resistive_stub():
     figures = printed_figures(simulate_stub(CASES / "dc_stub.spice", "dc", "dc_stub_check"), "dc", "tt")
 
     # the values worked by hand in the stub's header, LO running and off alike
-    expected = {"idd_ma": 1.595, "iq_on_ua": 320.0, "iq_off_ua": 320.0, "sa_v": 0.5, "sb_v": 0.375, "ifcm_v": 1.02,
-                "sa_off_v": 0.5, "sb_off_v": 0.375, "ifcm_off_v": 1.02}
+    expected = {"idd_ma": 1.60501, "iq_on_ua": 320.0, "iq_off_ua": 320.0, "sa_v": 0.5, "sb_v": 0.375, "ifcm_v": 1.02,
+                "sa_off_v": 0.5, "sb_off_v": 0.375, "ifcm_off_v": 1.02, "vr_vm_mv": 1.0, "vr_vm_off_mv": 1.0}
     for name, value in expected.items():
         assert figures[name] == [pytest.approx(value, rel=1e-3)], name
     assert figures["iq_change_pct"] == [pytest.approx(0.0, abs=0.1)]
 
 
-def test_operating_point_starts_from_the_guess_on_ports():
+def block_nets():
+    """Nets of the block's own top cell in the committed netlist, which keep their names in an extraction."""
+    text = (ROOT / "design/gilbert_mixer/gilbert_mixer.spice").read_text()
+    body = re.search(r"^\.subckt gilbert_mixer .*?^\.ends", text, re.MULTILINE | re.DOTALL).group(0)
+    nets = set()
+    for line in body.splitlines()[1:]:
+        if line.startswith("X"):
+            nets.update(word.lower() for word in line.split()[1:] if "=" not in word)
+    return nets
+
+
+def test_operating_point_starts_from_the_guess_on_ports_and_the_replica_drain():
     guess = load_sizes(SIZES).benches.guess
     ports = {benches.net_of(port) for port in load_sizes(SIZES).ports["gilbert_mixer"]}
     for name in ("conv", "dc"):
         (line,) = [line for line in Deck(COMMITTED / f"{name}.spice").lines if line.lower().startswith(".nodeset")]
-        values = dict(re.findall(r"v\((\w+)\)=(\S+)", line))
-        assert set(values) <= ports, name
+        values = dict(re.findall(r"v\(([\w.]+)\)=(\S+)", line))
+        assert set(values) <= ports | {"xdut.vr"}, name
         assert {node: float(value) for node, value in values.items()} == {
-            "sa": guess.node_a_v, "sb": guess.node_a_v, "ifp": guess.if_v, "ifn": guess.if_v}
+            "sa": guess.node_a_v, "sb": guess.node_a_v, "ifp": guess.if_v, "ifn": guess.if_v, "xdut.vr": guess.node_a_v}
+
+
+def test_inner_nets_of_the_benches_belong_to_the_top_cell():
+    """Under a layout fault only the top cell's labelled nets exist (design review D1)."""
+    nets = block_nets()
+    for path in signoff_decks().values():
+        for inner in re.findall(r"xdut\.([\w.]+)", path.read_text()):
+            assert "." not in inner and inner in nets, (path.name, inner)

@@ -19,10 +19,11 @@ START = 100e-9
 STEPS_PER_LO = 48
 CONDITIONS = {"SIGNOFF_F_LO": "1845000000.0", "SIGNOFF_F_RF": "1850000000.0", "SIGNOFF_RSRC_OHM": "50"}
 
-DC_COLUMNS = ["vsupply#branch", "vload#branch", "v(sa)", "v(sb)", "v(ifp)", "v(ifn)"]
+DC_COLUMNS = ["vsupply#branch", "vload#branch", "v(sa)", "v(sb)", "v(ifp)", "v(ifn)", "v(xdut.vr)", "v(xdut.vm)"]
 CONV_NAMES = ["gain_db", "gain_db", "iip3_dbm", "iip3_upper_dbm", "iip3_lower_dbm", "iip3_spread_db", "gain_spread_db",
               "iip3_cross_dbm", "tone_upper_dbm", "tone_lower_dbm"]
-DC_NAMES = ["idd_ma", "iq_on_ua", "sa_v", "sb_v", "ifcm_v", "iq_off_ua", "sa_off_v", "sb_off_v", "ifcm_off_v", "iq_change_pct"]
+DC_NAMES = ["idd_ma", "iq_on_ua", "sa_v", "sb_v", "ifcm_v", "iq_off_ua", "sa_off_v", "sb_off_v", "ifcm_off_v", "iq_change_pct",
+            "vr_vm_mv", "vr_vm_off_mv"]
 
 # signoff's reading of a figure line
 FIGURE = re.compile(r"([A-Za-z_]\w*) = ([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)")
@@ -117,8 +118,9 @@ def write_op(path, supply_ma, load_ua, nodes):
     path.write_text("\n".join(lines) + "\n")
 
 
-ON_NODES = (0.52, 0.53, 1.01, 0.99)
-OFF_NODES = (0.41, 0.40, 1.05, 1.06)
+# SA, SB, IFP, IFN, VR and VM, with VR 1 mV above VM with the LO running and 1 mV below it with the LO off
+ON_NODES = (0.52, 0.53, 1.01, 0.99, 0.526, 0.525)
+OFF_NODES = (0.41, 0.40, 1.05, 1.06, 0.404, 0.405)
 
 
 def write_dc_pair(folder, iq_on_ua=280.0, iq_off_ua=250.0):
@@ -445,6 +447,10 @@ REFUSED = {
     "dc NaN": ("dc", "dc_on.txt", ("dc_on.txt", replace_word(300, 4, "NaN")), None),
     "dc garbled word": ("dc", "dc_on.txt", ("dc_on.txt", replace_word(300, 2, "0.3.1")), None),
     "dc garbled operating point": ("dc", "dc_off.txt", ("dc_off.txt", replace_word(1, 3, "0.3.1")), None),
+    "dc missing VR column": ("dc", "dc_on.txt", ("dc_on.txt", lambda lines: [lines[0].replace("v(xdut.vr)", "v(vr)      ")] + lines[1:]), None),
+    "dc missing VM column": ("dc", "dc_off.txt", ("dc_off.txt", lambda lines: [lines[0].replace("v(xdut.vm)", "v(xdut.vbp)")] + lines[1:]), None),
+    "dc garbled VR": ("dc", "dc_on.txt", ("dc_on.txt", replace_word(300, 7, "0.52.6")), None),
+    "dc VM cut from the operating point": ("dc", "dc_off.txt", ("dc_off.txt", lambda lines: [line.rsplit(None, 1)[0] for line in lines]), None),
     "dc operating point with a second row": ("dc", "dc_off.txt", ("dc_off.txt", lambda lines: lines + lines[1:]), None),
     "dc operating point with no row": ("dc", "dc_off.txt", ("dc_off.txt", lambda lines: lines[:1]), None),
     "dc transient where the operating point belongs": ("dc", "dc_off.txt", ("", lambda folder: shutil.copy(folder / "dc_on.txt", folder / "dc_off.txt")), None),
@@ -526,6 +532,20 @@ def test_dc_means_over_whole_lo_periods(dc_folder, capsys):
     assert figures["ifcm_v"] == pytest.approx(1.0, abs=1e-7)
     assert figures["ifcm_off_v"] == pytest.approx(1.055, abs=1e-7)
     assert figures["iq_change_pct"] == pytest.approx(12.0, rel=1e-5)
+    assert figures["vr_vm_mv"] == pytest.approx(1.0, abs=1e-4)
+    assert figures["vr_vm_off_mv"] == pytest.approx(-1.0, abs=1e-4)
+
+
+@pytest.mark.parametrize("error_mv", [1.0, -1.0, 0.0])
+def test_dc_amplifier_error_keeps_its_sign(tmp_path, capsys, error_mv):
+    vm = 0.48
+    on = (*ON_NODES[:4], vm + error_mv / 1e3, vm)
+    off = (*OFF_NODES[:4], vm - error_mv / 1e3, vm)
+    write_dc(tmp_path / "dc_on.txt", 3.2, 560.0, on)
+    write_op(tmp_path / "dc_off.txt", 3.1, 500.0, off)
+    figures = by_name(measured("dc", tmp_path, capsys))
+    assert figures["vr_vm_mv"] == pytest.approx(error_mv, abs=1e-4)
+    assert figures["vr_vm_off_mv"] == pytest.approx(-error_mv, abs=1e-4)
 
 
 @pytest.mark.parametrize("iq_on_ua, iq_off_ua, change_pct", [(180.0, 240.0, -25.0), (240.0, 180.0, 33.3333)])

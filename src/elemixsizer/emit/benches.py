@@ -20,7 +20,8 @@ STEPS_PER_LO_PERIOD = 48
 CONV_STEPS_PER_LO_PERIOD = 32
 
 CONV_COLUMNS = ("v(ifp)-v(ifn)", "v(rfp)-v(rfn)", "v(emfp)-v(emfn)")
-DC_COLUMNS = ("vsupply#branch", "vload#branch", "v(sa)", "v(sb)", "v(ifp)", "v(ifn)")
+# VR and VM are nets of the block's top cell, so they keep their names in an extracted block
+DC_COLUMNS = ("vsupply#branch", "vload#branch", "v(sa)", "v(sb)", "v(ifp)", "v(ifn)", "v(xdut.vr)", "v(xdut.vm)")
 OPEN_PORTS = ("SA", "SB")
 
 TWO_PINS = {"p": (0, -30), "m": (0, 30)}
@@ -114,7 +115,7 @@ def if_load(bench):
 def vectors_of(columns):
     vectors = []
     for column in columns:
-        vectors += [vector for vector in re.findall(r"v\(\w+\)|\w+#branch", column) if vector not in vectors]
+        vectors += [vector for vector in re.findall(r"v\([\w.]+\)|\w+#branch", column) if vector not in vectors]
     return vectors
 
 
@@ -138,10 +139,13 @@ def control(cases, columns, still=None):
 
 
 def nodeset(sizes):
-    """A start near the operating point, on ports only, so that Newton converges without gmin or source stepping."""
+    """A start near the operating point, on ports and the replica drain, so that Newton converges without gmin or
+    source stepping."""
+    # The VBP amplifier's gain sits between VR and node A, and Newton from VR at 0 V needs gmin stepping at
+    # every corner. VR settles at node A's level, so it starts there.
     guess = sizes.benches.guess
     return (f".nodeset v(sa)={guess.node_a_v:g} v(sb)={guess.node_a_v:g} "
-            f"v(ifp)={guess.if_v:g} v(ifn)={guess.if_v:g}")
+            f"v(ifp)={guess.if_v:g} v(ifn)={guess.if_v:g} v(xdut.vr)={guess.node_a_v:g}")
 
 
 def window(sizes, length, steps=STEPS_PER_LO_PERIOD):

@@ -3,7 +3,7 @@ from .waveform import MeasureError, read_operating_point, read_waveform
 
 SUPPLY = "vsupply#branch"
 LOAD = "vload#branch"
-NODES = ["v(sa)", "v(sb)", "v(ifp)", "v(ifn)"]
+NODES = ["v(sa)", "v(sb)", "v(ifp)", "v(ifn)", "v(xdut.vr)", "v(xdut.vm)"]
 
 
 def point_figures(value):
@@ -14,6 +14,7 @@ def point_figures(value):
         "sa_v": value("v(sa)"),
         "sb_v": value("v(sb)"),
         "ifcm_v": (value("v(ifp)") + value("v(ifn)")) / 2,
+        "vr_vm_mv": (value("v(xdut.vr)") - value("v(xdut.vm)")) * 1e3,
     }
 
 
@@ -55,4 +56,6 @@ def figures(folder, f_lo):
         ("sb_off_v", still["sb_v"]),
         ("ifcm_off_v", still["ifcm_v"]),
         ("iq_change_pct", 100 * (running["iq_ua"] - still["iq_ua"]) / still["iq_ua"]),
+        ("vr_vm_mv", running["vr_vm_mv"]),
+        ("vr_vm_off_mv", still["vr_vm_mv"]),
     ]
