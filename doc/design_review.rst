@@ -338,3 +338,24 @@ Findings of the review of the re-sized block
        1 ohm) were applied one at a time outside CI, and each turned a test red. The review's
        own list of 37 was not at hand, so its 13 survivors were not replayed one by one. The dc chain is checked against a stub of resistors and
        sources through ``signoff sim`` (``tests/test_benches.py``, within 0.1 %).
+   * - E6
+     - medium
+     - At ff_hot the amplifier that sets VBP left its range: VBP must rise to about 0.98 V, above
+       what the PMOS pair's tail node allowed, so MA2 and the tail MA5 were in triode and VR stood
+       103.5 mV above VM with the LO off (43.3 mV at tt_hot). MA5 was in triode with the LO
+       running at every corner.
+     - The pair's output AO now drives MA6, whose current flows through the diode MA7, one finger
+       of a bleeder, and MA7 sets VBP, so VBP's range no longer falls on the pair. The tail has a
+       diode of its own (MA8, fed from IBIAS by MA9), and MC, an NMOS capacitor from AO to GND,
+       sets the dominant pole and keeps MA6 off during the supply ramp. dc and conv start VR at
+       node A's guess.
+     - The dc bench prints VR - VM as vr_vm_mv and vr_vm_off_mv, held to 10 mV either way by the
+       rows vr_vm_lo_on and vr_vm_lo_off (-3.07 mV to -1.23 mV at seven corners,
+       ``signoff sim signoff/gilbert_mixer.toml conv dc --schematic -j 3 --out build/amp/final``).
+       ``benches/probes/amplifier.spice`` gives every amplifier device at least 127 mV of
+       vds - vdsat at seven corners with the LO off and on (``build/amp/probe_final``), and 135 mV
+       with bleeders of 40 um (``build/amp/probe_narrow``). ``benches/probes/loop_gain.py`` gives
+       66.5 to 75.2 degrees of phase margin. ``tests/test_measure.py`` reads a known +1 mV as +1 mV
+       and refuses a missing or garbled VR or VM column, and ``tests/test_benches.py`` runs the dc
+       chain on a stub with VR 1 mV above VM. The figures and attempts are in ``doc/first_cut.md``
+       (VBP amplifier).

@@ -60,6 +60,8 @@ foreach net $nets
 end
 let error = (v(xdut.vr) - v(xdut.vm)) * 1e3
 echo vr_vm_off_mv = $&error
+let capacitance = @m.xdut.xmc.msky130_fd_pr__nfet_01v8_lvt[cgg] * 1e12
+echo mc_off_pf = $&capacitance
 
 * LO running, as time-weighted means over the dc bench's window
 foreach device $nfets

@@ -21,7 +21,7 @@ that port.
 | IBIAS | reference current into the diode MB1, which biases the RF gates through RB1 and RB2 | 80 uA, 0.67 V |
 | VR | drain of the replica branch MB2 (pair replica) and MB3 (bleeder replica) | equal to VM |
 | VM | mean of SA and SB through RS1 and RS2 | 0.49 V |
-| VBP | amplifier MA1 to MA5, which holds VR at VM | 0.83 V |
+| VBP | diode MA7, fed by the amplifier MA1 to MA6, which holds VR at VM | 0.83 V |
 | VBL | MB4 (35 uA) into the diode MB5 | |
 | VLO | MB6 (160 uA) into MB7, a quad replica, on VX | 1.03 V |
 | VX | 160 uA in RX | 0.36 V |
@@ -38,9 +38,9 @@ We hold a replica of one side of node A at the sensed mean of SA and SB instead.
 device scaled by 1/14 (8 um against 112 um, same gate), and MB3 is the bleeder scaled by 1/9.5
 (6.74 um against 64 um, same gate VBP). Both drains meet at VR. RS1 and RS2 (about 22 kohm each)
 average SA and SB into VM, which cancels the differential RF and, with the amplifier's input
-capacitance, filters the ripple at twice the LO frequency. The amplifier (PMOS input pair MA1 and
-MA2 on an 11 uA tail MA5, NMOS mirror MA3 and MA4) drives VBP until VR equals VM. The replica
-devices then see the same gate and drain voltages as M1 and M7 with the LO running, so
+capacitance, filters the ripple at twice the LO frequency. The amplifier (see VBP amplifier,
+below) moves VBP until VR equals VM. The replica devices then see the same gate and drain voltages
+as M1 and M7 with the LO running, so
 
     I7 / I1 = (64 / 6.74) / (112 / 8) = 0.678,   I_quad = 0.322 I1
 
@@ -79,16 +79,17 @@ and the 10 pF coupling) settles in about 40 ns.
 |---|---|---|
 | Pair current a side | 14 x 80 uA = 1.12 mA | |
 | Bleeder current a side | 0.678 x 1.12 = 0.76 mA | |
-| Quad current a side, LO off | 0.36 mA | 331 uA |
-| Quad current a side, LO running | 0.36 mA | 346 uA |
-| Node A, LO off | VX, 0.36 V | 0.346 V |
-| Node A, LO running | 0.36 V plus 0.1 V | 0.488 V |
-| IF common mode | 1.5 V - 1.3 kohm x 0.35 mA = 1.05 V | 1.051 V |
-| Supply current with IBIAS | 2.24 + 0.08 + 0.08 + 0.035 + 0.16 + 0.01 = 2.61 mA | 2.478 mA |
+| Quad current a side, LO off | 0.36 mA | 338 uA |
+| Quad current a side, LO running | 0.36 mA | 350 uA |
+| Node A, LO off | VX, 0.36 V | 0.345 V |
+| Node A, LO running | 0.36 V plus 0.1 V | 0.487 V |
+| IF common mode | 1.5 V - 1.3 kohm x 0.35 mA = 1.05 V | 1.047 V |
+| Supply current with IBIAS | 2.24 + 0.08 + 0.08 + 0.035 + 0.16 + 0.045 = 2.64 mA | 2.512 mA |
 
-The quad current with the LO running is 4.6 % to 12 % above the LO-off value over the corners,
+The quad current with the LO running is 2.7 % to 5.0 % above the LO-off value over the corners,
 where the first cut moved by 96 %. Node A rises 0.14 V when the LO starts. The same dc run with
-the window starting twice as late (600 ns) gave the same currents and voltages to 0.01 %. The budget is 4 mA, so 1.46 mA is left at the worst corner.
+the window starting twice as late (600 ns) gave the same currents and voltages to 0.01 % (with
+the earlier VBP amplifier). The budget is 4 mA, so 1.43 mA is left at the worst corner.
 
 ## Headroom
 
@@ -169,7 +170,7 @@ ff_cold. Raising RL to 21.5 um of strip (1.3 kohm), the bleeder replica to 6.74 
 
 ## Figures at the seven corners
 
-`signoff sim signoff/gilbert_mixer.toml conv dc --schematic -j 3 --out build/postlayout/final/schematic`
+`signoff sim signoff/gilbert_mixer.toml conv dc --schematic -j 3 --out build/amp/final`
 on the schematic (conv at -33 and -43 dBm a tone with a step of a 32nd of the LO period, dc with
 the LO on and its LO-off figures from the operating point), with IF tone 2 at 12.5 MHz, RS1 and
 RS2 on res_high_po and KLU. `signoff run` reads the same figures. The gain is the lower of the
@@ -177,21 +178,21 @@ two levels.
 
 | Corner | Gain (dB) | IIP3 (dBm) | IIP3 spread (dB) | Gain spread (dB) | Supply (mA) | Quad on / off (uA) | Node A (V) | IF CM (V) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 17.03 | -7.87 | 0.056 | 0.063 | 2.474 | 344 / 329 | 0.488 | 1.054 |
-| tt_cold | 18.26 | -9.09 | 0.145 | 0.080 | 2.424 | 336 / 321 | 0.458 | 1.076 |
-| tt_hot | 16.19 | -7.27 | 0.062 | 0.054 | 2.509 | 347 / 324 | 0.515 | 1.036 |
-| ss_cold | 17.98 | -8.95 | 0.132 | 0.077 | 2.399 | 332 / 316 | 0.426 | 1.083 |
-| ss_hot | 15.88 | -6.97 | 0.078 | 0.050 | 2.482 | 346 / 331 | 0.481 | 1.039 |
-| ff_cold | 18.53 | -9.22 | 0.126 | 0.085 | 2.452 | 340 / 324 | 0.494 | 1.070 |
-| ff_hot | 16.47 | -7.68 | 0.017 | 0.060 | 2.540 | 340 / 303 | 0.556 | 1.044 |
+| tt | 17.04 | -7.76 | 0.053 | 0.062 | 2.512 | 350 / 338 | 0.487 | 1.047 |
+| tt_cold | 18.26 | -8.98 | 0.143 | 0.080 | 2.462 | 340 / 326 | 0.457 | 1.071 |
+| tt_hot | 16.19 | -7.15 | 0.056 | 0.054 | 2.546 | 356 / 345 | 0.513 | 1.024 |
+| ss_cold | 17.98 | -8.85 | 0.124 | 0.077 | 2.438 | 334 / 318 | 0.425 | 1.081 |
+| ss_hot | 15.89 | -6.88 | 0.079 | 0.050 | 2.520 | 351 / 339 | 0.480 | 1.032 |
+| ff_cold | 18.54 | -9.11 | 0.139 | 0.085 | 2.490 | 345 / 333 | 0.493 | 1.063 |
+| ff_hot | 16.49 | -7.56 | 0.084 | 0.061 | 2.575 | 361 / 351 | 0.551 | 1.015 |
 
-Against the run at a 48th of the LO period with the LO-off transient (build/mc/final/corners)
-every conv figure moved by at most 0.029 dB and every current by at most 0.008 %. The LO-off
-node voltages moved by up to 0.18 mV (0.05 %), which is the operating point's own tolerance, and
-no row reads them (`reports/ci_budget.md`).
+With the earlier VBP amplifier, against the run at a 48th of the LO period with the LO-off transient
+(build/mc/final/corners) every conv figure moved by at most 0.029 dB and every current by at most
+0.008 %. The LO-off node voltages moved by up to 0.18 mV (0.05 %), which is the operating point's
+own tolerance, and no row reads them (`reports/ci_budget.md`).
 
-Every row holds. The margins on the schematic are 0.88 dB of gain (ss_hot), 0.78 dB of IIP3
-(ff_cold) and 1.46 mA of supply current (ff_hot). That is thin for extraction, which adds
+Every row holds. The margins on the schematic are 0.89 dB of gain (ss_hot), 0.89 dB of IIP3
+(ff_cold) and 1.43 mA of supply current (ff_hot). That is thin for extraction, which adds
 capacitance at node A and at the IF. If the extracted block misses, the resonant tail inductor
 between SA and SB is the lever that the stretch step measures, since it tunes out node A's
 capacitance and raises gain and IIP3 together.
@@ -313,9 +314,11 @@ Two changes mend it:
 - dc and conv set `.nodeset` on SA, SB (0.35 V) and IFP, IFN (1.07 V), the tt operating point
   with the LO off, from `benches.guess` in sizes.yaml. Only ports are set, so the same line
   serves the extracted netlist. Newton then converges directly in 46 of 47 runs (seven corners
-  and 40 samples), against 6 of 47 with no nodeset. At tt_cold it still falls back to source
-  stepping and converges, while the same run with no nodeset, or with a nodeset at that corner's
-  own values, converges directly. A nodeset on the IF nets alone converged directly in 17 of 47.
+  and 40 samples), against 6 of 47 with no nodeset. At tt_cold it still fell back to source
+  stepping and converged, while the same run with no nodeset, or with a nodeset at that corner's
+  own values, converged directly. A nodeset on the IF nets alone converged directly in 17 of 47.
+  With the VBP amplifier of this version the nodeset also starts VR at node A's guess, and dc and
+  conv converge directly at all seven corners (see VBP amplifier).
 
 ## Tone levels
 
@@ -343,22 +346,179 @@ pair is 16 fingers of 7 um (112 um as before) and the bleeders 16 fingers of 4 u
 before). On the schematic this moved the worst gain from 15.89 to 15.87 dB and the worst IIP3
 from -9.32 to -9.33 dBm (`signoff run signoff/gilbert_mixer.toml`).
 
+## VBP amplifier
+
+The amplifier holds the replica drain VR at VM. Its PMOS pair, MA1 (gate VR) and MA2 (gate VM), sits
+on the tail MA5 and works into the NMOS mirror MA3 and MA4. The output AO, at MA1's drain, drives
+MA6, and MA6's drain current flows from VDD through the diode MA7, whose gate is VBP. MA7 is one 4
+um finger of a bleeder at the bleeders' length, so it carries a little under a sixteenth of a
+bleeder's current (35 uA at tt, at its lower source-drain voltage). VBP goes wherever MA7 needs it
+for that current, from 0.665 V (ss_cold) to 0.998 V (ff_hot), while AO stays at MA6's gate voltage,
+0.57 V to 0.67 V, far under the pair's tail node. The tail has a diode of its own, MA8, fed from
+IBIAS by MA9 (a 0.5 um mirror of MB1), and MA5 carries three quarters of MA8's current (3.3 uA at
+tt). MC, an NMOS capacitor of 24 um by 10 um (1.63 pF to 1.70 pF over the corners) from AO to GND,
+sets the loop's dominant pole. The amplifier draws 43 uA at tt.
+
+| Device | Role | W x L (um) |
+|---|---|---|
+| MA1, MA2 | pair, gates VR and VM | 4 x 1 |
+| MA3, MA4 | mirror, MA3 the diode | 1.5 x 1 |
+| MA5 | tail | 3 x 1 |
+| MA6 | driver, gate AO, drain VBP | 12 x 1 |
+| MA7 | VBP diode, one bleeder finger | 4 x 0.35 |
+| MA8, MA9 | tail diode and its sink from IBIAS | 4 x 1, 0.5 x 0.35 |
+| MC | compensation, gate AO, the rest on GND | 2 x 12 x 10 |
+| MS | start-up, unchanged | 2 x 0.35 |
+
+We changed the topology because no size of the earlier amplifier reaches the range. It drove VBP
+from MA2's drain. MA2's source-drain voltage is VM + VSG - VBP and its vdsat is about
+VSG - |Vt|, so it keeps 50 mV of margin only while |Vt| exceeds VBP - VM + 50 mV. That is 0.61 V
+at ff_hot with the LO off (VBP 0.981 V, VM 0.421 V), where the kit model gives MA2 a threshold of
+0.34 V. Its tail MA5 hung on VBL, whose overdrive the quad bias sets, so its vdsat was 0.35 V to
+0.45 V and it sat in triode with the LO running at every corner. Driving a current into a diode
+puts VBP's range on MA7, which tracks the bleeders, and leaves the amplifier's output at an NMOS
+gate voltage whatever the corner or the bleeders' width.
+
+MC goes to GND, not to VDD. A capacitor to VDD lifts AO with the supply ramp, MA6 then pulls VBP
+down, the bleeders take the whole pair current and node A rises to VDD, where the PMOS pair is off
+and nothing pulls AO back (attempt 4 below). With MC to GND the ramp holds MA6 off, so the bleeders
+start off and node A starts low.
+
+The loop has two paths from VBP back to the pair. Through MB3, VR falls as VBP rises, which is the
+negative feedback, and through the bleeders and node A VM falls as well, with a small part of that
+gain and the opposite sign. Both paths pass MA6's gate, where `benches/probes/loop_gain.py` breaks
+the loop with a voltage and a current injection at the LO-off operating point
+(`python3 benches/probes/loop_gain.py build/amp/probe_final --out build/amp/loop_final`, on the
+run folders of the probe below):
+
+| Corner | Loop gain at 1 kHz (dB) | Crossover (MHz) | Phase margin (deg) | Gain margin (dB) |
+|---|---|---|---|---|
+| tt | 50.1 | 24.1 | 70.7 | 19.6 |
+| tt_cold | 51.7 | 27.7 | 71.0 | 19.9 |
+| tt_hot | 48.5 | 22.1 | 70.4 | 19.4 |
+| ss_cold | 51.4 | 21.6 | 75.2 | 22.5 |
+| ss_hot | 48.7 | 18.0 | 73.9 | 21.3 |
+| ff_cold | 51.7 | 33.7 | 66.5 | 17.9 |
+| ff_hot | 47.9 | 25.9 | 66.8 | 17.9 |
+
+### Figures at the seven corners
+
+VR - VM, VBP and each device's vds - vdsat, from the kit model's [vds] and [vdsat] of every
+device (`signoff sim benches/probes/amplifier.toml amp --schematic -j 3 --out build/amp/probe_final`,
+deck `benches/probes/amplifier.spice`). The LO-off figures come from the operating point, and the
+LO-on figures are time-weighted means over the dc bench's window (37 LO periods after 300 ns).
+We require 50 mV of margin. The least is 127 mV (MA7, ff_hot, LO off), and MA7 is a diode. The
+least of the others is 155 mV (MA5, ss_cold, LO on). The least instantaneous margin over the
+LO-on window is 131 mV (MA7, ff_hot). MS carries under 1 pA at every corner with the LO off, so
+its margin means nothing. MC has no margin, being a capacitor.
+
+| Figure, LO off / on | tt | tt_cold | tt_hot | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|---|
+| VR - VM (mV) | -2.0 / -2.4 | -1.6 / -2.3 | -2.4 / -2.6 | -2.1 / -2.9 | -2.9 / -3.1 | -1.2 / -1.8 | -1.9 / -2.1 |
+| VBP (V) | 0.847 / 0.828 | 0.778 / 0.759 | 0.909 / 0.889 | 0.684 / 0.665 | 0.819 / 0.799 | 0.868 / 0.849 | 0.998 / 0.977 |
+| MA1 margin (mV) | 268 / 375 | 332 / 442 | 213 / 318 | 353 / 462 | 234 / 337 | 312 / 423 | 197 / 302 |
+| MA2 margin (mV) | 322 / 440 | 379 / 501 | 272 / 388 | 414 / 535 | 308 / 423 | 347 / 469 | 239 / 355 |
+| MA3 margin (mV) | 463 / 462 | 518 / 517 | 419 / 418 | 535 / 534 | 437 / 436 | 500 / 499 | 400 / 400 |
+| MA4 margin (mV) | 515 / 526 | 564 / 574 | 476 / 486 | 595 / 605 | 509 / 520 | 533 / 543 | 440 / 451 |
+| MA5 margin (mV) | 299 / 184 | 279 / 161 | 315 / 204 | 272 / 155 | 317 / 206 | 278 / 159 | 303 / 192 |
+| MA6 margin (mV) | 715 / 689 | 674 / 649 | 753 / 727 | 579 / 555 | 661 / 634 | 766 / 741 | 846 / 818 |
+| MA7 margin (mV) | 351 / 355 | 485 / 489 | 235 / 239 | 593 / 598 | 342 / 347 | 376 / 381 | 127 / 132 |
+| MA8 margin (mV) | 453 / 453 | 585 / 585 | 341 / 341 | 669 / 669 | 425 / 425 | 501 / 501 | 257 / 257 |
+| MA9 margin (mV) | 716 / 716 | 655 / 655 | 767 / 767 | 599 / 599 | 717 / 717 | 707 / 707 | 813 / 813 |
+| MS margin (mV) | 607 / 627 | 687 / 706 | 537 / 556 | 781 / 800 | 627 / 647 | 596 / 616 | 447 / 468 |
+
+The dc bench prints the same error as vr_vm_mv and vr_vm_off_mv, held by the rows vr_vm_lo_on and
+vr_vm_lo_off to 10 mV either way (-3.07 mV to -1.23 mV in `build/amp/final`, below). The error is
+negative at every corner, because AO sits 30 mV to 70 mV above NA and MA4 then sinks a little more
+than MA3.
+
+With the bleeders narrowed to 40 um at the same current (4 units of nf 4 at w 2.5) and MB3 scaled
+with them to 4.2125 um, VBP falls by 0.09 V to 0.13 V, AO rises to 0.72 V and the error grows to
+-5.7 mV (ss_hot). That run used a copy of sizes.yaml, which is not committed (`make views
+SIZES=build/amp/narrow_bleeders.yaml VIEWS=build/amp/views_narrow`, then the probe with `-D
+views=build/amp/views_narrow --out build/amp/probe_narrow`). The rows below are those of the table
+above with the least margins. The least of any device is 135 mV (MA1, ff_hot, LO off). The loop
+keeps 74.7 to 80.3 degrees of phase margin and at least 20.2 dB of gain margin there (loop_gain.py
+on `build/amp/probe_narrow`).
+
+| Figure, LO off / on | tt | tt_cold | tt_hot | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|---|
+| VR - VM (mV) | -4.2 / -4.4 | -3.2 / -3.9 | -5.5 / -4.9 | -3.7 / -4.5 | -5.7 / -5.3 | -2.9 / -3.3 | -5.3 / -4.6 |
+| VBP (V) | 0.741 / 0.719 | 0.688 / 0.666 | 0.789 / 0.766 | 0.597 / 0.575 | 0.701 / 0.679 | 0.774 / 0.753 | 0.873 / 0.850 |
+| MA1 margin (mV) | 215 / 320 | 288 / 397 | 153 / 255 | 309 / 417 | 173 / 274 | 268 / 377 | 135 / 238 |
+| MA5 margin (mV) | 299 / 186 | 280 / 163 | 316 / 205 | 272 / 156 | 318 / 207 | 279 / 161 | 305 / 194 |
+| MA7 margin (mV) | 378 / 384 | 508 / 514 | 265 / 271 | 616 / 622 | 372 / 378 | 401 / 407 | 158 / 164 |
+
+### Settling, start-up and the operating point
+
+The dc bench's LO-on transient, 1.2 us long, settles without ringing at every corner (`python3
+benches/postlayout/settling.py build/amp/final/spec/dc/CORNER --out build/amp/settle_final_CORNER`).
+No node's block means change sign, the slowest time constant is 70.1 ns (ff_cold) to 75.6 ns
+(ss_hot) on VM, against 73.0 ns at tt and 75.7 ns at ss_hot with the earlier amplifier, and VLO
+keeps 69.4 ns to 74.7 ns. VBP settles with at most 72.2 ns and VR with 70.0 ns to 75.1 ns, so they
+follow the quad gate bias as before. The window of four time constants of 75 ns stays. Block means
+would hide a fast oscillation, so we also wrote out VBP, VR, VM and AO of the probe's LO-on
+transient at tt and ff_hot over 600 ns (a scratch copy of its run folders, build/amp/wave_final_tt
+and build/amp/wave_final_ff_hot). After the first 20 ns VR ripples by 1.0 mV peak to peak and AO by
+under 0.1 mV at twice the LO frequency, where attempt 1 swung VR by 1.15 V.
+
+From the supply ramp of `benches/probes/startup.spice`
+(`signoff sim benches/probes/amplifier.toml startup nodeset --schematic --corner tt,ss_cold,ff_hot -j 3
+--out build/amp/startup_final`), the quad current lies within 1 % of its final value from 1116 ns
+(tt), 1120 ns (ss_cold) and 1126 ns (ff_hot) after the ramp starts (1126, 1116 and 1156 ns in
+`reports/characterisation.md`), and node A never rises above its final value. From the bad guess
+of `benches/probes/nodeset.spice` the operating point is the normal one at the three corners.
+
+dc and conv now start VR at node A's guess as well (`.nodeset v(xdut.vr)=0.35`). VR is a net of
+the block's own top cell, so the same line serves an extracted block. Without it Newton needed
+dynamic gmin stepping at every corner with this amplifier. With it neither bench falls back to
+gmin or source stepping at any of the seven corners, tt_cold included (`build/amp/final`).
+
+### Conversion and dc rows
+
+`signoff sim signoff/gilbert_mixer.toml conv dc --schematic -j 3` before the change (commit
+e8cac02, `--out build/amp/before`) and after it (`--out build/amp/final`). Gain is the lower of
+the two levels. Every dc row holds at every corner.
+
+| Corner | Gain before / after (dB) | IIP3 before / after (dBm) | Quad on before / after (uA) | Quad off before / after (uA) | Change before / after (%) | Supply after (mA) |
+|---|---|---|---|---|---|---|
+| tt | 17.03 / 17.04 | -7.87 / -7.76 | 344 / 350 | 329 / 338 | 4.7 / 3.5 | 2.512 |
+| tt_cold | 18.25 / 18.26 | -9.09 / -8.98 | 336 / 340 | 321 / 326 | 4.6 / 4.4 | 2.462 |
+| tt_hot | 16.18 / 16.19 | -7.27 / -7.15 | 347 / 356 | 324 / 345 | 7.0 / 3.1 | 2.546 |
+| ss_cold | 17.98 / 17.98 | -8.95 / -8.85 | 332 / 334 | 316 / 318 | 5.1 / 5.0 | 2.438 |
+| ss_hot | 15.88 / 15.89 | -6.97 / -6.88 | 346 / 351 | 331 / 339 | 4.6 / 3.5 | 2.520 |
+| ff_cold | 18.53 / 18.54 | -9.22 / -9.11 | 340 / 345 | 324 / 333 | 4.8 / 3.8 | 2.490 |
+| ff_hot | 16.47 / 16.49 | -7.68 / -7.56 | 340 / 361 | 303 / 351 | 12.0 / 2.7 | 2.575 |
+
+Gain moved by +0.002 dB to +0.015 dB and IIP3 by +0.09 dB to +0.13 dB, because the loop now holds
+the replica at node A and the quad carries the current that the geometry sets. The IIP3 spread at
+ff_hot rose from 0.017 dB to 0.084 dB (row at most 0.5 dB).
+
+### Attempts
+
+Each attempt ran on a copy of sizes.yaml in build/amp, whose views were built with `make views
+SIZES=... VIEWS=...`, through the amplifier probe with the device lists of that attempt and through
+loop_gain.py. The copies are not committed. Errors are VR - VM over the seven corners, LO off and
+LO on, and margins are vds - vdsat.
+
+| Attempt | Change against the one before | VR - VM off (mV) | VR - VM on (mV) | Finding |
+|---|---|---|---|---|
+| 0 | the earlier amplifier (commit e8cac02) | +1.5 to +103.5 | +0.9 to +46.0 | MA2 -195 mV off and MA5 -119 mV on at ff_hot, MA5 in triode with the LO on at every corner |
+| 1 | MA6 and the diode MA7 drive VBP, pair at 8 x 1 um, mirror 4 x 1 um, MA6 16 x 1 um, tail on VBL, no MC | -0.8 to -1.7 | +72 to +139 | oscillates at about 128 MHz with the LO running (VR 1.15 V peak to peak at tt), MA5 -116 mV on at ff_hot |
+| 2 | tail from MA8 and MA9, pair 4 x 1 um, mirror 2 x 1 um, MA6 8 x 1 um, MC a PMOS of 10 x 10 um to VDD | -2.7 to -5.0 | -3.2 to -4.9 | phase margin 43.2 to 55.2 degrees |
+| 3 | mirror 1.5 x 1 um, MA6 12 x 1 um, MC 20 x 10 um | -0.8 to -2.2 | -1.4 to -2.4 | phase margin 59.6 to 68.1 degrees, least margin 127 mV (MA7, ff_hot) |
+| 4 | MA5 3 x 1 um, MC 24 x 10 um | -1.2 to -2.9 | -1.8 to -3.1 | phase margin 66.7 to 74.0 degrees, but the supply ramp latches at tt, ss_cold and ff_hot with node A at 1.32 V to 1.36 V, VBP at 0.17 V to 0.39 V and no quad current |
+| 5 | MC an NMOS to GND (landed) | -1.2 to -2.9 | -1.8 to -3.1 | starts at tt, ss_cold and ff_hot, phase margin 66.5 to 75.2 degrees |
+
 ## Open misses
 
-- The amplifier that sets VBP runs out of range at the hot corners. VBP must rise to about
-  0.98 V at ff_hot, above what the PMOS input pair's tail node allows, so MA2 and MA5 leave
-  saturation and VR stands 115 mV above VM there with the LO off (50 mV at tt_hot,
-  `reports/characterisation.md`). The quad current rows still hold at every corner, but the bias
-  is then set by the replica's output conductance rather than by the loop. A trial with bleeders
-  of 40 um (higher VSG, so a lower VBP) and input devices of 2 um cut the error at ff_hot to 48 mV
-  but left the tail MA5 short of saturation. It is not landed, and the amplifier needs more
-  headroom before the whole block is drawn.
+- The VBP amplifier was checked without mismatch only. Its error stays within -5.7 mV over the
+  corners and the narrower bleeders, and its own offset under mismatch (the pair and the mirror
+  at 4 um2 and 1.5 um2 of gate) was not run.
 - Over 40 mismatch samples at ff_hot (characterisation, commit 3d323a2 sizes) the LO-off quad
   current of one side fell to 243 uA (seed 15), under the 250 uA floor of the dc row, and the
   LO-on against LO-off change exceeded 15 % in two samples. The dc rows run without mismatch.
-- The margins for extraction are 0.88 dB of gain and 0.78 dB of IIP3 on the schematic.
-- The operating point at tt_cold still needs source stepping with the nodeset (see Operating
-  point). It converges, but the path is not the direct one.
+- The margins for extraction are 0.89 dB of gain and 0.89 dB of IIP3 on the schematic.
 - The extracted core's offset sigma over 40 mismatch samples at tt is 3.10 mV against 1.88 mV on
   the schematic. The wiring capacitance of SA and SB (about 110 fF each) causes it, not an
   asymmetry (`reports/core_symmetry.md`).
