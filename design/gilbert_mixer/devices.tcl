@@ -13,15 +13,15 @@ proc unit {name device parameters} {
 }
 
 foreach {name device parameters} {
-    M1 sky130::sky130_fd_pr__nfet_01v8_lvt {w 7 l 0.35 nf 4 m 1 guard 0 topc 1 botc 0 viasrc 100 viadrn 100 viagate 100 full_metal 1}
-    M2 sky130::sky130_fd_pr__nfet_01v8_lvt {w 7 l 0.35 nf 4 m 1 guard 0 topc 1 botc 0 viasrc 100 viadrn 100 viagate 100 full_metal 1}
+    M1 sky130::sky130_fd_pr__nfet_01v8_lvt {w 10 l 0.35 nf 4 m 1 guard 0 topc 1 botc 0 viasrc 100 viadrn 100 viagate 100 full_metal 1}
+    M2 sky130::sky130_fd_pr__nfet_01v8_lvt {w 10 l 0.35 nf 4 m 1 guard 0 topc 1 botc 0 viasrc 100 viadrn 100 viagate 100 full_metal 1}
     M3 sky130::sky130_fd_pr__nfet_01v8_lvt {w 10 l 0.35 nf 4 m 1 guard 0 topc 1 botc 0 viasrc 100 viadrn 100 viagate 100 full_metal 1}
     M4 sky130::sky130_fd_pr__nfet_01v8_lvt {w 10 l 0.35 nf 4 m 1 guard 0 topc 1 botc 0 viasrc 100 viadrn 100 viagate 100 full_metal 1}
     M5 sky130::sky130_fd_pr__nfet_01v8_lvt {w 10 l 0.35 nf 4 m 1 guard 0 topc 1 botc 0 viasrc 100 viadrn 100 viagate 100 full_metal 1}
     M6 sky130::sky130_fd_pr__nfet_01v8_lvt {w 10 l 0.35 nf 4 m 1 guard 0 topc 1 botc 0 viasrc 100 viadrn 100 viagate 100 full_metal 1}
     M7 sky130::sky130_fd_pr__pfet_01v8_lvt {w 4 l 0.35 nf 4 m 1 guard 0 topc 1 botc 0 viasrc 100 viadrn 100 viagate 100 full_metal 1}
     M8 sky130::sky130_fd_pr__pfet_01v8_lvt {w 4 l 0.35 nf 4 m 1 guard 0 topc 1 botc 0 viasrc 100 viadrn 100 viagate 100 full_metal 1}
-    dummy_pair sky130::sky130_fd_pr__nfet_01v8_lvt {w 7 l 0.35 nf 1 m 1 guard 0 topc 1 botc 0 viasrc 100 viadrn 100 viagate 100 full_metal 1}
+    dummy_pair sky130::sky130_fd_pr__nfet_01v8_lvt {w 10 l 0.35 nf 1 m 1 guard 0 topc 1 botc 0 viasrc 100 viadrn 100 viagate 100 full_metal 1}
     dummy_quad sky130::sky130_fd_pr__nfet_01v8_lvt {w 10 l 0.35 nf 1 m 1 guard 0 topc 1 botc 0 viasrc 100 viadrn 100 viagate 100 full_metal 1}
     dummy_bleed sky130::sky130_fd_pr__pfet_01v8_lvt {w 4 l 0.35 nf 1 m 1 guard 0 topc 1 botc 0 viasrc 100 viadrn 100 viagate 100 full_metal 1}
 } {

@@ -53,7 +53,8 @@ WELL_OVERLAP = 400
 WELL_CLEARANCE = 1000
 EDGE = 500
 TRACK_SPACE = 500
-TRACK_MAX = 1600
+# Signal tracks stay narrow, because node A's tracks cross every stripe of their row and its capacitance costs gain.
+TRACK_MAX = 500
 # A rail track stays at 3 um or less, so the wide-metal spacing rules never apply to it.
 RAIL_MAX = 3000
 GATE_TRACK, GATE_SPACE, GATE_MARGIN = 700, 400, 100
@@ -64,7 +65,6 @@ VIA1_SIZE, VIA1_PITCH, VIA1_ENCLOSURE = 150, 320, 85
 VIA2_SIZE, VIA2_PITCH, VIA2_ENCLOSURE = 200, 400, 100
 VIA2_COLUMN_PITCH = 600
 TRUNK_WIDTH, TRUNK_FIRST, TRUNK_PITCH = 1400, 1000, 2400
-DUMMY_REACH = 400
 LABEL_INSET = 300
 MET2_SPACE = 300
 # The supply plates are wider than 3 um, so met3 keeps the wide-metal spacing from every other net.
@@ -217,7 +217,10 @@ def stripe_net(slot, group, index):
     # A source on GND takes the inner stripes, which serve two fingers each. Magic's resistance
     # extraction gives a pair finger on a unit's edge stripe about 90 ohm more than the others,
     # which as source resistance starves the pair by 5 %. The bleeders' edge stripes extract
-    # like their inner ones, so they keep their drains inside, off node A.
+    # like their inner ones, so they keep their drains inside, off node A. The quad keeps its
+    # sources on the edge stripes, although node A then has more junction there. With its drains
+    # on the edges instead, the core's offset at tt rose from 0.001 to 0.11 mV and its LO tone at
+    # the IF 2.5 times.
     if device["s"] == "GND":
         return device["s"] if index % 2 else device["d"]
     return device["d"] if index % 2 else device["s"]
@@ -338,8 +341,8 @@ def draw_dummy_ties(drawing, placed, ring):
         for slot in (slots[0], slots[-1]):
             stripes = slot.stripes()
             edge, away = slot.pad_edge()
-            inner = edge - away * (slot.unit.pad_low + DUMMY_REACH)
-            drawing.box(MET1, stripes[0][0], min(edge, inner), stripes[-1][1], max(edge, inner))
+            far = slot.y if away > 0 else slot.y + slot.unit.height
+            drawing.box(MET1, stripes[0][0], min(edge, far), stripes[-1][1], max(edge, far))
             if slot is slots[0]:
                 drawing.box(MET1, ring[0], slot.y, stripes[0][1], slot.y + slot.unit.height)
             else:
@@ -492,7 +495,8 @@ def draw_supplies(drawing, groups, trunks, edge, top_edge):
     # The lower supply is labelled on the band of its plate below the trunks. The trunks leave
     # through the top edge, so the upper supply gets a met2 strap above its gate tracks instead.
     low_rail, high_rail = RAILS[names[0]], RAILS[names[-1]]
-    band = db.Box(-edge, bottom_edge, edge, keepout.bbox().bottom)
+    lowest = min(slot.y for slots in groups[names[0]]["slots"] for slot in slots)
+    band = db.Box(-edge, bottom_edge, edge, min(keepout.bbox().bottom, lowest))
     strap = db.Box(-edge, top_edge - STRAP_HEIGHT, edge, top_edge)
     drawing.label(MET3, low_rail, 0, band.center().y)
     drawing.box(MET2, strap.left, strap.bottom, strap.right, strap.top)
