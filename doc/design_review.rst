@@ -307,6 +307,25 @@ Findings of the review of the re-sized block
        operating point from a nodeset on SA, SB, IFP and IFN.
      - conv and dc over 40 samples at tt print every figure in every sample, with no
        gmin or source stepping and no singular matrix (``doc/first_cut.md``, Operating point).
+   * - E3
+     - high
+     - The block around the extracted core lost 1.07 dB of gain at ss_hot (15.88 to 14.81 dB,
+       limit 15 dB) and gained 0.52 dB of IIP3 at ff_cold, so gain at ss_hot plus IIP3 at ff_cold
+       fell from 6.66 to 6.11 dB. SA and SB carried 120 fF of wiring each, 24 fF of it between
+       them.
+     - Split by cause, the coupling between SA and SB cost 0.40 dB of that sum, and node A's
+       capacitance to ground, the supplies and the IF nets moved gain and IIP3 by about as much
+       in opposite directions. The writer draws signal tracks 0.5 um wide (SA to SB 17.7 fF). The
+       circuit took a 160 um pair at 1.28 mA, a load drop of 0.5 V, the bleeder replica at 6.5 um
+       (quad current about 370 uA) and RX at 5.3 um. The settling window grew to 332 ns for the
+       83 ns time constant that the larger RX gives.
+     - ``doc/first_cut.md`` (Margin after extraction): the split, the layout variants and every
+       circuit attempt with its command (``benches/postlayout/attempt.sh``). With the extracted
+       core (``benches/postlayout/assemble.py ... --core build/own/gilbert_core.spice --out
+       build/final/extracted``) the least gain is 16.15 dB (ss_hot), the least IIP3 -8.44 dBm
+       (ff_cold) and the supply current at most 2.84 mA at the seven corners, and every dc row
+       of our own holds. The core's 40-sample offset sigma is 2.39 mV against 2.15 mV on the
+       schematic.
    * - E4
      - high
      - One conv run at two levels on the block around signoff's extraction of the core took
@@ -358,4 +377,7 @@ Findings of the review of the re-sized block
        66.5 to 75.2 degrees of phase margin. ``tests/test_measure.py`` reads a known +1 mV as +1 mV
        and refuses a missing or garbled VR or VM column, and ``tests/test_benches.py`` runs the dc
        chain on a stub with VR 1 mV above VM. The figures and attempts are in ``doc/first_cut.md``
-       (VBP amplifier).
+       (VBP amplifier). With the re-sized core of E3 the error is -4.5 mV to -2.1 mV, every
+       device keeps at least 135 mV, and the phase margin is 71.7 to 79.4 degrees
+       (``build/final/schematic``, ``build/final/probe``, ``build/final/loop``). Under mismatch at
+       tt the error has a sigma of 9.5 mV, which no row holds yet.

@@ -21,7 +21,7 @@ def write_runs(folder, runs):
 
 
 REFERENCE = {("conv", "tt"): [("gain_db", 16.0), ("gain_db", 16.05), ("iip3_dbm", -7.4)],
-             ("dc", "tt"): [("idd_ma", 2.44), ("sa_v", 0.487), ("iq_change_pct", 4.76)]}
+             ("dc", "tt"): [("idd_ma", 2.44), ("sa_v", 0.487), ("iq_change_pct", 4.76), ("vr_vm_mv", -3.4)]}
 
 
 def other_runs(**changes):
@@ -36,6 +36,7 @@ def other_runs(**changes):
     ("idd_ma", 2.44 * 1.0049, True), ("idd_ma", 2.44 * 0.9949, False),
     ("sa_v", 0.487 - 0.000099, True), ("sa_v", 0.487 + 0.000101, False),
     ("iq_change_pct", 4.76 + 0.49, True), ("iq_change_pct", 4.76 - 0.51, False),
+    ("vr_vm_mv", -3.4 + 0.099, True), ("vr_vm_mv", -3.4 - 0.101, False),
 ])
 def test_a_figure_just_past_its_tolerance(tmp_path, capsys, name, value, within):
     write_runs(tmp_path / "a", REFERENCE)

@@ -20,7 +20,7 @@ def kind(name):
         return "%"
     if name.endswith("_pct"):
         return "points"
-    if name.endswith("_v"):
+    if name.endswith(("_v", "_mv")):
         return "mV"
     raise CompareError(f"no rule to compare the figure {name}")
 
@@ -32,7 +32,7 @@ def difference(name, reference, other, relative=False):
             raise CompareError(f"{name} is 0 in the reference, so no relative difference")
         return 100 * (other - reference) / abs(reference), unit
     if unit == "mV":
-        return 1e3 * (other - reference), unit
+        return (other - reference) * (1 if name.endswith("_mv") else 1e3), unit
     return other - reference, unit
 
 

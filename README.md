@@ -38,7 +38,9 @@ While `gilbert_mixer` has no layout, `benches/postlayout/assemble.py` runs conv 
 an extracted core, outside CI, from the decks that `signoff sim --schematic` leaves, for example
 `python3 benches/postlayout/assemble.py conv dc --corner tt,ss_hot --core build/own/gilbert_core.spice
 --out build/postlayout/own --jobs 4`. `benches/postlayout/compare.py` sets two such sets of runs side
-by side with the budget's tolerances (`reports/ci_budget.md`).
+by side with the budget's tolerances (`reports/ci_budget.md`). `benches/postlayout/attempt.sh OUT
+NAME.KEY=VALUE ...` runs one sizing, given as edits of sizes.yaml, through its views, its drawn and
+extracted core and both benches (`doc/first_cut.md`, Margin after extraction).
 
 Two variables of the environment name the tools' own places, and every target that needs
 them stops with one line when either is missing:

@@ -2,10 +2,14 @@
 
 These are the sizes in `design/gilbert_mixer/sizes.yaml`, chosen by hand before the tool sizes
 anything. The first cut missed IIP3 (-13.4 dBm at tt against -10 dBm) and carried 0.18 mA of quad
-current a side against 0.28 mA designed. This version repairs the quad bias at its cause and
-trades gain margin for IIP3 until both rows hold at the seven corners on the schematic. The
-figures come from `signoff run signoff/gilbert_mixer.toml`, which runs the conv and dc benches on
-the schematic netlist while `gilbert_mixer` has no layout.
+current a side against 0.28 mA designed. The next version repaired the quad bias at its cause and
+traded gain margin for IIP3 until both rows held at the seven corners on the schematic, but its
+drawn core cost 1.07 dB of gain at ss_hot, which broke the gain row. This version is re-sized for
+margin after extraction: a larger pair at more current, a larger load drop and a bleeder replica
+that keeps the quad current near 370 uA, with the core re-drawn to match. `signoff run
+signoff/gilbert_mixer.toml` runs the conv and dc benches on the schematic netlist while
+`gilbert_mixer` has no layout, and `benches/postlayout/assemble.py` runs the same decks on the block
+around the extracted core (Margin after extraction, below).
 
 ## Circuit
 
@@ -18,13 +22,13 @@ that port.
 
 | Net | Set by | About, at tt with the LO running |
 |---|---|---|
-| IBIAS | reference current into the diode MB1, which biases the RF gates through RB1 and RB2 | 80 uA, 0.67 V |
+| IBIAS | reference current into the diode MB1, which biases the RF gates through RB1 and RB2 | 80 uA, 0.66 V |
 | VR | drain of the replica branch MB2 (pair replica) and MB3 (bleeder replica) | equal to VM |
-| VM | mean of SA and SB through RS1 and RS2 | 0.49 V |
-| VBP | diode MA7, fed by the amplifier MA1 to MA6, which holds VR at VM | 0.83 V |
+| VM | mean of SA and SB through RS1 and RS2 | 0.44 V |
+| VBP | diode MA7, fed by the amplifier MA1 to MA6, which holds VR at VM | 0.80 V |
 | VBL | MB4 (35 uA) into the diode MB5 | |
-| VLO | MB6 (160 uA) into MB7, a quad replica, on VX | 1.03 V |
-| VX | 160 uA in RX | 0.36 V |
+| VLO | MB6 (160 uA) into MB7, a quad replica, on VX | 0.92 V |
+| VX | 160 uA in RX | 0.33 V |
 
 ### Quad bias
 
@@ -35,14 +39,14 @@ rose 0.13 V when the LO started, which moved the pair and the bleeders through t
 conductance. A static replica of node A is not enough, because node A's mean follows the LO.
 
 We hold a replica of one side of node A at the sensed mean of SA and SB instead. MB2 is the pair
-device scaled by 1/14 (8 um against 112 um, same gate), and MB3 is the bleeder scaled by 1/9.5
-(6.74 um against 64 um, same gate VBP). Both drains meet at VR. RS1 and RS2 (about 22 kohm each)
+device scaled by 1/14 (11.43 um against 160 um, same gate), and MB3 is the bleeder scaled by
+1/9.85 (6.5 um against 64 um, same gate VBP). Both drains meet at VR. RS1 and RS2 (about 22 kohm each)
 average SA and SB into VM, which cancels the differential RF and, with the amplifier's input
 capacitance, filters the ripple at twice the LO frequency. The amplifier (see VBP amplifier,
 below) moves VBP until VR equals VM. The replica devices then see the same gate and drain voltages
 as M1 and M7 with the LO running, so
 
-    I7 / I1 = (64 / 6.74) / (112 / 8) = 0.678,   I_quad = 0.322 I1
+    I7 / I1 = (64 / 6.5) / (160 / 11.43) = 0.703,   I_quad = 0.297 I1
 
 whatever node A's mean does, and at every corner. The amplifier's loop is local to the replica.
 It carries no RF, and SA and SB move at IF only through the quad's low input impedance, so the
@@ -70,32 +74,33 @@ so the gate bias network is the slowest node of the block: the quad gates draw a
 once the LO swings them, and the coupling capacitors settle to the new bias with a time constant of
 2 C_c (RO/2 + R_VLO). With the first cut's RO (5.4 kohm) and RX (10.8 kohm at 35 uA) that was about
 300 ns. We raised the stack current to 160 uA, made RX 2.4 kohm and RO 1.1 kohm (both res_high_po),
-which gives about 75 ns in the trace of attempt X. The RF gate bias (RB of 2.2 kohm, the diode MB1
-and the 10 pF coupling) settles in about 40 ns.
+which gave about 75 ns in the trace of attempt X. RX is now 5.3 um of strip in place of 4.75 um, which
+lifts node A by about 25 mV where the larger quad current had lowered it, and the slowest time
+constant is 80 ns at tt and 83 ns at ss_hot (Settling, below). The RF gate bias (RB of 2.2 kohm,
+the diode MB1 and the 10 pF coupling) settles in about 40 ns.
 
 ## Operating point and current budget
 
 | Quantity | Hand value | dc bench at tt |
 |---|---|---|
-| Pair current a side | 14 x 80 uA = 1.12 mA | |
-| Bleeder current a side | 0.678 x 1.12 = 0.76 mA | |
-| Quad current a side, LO off | 0.36 mA | 338 uA |
-| Quad current a side, LO running | 0.36 mA | 350 uA |
-| Node A, LO off | VX, 0.36 V | 0.345 V |
-| Node A, LO running | 0.36 V plus 0.1 V | 0.487 V |
-| IF common mode | 1.5 V - 1.3 kohm x 0.35 mA = 1.05 V | 1.047 V |
-| Supply current with IBIAS | 2.24 + 0.08 + 0.08 + 0.035 + 0.16 + 0.045 = 2.64 mA | 2.512 mA |
+| Pair current a side | 16 x 80 uA = 1.28 mA | |
+| Bleeder current a side | 0.703 x 1.28 = 0.90 mA | |
+| Quad current a side, LO off | 0.38 mA | 356 uA |
+| Quad current a side, LO running | 0.38 mA | 371 uA |
+| Node A, LO off | 0.30 V | 0.299 V |
+| Node A, LO running | 0.30 V plus 0.14 V | 0.442 V |
+| IF common mode | 1.5 V - 1.29 kohm x 0.38 mA = 1.01 V | 1.022 V |
+| Supply current with IBIAS | 2.56 + 0.08 + 0.09 + 0.035 + 0.16 + 0.045 = 2.97 mA | 2.785 mA |
 
-The quad current with the LO running is 2.7 % to 5.0 % above the LO-off value over the corners,
-where the first cut moved by 96 %. Node A rises 0.14 V when the LO starts. The same dc run with
-the window starting twice as late (600 ns) gave the same currents and voltages to 0.01 % (with
-the earlier VBP amplifier). The budget is 4 mA, so 1.43 mA is left at the worst corner.
+The quad current with the LO running is 3.1 % to 6.0 % above the LO-off value over the corners,
+where the first cut moved by 96 %. Node A rises 0.14 V when the LO starts. The budget is 4 mA, so
+1.14 mA is left at the worst corner (ff_hot, 2.86 mA).
 
 ## Headroom
 
 The dc rows of our own hold node A and the IF common mode where every device keeps its margin.
 
-- M1 and M2 need V_DS above their V_DSAT (about 0.12 V at 10 uA/um) with room for the RF swing
+- M1 and M2 need V_DS above their V_DSAT (about 0.1 V at 8 uA/um) with room for the RF swing
   at node A, so node A's mean stays at 0.35 V or more.
 - The quad device that carries the whole quad current needs V_DS of about 0.15 V, plus the IF
   swing. With node A at most 0.65 V and the IF common mode at least 0.95 V, it keeps 0.3 V.
@@ -107,30 +112,36 @@ The dc rows of our own hold node A and the IF common mode where every device kee
 The quad current rows hold 250 uA to 500 uA a side with the LO on and off. Below about 250 uA the
 IIP3 of this design falls under the row at the cold corners (attempts E and N, below, at
 0.33 to 0.39 mA already sit at the edge). Over 40 mismatch samples at tt the quad current had a
-sigma of 32 uA a side and a mean less 3 sigma of 270 uA (`reports/characterisation.md`), so the
-floor keeps every sample that the mismatch makes at tt. The LO-on and LO-off values must agree
-within 15 %.
+sigma of 33 uA a side and stayed between 296 uA and 457 uA (Gain and IIP3 under mismatch, below).
+The LO-on and LO-off values must agree within 15 %.
+
+The load drop is now 0.48 V at tt and 0.51 V at ff_hot, which leaves the IF common mode 36 mV above
+its floor at ff_hot on the schematic and 46 mV with the extracted core. The quad keeps its headroom
+there, because node A is at most 0.51 V.
 
 ## Gain and IIP3
 
 The gain model is Av = (2/pi) gm1 R_eff eta, with R_eff = RL parallel to half the 20 kohm load.
-At tt, gm1 is near 11 x 1.12 mA = 12.3 mS and R_eff = 1.3 kohm || 10 kohm = 1.15 kohm, so
-(2/pi) gm1 R_eff = 9.0 (19.1 dB). The conv bench reads 17.0 dB, so eta (node A's split times the
-switching efficiency) is about 0.79.
+At tt, the kit model gives gm1 = 14.9 mS at 1.16 mA with the LO off, and R_eff = 1.29 kohm ||
+10 kohm = 1.14 kohm, so (2/pi) gm1 R_eff = 10.8 (20.7 dB). The conv bench reads 18.8 dB, so eta
+(node A's split times the switching efficiency) is about 0.80.
 
 Gain times the IIP3 voltage does not depend on gm1 (gain goes as gm1 R_eff eta(r), the IIP3
 voltage as (I_q / gm1) y(r), with r = 2 pi f C_A n U_T / I_q). So we judged each attempt by the
 sum of gain in dB and IIP3 in dBm, which must be at least 5 at every corner, and then set gm1 to
-split the margin between the rows. The sum of the final design is 8.9 dB at ss_hot and 9.2 dB at
-ff_cold. Two facts from the attempts set the design:
+split the margin between the rows. The sum of the design is 9.9 dB at ss_hot and 10.5 dB at
+ff_cold on the schematic. Two facts from the attempts A to X set the earlier design, and the
+attempts after extraction (below) revised the second:
 
 - The cold corners bind IIP3 and the hot corners bind gain. Gain falls by 2.1 dB from -40 C to
   85 C (gm/ID falls with U_T), and IIP3 rises by 1.8 dB, so each row has its worst case at
   the opposite temperature and the sum must cover both margins plus that spread.
-- Node A's capacitance sets the sum more than the load drop does. Smaller bleeders (L of 0.35 um
-  at 64 um instead of 0.5 um at 144 um) and a smaller pair at the same gm/ID raised it, more load
-  drop at hot corners pushed the quad towards triode (attempt T2), and more pair current with
-  bigger bleeders lowered it (attempt R).
+- Node A's capacitance set the sum more than the load drop did on the parametrised copy. Smaller
+  bleeders (L of 0.35 um at 64 um instead of 0.5 um at 144 um) and a smaller pair at the same
+  gm/ID raised it, more load drop at hot corners pushed the quad towards triode (attempt T2), and
+  more pair current with bigger bleeders lowered it (attempt R). On the xschem netlist and the
+  extracted core the load drop up to an IF common mode of about 1.0 V is the strongest lever, and
+  a larger pair at the same current raises the sum.
 
 ## Attempts
 
@@ -166,127 +177,304 @@ added. The figures are at -43 dBm a tone, the gain in dB and IIP3 in dBm.
 
 Attempt X, netlisted by xschem and run by signoff, gave 15.57 dB at ss_hot and -9.08 dBm at
 ff_cold. Raising RL to 21.5 um of strip (1.3 kohm), the bleeder replica to 6.74 um and the quad to
-80 um moved 0.3 dB from the IIP3 margin to the gain margin, which gives the figures below.
+80 um moved 0.3 dB from the IIP3 margin to the gain margin. That was the design before the
+re-sizing for margin after extraction.
+
+## Margin after extraction
+
+The targets of this re-sizing are 0.8 dB inside each binding row on the block around the
+extracted core, at every corner: gain at least 15.8 dB and IIP3 at least -9.2 dBm, so that the
+loads and the bias still have room when they are drawn. Gain is worst at ss_hot and IIP3 at
+ff_cold, so we judge a sizing by G_sh + I_fc, the gain at ss_hot in dB plus IIP3 at ff_cold in dBm,
+which must reach 6.6 dB before the margin can be split between the rows. The previous sizes gave
+6.66 dB on the schematic and 6.11 dB with the extracted core.
+
+### Cost of the extraction by cause
+
+The drawn core of the previous sizes (112 um pair, 1.12 mA a side) lost 1.07 dB of gain at
+ss_hot on extraction and gained 0.52 dB of IIP3 at ff_cold, so the two binding figures at their
+own worst corners, whose sum G_sh + I_fc must reach 15.8 - 9.2 = 6.6 dB for the targets of this
+step, fell from 6.66 to 6.11 dB. We split that cost by removing one kind of parasitic at a time
+from the project's own extraction of that core (`build/own/gilbert_core.spice` as `make
+extraction` wrote it at commit e8cac02, 999 resistors) and running conv on the block around it, with
+the earlier VBP amplifier and 300 ns of settling:
+
+    python3 -m elemixsizer.parasitics edit build/own/gilbert_core.spice build/split/cores/CASE.spice EDIT
+    python3 benches/postlayout/assemble.py conv --corner tt,ss_hot,ff_cold --core build/split/cores/CASE.spice \
+        --decks build/postlayout/final/schematic --out build/split/CASE
+
+| Case | Edit | tt gain / IIP3 | ss_hot gain / IIP3 | ff_cold gain / IIP3 | G_sh + I_fc |
+|---|---|---|---|---|---|
+| schematic | | 17.03 / -7.87 | 15.88 / -6.97 | 18.53 / -9.22 | 6.66 |
+| extracted | none | 16.17 / -7.35 | 14.81 / -6.35 | 17.85 / -8.70 | 6.11 |
+| SA to SB, 24.1 fF | `--no-coupling SA:SB` | 16.43 / -7.34 | 15.14 / -6.33 | 18.05 / -8.63 | 6.51 |
+| SA and SB to the IF nets, 61.9 fF | `--no-coupling SA:IFP SA:IFN SB:IFP SB:IFN` | 16.28 / -7.59 | 14.97 / -6.60 | 17.92 / -8.91 | 6.06 |
+| SA and SB to VDD and GND, 106.5 fF | `--no-coupling SA:VDD SB:VDD SA:GND SB:GND` | 16.38 / -7.60 | 15.10 / -6.62 | 17.99 / -8.93 | 6.17 |
+| every capacitor on SA and SB | `--no-capacitance SA SB` | 16.75 / -7.87 | 15.57 / -6.80 | 18.26 / -9.28 | 6.29 |
+| every capacitor on IFP and IFN | `--no-capacitance IFP IFN` | 16.29 / -7.52 | 14.96 / -6.64 | 17.92 / -8.87 | 6.09 |
+| every resistor | `--no-resistance` | 16.41 / -7.79 | 15.03 / -6.62 | 18.16 / -9.31 | 5.71 |
+| GND's resistors | `--no-resistance GND` | | 15.11 / -6.55 | 18.23 / -8.88 | 6.23 |
+| RFP's and RFN's resistors | `--no-resistance RFP RFN` | | 15.03 / -6.87 | 18.08 / -9.54 | 5.49 |
+| every resistor and capacitor | `--no-resistance --no-capacitance` | 17.09 / -8.10 | 15.87 / -7.15 | 18.68 / -9.42 | 6.45 |
+
+Capacitance from node A to ground, to the supplies or to the IF nets lowers the gain and raises
+IIP3 by about as much, so it moves the sum by 0.06 dB or less. The coupling between SA and SB is
+the exception. Its 24 fF cost 0.33 dB of gain at ss_hot and 0.40 dB of the sum, which is most of
+the 0.55 dB lost. The wiring resistance of the RF gates costs 0.2 dB of gain but raises IIP3 at
+ff_cold by 0.8 dB, which we have not explained, and the drawn devices themselves (the last row
+against the schematic) cost 0.21 dB of the sum, mostly through the pair's drains, which take the
+edge stripes (12 against 8 in the schematic's model). A run with the resistance of SA and SB
+shorted is left out of the table, because its lower level read 1.49 dB of IIP3 spread at ff_cold
+(its upper level agreed with the extracted run within 0.05 dB).
+
+### Layout levers
+
+Node A's wiring is mostly the met2 tracks that run across each row and cross every stripe of it,
+so we tried the writer's track width, the track order and the supply plates. Each variant was
+drawn from the landed sizes by editing the generated place.py in a scratch tree, extracted with
+`signoff extract` and reduced as `make extraction` does, and read with `parasitics couplings`.
+The offset and the LO tone (the rms of the differential IF at f_LO) are the core_offset bench at
+tt on signoff's extraction, through `benches/symmetry/experiment.py`.
+
+| Variant | SA wiring (fF) | SA to SB (fF) | Core offset at tt (mV) | LO tone (mV) |
+|---|---|---|---|---|
+| landed (tracks up to 1.6 um) | 120.0 | 24.1 | -0.001 | 0.046 |
+| tracks up to 0.8 um | 107.7 | 19.2 | | |
+| tracks up to 0.5 um | 101.6 | 16.8 | -0.018 | 0.046 |
+| quad sources on the inner stripes | 113.5 | 20.9 | -0.111 | 0.117 |
+| both | 95.8 | 14.5 | -0.187 | 0.188 |
+| both, SA and SB tracks apart in every row | 98.3 | 11.2 | | |
+| both, no supply plate over the SA and SB tracks | 91.8 | 14.6 | | |
+| SA and SB trunks outside the IF trunks | 119.4 | 22.1 | | |
+
+The writer now draws signal tracks 0.5 um wide, the smallest that takes a via2 onto the trunks,
+and a dummy's met1 tie covers its whole unit, because with the narrow tracks the rail's via patches
+at the row's ends came within 0.14 um of the shorter tie. Node A's junction falls by a sixth when the quad's sources take the inner
+stripes, but the core's offset and its LO tone then rise several times, so the quad keeps its
+sources on the edges. Putting the SA and SB tracks apart saves 3.3 fF between them but puts them at
+different distances from the gate tracks, and cutting the supply plate over them saves 4 fF of
+wiring. Neither was taken. With the landed sizes the narrow
+tracks and the inner quad sources together moved G_sh + I_fc by only 0.09 dB on the extracted
+block (`bash benches/postlayout/attempt.sh build/attempts/Y0`, drawn with the inner quad
+sources: 15.03 dB at ss_hot, -8.83 dBm at ff_cold), so the margin has to come from the circuit.
+
+### Circuit attempts
+
+Each attempt is a list of edits of sizes.yaml, run by `bash benches/postlayout/attempt.sh OUT EDIT...`,
+which writes the views, draws and extracts the core as `make layout` and `make extraction` do, and
+runs conv and dc on the schematic and on the block around the extracted core from the same decks.
+The screening runs took `SCHEMATIC=only CORNERS=ss_hot,ff_cold` (out `build/screen/NAME`), the
+candidates `CORNERS=tt,ss_hot,ff_cold,ss_cold` (out `build/attempts/NAME`). All of them ran with the
+earlier VBP amplifier and a 300 ns settling window, before the amplifier below and the 83 ns time
+constant were taken. The dc columns are at ss_hot.
+
+| Attempt | Netlist | Edits | ss_hot gain / IIP3 | ff_cold gain / IIP3 | G_sh + I_fc | Quad on (uA) | IF CM (V) | Node A (V) | Supply (mA) |
+|---|---|---|---|---|---|---|---|---|---|
+| s_base | schematic | landed sizes | 15.88 / -6.97 | 18.53 / -9.22 | 6.66 | 346 | 1.039 | 0.481 | 2.48 |
+| s_rl_up | schematic | RL1.l=23.5 RL2.l=23.5 | 16.47 / -7.22 | 19.14 / -9.34 | 7.13 | 346 | 0.998 | 0.480 | 2.48 |
+| s_rx_dn | schematic | RX.l=4.3 | 15.83 / -6.90 | 18.48 / -9.17 | 6.66 | 344 | 1.041 | 0.459 | 2.47 |
+| s_rx_dn_rl_up | schematic | RX.l=4.3 RL1.l=23.5 RL2.l=23.5 | 16.42 / -7.10 | 19.09 / -9.27 | 7.15 | 344 | 1.001 | 0.458 | 2.47 |
+| s_iq_up | schematic | MB3.w=7.3 RL1.l=19.8 RL2.l=19.8 | 15.38 / -6.34 | 18.03 / -8.43 | 6.95 | 401 | 1.006 | 0.469 | 2.48 |
+| s_quad_sm | schematic | M3.w=8.0 M4.w=8.0 M5.w=8.0 M6.w=8.0 | 15.87 / -6.94 | 18.54 / -9.25 | 6.61 | 345 | 1.041 | 0.466 | 2.47 |
+| s_quad_lg | schematic | M3.w=12.0 M4.w=12.0 M5.w=12.0 M6.w=12.0 | 15.86 / -7.01 | 18.50 / -9.21 | 6.66 | 347 | 1.038 | 0.492 | 2.49 |
+| s_pair_cur | schematic | MB1.w=7.0 | 16.53 / -7.51 | 19.24 / -9.26 | 7.27 | 403 | 0.963 | 0.512 | 2.84 |
+| s_bleed_sm | schematic | M7.w=3.0 M8.w=3.0 MB3.w=5.055 | 15.93 / -7.01 | 18.57 / -9.27 | 6.66 | 347 | 1.037 | 0.481 | 2.48 |
+| s_vlo_up | schematic | MB7.w=20.0 | 15.91 / -7.02 | 18.55 / -9.24 | 6.67 | 347 | 1.037 | 0.493 | 2.49 |
+| s_vlo_dn | schematic | MB7.w=40.0 | 15.85 / -6.93 | 18.51 / -9.20 | 6.65 | 345 | 1.040 | 0.469 | 2.48 |
+| s_pair_lg | schematic | M1.w=8.0 M2.w=8.0 MB2.w=9.143 | 16.99 / -7.39 | 19.68 / -9.38 | 7.61 | 399 | 0.968 | 0.469 | 2.80 |
+| r2_a | schematic | M1.w=8.0 M2.w=8.0 MB2.w=9.143 RL1.l=20.2 RL2.l=20.2 | 16.59 / -7.09 | 19.26 / -9.24 | 7.35 | 399 | 0.998 | 0.470 | 2.80 |
+| r2_b | schematic | M1.w=9.0 M2.w=9.0 MB2.w=10.286 RL1.l=18.6 RL2.l=18.6 | 17.01 / -7.19 | 19.70 / -9.23 | 7.77 | 453 | 0.974 | 0.460 | 3.12 |
+| r2_c | schematic | M1.w=8.0 M2.w=8.0 MB2.w=9.143 MB3.w=6.26 | 16.94 / -7.79 | 19.60 / -10.06 | 6.88 | 336 | 1.053 | 0.484 | 2.81 |
+| r2_e | schematic | M1.w=8.0 M2.w=8.0 MB2.w=9.143 MB3.w=6.26 RL1.l=23.5 RL2.l=23.5 | 17.52 / -8.00 | 20.21 / -10.17 | 7.35 | 336 | 1.013 | 0.483 | 2.81 |
+| r2_f | schematic | M1.w=9.0 M2.w=9.0 MB2.w=10.286 MB3.w=6.33 RL1.l=20.2 RL2.l=20.2 | 17.52 / -7.77 | 20.21 / -9.97 | 7.55 | 392 | 1.007 | 0.472 | 3.13 |
+| r2_g | schematic | M1.w=8.0 M2.w=8.0 MB2.w=9.143 RL1.l=21.0 RL2.l=21.0 | 16.84 / -7.25 | 19.52 / -9.32 | 7.52 | 399 | 0.980 | 0.470 | 2.80 |
+| r3_b | schematic | M1.w=8.0 M2.w=8.0 MB2.w=9.143 RL1.l=19.8 RL2.l=19.8 | 16.46 / -7.03 | 19.12 / -9.20 | 7.25 | 399 | 1.008 | 0.470 | 2.80 |
+| r3_d | schematic | M1.w=8.25 M2.w=8.25 MB2.w=9.429 MB3.w=6.56 RL1.l=20.2 RL2.l=20.2 | 16.83 / -7.32 | 19.50 / -9.53 | 7.30 | 389 | 1.011 | 0.472 | 2.88 |
+| r3_e | schematic | M1.w=8.5 M2.w=8.5 MB2.w=9.714 MB3.w=6.475 RL1.l=20.2 RL2.l=20.2 | 17.07 / -7.47 | 19.74 / -9.69 | 7.38 | 390 | 1.010 | 0.472 | 2.96 |
+| r3_f | schematic | M1.w=8.5 M2.w=8.5 MB2.w=9.714 MB3.w=6.61 RL1.l=19.2 RL2.l=19.2 | 16.74 / -7.19 | 19.41 / -9.40 | 7.34 | 409 | 1.010 | 0.469 | 2.96 |
+| r3_g | schematic | M1.w=8.0 M2.w=8.0 MB2.w=9.143 MB3.w=6.885 RL1.l=18.75 RL2.l=18.75 | 16.10 / -6.74 | 18.76 / -8.91 | 7.20 | 417 | 1.012 | 0.467 | 2.80 |
+| r3_h | schematic | M1.w=8.5 M2.w=8.5 MB2.w=9.714 MB3.w=6.7 RL1.l=18.6 RL2.l=18.6 | 16.54 / -7.01 | 19.21 / -9.21 | 7.33 | 421 | 1.011 | 0.466 | 2.96 |
+| r4_a | schematic | M1.w=6.0 M2.w=6.0 MB1.w=6.0 MB2.w=6.857 MB3.w=6.65 RL1.l=20.2 RL2.l=20.2 | 15.56 / -7.04 | 18.24 / -9.11 | 6.45 | 383 | 1.018 | 0.574 | 2.90 |
+| r4_b | schematic | M1.w=5.0 M2.w=5.0 MB1.w=5.0 MB2.w=5.714 MB3.w=6.65 RL1.l=20.2 RL2.l=20.2 | 14.76 / -7.45 | 17.49 / -8.97 | 5.79 | 385 | 1.017 | 0.633 | 2.96 |
+| r4_d | schematic | MB1.w=7.0 MB3.w=6.65 RL1.l=20.2 RL2.l=20.2 | 16.13 / -6.98 | 18.81 / -9.16 | 6.97 | 392 | 1.008 | 0.515 | 2.84 |
+| r4_e | schematic | M1.w=8.0 M2.w=8.0 MB2.w=9.143 MB3.w=6.65 RL1.l=20.2 RL2.l=20.2 | 16.58 / -7.16 | 19.25 / -9.38 | 7.20 | 388 | 1.012 | 0.472 | 2.80 |
+| r5_a | schematic | M1.w=9.0 M2.w=9.0 MB1.w=9.0 MB2.w=10.286 MB3.w=6.65 RL1.l=20.2 RL2.l=20.2 | 16.93 / -7.38 | 19.60 / -9.53 | 7.40 | 385 | 1.016 | 0.436 | 2.77 |
+| r5_b | schematic | M1.w=10.0 M2.w=10.0 MB1.w=10.0 MB2.w=11.429 MB3.w=6.65 RL1.l=20.2 RL2.l=20.2 | 17.21 / -7.58 | 19.90 / -9.63 | 7.58 | 382 | 1.020 | 0.406 | 2.73 |
+| r5_c | schematic | M1.w=10.0 M2.w=10.0 MB1.w=9.412 MB2.w=11.429 MB3.w=6.54 RL1.l=19.6 RL2.l=19.6 | 17.34 / -7.59 | 20.03 / -9.71 | 7.63 | 394 | 1.018 | 0.422 | 2.91 |
+| r5_d | schematic | M1.w=12.0 M2.w=12.0 MB1.w=12.0 MB2.w=13.714 MB3.w=6.65 RL1.l=20.2 RL2.l=20.2 | 17.60 / -7.85 | 20.37 / -9.79 | 7.82 | 376 | 1.028 | 0.359 | 2.68 |
+| Y0 | schematic | landed sizes | 15.88 / -6.97 | 18.53 / -9.22 | 6.66 | 346 | 1.039 | 0.481 | 2.48 |
+| Y0 | extracted | landed sizes | 15.03 / -6.54 | 17.92 / -8.83 | 6.20 | 338 | 1.049 | 0.476 | 2.43 |
+| C1 | schematic | M1.w=9.0 M2.w=9.0 MB1.w=9.0 MB2.w=10.286 MB3.w=6.65 RL1.l=20.2 RL2.l=20.2 | 16.93 / -7.38 | 19.60 / -9.53 | 7.40 | 385 | 1.016 | 0.436 | 2.77 |
+| C1 | extracted | M1.w=9.0 M2.w=9.0 MB1.w=9.0 MB2.w=10.286 MB3.w=6.65 RL1.l=20.2 RL2.l=20.2 | 15.68 / -6.46 | 18.66 / -8.51 | 7.17 | 378 | 1.025 | 0.431 | 2.71 |
+| C2 | schematic | M1.w=10.0 M2.w=10.0 MB1.w=10.0 MB2.w=11.429 MB3.w=6.65 RL1.l=20.2 RL2.l=20.2 | 17.21 / -7.58 | 19.90 / -9.63 | 7.58 | 382 | 1.020 | 0.406 | 2.73 |
+| C2 | extracted | M1.w=10.0 M2.w=10.0 MB1.w=10.0 MB2.w=11.429 MB3.w=6.65 RL1.l=20.2 RL2.l=20.2 | 15.76 / -6.34 | 18.77 / -8.31 | 7.45 | 376 | 1.028 | 0.400 | 2.68 |
+| D1 | schematic | M1.w=10.0 M2.w=10.0 MB1.w=10.0 MB2.w=11.429 MB3.w=6.65 RL1.l=21.4 RL2.l=21.4 RX.l=5.3 | 17.66 / -7.78 | 20.35 / -9.78 | 7.88 | 384 | 0.990 | 0.429 | 2.75 |
+| D1 | extracted | M1.w=10.0 M2.w=10.0 MB1.w=10.0 MB2.w=11.429 MB3.w=6.65 RL1.l=21.4 RL2.l=21.4 RX.l=5.3 | 16.21 / -6.54 | 19.21 / -8.48 | 7.74 | 379 | 0.998 | 0.423 | 2.69 |
+| D2 | schematic | M1.w=12.0 M2.w=12.0 MB1.w=12.0 MB2.w=13.714 MB3.w=6.65 RL1.l=21.4 RL2.l=21.4 RX.l=5.6 | 18.12 / -7.99 | 20.86 / -9.92 | 8.20 | 380 | 0.996 | 0.389 | 2.70 |
+| D2 | extracted | M1.w=12.0 M2.w=12.0 MB1.w=12.0 MB2.w=13.714 MB3.w=6.65 RL1.l=21.4 RL2.l=21.4 RX.l=5.6 | 16.14 / -6.12 | 19.16 / -7.93 | 8.21 | 376 | 1.002 | 0.382 | 2.65 |
+
+Y0 was drawn by a version of the writer that also put the quad's sources on the inner stripes,
+which was not kept (Layout levers). Three facts came out of the screening:
+
+- The load drop is the strongest lever. 9 % more RL (s_rl_up) raised G_sh + I_fc by 0.47 dB and
+  lowered the IF common mode by 41 mV, so the IF common-mode floor of 0.95 V, not the quad's
+  headroom, sets how far it can go. We stopped at about 1.0 V at the worst corner.
+- The quad current sets IIP3 against the pair's gm, as the model above says. The bleeders taking
+  the extra pair current (r2_c, 336 uA) cost 0.7 dB of IIP3 at ff_cold, and 390 uA to 420 uA
+  balanced the rows.
+- A larger pair at the same current raises the sum (r4_e, r5_a, r5_b, r5_d: 7.20, 7.40, 7.58 and
+  7.82 dB from 128 um to 192 um at 1.28 mA), while a smaller one lowers it and lifts node A towards
+  its ceiling (r4_a, r4_b). The larger pair lowers node A instead, so RX rose with it. The quad's
+  width, its gate bias (MB7) and the bleeders' width moved the sum by 0.05 dB or less.
+
+The extraction costs the larger pair more gain (1.25 dB at 144 um and 1.45 dB at 160 um, against
+0.85 dB for Y0 at 112 um) but gives back more IIP3, so G_sh + I_fc lost only 0.13 dB to 0.23 dB on
+C1, C2 and D1. D1 took the pair to 160 um (16 fingers of 10 um) at 1.28 mA and the load drop to
+0.5 V, and gave 16.21 dB at ss_hot and -8.48 dBm at ff_cold extracted. D2, at 192 um, reached
+8.21 dB of sum but put node A at 0.345 V at ss_cold on the schematic, under its 0.35 V floor.
+
+With the new VBP amplifier the loop now holds the replica at the hot corners too, which raised
+the quad current there, and D1's IF common mode fell to 0.960 V at ff_hot on the schematic. The
+bleeder replica MB3 went from 6.65 um to 6.5 um, which takes the quad current back by 5 % and gives
+the design below. Its sum on the extracted block is 7.69 dB.
 
 ## Figures at the seven corners
 
-`signoff sim signoff/gilbert_mixer.toml conv dc --schematic -j 3 --out build/amp/final`
-on the schematic (conv at -33 and -43 dBm a tone with a step of a 32nd of the LO period, dc with
-the LO on and its LO-off figures from the operating point), with IF tone 2 at 12.5 MHz, RS1 and
-RS2 on res_high_po and KLU. `signoff run` reads the same figures. The gain is the lower of the
-two levels.
+On the schematic, `signoff sim signoff/gilbert_mixer.toml conv dc --schematic -j 7 --out
+build/final/schematic`, which `signoff run` reads the same. With the extracted core, `make layout
+extraction` and then `python3 benches/postlayout/assemble.py conv dc --corner
+tt,tt_cold,tt_hot,ss_cold,ss_hot,ff_cold,ff_hot --core build/own/gilbert_core.spice --decks
+build/final/schematic --out build/final/extracted --jobs 7`, the block's schematic with the
+project's own extraction of the drawn core (1056 resistors, reduced from signoff's 7805). conv runs
+at -33 and -43 dBm a tone with a step of a 32nd of the LO period, dc with the LO on and its LO-off
+figures from the operating point, both after 332 ns of settling. The gain is the lower of the two
+levels.
 
-| Corner | Gain (dB) | IIP3 (dBm) | IIP3 spread (dB) | Gain spread (dB) | Supply (mA) | Quad on / off (uA) | Node A (V) | IF CM (V) |
-|---|---|---|---|---|---|---|---|---|
-| tt | 17.04 | -7.76 | 0.053 | 0.062 | 2.512 | 350 / 338 | 0.487 | 1.047 |
-| tt_cold | 18.26 | -8.98 | 0.143 | 0.080 | 2.462 | 340 / 326 | 0.457 | 1.071 |
-| tt_hot | 16.19 | -7.15 | 0.056 | 0.054 | 2.546 | 356 / 345 | 0.513 | 1.024 |
-| ss_cold | 17.98 | -8.85 | 0.124 | 0.077 | 2.438 | 334 / 318 | 0.425 | 1.081 |
-| ss_hot | 15.89 | -6.88 | 0.079 | 0.050 | 2.520 | 351 / 339 | 0.480 | 1.032 |
-| ff_cold | 18.54 | -9.11 | 0.139 | 0.085 | 2.490 | 345 / 333 | 0.493 | 1.063 |
-| ff_hot | 16.49 | -7.56 | 0.084 | 0.061 | 2.575 | 361 / 351 | 0.551 | 1.015 |
+| Corner | Netlist | Gain (dB) | IIP3 (dBm) | IIP3 spread (dB) | Gain spread (dB) | Supply (mA) | Quad on / off (uA) | Node A (V) | IF CM (V) | VR - VM on / off (mV) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | schematic | 18.80 | -8.56 | 0.049 | 0.073 | 2.785 | 371 / 356 | 0.442 | 1.022 | -3.4 / -3.3 |
+| tt | extracted core | 17.50 | -7.30 | 0.006 | 0.053 | 2.744 | 363 / 348 | 0.438 | 1.031 | -3.3 / -3.3 |
+| tt_cold | schematic | 20.01 | -9.66 | 0.119 | 0.090 | 2.727 | 360 / 342 | 0.415 | 1.048 | -3.2 / -2.5 |
+| tt_cold | extracted core | 18.82 | -8.22 | 0.001 | 0.064 | 2.683 | 352 / 334 | 0.413 | 1.058 | -3.0 / -2.5 |
+| tt_hot | schematic | 17.94 | -8.01 | 0.042 | 0.065 | 2.825 | 378 / 365 | 0.466 | 0.997 | -3.8 / -4.2 |
+| tt_hot | extracted core | 16.52 | -6.78 | 0.002 | 0.048 | 2.787 | 371 / 358 | 0.461 | 1.007 | -3.8 / -4.2 |
+| ss_cold | schematic | 19.72 | -9.55 | 0.117 | 0.087 | 2.698 | 352 / 332 | 0.383 | 1.060 | -3.8 / -3.0 |
+| ss_cold | extracted core | 18.49 | -8.09 | 0.051 | 0.062 | 2.634 | 347 / 327 | 0.379 | 1.066 | -3.5 / -3.0 |
+| ss_hot | schematic | 17.62 | -7.75 | 0.095 | 0.060 | 2.794 | 371 / 357 | 0.432 | 1.008 | -4.3 / -4.5 |
+| ss_hot | extracted core | 16.15 | -6.39 | 0.019 | 0.044 | 2.741 | 366 / 352 | 0.426 | 1.015 | -4.2 / -4.5 |
+| ff_cold | schematic | 20.30 | -9.79 | 0.106 | 0.094 | 2.759 | 368 / 352 | 0.451 | 1.036 | -2.6 / -2.1 |
+| ff_cold | extracted core | 19.15 | -8.44 | 0.009 | 0.068 | 2.735 | 358 / 342 | 0.450 | 1.049 | -2.5 / -2.1 |
+| ff_hot | schematic | 18.24 | -8.50 | 0.085 | 0.074 | 2.860 | 385 / 373 | 0.506 | 0.986 | -3.4 / -3.8 |
+| ff_hot | extracted core | 16.86 | -7.40 | 0.092 | 0.057 | 2.838 | 377 / 365 | 0.502 | 0.996 | -3.3 / -3.8 |
 
-With the earlier VBP amplifier, against the run at a 48th of the LO period with the LO-off transient
-(build/mc/final/corners) every conv figure moved by at most 0.029 dB and every current by at most
-0.008 %. The LO-off node voltages moved by up to 0.18 mV (0.05 %), which is the operating point's
-own tolerance, and no row reads them (`reports/ci_budget.md`).
-
-Every row holds. The margins on the schematic are 0.89 dB of gain (ss_hot), 0.89 dB of IIP3
-(ff_cold) and 1.43 mA of supply current (ff_hot). That is thin for extraction, which adds
-capacitance at node A and at the IF. If the extracted block misses, the resonant tail inductor
-between SA and SB is the lever that the stretch step measures, since it tunes out node A's
-capacitance and raises gain and IIP3 together.
+Every row holds on both netlists, and the targets of this step hold on the extracted core: the
+least gain is 16.15 dB (ss_hot, 0.35 dB above 15.8 dB), the least IIP3 -8.44 dBm (ff_cold, 0.76 dB
+above -9.2 dBm), and the supply current at most 2.84 mA (3.6 mA allowed). On the schematic the
+margins on the binding rows are 2.62 dB of gain, 0.21 dB of IIP3 and 1.14 mA, so IIP3 relies on
+the rise that extraction gives it (1.1 dB to 1.5 dB at every corner), which the whole layout must keep.
+The extraction moves gain down by 1.15 to 1.47 dB and IIP3 up by 1.10 to 1.46 dB, more than 1 dB
+at every corner. The split above gives the cause: node A's wiring and the drawn pair's drain
+junctions shunt the RF current before the quad, which lowers the gain and the signal that the quad
+distorts by about as much, and the RF gates' wiring resistance adds to the IIP3. Supply current and
+the quad current move by 0.8 % to 2.7 %, node A by at most 6 mV and the IF common mode by at most
+13 mV. The gain spread on the schematic is 0.094 dB at ff_cold, 6 mdB inside its 0.1 dB row.
 
 ## Settling of the conv window
 
-The conv window starts after four time constants of the slowest node (300 ns), then holds 400 ns.
-The same run with the window starting at 600 ns (`settle_taus: 8`, otherwise the same views, all
-seven corners) gave the same gains to 0.001 dB and IIP3 at most 0.064 dB higher (tt_hot), so the
-300 ns window reads IIP3 slightly low and never high.
+The conv and dc windows start after four time constants of the slowest node (332 ns, `settle_taus:
+4` and `slowest_tau_ns: 83` in sizes.yaml). conv then holds 400 ns and dc 37 LO periods.
 
 The slowest node was measured from one 1.2 us transient of the dc bench with the LO running, whose
-means over blocks of 37 LO periods decay as exp(-t/tau) (`benches/postlayout/settling.py`). The
-slowest mode is the quad gate bias, 72 ns on VLO, VX, LOP and LON at tt, and node A, VM and the
-amplifier's nodes follow it through the VBP loop (73 ns). The IF nets settle with 51 ns. The
-figure is the same on the schematic and with the extracted core, and two mismatch samples gave
-69 and 73 ns. The differential IF is another matter: its mean lies within 0.01 mV of its final
-value after 60 ns, and the rms of the differential tone at f_LO within 0.01 dB after 80 ns, in
-both samples, because the slow mode is common to both sides.
+means over blocks of 37 LO periods decay as exp(-t/tau) (`python3 benches/postlayout/settling.py
+build/final/schematic/spec/dc/CORNER --out build/final/settle_CORNER`). The slowest mode is the quad
+gate bias (VLO, VX, LOP and LON), which node A, VM and the amplifier's nodes follow through the VBP
+loop: 79.7 ns at tt, 83.0 ns at ss_hot and 76.4 ns at ff_cold on VM. The IF nets settle with 40 ns
+to 45 ns. The earlier sizes gave 72 ns to 76 ns, and the larger RX makes the difference. With the
+window at 300 ns, as before, the lower level's IIP3 read up to 0.08 dB low on the schematic and up
+to 0.12 dB low with the extracted core (compare.py of build/final300 against build/final), while
+the gains and the dc figures agreed within 0.05 dB, 0.01 % and 0.03 mV. So the window grew to 332
+ns. With the earlier sizes, 600 ns gave the same gains to 0.001 dB and IIP3 at most 0.064 dB higher
+than 300 ns, so the window reads IIP3 slightly low and never high.
+
+For the earlier sizes the differential IF was also measured on two mismatch samples: its mean lay
+within 0.01 mV of its final value after 60 ns, and the rms of the differential tone at f_LO within
+0.01 dB after 80 ns, because the slow mode is common to both sides.
 
 ## Gain and IIP3 under mismatch
 
-conv over 40 fixed-seed mismatch samples at tt on the schematic, outside CI:
-`signoff sim signoff/gilbert_mixer.toml conv --schematic --samples 40 --corner tt -j 6 --out
-build/mc/final/conv40` (148 s on 6 cores, 838 s of CPU). IF tone 2 is at 12.5 MHz, IIP3 is read
-from the product at 2.5 MHz, and the cross-check reads the product at 20 MHz of the upper level.
-Every sample printed every figure.
+conv and dc over 40 fixed-seed mismatch samples at tt on the schematic, outside CI:
+`signoff sim signoff/gilbert_mixer.toml conv dc --schematic --samples 40 --corner tt -j 7 --out
+build/final/mc40`. IF tone 2 is at 12.5 MHz, IIP3 is read from the product at 2.5 MHz, and the
+cross-check reads the product at 20 MHz of the upper level. Every sample printed every figure.
 
 | Sample | Gain, upper / lower (dB) | IIP3 upper (dBm) | IIP3 lower (dBm) | IIP3 spread (dB) | IIP3 at 20 MHz (dBm) |
 |---|---|---|---|---|---|
-| nominal | 17.02 / 17.08 | -7.82 | -7.90 | 0.082 | -7.89 |
-| 1 | 17.19 / 17.26 | -8.27 | -8.32 | 0.052 | -8.34 |
-| 2 | 16.96 / 17.03 | -8.29 | -8.36 | 0.077 | -8.36 |
-| 3 | 17.25 / 17.31 | -7.42 | -7.41 | 0.015 | -7.48 |
-| 4 | 16.88 / 16.95 | -7.80 | -7.90 | 0.095 | -7.87 |
-| 5 | 16.64 / 16.69 | -7.61 | -7.72 | 0.107 | -7.66 |
-| 6 | 17.32 / 17.39 | -7.87 | -7.84 | 0.026 | -7.93 |
-| 7 | 16.72 / 16.78 | -7.87 | -7.97 | 0.099 | -7.94 |
-| 8 | 16.94 / 17.00 | -7.45 | -7.47 | 0.027 | -7.50 |
-| 9 | 17.00 / 17.06 | -7.49 | -7.49 | 0.004 | -7.55 |
-| 10 | 17.00 / 17.07 | -8.07 | -8.14 | 0.074 | -8.13 |
-| 11 | 17.08 / 17.14 | -7.40 | -7.46 | 0.060 | -7.46 |
-| 12 | 17.30 / 17.37 | -7.75 | -7.68 | 0.074 | -7.80 |
-| 13 | 17.29 / 17.36 | -8.17 | -8.22 | 0.048 | -8.25 |
-| 14 | 16.99 / 17.05 | -7.63 | -7.71 | 0.082 | -7.70 |
-| 15 | 16.54 / 16.61 | -8.67 | -8.74 | 0.071 | -8.72 |
-| 16 | 17.13 / 17.19 | -7.88 | -7.95 | 0.072 | -7.96 |
-| 17 | 17.24 / 17.30 | -7.68 | -7.74 | 0.058 | -7.75 |
-| 18 | 17.11 / 17.18 | -7.93 | -8.01 | 0.084 | -8.01 |
-| 19 | 16.99 / 17.06 | -8.27 | -8.34 | 0.074 | -8.33 |
-| 20 | 16.88 / 16.94 | -7.07 | -7.14 | 0.068 | -7.13 |
-| 21 | 17.08 / 17.14 | -7.37 | -7.42 | 0.051 | -7.44 |
-| 22 | 17.24 / 17.30 | -7.86 | -7.88 | 0.018 | -7.92 |
-| 23 | 17.16 / 17.23 | -8.18 | -8.25 | 0.069 | -8.26 |
-| 24 | 16.76 / 16.83 | -8.58 | -8.65 | 0.071 | -8.65 |
-| 25 | 16.98 / 17.04 | -7.59 | -7.65 | 0.060 | -7.65 |
-| 26 | 16.95 / 17.01 | -7.61 | -7.69 | 0.082 | -7.67 |
-| 27 | 17.02 / 17.08 | -7.69 | -7.75 | 0.061 | -7.75 |
-| 28 | 16.76 / 16.82 | -8.01 | -8.10 | 0.093 | -8.07 |
-| 29 | 17.25 / 17.31 | -7.71 | -7.77 | 0.056 | -7.79 |
-| 30 | 16.58 / 16.64 | -7.34 | -7.44 | 0.098 | -7.39 |
-| 31 | 17.08 / 17.14 | -8.17 | -8.24 | 0.075 | -8.25 |
-| 32 | 16.91 / 16.97 | -7.55 | -7.63 | 0.074 | -7.61 |
-| 33 | 17.24 / 17.30 | -7.84 | -7.91 | 0.067 | -7.92 |
-| 34 | 16.99 / 17.06 | -8.12 | -8.20 | 0.078 | -8.20 |
-| 35 | 17.05 / 17.11 | -7.87 | -7.95 | 0.082 | -7.94 |
-| 36 | 17.06 / 17.12 | -7.59 | -7.64 | 0.051 | -7.65 |
-| 37 | 17.05 / 17.11 | -7.90 | -7.98 | 0.078 | -7.97 |
-| 38 | 17.05 / 17.12 | -7.83 | -7.89 | 0.064 | -7.89 |
-| 39 | 16.47 / 16.53 | -7.80 | -7.91 | 0.109 | -7.85 |
-| 40 | 17.06 / 17.12 | -7.67 | -7.75 | 0.082 | -7.74 |
+| nominal | 18.80 / 18.87 | -8.51 | -8.56 | 0.049 | -8.90 |
+| 1 | 18.99 / 19.07 | -8.96 | -8.99 | 0.023 | -9.39 |
+| 2 | 18.75 / 18.83 | -8.83 | -8.94 | 0.108 | -9.26 |
+| 3 | 19.00 / 19.08 | -8.31 | -8.28 | 0.022 | -8.63 |
+| 4 | 18.66 / 18.73 | -8.44 | -8.50 | 0.064 | -8.79 |
+| 5 | 18.42 / 18.48 | -8.23 | -8.31 | 0.077 | -8.57 |
+| 6 | 19.12 / 19.20 | -8.82 | -8.72 | 0.100 | -9.12 |
+| 7 | 18.53 / 18.60 | -8.47 | -8.61 | 0.132 | -8.85 |
+| 8 | 18.70 / 18.77 | -8.26 | -8.25 | 0.008 | -8.51 |
+| 9 | 18.78 / 18.85 | -8.44 | -8.38 | 0.059 | -8.72 |
+| 10 | 18.83 / 18.91 | -8.82 | -8.87 | 0.043 | -9.23 |
+| 11 | 18.86 / 18.93 | -8.23 | -8.23 | 0.002 | -8.54 |
+| 12 | 19.03 / 19.11 | -8.80 | -8.57 | 0.226 | -9.01 |
+| 13 | 19.10 / 19.18 | -9.04 | -9.05 | 0.018 | -9.49 |
+| 14 | 18.74 / 18.81 | -8.41 | -8.46 | 0.057 | -8.82 |
+| 15 | 18.33 / 18.41 | -9.19 | -9.35 | 0.166 | -9.58 |
+| 16 | 18.96 / 19.04 | -8.57 | -8.59 | 0.028 | -8.93 |
+| 17 | 19.05 / 19.12 | -8.51 | -8.52 | 0.016 | -8.87 |
+| 18 | 18.92 / 18.99 | -8.45 | -8.51 | 0.060 | -8.89 |
+| 19 | 18.79 / 18.87 | -8.79 | -8.86 | 0.072 | -9.21 |
+| 20 | 18.60 / 18.66 | -7.89 | -7.94 | 0.053 | -8.23 |
+| 21 | 18.84 / 18.90 | -8.16 | -8.19 | 0.034 | -8.50 |
+| 22 | 19.07 / 19.14 | -8.82 | -8.77 | 0.052 | -9.15 |
+| 23 | 18.98 / 19.06 | -8.74 | -8.83 | 0.093 | -9.14 |
+| 24 | 18.54 / 18.62 | -9.09 | -9.27 | 0.180 | -9.52 |
+| 25 | 18.72 / 18.79 | -8.31 | -8.34 | 0.031 | -8.66 |
+| 26 | 18.69 / 18.76 | -8.28 | -8.32 | 0.049 | -8.59 |
+| 27 | 18.82 / 18.90 | -8.50 | -8.50 | 0.009 | -8.83 |
+| 28 | 18.57 / 18.64 | -8.63 | -8.69 | 0.061 | -9.00 |
+| 29 | 19.05 / 19.13 | -8.52 | -8.54 | 0.017 | -8.94 |
+| 30 | 18.38 / 18.44 | -8.13 | -8.19 | 0.063 | -8.41 |
+| 31 | 18.86 / 18.94 | -8.83 | -8.94 | 0.115 | -9.24 |
+| 32 | 18.66 / 18.72 | -8.34 | -8.37 | 0.033 | -8.63 |
+| 33 | 19.05 / 19.13 | -8.65 | -8.69 | 0.034 | -9.12 |
+| 34 | 18.78 / 18.86 | -8.85 | -9.02 | 0.170 | -9.28 |
+| 35 | 18.87 / 18.94 | -8.56 | -8.61 | 0.052 | -8.97 |
+| 36 | 18.88 / 18.95 | -8.50 | -8.50 | 0.004 | -8.82 |
+| 37 | 18.85 / 18.93 | -8.76 | -8.86 | 0.100 | -9.14 |
+| 38 | 18.90 / 18.97 | -8.63 | -8.61 | 0.015 | -8.94 |
+| 39 | 18.20 / 18.27 | -8.38 | -8.65 | 0.272 | -8.78 |
+| 40 | 18.81 / 18.88 | -8.33 | -8.37 | 0.048 | -8.71 |
 
-Gain and IIP3 hold in every sample, the least gain 16.47 dB (sample 39) and the least IIP3
--8.74 dBm (sample 15). The largest IIP3 spread is 0.109 dB (sample 39), against 0.64 dB in
-sample 27 with the earlier plan, where mismatch let the second harmonic of the 5 MHz tone into
-the 10 MHz bin. Sample 27 now reads 0.061 dB. No sample comes near 0.5 dB. The 20 MHz
-cross-check sits within 0.09 dB of the upper level's IIP3 in every sample.
-
-dc over the same 40 samples (`signoff sim signoff/gilbert_mixer.toml dc --schematic --samples 40
---corner tt -j 6 --out build/mc/final/dc40`, 49 s on 6 cores) also printed every figure in every
-sample:
+Gain and IIP3 hold in every sample, the least gain 18.20 dB (sample 39) and the least IIP3
+-9.35 dBm (sample 15). The largest IIP3 spread is 0.272 dB (sample 39), inside the 0.5 dB row.
+The 20 MHz cross-check now reads 0.21 dB to 0.46 dB under the upper level's IIP3 in every sample,
+where it read within 0.09 dB with the earlier sizes and amplifier (see Open misses).
 
 | Figure | Nominal | Least of 40 (sample) | Greatest of 40 (sample) | Sigma |
 |---|---|---|---|---|
-| Supply (mA) | 2.474 | 2.238 (39) | 2.629 (13) | 0.098 |
-| Quad current a side, LO on (uA) | 344.1 | 272.9 (15) | 414.0 (3) | 32.4 |
-| Quad current a side, LO off (uA) | 328.8 | 260.1 (15) | 396.4 (3) | 31.5 |
-| Quad current change (%) | 4.67 | 3.51 (13) | 8.24 (39) | 0.81 |
-| SA, LO on (V) | 0.488 | 0.419 (39) | 0.539 (1) | 0.024 |
-| SB, LO on (V) | 0.488 | 0.423 (39) | 0.544 (1) | 0.024 |
-| IF common mode, LO on (V) | 1.054 | 0.963 (3) | 1.146 (15) | 0.042 |
+| Supply (mA) | 2.785 | 2.522 (39) | 2.968 (13) | 0.109 |
+| Quad current a side, LO on (uA) | 370.7 | 295.6 (15) | 457.2 (12) | 33.4 |
+| Quad current a side, LO off (uA) | 356.0 | 283.6 (15) | 440.7 (12) | 32.2 |
+| Quad current change (%) | 4.14 | 3.24 (23) | 5.78 (39) | 0.50 |
+| SA, LO on (V) | 0.442 | 0.375 (39) | 0.497 (13) | 0.026 |
+| SB, LO on (V) | 0.442 | 0.380 (39) | 0.501 (1) | 0.026 |
+| IF common mode, LO on (V) | 1.022 | 0.911 (12) | 1.118 (15) | 0.043 |
+| VR - VM, LO on (mV) | -3.4 | -23.5 (23) | 16.4 (9) | 9.5 |
+| VR - VM, LO off (mV) | -3.3 | -23.3 (23) | 16.6 (9) | 9.5 |
 
-Every dc row holds in every sample at tt. The IF common mode comes within 13 mV of its 0.95 V
-floor in sample 3, the sample with the most quad current.
+The quad current keeps its rows in every sample (296 uA to 457 uA, change at most 5.8 %). Two
+samples put the IF common mode under its 0.95 V floor (0.945 V in sample 3 and 0.911 V in sample
+12, the samples with the most quad current), which the nominal dc rows do not see. The amplifier's
+own mismatch spreads VR - VM with a sigma of 9.5 mV, and 11 of the 40 samples lie outside the
+10 mV of its nominal rows. The bleeder replica then sees a drain up to 23 mV off node A's, which
+moves its current by well under 1 % and the quad current by a few uA, against the 33 uA sigma
+that the pair and bleeder mismatch give.
 
 ## Operating point
 
@@ -329,9 +517,9 @@ The two levels agree within 0.15 dB in IIP3 and 0.09 dB in gain at every corner.
 
 ## Loads and offset
 
-Each load is two parallel res_high_po strips of 2.85 um by 21.5 um (about 2.6 kohm each), 123 um2
+Each load is two parallel res_high_po strips of 2.85 um by 21.4 um (about 2.6 kohm each), 122 um2
 in all. The kit gives res_high_po a mismatch coefficient of 2.06 % um, so sigma(dR/R) of one load is
-0.19 % and of the pair difference 0.26 %, which is 1.2 mV of offset sigma with 0.45 V across the
+0.19 % and of the pair difference 0.27 %, which is 1.3 mV of offset sigma with 0.48 V across the
 loads. The quad devices are 28 um2 of gate each, which gives about 1 mV of threshold mismatch a
 device. The offset bench and its Monte Carlo come with a later step.
 
@@ -346,16 +534,30 @@ pair is 16 fingers of 7 um (112 um as before) and the bleeders 16 fingers of 4 u
 before). On the schematic this moved the worst gain from 15.89 to 15.87 dB and the worst IIP3
 from -9.32 to -9.33 dBm (`signoff run signoff/gilbert_mixer.toml`).
 
+The re-sized pair is 16 fingers of 10 um (160 um), drawn in the same order, and the signal tracks
+over the rows are 0.5 um wide (Layout levers). The core is 1716 um2 against 1612 um2 before, and
+drc, lvs and pex pass (`signoff run signoff/gilbert_mixer.toml --only drc,lvs,pex`). The core_offset
+bench on signoff's extraction reads -0.086 mV at tt, -0.089 mV at ss_cold and -0.070 mV at ff_hot
+(`signoff sim signoff/gilbert_mixer.toml core_offset -j 3 --out build/final/core_offset`), inside
+its 0.3 mV row but larger than the landed core's -0.001 mV, and its LO tone (the rms of the
+differential IF) is 0.088 mV at tt against 0.046 mV. We have not split that rise by cause. Over 40
+mismatch samples at tt the extracted core's offset has a sigma of 2.39 mV and a mean of -0.54 mV,
+against 2.15 mV and -0.39 mV on the schematic (`signoff sim signoff/gilbert_mixer.toml core_offset
+--corner tt --samples 40 -j 7 --out build/final/core_offset40`, and with `--schematic`). The ratio of
+1.11 lies within the 11 % statistical error of 40 samples, where the landed core gave 3.12 mV
+against 1.90 mV. SA now carries 111.7 fF of wiring, 17.7 fF of it to SB, against 120.0 fF and
+24.1 fF on the landed core, although the pair's row is taller.
+
 ## VBP amplifier
 
 The amplifier holds the replica drain VR at VM. Its PMOS pair, MA1 (gate VR) and MA2 (gate VM), sits
 on the tail MA5 and works into the NMOS mirror MA3 and MA4. The output AO, at MA1's drain, drives
 MA6, and MA6's drain current flows from VDD through the diode MA7, whose gate is VBP. MA7 is one 4
 um finger of a bleeder at the bleeders' length, so it carries a little under a sixteenth of a
-bleeder's current (35 uA at tt, at its lower source-drain voltage). VBP goes wherever MA7 needs it
-for that current, from 0.665 V (ss_cold) to 0.998 V (ff_hot), while AO stays at MA6's gate voltage,
-0.57 V to 0.67 V, far under the pair's tail node. The tail has a diode of its own, MA8, fed from
-IBIAS by MA9 (a 0.5 um mirror of MB1), and MA5 carries three quarters of MA8's current (3.3 uA at
+bleeder's current (41 uA at tt, at its lower source-drain voltage). VBP goes wherever MA7 needs it
+for that current, from 0.641 V (ss_cold) to 0.964 V (ff_hot), while AO stays at MA6's gate voltage,
+0.58 V to 0.68 V, far under the pair's tail node. The tail has a diode of its own, MA8, fed from
+IBIAS by MA9 (a 0.5 um mirror of MB1), and MA5 carries three quarters of MA8's current (2.8 uA at
 tt). MC, an NMOS capacitor of 24 um by 10 um (1.63 pF to 1.70 pF over the corners) from AO to GND,
 sets the loop's dominant pole. The amplifier draws 43 uA at tt.
 
@@ -388,51 +590,53 @@ The loop has two paths from VBP back to the pair. Through MB3, VR falls as VBP r
 negative feedback, and through the bleeders and node A VM falls as well, with a small part of that
 gain and the opposite sign. Both paths pass MA6's gate, where `benches/probes/loop_gain.py` breaks
 the loop with a voltage and a current injection at the LO-off operating point
-(`python3 benches/probes/loop_gain.py build/amp/probe_final --out build/amp/loop_final`, on the
-run folders of the probe below):
+(`python3 benches/probes/loop_gain.py build/final/probe --out build/final/loop`, on the run folders
+of the probe below):
 
 | Corner | Loop gain at 1 kHz (dB) | Crossover (MHz) | Phase margin (deg) | Gain margin (dB) |
 |---|---|---|---|---|
-| tt | 50.1 | 24.1 | 70.7 | 19.6 |
-| tt_cold | 51.7 | 27.7 | 71.0 | 19.9 |
-| tt_hot | 48.5 | 22.1 | 70.4 | 19.4 |
-| ss_cold | 51.4 | 21.6 | 75.2 | 22.5 |
-| ss_hot | 48.7 | 18.0 | 73.9 | 21.3 |
-| ff_cold | 51.7 | 33.7 | 66.5 | 17.9 |
-| ff_hot | 47.9 | 25.9 | 66.8 | 17.9 |
+| tt | 47.8 | 18.3 | 75.7 | 22.2 |
+| tt_cold | 49.9 | 21.0 | 75.7 | 22.6 |
+| tt_hot | 45.2 | 16.8 | 75.5 | 21.9 |
+| ss_cold | 49.3 | 15.4 | 79.4 | 26.0 |
+| ss_hot | 45.5 | 13.1 | 78.6 | 24.3 |
+| ff_cold | 50.1 | 26.9 | 71.7 | 20.0 |
+| ff_hot | 44.8 | 20.6 | 72.2 | 20.0 |
+
+The figures in this section are for the re-sized core, except where a paragraph says that it ran
+with the core sizes before the re-sizing for margin after extraction.
 
 ### Figures at the seven corners
 
 VR - VM, VBP and each device's vds - vdsat, from the kit model's [vds] and [vdsat] of every
-device (`signoff sim benches/probes/amplifier.toml amp --schematic -j 3 --out build/amp/probe_final`,
+device (`signoff sim benches/probes/amplifier.toml amp --schematic -j 7 --out build/final/probe`,
 deck `benches/probes/amplifier.spice`). The LO-off figures come from the operating point, and the
 LO-on figures are time-weighted means over the dc bench's window (37 LO periods after 300 ns).
-We require 50 mV of margin. The least is 127 mV (MA7, ff_hot, LO off), and MA7 is a diode. The
-least of the others is 155 mV (MA5, ss_cold, LO on). The least instantaneous margin over the
-LO-on window is 131 mV (MA7, ff_hot). MS carries under 1 pA at every corner with the LO off, so
+We require 50 mV of margin. The least is 135 mV (MA7, ff_hot, LO off), and MA7 is a diode. The
+least of the others is 141 mV (MA1, ff_hot, LO off). MS carries under 1 pA at every corner with the LO off, so
 its margin means nothing. MC has no margin, being a capacitor.
 
 | Figure, LO off / on | tt | tt_cold | tt_hot | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|---|
-| VR - VM (mV) | -2.0 / -2.4 | -1.6 / -2.3 | -2.4 / -2.6 | -2.1 / -2.9 | -2.9 / -3.1 | -1.2 / -1.8 | -1.9 / -2.1 |
-| VBP (V) | 0.847 / 0.828 | 0.778 / 0.759 | 0.909 / 0.889 | 0.684 / 0.665 | 0.819 / 0.799 | 0.868 / 0.849 | 0.998 / 0.977 |
-| MA1 margin (mV) | 268 / 375 | 332 / 442 | 213 / 318 | 353 / 462 | 234 / 337 | 312 / 423 | 197 / 302 |
-| MA2 margin (mV) | 322 / 440 | 379 / 501 | 272 / 388 | 414 / 535 | 308 / 423 | 347 / 469 | 239 / 355 |
-| MA3 margin (mV) | 463 / 462 | 518 / 517 | 419 / 418 | 535 / 534 | 437 / 436 | 500 / 499 | 400 / 400 |
-| MA4 margin (mV) | 515 / 526 | 564 / 574 | 476 / 486 | 595 / 605 | 509 / 520 | 533 / 543 | 440 / 451 |
-| MA5 margin (mV) | 299 / 184 | 279 / 161 | 315 / 204 | 272 / 155 | 317 / 206 | 278 / 159 | 303 / 192 |
-| MA6 margin (mV) | 715 / 689 | 674 / 649 | 753 / 727 | 579 / 555 | 661 / 634 | 766 / 741 | 846 / 818 |
-| MA7 margin (mV) | 351 / 355 | 485 / 489 | 235 / 239 | 593 / 598 | 342 / 347 | 376 / 381 | 127 / 132 |
-| MA8 margin (mV) | 453 / 453 | 585 / 585 | 341 / 341 | 669 / 669 | 425 / 425 | 501 / 501 | 257 / 257 |
-| MA9 margin (mV) | 716 / 716 | 655 / 655 | 767 / 767 | 599 / 599 | 717 / 717 | 707 / 707 | 813 / 813 |
-| MS margin (mV) | 607 / 627 | 687 / 706 | 537 / 556 | 781 / 800 | 627 / 647 | 596 / 616 | 447 / 468 |
+| VR - VM (mV) | -3.3 / -3.4 | -2.5 / -3.2 | -4.2 / -3.8 | -3.0 / -3.8 | -4.5 / -4.3 | -2.1 / -2.6 | -3.8 / -3.4 |
+| VBP (V) | 0.820 / 0.798 | 0.755 / 0.734 | 0.877 / 0.855 | 0.662 / 0.641 | 0.788 / 0.766 | 0.844 / 0.823 | 0.964 / 0.942 |
+| MA1 margin (mV) | 213 / 320 | 283 / 393 | 155 / 259 | 303 / 412 | 174 / 277 | 264 / 375 | 141 / 245 |
+| MA2 margin (mV) | 293 / 411 | 352 / 474 | 243 / 358 | 385 / 507 | 278 / 392 | 320 / 442 | 213 / 328 |
+| MA3 margin (mV) | 458 / 457 | 513 / 512 | 414 / 413 | 529 / 529 | 431 / 430 | 496 / 495 | 396 / 395 |
+| MA4 margin (mV) | 535 / 547 | 580 / 591 | 499 / 510 | 610 / 621 | 532 / 544 | 550 / 560 | 465 / 476 |
+| MA5 margin (mV) | 365 / 250 | 338 / 220 | 387 / 275 | 329 / 212 | 388 / 276 | 338 / 219 | 375 / 263 |
+| MA6 margin (mV) | 679 / 650 | 645 / 617 | 711 / 681 | 551 / 523 | 619 / 589 | 736 / 708 | 801 / 771 |
+| MA7 margin (mV) | 357 / 363 | 490 / 496 | 242 / 248 | 598 / 604 | 350 / 355 | 382 / 388 | 135 / 140 |
+| MA8 margin (mV) | 447 / 447 | 579 / 579 | 334 / 334 | 663 / 663 | 418 / 418 | 495 / 495 | 250 / 250 |
+| MA9 margin (mV) | 750 / 750 | 684 / 684 | 806 / 806 | 627 / 627 | 754 / 754 | 736 / 736 | 853 / 853 |
+| MS margin (mV) | 635 / 657 | 710 / 731 | 568 / 591 | 803 / 824 | 658 / 680 | 620 / 642 | 481 / 503 |
 
 The dc bench prints the same error as vr_vm_mv and vr_vm_off_mv, held by the rows vr_vm_lo_on and
-vr_vm_lo_off to 10 mV either way (-3.07 mV to -1.23 mV in `build/amp/final`, below). The error is
+vr_vm_lo_off to 10 mV either way (-4.5 mV to -2.1 mV in `build/final/schematic`). The error is
 negative at every corner, because AO sits 30 mV to 70 mV above NA and MA4 then sinks a little more
 than MA3.
 
-With the bleeders narrowed to 40 um at the same current (4 units of nf 4 at w 2.5) and MB3 scaled
+With the core sizes before the re-sizing, and the bleeders narrowed to 40 um at the same current (4 units of nf 4 at w 2.5) and MB3 scaled
 with them to 4.2125 um, VBP falls by 0.09 V to 0.13 V, AO rises to 0.72 V and the error grows to
 -5.7 mV (ss_hot). That run used a copy of sizes.yaml, which is not committed (`make views
 SIZES=build/amp/narrow_bleeders.yaml VIEWS=build/amp/views_narrow`, then the probe with `-D
@@ -451,7 +655,7 @@ on `build/amp/probe_narrow`).
 
 ### Settling, start-up and the operating point
 
-The dc bench's LO-on transient, 1.2 us long, settles without ringing at every corner (`python3
+With the core sizes before the re-sizing, the dc bench's LO-on transient, 1.2 us long, settled without ringing at every corner (`python3
 benches/postlayout/settling.py build/amp/final/spec/dc/CORNER --out build/amp/settle_final_CORNER`).
 No node's block means change sign, the slowest time constant is 70.1 ns (ff_cold) to 75.6 ns
 (ss_hot) on VM, against 73.0 ns at tt and 75.7 ns at ss_hot with the earlier amplifier, and VLO
@@ -463,10 +667,10 @@ and build/amp/wave_final_ff_hot). After the first 20 ns VR ripples by 1.0 mV pea
 under 0.1 mV at twice the LO frequency, where attempt 1 swung VR by 1.15 V.
 
 From the supply ramp of `benches/probes/startup.spice`
-(`signoff sim benches/probes/amplifier.toml startup nodeset --schematic --corner tt,ss_cold,ff_hot -j 3
---out build/amp/startup_final`), the quad current lies within 1 % of its final value from 1116 ns
-(tt), 1120 ns (ss_cold) and 1126 ns (ff_hot) after the ramp starts (1126, 1116 and 1156 ns in
-`reports/characterisation.md`), and node A never rises above its final value. From the bad guess
+(`signoff sim benches/probes/amplifier.toml startup nodeset --schematic --corner tt,ss_cold,ff_hot -j 6
+--out build/final/startup`, re-sized core), the quad current lies within 1 % of its final value from
+1094 ns (tt), 1258 ns (ss_cold) and 1121 ns (ff_hot) after the ramp starts (1126, 1116 and 1156 ns
+in `reports/characterisation.md`), and node A rises at most 0.2 mV above its final value. From the bad guess
 of `benches/probes/nodeset.spice` the operating point is the normal one at the three corners.
 
 dc and conv now start VR at node A's guess as well (`.nodeset v(xdut.vr)=0.35`). VR is a net of
@@ -477,7 +681,8 @@ gmin or source stepping at any of the seven corners, tt_cold included (`build/am
 ### Conversion and dc rows
 
 `signoff sim signoff/gilbert_mixer.toml conv dc --schematic -j 3` before the change (commit
-e8cac02, `--out build/amp/before`) and after it (`--out build/amp/final`). Gain is the lower of
+e8cac02, `--out build/amp/before`) and after it (`--out build/amp/final`), both with the core
+sizes before the re-sizing. Gain is the lower of
 the two levels. Every dc row holds at every corner.
 
 | Corner | Gain before / after (dB) | IIP3 before / after (dBm) | Quad on before / after (uA) | Quad off before / after (uA) | Change before / after (%) | Supply after (mA) |
@@ -496,7 +701,7 @@ ff_hot rose from 0.017 dB to 0.084 dB (row at most 0.5 dB).
 
 ### Attempts
 
-Each attempt ran on a copy of sizes.yaml in build/amp, whose views were built with `make views
+Each attempt ran with the core sizes before the re-sizing, on a copy of sizes.yaml in build/amp, whose views were built with `make views
 SIZES=... VIEWS=...`, through the amplifier probe with the device lists of that attempt and through
 loop_gain.py. The copies are not committed. Errors are VR - VM over the seven corners, LO off and
 LO on, and margins are vds - vdsat.
@@ -512,17 +717,29 @@ LO on, and margins are vds - vdsat.
 
 ## Open misses
 
-- The VBP amplifier was checked without mismatch only. Its error stays within -5.7 mV over the
-  corners and the narrower bleeders, and its own offset under mismatch (the pair and the mirror
-  at 4 um2 and 1.5 um2 of gate) was not run.
+- With the new VBP amplifier the IM3 product at 20 MHz (2 f2 - f1), printed as the cross-check,
+  reads 0.14 dB to 0.47 dB lower IIP3 than the 2.5 MHz product that the iip3 row reads. At ff_cold
+  on the schematic it gives -10.09 dBm, under the -10 dBm limit, and -8.62 dBm with the extracted
+  core. With the earlier amplifier the two agreed within 0.05 dB at ff_cold (attempt D1, extracted). The
+  amplifier's loop crosses over at 13 MHz to 27 MHz, fast enough to follow node A's common mode at
+  f2 - f1 (7.5 MHz) and to modulate the quad current there, which would make the two sidebands
+  unequal. That cause is a reading of the figures and has not been run down.
+- The VBP amplifier's own mismatch spreads VR - VM with a sigma of 9.5 mV at tt, and 11 of 40
+  samples fall outside 10 mV (its pair and mirror have 4 um2 and 1.5 um2 of gate).
+- Over 40 mismatch samples at tt two samples put the IF common mode under 0.95 V (0.911 V at
+  worst), because the load drop is now 0.48 V. The dc rows run without mismatch.
+- The gain spread between the two tone levels is 0.094 dB at ff_cold on the schematic, 6 mdB
+  inside its row, and 0.068 dB with the extracted core.
+- On the schematic IIP3 keeps 0.21 dB at ff_cold. The margin of this step is judged with the
+  extracted core, where extraction adds 1.1 dB to 1.5 dB of IIP3.
+- The core's offset with no mismatch is -0.086 mV at tt (landed core -0.001 mV), inside its 0.3 mV
+  row, and its cause has not been split.
 - Over 40 mismatch samples at ff_hot (characterisation, commit 3d323a2 sizes) the LO-off quad
   current of one side fell to 243 uA (seed 15), under the 250 uA floor of the dc row, and the
-  LO-on against LO-off change exceeded 15 % in two samples. The dc rows run without mismatch.
-- The margins for extraction are 0.89 dB of gain and 0.89 dB of IIP3 on the schematic.
-- The extracted core's offset sigma over 40 mismatch samples at tt is 3.10 mV against 1.88 mV on
-  the schematic. The wiring capacitance of SA and SB (about 110 fF each) causes it, not an
-  asymmetry (`reports/core_symmetry.md`).
+  LO-on against LO-off change exceeded 15 % in two samples. That run was not repeated for these
+  sizes.
 - The symmetric core extracts with a larger GND mesh (6901 resistors against 4876), and its
   transient costs 2.3 times as much a step as the core it replaces.
-- The sizing attempts ran on a copy of the circuit without junction areas, which reads about
-  0.5 dB more gain than the xschem netlist.
+- The sizing attempts A to X ran on a copy of the circuit without junction areas, which reads
+  about 0.5 dB more gain than the xschem netlist. The attempts after extraction ran on the xschem
+  netlist.

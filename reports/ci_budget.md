@@ -145,7 +145,8 @@ KLU was already on (`[spice] options = "klu"`). No other solver option was measu
 conv and dc at the seven corners with the own extraction of the core, the benches as taken
 (`assemble.py conv dc --core build/postlayout/cores/reduced_1e-2.spice --decks
 build/postlayout/final/schematic --out build/postlayout/final/reduced`). The loads and bias are
-still schematic. The gain at ss_hot misses the 15 dB row, as the review found (E3).
+still schematic. The gain at ss_hot misses the 15 dB row, as the review found (E3). These are the
+sizes before the re-sizing for margin after extraction, whose figures are in `doc/first_cut.md`.
 
 | Corner | Gain (dB) | IIP3 (dBm) | Supply (mA) | Quad on / off (uA) | Node A (V) | IF CM (V) |
 |---|---|---|---|---|---|---|
@@ -171,6 +172,14 @@ Clean runs at tt (`taskset -c 0,1 ... --jobs 2`, build/postlayout/clean):
 | dc, op and LO on | own extraction | 320 ns at a 48th | 45.1 s |
 | offset sample, 300 ns settling | own extraction | 320 ns at a 48th | 45.1 s |
 | offset sample, 100 ns settling | own extraction | 120 ns at a 48th | 18.6 s |
+
+After the re-sizing for margin after extraction (a 160 um pair, 0.5 um signal tracks, 1056
+resistors in the own extraction) and with 332 ns of settling, one run at tt on 2 free cores
+(`taskset -c 2,3 python3 benches/postlayout/assemble.py conv dc --corner tt --core
+build/own/gilbert_core.spice --decks build/final/schematic --out build/final/cost --jobs 2`, and the
+same without `--core`) took 145.7 s of CPU for conv and 45.9 s for dc with the extracted core, and
+17.2 s and 5.8 s on the schematic. The longer window and the larger pair about cancel the narrower
+tracks, so the projection below stands.
 
 The conv run as before reproduces the review's 1,184 s (E4). With the levers taken, conv costs 8.2
 times less and dc 7.4 times less. The offset bench is not built yet. Its cost is projected from

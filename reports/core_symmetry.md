@@ -130,5 +130,13 @@ within its error (about 0.5 mV with 40 samples). The sigma does not. It is 3.12 
 the statistical error (11 %) above the schematic's figure. The spread comes from the 110 fF of wiring on each
 common-source node, which lets the quad's mismatch turn the 2 f_LO current of that node into
 offset. It is a property of any drawn core with this much wiring on SA and SB, not an asymmetry,
-and it stays open as `layout:core_offset_sigma` in `signoff/pending`. The specification's
-offset_sigma row (10 mV) keeps a margin of three.
+and it stayed open as `layout:core_offset_sigma` in `signoff/pending`. The specification's
+offset_sigma row (10 mV) kept a margin of three.
+
+The core re-sized for margin after extraction (a 160 um pair, signal tracks 0.5 um wide, SA with
+111.7 fF of wiring, 17.7 fF of it to SB) gives 2.39 mV of sigma and a mean of -0.54 mV over the same
+40 seeds, against 2.15 mV and -0.39 mV on its schematic (`signoff sim signoff/gilbert_mixer.toml
+core_offset --corner tt --samples 40 -j 7 --out build/final/core_offset40`, and with `--schematic`).
+The ratio of 1.11 lies within the statistical error, so the row left `signoff/pending`. With no
+mismatch that core reads -0.086 mV at tt, -0.089 mV at ss_cold and -0.070 mV at ff_hot, inside the
+0.3 mV row, where the core above read -0.001 mV, and this rise has not been split by cause.
