@@ -235,3 +235,4 @@ block replaces this estimate once it is drawn.
 | clean clone of commit 9386e68, 2 cores | `HOME= taskset -c 0,1 bash .ci/run` | 340 s |
 | clean clone of commit 4c23b64, 2 cores | `HOME= taskset -c 0,1 bash .ci/run` | 288 s, of which the spec benches (schematic conv at a 32nd, dc with its operating point, core_offset on the extraction) took 222 s, while another job used two other cores |
 | clean clone of commit 9756972, 2 cores | `HOME= taskset -c 0,1 bash .ci/run` | 299 s, of which the spec benches took 236 s, nothing else running |
+| clean clone of commit 5b45d80, 2 cores | `HOME= taskset -c 0,1 bash .ci/run` | 237 s, of which the spec benches (332 ns of settling, the re-sized core) took 158 s, while schematic screening runs used other cores |
