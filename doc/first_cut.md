@@ -701,9 +701,12 @@ ff_hot rose from 0.017 dB to 0.084 dB (row at most 0.5 dB).
 
 ### Attempts
 
-Each attempt ran with the core sizes before the re-sizing, on a copy of sizes.yaml in build/amp, whose views were built with `make views
+Attempts 0 to 5 ran with the core sizes before the re-sizing, on a copy of sizes.yaml in build/amp, whose views were built with `make views
 SIZES=... VIEWS=...`, through the amplifier probe with the device lists of that attempt and through
-loop_gain.py. The copies are not committed. Errors are VR - VM over the seven corners, LO off and
+loop_gain.py. The copies are not committed. Attempt 6 ran on the re-sized core as `bash
+benches/postlayout/attempt.sh build/screen/amp3 MA1.w=8.0 MA1.l=2.0 MA2.w=8.0 MA2.l=2.0 MA3.w=3.0
+MA3.l=4.0 MA4.w=3.0 MA4.l=4.0 MC.nf=3` with `DECKS=build/final/schematic`, and through the probe with
+`-D views=build/screen/amp3/views` (its mismatch with MC at nf 2, build/screen/amp2_mc). Errors are VR - VM over the seven corners, LO off and
 LO on, and margins are vds - vdsat.
 
 | Attempt | Change against the one before | VR - VM off (mV) | VR - VM on (mV) | Finding |
@@ -714,18 +717,25 @@ LO on, and margins are vds - vdsat.
 | 3 | mirror 1.5 x 1 um, MA6 12 x 1 um, MC 20 x 10 um | -0.8 to -2.2 | -1.4 to -2.4 | phase margin 59.6 to 68.1 degrees, least margin 127 mV (MA7, ff_hot) |
 | 4 | MA5 3 x 1 um, MC 24 x 10 um | -1.2 to -2.9 | -1.8 to -3.1 | phase margin 66.7 to 74.0 degrees, but the supply ramp latches at tt, ss_cold and ff_hot with node A at 1.32 V to 1.36 V, VBP at 0.17 V to 0.39 V and no quad current |
 | 5 | MC an NMOS to GND (landed) | -1.2 to -2.9 | -1.8 to -3.1 | starts at tt, ss_cold and ff_hot, phase margin 66.5 to 75.2 degrees |
+| 6 | on the re-sized core, pair 8 x 2 um, mirror 3 x 4 um, MC 36 x 10 um | -0.8 to -1.7 | -0.9 to -1.7 | 3.8 mV of sigma at tt under mismatch (none of 40 samples beyond 10 mV, against 11 of 40), phase margin 60.8 to 69.4 degrees, starts at the three corners, but the 20 MHz IM3 product reads 0.2 dB lower IIP3 (-10.26 dBm at ff_cold on the schematic, -8.71 dBm extracted), so not taken |
 
 ## Open misses
 
 - With the new VBP amplifier the IM3 product at 20 MHz (2 f2 - f1), printed as the cross-check,
   reads 0.14 dB to 0.47 dB lower IIP3 than the 2.5 MHz product that the iip3 row reads. At ff_cold
   on the schematic it gives -10.09 dBm, under the -10 dBm limit, and -8.62 dBm with the extracted
-  core. With the earlier amplifier the two agreed within 0.05 dB at ff_cold (attempt D1, extracted). The
-  amplifier's loop crosses over at 13 MHz to 27 MHz, fast enough to follow node A's common mode at
-  f2 - f1 (7.5 MHz) and to modulate the quad current there, which would make the two sidebands
-  unequal. That cause is a reading of the figures and has not been run down.
+  core. With the earlier amplifier the two agreed within 0.12 dB (attempt D1). The same conv run at
+  ff_cold with VBP held by an ideal source at its LO-on mean of 0.823 V (a copy of the run folder,
+  outside the design) reads -10.07 dBm at 2.5 MHz and -10.13 dBm at 20 MHz. So the amplifier's loop,
+  which sees node A's common mode at f2 - f1, raises the 2.5 MHz product's IIP3 by about 0.4 dB
+  and leaves the 20 MHz one nearly where it was, and the row's figure carries that benefit. A four
+  and sixteen times larger MC moved the 20 MHz product to -10.32 and -10.25 dBm, so slowing the loop
+  alone does not remove it. Either the row reads the worse of the two products, or the loop must not
+  respond at the IF, and neither is done.
 - The VBP amplifier's own mismatch spreads VR - VM with a sigma of 9.5 mV at tt, and 11 of 40
-  samples fall outside 10 mV (its pair and mirror have 4 um2 and 1.5 um2 of gate).
+  samples fall outside 10 mV (its pair and mirror have 4 um2 and 1.5 um2 of gate). Larger devices
+  (attempt 6 of the amplifier) cut it to 3.8 mV but gave the loop more gain at the IF and the 20 MHz
+  product 0.2 dB less IIP3, so they wait for the loop's response at the IF to be dealt with.
 - Over 40 mismatch samples at tt two samples put the IF common mode under 0.95 V (0.911 V at
   worst), because the load drop is now 0.48 V. The dc rows run without mismatch.
 - The gain spread between the two tone levels is 0.094 dB at ff_cold on the schematic, 6 mdB
