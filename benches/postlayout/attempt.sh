@@ -5,7 +5,8 @@
 # Each edit changes one entry of a copy of SIZES (default design/gilbert_mixer/sizes.yaml), for
 # example M7.w=3.0 or RL1.l=23.5. CORNERS (default all seven) and JOBS (ngspice runs at a time,
 # default 3) can be set, and DECKS names the schematic runs of signoff sim that the assembly starts
-# from (default build/postlayout/final/schematic, made when missing). SCHEMATIC=only skips the layout.
+# from (default OUT/decks, made from the committed benches). SCHEMATIC=only leaves out the layout and
+# the extracted runs.
 set -euo pipefail
 
 out=$(realpath -m "$1")
@@ -13,17 +14,17 @@ shift
 corners=${CORNERS:-tt,tt_cold,tt_hot,ss_cold,ss_hot,ff_cold,ff_hot}
 jobs=${JOBS:-3}
 root=$(cd "$(dirname "$0")/../.." && pwd)
-decks=$(realpath -m "${DECKS:-$root/build/postlayout/final/schematic}")
+decks=$(realpath -m "${DECKS:-$out/decks}")
 magicrc=$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc
 
 cd "$root"
+rm -rf "$out"
+mkdir -p "$out"
 if [ ! -d "$decks/spec" ]; then
-    signoff sim signoff/gilbert_mixer.toml conv dc --schematic -j "$jobs" --out "$decks"
+    signoff sim signoff/gilbert_mixer.toml conv dc --schematic --corner "$corners" -j "$jobs" --out "$decks" > "$out/decks.txt"
 fi
 
 # the sizes with the edits, then views and netlist
-rm -rf "$out"
-mkdir -p "$out"
 .venv/bin/python - "${SIZES:-design/gilbert_mixer/sizes.yaml}" "$out/sizes.yaml" "$@" <<'EDIT'
 import sys
 import yaml

@@ -264,9 +264,9 @@ Each attempt is a list of edits of sizes.yaml, run by `bash benches/postlayout/a
 which writes the views, draws and extracts the core as `make layout` and `make extraction` do, and
 runs conv and dc on the schematic and on the block around the extracted core from the same decks.
 The screening runs took `SCHEMATIC=only CORNERS=ss_hot,ff_cold` (out `build/screen/NAME`), the
-candidates `CORNERS=tt,ss_hot,ff_cold,ss_cold` (out `build/attempts/NAME`). All of them ran with the
-earlier VBP amplifier and a 300 ns settling window, before the amplifier below and the 83 ns time
-constant were taken. The dc columns are at ss_hot.
+candidates `CORNERS=tt,ss_hot,ff_cold,ss_cold` (out `build/attempts/NAME`). All of them ran from the
+tree of commit 18b26e8, with the earlier VBP amplifier, a 300 ns settling window and the decks of
+`build/postlayout/final/schematic` (the script now makes fresh decks unless DECKS names some). The dc columns are at ss_hot.
 
 | Attempt | Netlist | Edits | ss_hot gain / IIP3 | ff_cold gain / IIP3 | G_sh + I_fc | Quad on (uA) | IF CM (V) | Node A (V) | Supply (mA) |
 |---|---|---|---|---|---|---|---|---|---|
