@@ -21,7 +21,7 @@ Cifn ifn 0 {cload_f}
 * same LO level, start, settling and window as the dc bench
 .param a_lo={sqrt(8*2*rsrc_ohm*1e-3*pow(10, lo_dbm/10))/2}
 .nodeset v(sa)=0.35 v(sb)=0.35 v(ifp)=1.07 v(ifn)=1.07 v(xdut.vr)=0.35
-.param t_step={1/(48*f_lo)} t_settle=300n t_stop={t_settle+37/f_lo}
+.param t_step={1/(48*f_lo)} t_settle=332n t_stop={t_settle+37/f_lo}
 .tran {t_step} {t_stop} {t_settle} {t_step}
 
 .control

@@ -55,9 +55,17 @@ def loop_gain(run, out):
     # signoff's .spiceinit sets the compatibility mode that the kit's models need
     environment = dict(os.environ, SPICE_USERINIT_DIR=str((run.parents[2] / "spice").resolve()), OMP_NUM_THREADS="1")
     with open(out / "run.log", "w") as log:
-        subprocess.run(["ngspice", "-b", "run.sp"], cwd=out, stdout=log, stderr=subprocess.STDOUT, env=environment,
-                       stdin=subprocess.DEVNULL, check=False)
-    found = dict(FIGURE.findall((out / "run.log").read_text()))
+        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=out, stdout=log, stderr=subprocess.STDOUT,
+                                env=environment, stdin=subprocess.DEVNULL, check=False)
+    text = (out / "run.log").read_text()
+    if result.returncode != 0:
+        fail(f"{out / 'run.log'}: ngspice exited {result.returncode}")
+    # A loop whose phase never reaches -180 degrees has no gain margin, so those two measures may fail.
+    errors = [line.strip() for line in re.findall(r"^\s*error\b.*$", text, re.IGNORECASE | re.MULTILINE)
+              if not re.search(r"measure\s+inverted_(hz|db)\b", line)]
+    if errors:
+        fail(f"{out / 'run.log'}: ngspice printed '{errors[0]}'")
+    found = dict(FIGURE.findall(text))
     if "unity_hz" not in found or "low_db" not in found:
         fail(f"{out / 'run.log'}: no crossover found")
     return {name: float(value) for name, value in found.items()}

@@ -611,7 +611,7 @@ with the core sizes before the re-sizing for margin after extraction.
 VR - VM, VBP and each device's vds - vdsat, from the kit model's [vds] and [vdsat] of every
 device (`signoff sim benches/probes/amplifier.toml amp --schematic -j 7 --out build/final/probe`,
 deck `benches/probes/amplifier.spice`). The LO-off figures come from the operating point, and the
-LO-on figures are time-weighted means over the dc bench's window (37 LO periods after 300 ns).
+LO-on figures are time-weighted means over the dc bench's window (37 LO periods after 332 ns).
 We require 50 mV of margin. The least is 135 mV (MA7, ff_hot, LO off), and MA7 is a diode. The
 least of the others is 141 mV (MA1, ff_hot, LO off). MS carries under 1 pA at every corner with the LO off, so
 its margin means nothing. MC has no margin, being a capacitor.
@@ -620,8 +620,8 @@ its margin means nothing. MC has no margin, being a capacitor.
 |---|---|---|---|---|---|---|---|
 | VR - VM (mV) | -3.3 / -3.4 | -2.5 / -3.2 | -4.2 / -3.8 | -3.0 / -3.8 | -4.5 / -4.3 | -2.1 / -2.6 | -3.8 / -3.4 |
 | VBP (V) | 0.820 / 0.798 | 0.755 / 0.734 | 0.877 / 0.855 | 0.662 / 0.641 | 0.788 / 0.766 | 0.844 / 0.823 | 0.964 / 0.942 |
-| MA1 margin (mV) | 213 / 320 | 283 / 393 | 155 / 259 | 303 / 412 | 174 / 277 | 264 / 375 | 141 / 245 |
-| MA2 margin (mV) | 293 / 411 | 352 / 474 | 243 / 358 | 385 / 507 | 278 / 392 | 320 / 442 | 213 / 328 |
+| MA1 margin (mV) | 213 / 320 | 283 / 393 | 155 / 259 | 303 / 412 | 174 / 276 | 264 / 375 | 141 / 245 |
+| MA2 margin (mV) | 293 / 411 | 352 / 473 | 243 / 358 | 385 / 507 | 278 / 392 | 320 / 442 | 213 / 328 |
 | MA3 margin (mV) | 458 / 457 | 513 / 512 | 414 / 413 | 529 / 529 | 431 / 430 | 496 / 495 | 396 / 395 |
 | MA4 margin (mV) | 535 / 547 | 580 / 591 | 499 / 510 | 610 / 621 | 532 / 544 | 550 / 560 | 465 / 476 |
 | MA5 margin (mV) | 365 / 250 | 338 / 220 | 387 / 275 | 329 / 212 | 388 / 276 | 338 / 219 | 375 / 263 |
