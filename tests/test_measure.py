@@ -4,6 +4,7 @@ import os
 import re
 import shutil
 import subprocess
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -20,8 +21,8 @@ STEPS_PER_LO = 48
 CONDITIONS = {"SIGNOFF_F_LO": "1845000000.0", "SIGNOFF_F_RF": "1850000000.0", "SIGNOFF_RSRC_OHM": "50"}
 
 DC_COLUMNS = ["vsupply#branch", "vload#branch", "v(sa)", "v(sb)", "v(ifp)", "v(ifn)", "v(xdut.vr)", "v(xdut.vm)"]
-CONV_NAMES = ["gain_db", "gain_db", "iip3_dbm", "iip3_upper_dbm", "iip3_lower_dbm", "iip3_spread_db", "gain_spread_db",
-              "iip3_cross_dbm", "tone_upper_dbm", "tone_lower_dbm"]
+CONV_NAMES = ["gain_db", "gain_db", "iip3_dbm", "iip3_upper_dbm", "iip3_lower_dbm", "iip3_2f1_f2_dbm", "iip3_2f2_f1_dbm",
+              "iip3_sideband_db", "iip3_spread_db", "gain_spread_db", "tone_upper_dbm", "tone_lower_dbm"]
 DC_NAMES = ["idd_ma", "iq_on_ua", "sa_v", "sb_v", "ifcm_v", "iq_off_ua", "sa_off_v", "sb_off_v", "ifcm_off_v", "iq_change_pct",
             "vr_vm_mv", "vr_vm_off_mv"]
 
@@ -65,17 +66,17 @@ def emf_amplitude(tone_dbm):
 SPURS = [(2, 0), (0, 2), (1, 1), (-1, 1), (3, 0), (0, 3), (2, 1), (1, 2)]
 
 
-def write_level(path, tone_dbm, gain_db, iip3_dbm, cross_dbm, spurs=0.0, window=None, steps_per_lo=STEPS_PER_LO):
-    """One conv level whose IF tones give the gain and IIP3 figures asked for, with LO leakage and offsets."""
+def write_level(path, tone_dbm, gain_db, iip3_low_dbm, iip3_high_dbm, spurs=0.0, window=None, steps_per_lo=STEPS_PER_LO):
+    """One conv level whose IF tones give the gain and the IIP3 of each IM3 sideband asked for, with LO leakage and offsets."""
     emf = emf_amplitude(tone_dbm)
     pins = PIN_SHARE * emf
     output = pins * 10 ** (gain_db / 20)
-    # the IM3 product falls 2 dB for each dB that the IIP3 lies above the tone
-    product = output / 10 ** ((iip3_dbm - tone_dbm) / 10)
-    product_cross = output / 10 ** ((cross_dbm - tone_dbm) / 10)
+    # an IM3 product falls 2 dB for each dB that its IIP3 lies above the tone
+    product_low = output / 10 ** ((iip3_low_dbm - tone_dbm) / 10)
+    product_high = output / 10 ** ((iip3_high_dbm - tone_dbm) / 10)
     offsets = grid(window or PLAN.period, steps_per_lo)
-    tones_if = [(output, PLAN.f1, 0.3), (0.97 * output, PLAN.f2, 1.1), (product, PLAN.im3, -0.7),
-                (product_cross, PLAN.im3_cross, 2.0), (2e-3, PLAN.f_lo, 0.5)]
+    tones_if = [(output, PLAN.f1, 0.3), (0.97 * output, PLAN.f2, 1.1), (product_low, PLAN.im3_low, -0.7),
+                (product_high, PLAN.im3_high, 2.0), (2e-3, PLAN.f_lo, 0.5)]
     if spurs:
         tones_if += [(spurs, abs(m * PLAN.f1 + n * PLAN.f2), 0.9 + m - n) for m, n in SPURS]
     columns = {
@@ -87,7 +88,7 @@ def write_level(path, tone_dbm, gain_db, iip3_dbm, cross_dbm, spurs=0.0, window=
 
 
 def write_pair(folder, upper, lower, **options):
-    """upper and lower are (tone_dbm, gain_db, iip3_dbm, cross_dbm)."""
+    """upper and lower are (tone_dbm, gain_db, iip3_low_dbm, iip3_high_dbm), the IIP3s from 2 f1 - f2 and 2 f2 - f1."""
     write_level(folder / "conv_upper.txt", *upper, **options)
     write_level(folder / "conv_lower.txt", *lower, **options)
     return folder
@@ -179,23 +180,28 @@ def test_conv_reads_known_tones(tmp_path, capsys, spurs):
     gain_db = 17.6
     upper_emf, lower_emf = emf_amplitude(-30.0), emf_amplitude(-40.0)
     output = PIN_SHARE * upper_emf * 10 ** (gain_db / 20)
-    product, product_cross = output * 10 ** -2.0, output * 10 ** -1.9
-    iip3, cross = expected_iip3(-30.0, output, product), expected_iip3(-30.0, output, product_cross)
-    write_pair(tmp_path, (-30.0, gain_db, iip3, cross), (-40.0, gain_db, iip3, cross), spurs=spurs)
+    product_low, product_high = output * 10 ** -2.0, output * 10 ** -1.9
+    iip3_low, iip3_high = expected_iip3(-30.0, output, product_low), expected_iip3(-30.0, output, product_high)
+    write_pair(tmp_path, (-30.0, gain_db, iip3_low, iip3_high), (-40.0, gain_db, iip3_low, iip3_high), spurs=spurs)
     figures = by_name(measured("conv", tmp_path, capsys))
 
     # worked by hand: -30 dBm is 28.28 mV of EMF behind 100 ohm and -40 dBm 8.944 mV, and IM3 40 dB down gives 20 dB more
     assert (upper_emf, lower_emf) == pytest.approx((0.028284, 0.0089443), rel=1e-4)
-    assert iip3 == pytest.approx(-10.0, abs=1e-9) and cross == pytest.approx(-11.0, abs=1e-9)
+    assert iip3_low == pytest.approx(-10.0, abs=1e-9) and iip3_high == pytest.approx(-11.0, abs=1e-9)
     assert figures["gain_db"] == pytest.approx(gain_db, abs=TOLERANCE_DB)
     assert figures["tone_upper_dbm"] == pytest.approx(-30.0, abs=TOLERANCE_DB)
     assert figures["tone_lower_dbm"] == pytest.approx(-40.0, abs=TOLERANCE_DB)
-    assert figures["iip3_dbm"] == pytest.approx(-10.0, abs=TOLERANCE_DB)
-    assert figures["iip3_cross_dbm"] == pytest.approx(-11.0, abs=TOLERANCE_DB)
+    assert figures["iip3_2f1_f2_dbm"] == pytest.approx(-10.0, abs=TOLERANCE_DB)
+    assert figures["iip3_2f2_f1_dbm"] == pytest.approx(-11.0, abs=TOLERANCE_DB)
+
+    # the 20 MHz product lies 1 dB higher, so it sets the row
+    assert figures["iip3_dbm"] == pytest.approx(-11.0, abs=TOLERANCE_DB)
+    assert figures["iip3_sideband_db"] == pytest.approx(1.0, abs=TOLERANCE_DB)
 
     # exact bins read far tighter than the hand-check tolerance
     assert figures["gain_db"] == pytest.approx(gain_db, abs=1e-4)
-    assert figures["iip3_dbm"] == pytest.approx(-10.0, abs=1e-4)
+    assert figures["iip3_2f1_f2_dbm"] == pytest.approx(-10.0, abs=1e-4)
+    assert figures["iip3_2f2_f1_dbm"] == pytest.approx(-11.0, abs=1e-4)
     assert figures["tone_lower_dbm"] == pytest.approx(-40.0, abs=1e-4)
 
 
@@ -218,7 +224,7 @@ def test_conv_prints_its_figures_in_order(conv_folder, capsys):
 
 @pytest.mark.parametrize("upper_iip3, lower_iip3", [(-8.0, -9.3), (-9.3, -8.0)], ids=["lower level worse", "upper level worse"])
 def test_lower_iip3_of_the_two_levels(tmp_path, capsys, upper_iip3, lower_iip3):
-    write_pair(tmp_path, (-30.0, 17.0, upper_iip3, -9.0), (-40.0, 17.0, lower_iip3, -9.0))
+    write_pair(tmp_path, (-30.0, 17.0, upper_iip3, upper_iip3), (-40.0, 17.0, lower_iip3, lower_iip3))
     figures = by_name(measured("conv", tmp_path, capsys))
     assert figures["iip3_dbm"] == pytest.approx(-9.3, abs=1e-3)
     assert figures["iip3_upper_dbm"] == pytest.approx(upper_iip3, abs=1e-3)
@@ -228,9 +234,9 @@ def test_lower_iip3_of_the_two_levels(tmp_path, capsys, upper_iip3, lower_iip3):
 
 @pytest.mark.parametrize("flip", [False, True], ids=["upper higher", "lower higher"])
 def test_spreads_just_past_their_limits(tmp_path, capsys, flip):
-    upper, lower = (-30.0, 17.0, -8.0, -9.0), (-40.0, 17.11, -8.51, -9.0)
+    upper, lower = (-30.0, 17.0, -8.0, -8.0), (-40.0, 17.11, -8.51, -8.51)
     if flip:
-        upper, lower = (-30.0, 17.11, -8.51, -9.0), (-40.0, 17.0, -8.0, -9.0)
+        upper, lower = (-30.0, 17.11, -8.51, -8.51), (-40.0, 17.0, -8.0, -8.0)
     write_pair(tmp_path, upper, lower)
     figures = by_name(measured("conv", tmp_path, capsys))
     assert figures["iip3_spread_db"] == pytest.approx(0.51, abs=0.005)
@@ -238,11 +244,68 @@ def test_spreads_just_past_their_limits(tmp_path, capsys, flip):
     assert figures["iip3_dbm"] == pytest.approx(-8.51, abs=0.005)
 
 
+# IM3 sidebands
+
+def sideband_row():
+    rows = tomllib.loads((ROOT / "signoff/gilbert_mixer.toml").read_text())["spec"]
+    (row,) = [row for row in rows if row["name"] == "iip3_sideband"]
+    return row
+
+
+@pytest.mark.parametrize("low, high", [(-8.0, -8.7), (-8.7, -8.0)], ids=["20 MHz worse", "2.5 MHz worse"])
+def test_worse_sideband_sets_iip3(tmp_path, capsys, low, high):
+    write_pair(tmp_path, (-30.0, 17.0, low, high), (-40.0, 17.0, low + 0.1, high + 0.1))
+    figures = by_name(measured("conv", tmp_path, capsys))
+    assert figures["iip3_dbm"] == pytest.approx(-8.7, abs=1e-3)
+    assert figures["iip3_upper_dbm"] == pytest.approx(-8.7, abs=1e-3)
+    assert figures["iip3_lower_dbm"] == pytest.approx(-8.6, abs=1e-3)
+    assert (figures["iip3_2f1_f2_dbm"], figures["iip3_2f2_f1_dbm"]) == pytest.approx((low, high), abs=1e-3)
+    assert figures["iip3_sideband_db"] == pytest.approx(low - high, abs=1e-3)
+
+
+@pytest.mark.parametrize("upper_db, lower_db, expected_db", [(0.2, -0.4, -0.4), (-0.4, 0.2, -0.4), (-0.2, 0.4, 0.4),
+                                                             (0.4, -0.2, 0.4)])
+def test_sideband_difference_at_the_level_where_it_is_larger(tmp_path, capsys, upper_db, lower_db, expected_db):
+    write_pair(tmp_path, (-30.0, 17.0, -8.0 + upper_db, -8.0), (-40.0, 17.0, -8.1 + lower_db, -8.1))
+    figures = by_name(measured("conv", tmp_path, capsys))
+    assert figures["iip3_sideband_db"] == pytest.approx(expected_db, abs=1e-3)
+
+
+@pytest.mark.parametrize("edge, step, inside", [("max", 0.01, False), ("max", -0.01, True), ("min", -0.01, False),
+                                                ("min", 0.01, True)])
+def test_sideband_row_limits(tmp_path, capsys, edge, step, inside):
+    row = sideband_row()
+    sideband_db = row[edge] + step
+    write_pair(tmp_path, (-30.0, 17.0, -8.0 + sideband_db, -8.0), (-40.0, 17.0, -8.0 + sideband_db / 2, -8.0))
+    printed = by_name(measured("conv", tmp_path, capsys))["iip3_sideband_db"]
+    assert printed == pytest.approx(sideband_db, abs=1e-4)
+    assert (row["min"] <= printed <= row["max"]) == inside
+
+
+@pytest.mark.parametrize("low_spread, high_spread", [(0.6, 0.4), (0.4, 0.6)], ids=["2.5 MHz moves more", "20 MHz moves more"])
+def test_spread_of_the_sideband_that_moves_more(tmp_path, capsys, low_spread, high_spread):
+    write_pair(tmp_path, (-30.0, 17.0, -8.0, -8.2), (-40.0, 17.0, -8.0 + low_spread, -8.2 - high_spread))
+    figures = by_name(measured("conv", tmp_path, capsys))
+    assert figures["iip3_spread_db"] == pytest.approx(0.6, abs=1e-3)
+
+
+@pytest.mark.parametrize("name", ["conv_upper.txt", "conv_lower.txt"])
+def test_missing_20_mhz_product_names_its_file(tmp_path, name):
+    write_pair(tmp_path, UPPER, LOWER)
+    level = UPPER if name == "conv_upper.txt" else LOWER
+    write_level(tmp_path / name, *level[:3], math.inf)
+    done = command("conv", tmp_path)
+    assert (done.returncode, done.stdout) == (1, "")
+    (line,) = done.stderr.splitlines()
+    assert name in line and "no tone at 20 MHz" in line
+
+
 def test_window_of_two_common_periods(tmp_path, capsys):
     write_pair(tmp_path, UPPER, LOWER, window=2 * PLAN.period, steps_per_lo=8)
     figures = by_name(measured("conv", tmp_path, capsys))
-    assert figures["iip3_upper_dbm"] == pytest.approx(UPPER[2], abs=1e-4)
-    assert figures["iip3_cross_dbm"] == pytest.approx(UPPER[3], abs=1e-4)
+    assert figures["iip3_upper_dbm"] == pytest.approx(min(UPPER[2:]), abs=1e-4)
+    assert figures["iip3_2f1_f2_dbm"] == pytest.approx(min(UPPER[2], LOWER[2]), abs=1e-4)
+    assert figures["iip3_2f2_f1_dbm"] == pytest.approx(min(UPPER[3], LOWER[3]), abs=1e-4)
 
 
 def stretch_times(factor):
@@ -318,7 +381,7 @@ def test_coarsest_grid_that_resolves_every_tone(tmp_path, capsys):
     write_pair(tmp_path, UPPER, LOWER, steps_per_lo=3)
     figures = measured("conv", tmp_path, capsys)
     assert [value for name, value in figures if name == "gain_db"] == pytest.approx([UPPER[1], LOWER[1]], abs=1e-4)
-    assert by_name(figures)["iip3_dbm"] == pytest.approx(LOWER[2], abs=1e-4)
+    assert by_name(figures)["iip3_dbm"] == pytest.approx(min(LOWER[2:]), abs=1e-4)
 
 
 @pytest.mark.parametrize("share, accepted", [(3 * RESOLUTION, True), (RESOLUTION / 3, False)])
@@ -434,6 +497,7 @@ REFUSED = {
     "too few points": ("conv", "conv_upper.txt", ("", coarse_conv), None),
     "no EMF tone": ("conv", "conv_lower.txt", ("conv_lower.txt", zero_column(3)), None),
     "no IM3 product": ("conv", "conv_upper.txt", ("", without_im3), None),
+    "garbled IF sample in the first 20 MHz period": ("conv", "conv_lower.txt", ("conv_lower.txt", replace_word(2000, 1, "-1.2e-3e")), None),
     "IF off the tone plan's grid": ("conv", "conv_upper.txt", None, dict(CONDITIONS, SIGNOFF_F_LO="1.8451e9")),
     "LO off the tone plan's grid": ("conv", "conv_upper.txt", None, dict(CONDITIONS, SIGNOFF_F_LO="1.8451e9", SIGNOFF_F_RF="1.8551e9")),
     "RF below the LO": ("conv", "SIGNOFF_F_RF", None, dict(CONDITIONS, SIGNOFF_F_RF="1.84e9")),
@@ -590,7 +654,7 @@ def products_in_bin(plan, frequency, highest=4):
 
 
 def test_tone_plan():
-    assert (PLAN.f_if, PLAN.f_rf2, PLAN.f1, PLAN.f2, PLAN.im3, PLAN.im3_cross) == pytest.approx(
+    assert (PLAN.f_if, PLAN.f_rf2, PLAN.f1, PLAN.f2, PLAN.im3_low, PLAN.im3_high) == pytest.approx(
         (5e6, 1.8575e9, 5e6, 12.5e6, 2.5e6, 20e6), rel=1e-12)
     assert PLAN.period == pytest.approx(400e-9, rel=1e-12)
     for label, frequency in PLAN.tones().items():
@@ -600,11 +664,11 @@ def test_tone_plan():
 
 
 def test_im3_bins_share_only_with_fourth_order_products():
-    assert products_in_bin(PLAN, PLAN.im3) == {"2 f1 - f2": 3, "3 f1 - f2": 4}
-    assert products_in_bin(PLAN, PLAN.im3_cross) == {"2 f2 - f1": 3, "4 f1": 4}
+    assert products_in_bin(PLAN, PLAN.im3_low) == {"2 f1 - f2": 3, "3 f1 - f2": 4}
+    assert products_in_bin(PLAN, PLAN.im3_high) == {"2 f2 - f1": 3, "4 f1": 4}
 
     # nothing of order two or three besides IM3 itself, and the fundamentals alone in theirs
-    for frequency in (PLAN.im3, PLAN.im3_cross):
+    for frequency in (PLAN.im3_low, PLAN.im3_high):
         assert len(products_in_bin(PLAN, frequency, highest=3)) == 1
     assert products_in_bin(PLAN, PLAN.f1) == {"f1": 1}
     assert products_in_bin(PLAN, PLAN.f2) == {"f2": 1}

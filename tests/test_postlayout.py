@@ -152,6 +152,17 @@ def test_a_sizing_without_the_core_is_refused(tmp_path):
         assemble.block_cells(netlist)
 
 
+def test_a_held_net_gets_its_source_inside_the_block_only():
+    text = (".subckt gilbert_mixer VDD GND\nXMA6 VBP AO GND GND nfet w=12\nXMA7 VBP VBP VDD VDD pfet w=4\n.ends\n"
+            ".subckt gilbert_core VDD GND\nXM7 SA VBP VDD VDD pfet w=64\n.ends\n")
+    held = assemble.held(text, {"VBP": 0.8228, "AO": 0.63})
+    block, core = held.split(".subckt gilbert_core")
+    assert "Vhold_VBP VBP GND 0.8228\nVhold_AO AO GND 0.63\n.ends" in block
+    assert "Vhold" not in core
+    with pytest.raises(SystemExit, match="no net VM"):
+        assemble.held(text, {"VM": 0.45})
+
+
 def test_a_deck_edit_must_match_once():
     deck = ".param t_step={1/(48*f_lo)} t_settle=300n t_stop={t_settle+400n}\n"
     assert "t_step={1/(32*f_lo)}" in assemble.edited(deck, {"steps": 32})

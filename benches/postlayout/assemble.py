@@ -89,7 +89,19 @@ def cpu_seconds(usage):
     return usage.ru_utime + usage.ru_stime
 
 
-def prepare(source, spiceinit, folder, core, deck, cells=None):
+def held(text, holds):
+    """The block with each named net of its top cell held by an ideal source, for experiments outside the design."""
+    (block,) = subckt("gilbert_mixer").findall(text)
+    body = block
+    nets = {word for line in block.splitlines() if line[:1] in "Xx" for word in line.split()[1:] if "=" not in word}
+    for net, volts in holds.items():
+        if net not in nets:
+            fail(f"gilbert_mixer has no net {net} to hold")
+        body = re.sub(r"^\.ends\b", f"Vhold_{net} {net} GND {volts:g}\n.ends", body, count=1, flags=re.MULTILINE)
+    return text.replace(block, body)
+
+
+def prepare(source, spiceinit, folder, core, deck, cells=None, holds=None):
     """A fresh run folder: signoff's .spiceinit, its cells (or another sizing's) with the core swapped, and the given deck."""
     if folder.exists():
         shutil.rmtree(folder)
@@ -104,6 +116,8 @@ def prepare(source, spiceinit, folder, core, deck, cells=None):
         if len(subckt("gilbert_core").findall(text)) != 1:
             fail(f"{source / 'cells.spice'}: no single gilbert_core to replace")
         text = subckt("gilbert_core").sub(lambda _: core_netlist(core) + "\n", text)
+    if holds:
+        text = held(text, holds)
     (folder / "cells.spice").write_text(text)
     (folder / "run.sp").write_text(deck)
 
@@ -127,13 +141,13 @@ def simulate(folder):
     return cpu_seconds(usage), wall
 
 
-def run(source, spiceinit, folder, core, edits, bench, cells=None, cells_path=None):
+def run(source, spiceinit, folder, core, edits, bench, cells=None, cells_path=None, holds=None):
     """Copies signoff's run folder, swaps the cells and edits the deck, then runs ngspice and measure."""
     deck = edited((source / "run.sp").read_text(), edits)
-    prepare(source, spiceinit, folder, core, deck, cells)
+    prepare(source, spiceinit, folder, core, deck, cells, holds)
     cpu, wall = simulate(folder)
     result = {"bench": bench, "cells": str(cells_path or "signoff's"), "core": str(core or "schematic"), "edits": edits,
-              "cpu_s": round(cpu, 2),
+              "holds": holds or {}, "cpu_s": round(cpu, 2),
               "wall_s": round(wall, 2)}
     (folder / "result.json").write_text(json.dumps(result, indent=1) + "\n")
 
@@ -163,6 +177,8 @@ def main():
     parser.add_argument("--decks", type=Path, help="signoff's schematic runs to start from (default: made in OUT)")
     parser.add_argument("--steps", type=int, help="time steps a LO period")
     parser.add_argument("--settle-ns", type=float, help="settling before the window")
+    parser.add_argument("--hold", action="append", default=[], metavar="NET=VOLTS",
+                        help="holds a net of the block's top cell by an ideal source, outside the design")
     parser.add_argument("--jobs", type=int, default=1)
     arguments = parser.parse_args()
 
@@ -176,6 +192,13 @@ def main():
     if arguments.core is not None:
         core_netlist(arguments.core)
     cells = block_cells(arguments.cells) if arguments.cells else None
+    holds = {}
+    for item in arguments.hold:
+        net, _, volts = item.partition("=")
+        try:
+            holds[net] = float(volts)
+        except ValueError:
+            fail(f"--hold {item}: not NET=VOLTS")
 
     work = [(bench, corner) for bench in arguments.benches for corner in corners]
     for bench, corner in work:
@@ -184,7 +207,7 @@ def main():
     with ThreadPoolExecutor(arguments.jobs) as pool:
         results = pool.map(lambda item: run(decks / "spec" / item[0] / item[1], decks / "spice/.spiceinit",
                                             arguments.out / item[0] / item[1], arguments.core, edits, item[0],
-                                            cells, arguments.cells),
+                                            cells, arguments.cells, holds),
                            work)
         for (bench, corner), result in zip(work, results):
             figures = ", ".join(f"{name}={'/'.join(f'{value:.6g}' for value in values)}"

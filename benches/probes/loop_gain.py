@@ -30,11 +30,16 @@ meas ac unity_hz when magnitude=0
 meas ac unity_phase find phase when magnitude=0
 meas ac inverted_hz when phase=-180
 meas ac inverted_db find magnitude when phase=-180
+meas ac spacing_db find magnitude at={spacing}
+meas ac spacing_phase find phase at={spacing}
 .endc
 .end
 """
+# the conv tones' spacing, at which node A's common mode carries the second-order product f2 - f1
+SPACING_HZ = 7.5e6
 CORNERS = ("tt", "tt_cold", "tt_hot", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
-FIGURE = re.compile(r"^(low_db|unity_hz|unity_phase|inverted_hz|inverted_db)\s+=\s+(\S+)", re.MULTILINE)
+FIGURE = re.compile(r"^(low_db|unity_hz|unity_phase|inverted_hz|inverted_db|spacing_db|spacing_phase)\s+=\s+(\S+)",
+                    re.MULTILINE)
 
 
 def fail(message):
@@ -51,7 +56,7 @@ def loop_gain(run, out):
 
     out.mkdir(parents=True, exist_ok=True)
     (out / "cells.spice").write_text(GATE.sub(r"\1AOB ", cells))
-    (out / "run.sp").write_text(head + INJECTION)
+    (out / "run.sp").write_text(head + INJECTION.replace("{spacing}", f"{SPACING_HZ:g}"))
     # signoff's .spiceinit sets the compatibility mode that the kit's models need
     environment = dict(os.environ, SPICE_USERINIT_DIR=str((run.parents[2] / "spice").resolve()), OMP_NUM_THREADS="1")
     with open(out / "run.log", "w") as log:
@@ -66,8 +71,10 @@ def loop_gain(run, out):
     if errors:
         fail(f"{out / 'run.log'}: ngspice printed '{errors[0]}'")
     found = dict(FIGURE.findall(text))
-    if "unity_hz" not in found or "low_db" not in found:
-        fail(f"{out / 'run.log'}: no crossover found")
+    for name, what in (("low_db", "no low-frequency gain"), ("unity_hz", "no crossover"),
+                       ("spacing_db", "no gain at the tone spacing"), ("spacing_phase", "no phase at the tone spacing")):
+        if name not in found:
+            fail(f"{out / 'run.log'}: {what} found")
     return {name: float(value) for name, value in found.items()}
 
 
@@ -77,14 +84,16 @@ def main():
     parser.add_argument("--out", required=True, type=Path)
     arguments = parser.parse_args()
 
-    print("| Corner | Loop gain at 1 kHz (dB) | Crossover (MHz) | Phase margin (deg) | Gain margin (dB) |")
-    print("|---|---|---|---|---|")
+    spacing = f"{SPACING_HZ / 1e6:g} MHz"
+    print(f"| Corner | Loop gain at 1 kHz (dB) | Crossover (MHz) | Phase margin (deg) | Gain margin (dB) | "
+          f"Loop gain at {spacing} (dB) | Loop phase at {spacing} (deg) |")
+    print("|---|---|---|---|---|---|---|")
     folder = arguments.run / "spec" / "amp"
     for run in [folder / corner for corner in CORNERS if (folder / corner).is_dir()]:
         found = loop_gain(run, arguments.out / run.name)
         margin = -found["inverted_db"] if "inverted_db" in found else float("inf")
         print(f"| {run.name} | {found['low_db']:.1f} | {found['unity_hz'] / 1e6:.1f} | {180 + found['unity_phase']:.1f} | "
-              f"{margin:.1f} |")
+              f"{margin:.1f} | {found['spacing_db']:.1f} | {found['spacing_phase']:.1f} |")
 
 
 if __name__ == "__main__":

@@ -21,8 +21,8 @@ class TonePlan:
     f_if: float
     f1: float
     f2: float
-    im3: float
-    im3_cross: float
+    im3_low: float
+    im3_high: float
 
     @property
     def spacing(self):
@@ -40,8 +40,8 @@ class TonePlan:
             "the LO": self.f_lo,
             "IF tone 1": self.f1,
             "IF tone 2": self.f2,
-            "the IM3 product 2 f1 - f2": self.im3,
-            "the IM3 product 2 f2 - f1": self.im3_cross,
+            "the IM3 product 2 f1 - f2": self.im3_low,
+            "the IM3 product 2 f2 - f1": self.im3_high,
         }
 
 
@@ -50,5 +50,5 @@ def tone_plan(f_lo, f_rf):
         raise ValueError(f"the RF tone ({f_rf:g} Hz) must lie above the LO ({f_lo:g} Hz)")
     f_if = f_rf - f_lo
     f1, f2 = f_if, IF2_RATIO * f_if
-    return TonePlan(f_lo=f_lo, f_rf=f_rf, f_rf2=f_lo + f2, f_if=f_if, f1=f1, f2=f2, im3=abs(2 * f1 - f2),
-                    im3_cross=2 * f2 - f1)
+    return TonePlan(f_lo=f_lo, f_rf=f_rf, f_rf2=f_lo + f2, f_if=f_if, f1=f1, f2=f2,
+                    im3_low=abs(2 * f1 - f2), im3_high=2 * f2 - f1)
