@@ -130,7 +130,7 @@ def test_conv_window_holds_400_ns():
     sizes = load_sizes(SIZES)
     assert start == pytest.approx(sizes.benches.settle_taus * sizes.benches.slowest_tau_ns * 1e-9, rel=1e-12)
     assert stop - start == pytest.approx(400e-9, rel=1e-12)
-    assert step == largest == pytest.approx(1 / (32 * deck["f_lo"]), rel=1e-12)
+    assert step == largest == pytest.approx(1 / (40 * deck["f_lo"]), rel=1e-12)
     assert (stop - start) / step == pytest.approx(round((stop - start) / step), abs=1e-6)
 
 

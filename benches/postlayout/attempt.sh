@@ -6,7 +6,8 @@
 # example M7.w=3.0 or RL1.l=23.5. CORNERS (default all seven) and JOBS (ngspice runs at a time,
 # default 3) can be set, and DECKS names the schematic runs of signoff sim that the assembly starts
 # from (default OUT/decks, made from the committed benches). SCHEMATIC=only leaves out the layout and
-# the extracted runs.
+# the extracted runs. LOOP=1 adds the amplifier probe and its loop gain at CORNERS, SAMPLES=N dc over
+# N mismatch samples at tt, and STARTUP=1 the supply ramp at tt, ss_cold and ff_hot, all on the schematic.
 set -euo pipefail
 
 out=$(realpath -m "$1")
@@ -44,6 +45,22 @@ make -s views SIZES="$out/sizes.yaml" VIEWS="$out/views" > "$out/views.log"
 
 python3 benches/postlayout/assemble.py conv dc --corner "$corners" --cells "$out/views/gilbert_mixer.spice" \
     --decks "$decks" --out "$out/schematic" --jobs "$jobs" > "$out/schematic.txt"
+
+# probes of the amplifier and the loop
+probes=benches/probes/amplifier.toml
+if [ -n "${LOOP:-}" ]; then
+    signoff sim $probes amp --schematic -D views="$out/views" --corner "$corners" -j "$jobs" --out "$out/probe" > "$out/probe.txt"
+    python3 benches/probes/loop_gain.py "$out/probe" --out "$out/loop" > "$out/loop.txt"
+fi
+if [ -n "${SAMPLES:-}" ]; then
+    signoff sim $probes dc --schematic -D views="$out/views" --corner tt --samples "$SAMPLES" -j "$jobs" \
+        --out "$out/samples" > "$out/samples.txt"
+    python3 benches/probes/samples.py "$out/samples" dc > "$out/samples.md"
+fi
+if [ -n "${STARTUP:-}" ]; then
+    signoff sim $probes startup nodeset --schematic -D views="$out/views" --corner tt,ss_cold,ff_hot -j "$jobs" \
+        --out "$out/startup" > "$out/startup.txt"
+fi
 if [ "${SCHEMATIC:-}" = only ]; then
     exit 0
 fi

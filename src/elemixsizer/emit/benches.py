@@ -15,9 +15,10 @@ WINDOW_NS = 400
 CORE_SETTLE_NS = 20
 CORE_LO_PERIODS = 9
 STEPS_PER_LO_PERIOD = 48
-# conv reads dB figures, which a 32nd of the LO period leaves within 0.03 dB of a 48th, while the
-# dc node voltages move by up to 0.5 mV at a 32nd (reports/ci_budget.md)
-CONV_STEPS_PER_LO_PERIOD = 32
+# conv reads dB figures, which a 40th of the LO period leaves within 0.03 dB of a 96th, the 20 MHz
+# sideband of the lower level included, where a 32nd reads up to 0.09 dB off. The dc node voltages move
+# by up to 0.5 mV at a 32nd (reports/ci_budget.md).
+CONV_STEPS_PER_LO_PERIOD = 40
 
 CONV_COLUMNS = ("v(ifp)-v(ifn)", "v(rfp)-v(rfn)", "v(emfp)-v(emfn)")
 # VR and VM are nets of the block's top cell, so they keep their names in an extracted block
