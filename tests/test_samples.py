@@ -64,3 +64,14 @@ def test_missing_or_garbled_samples_fail(tmp_path, capsys, damage):
     assert samples.main([str(tmp_path), "dc"]) == 2
     (line,) = capsys.readouterr().err.splitlines()
     assert line.startswith("samples: ")
+
+
+def test_a_figure_printed_twice_is_judged_at_each_place(tmp_path, capsys):
+    base = tmp_path / "spec/conv"
+    for name, values in [("tt", (18.7, 18.8)), ("tt_sample_1", (18.6, 14.9)), ("tt_sample_2", (18.9, 19.0))]:
+        (base / name).mkdir(parents=True)
+        (base / name / "post.log").write_text(f"gain_db = {values[0]}\ngain_db = {values[1]}\n")
+    assert samples.main([str(tmp_path), "conv"]) == 0
+    out = capsys.readouterr().out
+    assert line_of(out, "gain_db (1 of 2)")[6] == "none"
+    assert line_of(out, "gain_db (2 of 2)")[6] == "1"

@@ -35,10 +35,10 @@ def rows(config=CONFIG):
 
 
 def figures(path):
-    """The figures of one post.log, the first value of each name."""
+    """The figures of one post.log by name, a name printed more than once as NAME (K of N)."""
     if not path.is_file():
         raise SamplesError(f"{path}: missing")
-    found = {}
+    printed = []
     for line in path.read_text().splitlines():
         match = FIGURE.match(line)
         if match is None:
@@ -49,9 +49,14 @@ def figures(path):
             raise SamplesError(f"{path}: '{match.group(2)}' is no number") from None
         if not math.isfinite(value):
             raise SamplesError(f"{path}: {match.group(1)} is {match.group(2)}")
-        found.setdefault(match.group(1), value)
-    if not found:
+        printed.append((match.group(1), value))
+    if not printed:
         raise SamplesError(f"{path}: no figure")
+    names = [name for name, _ in printed]
+    found, seen = {}, {}
+    for name, value in printed:
+        seen[name] = seen.get(name, 0) + 1
+        found[name if names.count(name) == 1 else f"{name} ({seen[name]} of {names.count(name)})"] = value
     return found
 
 
@@ -92,7 +97,7 @@ def table(folder, bench, limits):
         least = min(values, key=lambda number: (values[number], number))
         greatest = max(values, key=lambda number: (values[number], -number))
         sigma = statistics.stdev(values.values()) if len(values) > 1 else 0.0
-        for row, low, high in limits.get(f"{bench}.{name}", [("", None, None)]):
+        for row, low, high in limits.get(f"{bench}.{name.split(' (')[0]}", [("", None, None)]):
             bad = [number for number in sorted(values) if outside(values[number], low, high)]
             verdict = (", ".join(str(number) for number in bad) or "none") if row else ""
             lines.append(f"| {name} | {row} | {value:.6g} | {values[least]:.6g} ({least}) | "

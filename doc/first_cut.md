@@ -4,9 +4,12 @@ These are the sizes in `design/gilbert_mixer/sizes.yaml`, chosen by hand before 
 anything. The first cut missed IIP3 (-13.4 dBm at tt against -10 dBm) and carried 0.18 mA of quad
 current a side against 0.28 mA designed. The next version repaired the quad bias at its cause and
 traded gain margin for IIP3 until both rows held at the seven corners on the schematic, but its
-drawn core cost 1.07 dB of gain at ss_hot, which broke the gain row. This version is re-sized for
-margin after extraction: a larger pair at more current, a larger load drop and a bleeder replica
-that keeps the quad current near 370 uA, with the core re-drawn to match. `signoff run
+drawn core cost 1.07 dB of gain at ss_hot, which broke the gain row. The version after it was
+re-sized for margin after extraction: a larger pair at more current, a larger load drop and a
+bleeder replica that keeps the quad current near 370 uA, with the core re-drawn to match. This
+version keeps that core and repairs the bias loop that sets VBP. The loop answered node A's common
+mode at the conv tone spacing with a lag, which lifted one IM3 sideband and left the other under the
+IIP3 row, and its amplifier's offset spread too far under mismatch (VBP amplifier, below). `signoff run
 signoff/gilbert_mixer.toml` runs the conv and dc benches on the schematic netlist while
 `gilbert_mixer` has no layout, and `benches/postlayout/assemble.py` runs the same decks on the block
 around the extracted core (Margin after extraction, below).
@@ -39,18 +42,26 @@ rose 0.13 V when the LO started, which moved the pair and the bleeders through t
 conductance. A static replica of node A is not enough, because node A's mean follows the LO.
 
 We hold a replica of one side of node A at the sensed mean of SA and SB instead. MB2 is the pair
-device scaled by 1/14 (11.43 um against 160 um, same gate), and MB3 is the bleeder scaled by
-1/9.85 (6.5 um against 64 um, same gate VBP). Both drains meet at VR. RS1 and RS2 (about 22 kohm each)
-average SA and SB into VM, which cancels the differential RF and, with the amplifier's input
-capacitance, filters the ripple at twice the LO frequency. The amplifier (see VBP amplifier,
-below) moves VBP until VR equals VM. The replica devices then see the same gate and drain voltages
-as M1 and M7 with the LO running, so
+device scaled by 1/3.5 (four fingers of 11.43 um against 160 um, same gate), and MB3 is the bleeder
+scaled by 1/2.46 (four fingers of 6.5 um against 64 um, same gate VBP). Both drains meet at VR. RS1
+and RS2 (about 5.5 kohm each) average SA and SB into VM, which cancels the differential RF and,
+with the amplifier's input capacitance, filters the ripple at twice the LO frequency. The amplifier
+(see VBP amplifier, below) moves VBP until VR equals VM. The replica devices then see the same gate
+and drain voltages as M1 and M7 with the LO running, so
 
-    I7 / I1 = (64 / 6.5) / (160 / 11.43) = 0.703,   I_quad = 0.297 I1
+    I7 / I1 = (64 / 26) / (160 / 45.72) = 0.703,   I_quad = 0.297 I1
 
-whatever node A's mean does, and at every corner. The amplifier's loop is local to the replica.
-It carries no RF, and SA and SB move at IF only through the quad's low input impedance, so the
-loop adds no distortion of its own.
+whatever node A's mean does, and at every corner. The replica's mismatch moves both sides' quad
+current together, so it moves the IF common mode, which the pair's and the bleeders' own mismatch
+largely averages out. At a quarter of its present width the replica put the IF common mode under
+its row in 2 of 40 mismatch samples at tt. At this width the least of 40 samples is 0.956 V.
+
+The loop carries no RF, but it does see node A's common mode at IF. The pair's second-order
+current at f2 - f1 (7.5 MHz in conv) moves SA and SB together, VM follows, and the loop answers by
+moving VBP and so the bleeder current at the same frequency. That current modulates the quad at the
+tone spacing and adds an IM3 term of its own. A loop that answers with a lag adds it to one sideband
+and takes it from the other, so the loop is made fast enough to answer nearly in phase (VBP
+amplifier, below).
 
 We also tried a common-mode loop that senses the IF common mode and drives VBP (a five-transistor
 OTA against a divider at 1.0 V). It held the quad current best, but its loop reacts to the
@@ -85,16 +96,19 @@ the diode MB1 and the 10 pF coupling) settles in about 40 ns.
 |---|---|---|
 | Pair current a side | 16 x 80 uA = 1.28 mA | |
 | Bleeder current a side | 0.703 x 1.28 = 0.90 mA | |
-| Quad current a side, LO off | 0.38 mA | 356 uA |
-| Quad current a side, LO running | 0.38 mA | 371 uA |
-| Node A, LO off | 0.30 V | 0.299 V |
+| Quad current a side, LO off | 0.38 mA | 355 uA |
+| Quad current a side, LO running | 0.38 mA | 370 uA |
+| Node A, LO off | 0.30 V | 0.300 V |
 | Node A, LO running | 0.30 V plus 0.14 V | 0.442 V |
-| IF common mode | 1.5 V - 1.29 kohm x 0.38 mA = 1.01 V | 1.022 V |
-| Supply current with IBIAS | 2.56 + 0.08 + 0.09 + 0.035 + 0.16 + 0.045 = 2.97 mA | 2.785 mA |
+| IF common mode | 1.5 V - 1.29 kohm x 0.38 mA = 1.01 V | 1.023 V |
+| Supply current with IBIAS | 2.56 + 0.08 + 0.37 + 0.035 + 0.16 + 0.22 = 3.42 mA | 3.228 mA |
 
-The quad current with the LO running is 3.1 % to 6.0 % above the LO-off value over the corners,
-where the first cut moved by 96 %. Node A rises 0.14 V when the LO starts. The budget is 4 mA, so
-1.14 mA is left at the worst corner (ff_hot, 2.86 mA).
+The supply sum counts the pair, IBIAS, the replica branch (1.28 mA / 3.5), VBL, the quad gate bias
+stack and the amplifier (164 uA in MA6 and MA7, 30 uA in MA8 and 22 uA in its tail). The bench
+figures are those of `build/final/schematic` (below). The quad current with the LO running is
+3.2 % to 5.9 % above the LO-off value over the corners, where the first cut moved by 96 %. Node A
+rises 0.14 V when the LO starts. The budget is 4 mA, so 0.69 mA is left at the worst corner (ff_hot,
+3.31 mA).
 
 ## Headroom
 
@@ -111,12 +125,12 @@ The dc rows of our own hold node A and the IF common mode where every device kee
 
 The quad current rows hold 250 uA to 500 uA a side with the LO on and off. Below about 250 uA the
 IIP3 of this design falls under the row at the cold corners (attempts E and N, below, at
-0.33 to 0.39 mA already sit at the edge). Over 40 mismatch samples at tt the quad current had a
-sigma of 33 uA a side and stayed between 296 uA and 457 uA (Gain and IIP3 under mismatch, below).
+0.33 to 0.39 mA already sit at the edge). Over 40 mismatch samples at tt the quad current has a
+sigma of 22.6 uA a side and stays between 310 uA and 423 uA (Gain and IIP3 under mismatch, below).
 The LO-on and LO-off values must agree within 15 %.
 
-The load drop is now 0.48 V at tt and 0.51 V at ff_hot, which leaves the IF common mode 36 mV above
-its floor at ff_hot on the schematic and 46 mV with the extracted core. The quad keeps its headroom
+The load drop is 0.48 V at tt and 0.51 V at ff_hot, which leaves the IF common mode 37 mV above its
+floor at ff_hot on the schematic and 48 mV with the extracted core. The quad keeps its headroom
 there, because node A is at most 0.51 V.
 
 ## Gain and IIP3
@@ -344,40 +358,45 @@ On the schematic, `signoff sim signoff/gilbert_mixer.toml conv dc --schematic -j
 build/final/schematic`, which `signoff run` reads the same. With the extracted core, `make layout
 extraction` and then `python3 benches/postlayout/assemble.py conv dc --corner
 tt,tt_cold,tt_hot,ss_cold,ss_hot,ff_cold,ff_hot --core build/own/gilbert_core.spice --decks
-build/final/schematic --out build/final/extracted --jobs 7`, the block's schematic with the
-project's own extraction of the drawn core (1056 resistors, reduced from signoff's 7805). conv runs
-at -33 and -43 dBm a tone with a step of a 32nd of the LO period, dc with the LO on and its LO-off
-figures from the operating point, both after 332 ns of settling. The gain is the lower of the two
-levels.
+build/final/schematic --out build/final/extracted --jobs 4`, the block's schematic with the
+project's own extraction of the drawn core (1056 resistors, reduced from signoff's 7805). Both ran
+from commit 11afbec. conv runs at -33 and -43 dBm a tone with a step of a 40th of the LO period,
+dc with the LO on and its LO-off figures from the operating point, both after 332 ns of settling.
+The gain is the lower of the two levels, and IIP3 the lowest of the two sidebands at the two levels.
+The sideband column is IIP3 from 2 f1 - f2 less IIP3 from 2 f2 - f1, at the level where they differ
+more.
 
-| Corner | Netlist | Gain (dB) | IIP3 (dBm) | IIP3 spread (dB) | Gain spread (dB) | Supply (mA) | Quad on / off (uA) | Node A (V) | IF CM (V) | VR - VM on / off (mV) |
-|---|---|---|---|---|---|---|---|---|---|---|
-| tt | schematic | 18.80 | -8.56 | 0.049 | 0.073 | 2.785 | 371 / 356 | 0.442 | 1.022 | -3.4 / -3.3 |
-| tt | extracted core | 17.50 | -7.30 | 0.006 | 0.053 | 2.744 | 363 / 348 | 0.438 | 1.031 | -3.3 / -3.3 |
-| tt_cold | schematic | 20.01 | -9.66 | 0.119 | 0.090 | 2.727 | 360 / 342 | 0.415 | 1.048 | -3.2 / -2.5 |
-| tt_cold | extracted core | 18.82 | -8.22 | 0.001 | 0.064 | 2.683 | 352 / 334 | 0.413 | 1.058 | -3.0 / -2.5 |
-| tt_hot | schematic | 17.94 | -8.01 | 0.042 | 0.065 | 2.825 | 378 / 365 | 0.466 | 0.997 | -3.8 / -4.2 |
-| tt_hot | extracted core | 16.52 | -6.78 | 0.002 | 0.048 | 2.787 | 371 / 358 | 0.461 | 1.007 | -3.8 / -4.2 |
-| ss_cold | schematic | 19.72 | -9.55 | 0.117 | 0.087 | 2.698 | 352 / 332 | 0.383 | 1.060 | -3.8 / -3.0 |
-| ss_cold | extracted core | 18.49 | -8.09 | 0.051 | 0.062 | 2.634 | 347 / 327 | 0.379 | 1.066 | -3.5 / -3.0 |
-| ss_hot | schematic | 17.62 | -7.75 | 0.095 | 0.060 | 2.794 | 371 / 357 | 0.432 | 1.008 | -4.3 / -4.5 |
-| ss_hot | extracted core | 16.15 | -6.39 | 0.019 | 0.044 | 2.741 | 366 / 352 | 0.426 | 1.015 | -4.2 / -4.5 |
-| ff_cold | schematic | 20.30 | -9.79 | 0.106 | 0.094 | 2.759 | 368 / 352 | 0.451 | 1.036 | -2.6 / -2.1 |
-| ff_cold | extracted core | 19.15 | -8.44 | 0.009 | 0.068 | 2.735 | 358 / 342 | 0.450 | 1.049 | -2.5 / -2.1 |
-| ff_hot | schematic | 18.24 | -8.50 | 0.085 | 0.074 | 2.860 | 385 / 373 | 0.506 | 0.986 | -3.4 / -3.8 |
-| ff_hot | extracted core | 16.86 | -7.40 | 0.092 | 0.057 | 2.838 | 377 / 365 | 0.502 | 0.996 | -3.3 / -3.8 |
+| Corner | Netlist | Gain (dB) | IIP3 (dBm) | 2 f1 - f2 / 2 f2 - f1 (dBm) | Sideband (dB) | IIP3 spread (dB) | Gain spread (dB) | Supply (mA) | Quad on / off (uA) | Node A (V) | IF CM (V) | VR - VM on / off (mV) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | schematic | 18.72 | -8.65 | -8.55 / -8.65 | +0.101 | 0.074 | 0.069 | 3.228 | 370 / 355 | 0.442 | 1.023 | -1.9 / -1.8 |
+| tt | extracted core | 17.42 | -7.27 | -7.23 / -7.27 | +0.041 | 0.011 | 0.048 | 3.187 | 362 / 348 | 0.438 | 1.032 | -1.9 / -1.8 |
+| tt_cold | schematic | 19.94 | -9.77 | -9.64 / -9.77 | +0.132 | 0.134 | 0.085 | 3.163 | 359 / 342 | 0.415 | 1.049 | -1.8 / -1.6 |
+| tt_cold | extracted core | 18.74 | -8.21 | -8.17 / -8.21 | +0.043 | 0.012 | 0.061 | 3.118 | 351 / 333 | 0.413 | 1.059 | -1.8 / -1.6 |
+| tt_hot | schematic | 17.85 | -7.98 | -7.90 / -7.98 | +0.091 | 0.005 | 0.062 | 3.273 | 377 / 364 | 0.466 | 0.998 | -2.0 / -2.2 |
+| tt_hot | extracted core | 16.44 | -6.74 | -6.69 / -6.74 | +0.043 | 0.031 | 0.049 | 3.234 | 370 / 357 | 0.461 | 1.008 | -2.0 / -2.2 |
+| ss_cold | schematic | 19.64 | -9.62 | -9.52 / -9.62 | +0.100 | 0.120 | 0.082 | 3.135 | 353 / 333 | 0.382 | 1.059 | -2.1 / -1.8 |
+| ss_cold | extracted core | 18.41 | -8.02 | -8.02 / -8.01 | +0.032 | 0.035 | 0.059 | 3.070 | 348 / 328 | 0.379 | 1.065 | -2.0 / -1.8 |
+| ss_hot | schematic | 17.53 | -7.70 | -7.64 / -7.70 | +0.081 | 0.048 | 0.057 | 3.244 | 371 / 356 | 0.431 | 1.008 | -2.2 / -2.4 |
+| ss_hot | extracted core | 16.07 | -6.34 | -6.34 / -6.34 | +0.027 | 0.023 | 0.042 | 3.189 | 366 / 351 | 0.426 | 1.015 | -2.2 / -2.4 |
+| ff_cold | schematic | 20.23 | -9.91 | -9.78 / -9.91 | +0.136 | 0.125 | 0.089 | 3.195 | 367 / 351 | 0.452 | 1.038 | -1.6 / -1.4 |
+| ff_cold | extracted core | 19.06 | -8.43 | -8.38 / -8.43 | +0.057 | 0.008 | 0.068 | 3.170 | 357 / 341 | 0.450 | 1.050 | -1.5 / -1.4 |
+| ff_hot | schematic | 18.16 | -8.50 | -8.40 / -8.50 | +0.105 | 0.101 | 0.070 | 3.307 | 384 / 372 | 0.506 | 0.987 | -1.7 / -2.0 |
+| ff_hot | extracted core | 16.78 | -7.35 | -7.29 / -7.35 | +0.059 | 0.089 | 0.054 | 3.284 | 376 / 364 | 0.502 | 0.998 | -1.7 / -2.0 |
 
 Every row holds on both netlists, and the targets of this step hold on the extracted core: the
-least gain is 16.15 dB (ss_hot, 0.35 dB above 15.8 dB), the least IIP3 -8.44 dBm (ff_cold, 0.76 dB
-above -9.2 dBm), and the supply current at most 2.84 mA (3.6 mA allowed). On the schematic the
-margins on the binding rows are 2.62 dB of gain, 0.21 dB of IIP3 and 1.14 mA, so IIP3 relies on
-the rise that extraction gives it (1.1 dB to 1.5 dB at every corner), which the whole layout must keep.
-The extraction moves gain down by 1.15 to 1.47 dB and IIP3 up by 1.10 to 1.46 dB, more than 1 dB
-at every corner. The split above gives the cause: node A's wiring and the drawn pair's drain
-junctions shunt the RF current before the quad, which lowers the gain and the signal that the quad
-distorts by about as much, and the RF gates' wiring resistance adds to the IIP3. Supply current and
-the quad current move by 0.8 % to 2.7 %, node A by at most 6 mV and the IF common mode by at most
-13 mV. The gain spread on the schematic is 0.094 dB at ff_cold, 6 mdB inside its 0.1 dB row.
+least gain is 16.07 dB (ss_hot, 0.27 dB above 15.8 dB), the least IIP3 -8.43 dBm (ff_cold, 0.77 dB
+above -9.2 dBm), and the supply current at most 3.28 mA (3.6 mA allowed). On the schematic the
+margins on the binding rows are 2.53 dB of gain, 0.09 dB of IIP3 (-9.91 dBm at ff_cold, from the
+20 MHz sideband) and 0.69 mA. The sidebands lie at most 0.14 dB apart on the schematic and 0.06 dB
+with the extracted core, against the 0.3 dB row.
+
+Against the design before the loop repair (commit acc2c2f, whose table read only the 2.5 MHz
+sideband and stepped at a 32nd of the LO period), the gain fell by 0.07 to 0.09 dB, the 2.5 MHz
+sideband rose by 0.01 to 0.11 dB and the 20 MHz sideband by 0.18 to 0.30 dB against that run's
+upper-level cross-check, because the loop now lifts both. The supply current rose by 0.44 mA to
+0.45 mA (the replica at four times its width, MA6 and MA7 at four fingers and the
+amplifier's tail). The extraction moves gain down by 1.17 to 1.46 dB and IIP3 up by 1.15 to
+1.60 dB. The RF gates' wiring resistance carries most of that rise (RF gates, below).
 
 ## Settling of the conv window
 
@@ -388,8 +407,10 @@ The slowest node was measured from one 1.2 us transient of the dc bench with the
 means over blocks of 37 LO periods decay as exp(-t/tau) (`python3 benches/postlayout/settling.py
 build/final/schematic/spec/dc/CORNER --out build/final/settle_CORNER`). The slowest mode is the quad
 gate bias (VLO, VX, LOP and LON), which node A, VM and the amplifier's nodes follow through the VBP
-loop: 79.7 ns at tt, 83.0 ns at ss_hot and 76.4 ns at ff_cold on VM. The IF nets settle with 40 ns
-to 45 ns. The earlier sizes gave 72 ns to 76 ns, and the larger RX makes the difference. With the
+loop: 79.7 ns at tt, 83.0 ns at ss_hot and 76.4 ns at ff_cold on VM. The faster loop of this
+version left those figures as they were (the same three corners from commit 11afbec), with VBP at
+79.5 ns at ss_hot and the IF nets at 54 ns. The sizes before the re-sizing for margin gave 72 ns
+to 76 ns, and the larger RX makes the difference. With the
 window at 300 ns, as before, the lower level's IIP3 read up to 0.08 dB low on the schematic and up
 to 0.12 dB low with the extracted core (compare.py of build/final300 against build/final), while
 the gains and the dc figures agreed within 0.05 dB, 0.01 % and 0.03 mV. So the window grew to 332
@@ -402,79 +423,47 @@ within 0.01 mV of its final value after 60 ns, and the rms of the differential t
 
 ## Gain and IIP3 under mismatch
 
-conv and dc over 40 fixed-seed mismatch samples at tt on the schematic, outside CI:
-`signoff sim signoff/gilbert_mixer.toml conv dc --schematic --samples 40 --corner tt -j 7 --out
-build/final/mc40`. IF tone 2 is at 12.5 MHz, IIP3 is read from the product at 2.5 MHz, and the
-cross-check reads the product at 20 MHz of the upper level. Every sample printed every figure.
+conv and dc over 40 fixed-seed mismatch samples at tt on the schematic, outside CI, from commit
+11afbec: `signoff sim signoff/gilbert_mixer.toml dc --schematic --samples 40 --corner tt -j 3 --out
+build/final/dc40`, the same for conv into `build/final/conv40`, and `python3
+benches/probes/samples.py build/final/dc40 dc` (and `conv`) for the tables. Every sample printed
+every figure. The last column names the samples outside the row, and gain_db, which conv prints
+for each level, is judged at both places.
 
-| Sample | Gain, upper / lower (dB) | IIP3 upper (dBm) | IIP3 lower (dBm) | IIP3 spread (dB) | IIP3 at 20 MHz (dBm) |
-|---|---|---|---|---|---|
-| nominal | 18.80 / 18.87 | -8.51 | -8.56 | 0.049 | -8.90 |
-| 1 | 18.99 / 19.07 | -8.96 | -8.99 | 0.023 | -9.39 |
-| 2 | 18.75 / 18.83 | -8.83 | -8.94 | 0.108 | -9.26 |
-| 3 | 19.00 / 19.08 | -8.31 | -8.28 | 0.022 | -8.63 |
-| 4 | 18.66 / 18.73 | -8.44 | -8.50 | 0.064 | -8.79 |
-| 5 | 18.42 / 18.48 | -8.23 | -8.31 | 0.077 | -8.57 |
-| 6 | 19.12 / 19.20 | -8.82 | -8.72 | 0.100 | -9.12 |
-| 7 | 18.53 / 18.60 | -8.47 | -8.61 | 0.132 | -8.85 |
-| 8 | 18.70 / 18.77 | -8.26 | -8.25 | 0.008 | -8.51 |
-| 9 | 18.78 / 18.85 | -8.44 | -8.38 | 0.059 | -8.72 |
-| 10 | 18.83 / 18.91 | -8.82 | -8.87 | 0.043 | -9.23 |
-| 11 | 18.86 / 18.93 | -8.23 | -8.23 | 0.002 | -8.54 |
-| 12 | 19.03 / 19.11 | -8.80 | -8.57 | 0.226 | -9.01 |
-| 13 | 19.10 / 19.18 | -9.04 | -9.05 | 0.018 | -9.49 |
-| 14 | 18.74 / 18.81 | -8.41 | -8.46 | 0.057 | -8.82 |
-| 15 | 18.33 / 18.41 | -9.19 | -9.35 | 0.166 | -9.58 |
-| 16 | 18.96 / 19.04 | -8.57 | -8.59 | 0.028 | -8.93 |
-| 17 | 19.05 / 19.12 | -8.51 | -8.52 | 0.016 | -8.87 |
-| 18 | 18.92 / 18.99 | -8.45 | -8.51 | 0.060 | -8.89 |
-| 19 | 18.79 / 18.87 | -8.79 | -8.86 | 0.072 | -9.21 |
-| 20 | 18.60 / 18.66 | -7.89 | -7.94 | 0.053 | -8.23 |
-| 21 | 18.84 / 18.90 | -8.16 | -8.19 | 0.034 | -8.50 |
-| 22 | 19.07 / 19.14 | -8.82 | -8.77 | 0.052 | -9.15 |
-| 23 | 18.98 / 19.06 | -8.74 | -8.83 | 0.093 | -9.14 |
-| 24 | 18.54 / 18.62 | -9.09 | -9.27 | 0.180 | -9.52 |
-| 25 | 18.72 / 18.79 | -8.31 | -8.34 | 0.031 | -8.66 |
-| 26 | 18.69 / 18.76 | -8.28 | -8.32 | 0.049 | -8.59 |
-| 27 | 18.82 / 18.90 | -8.50 | -8.50 | 0.009 | -8.83 |
-| 28 | 18.57 / 18.64 | -8.63 | -8.69 | 0.061 | -9.00 |
-| 29 | 19.05 / 19.13 | -8.52 | -8.54 | 0.017 | -8.94 |
-| 30 | 18.38 / 18.44 | -8.13 | -8.19 | 0.063 | -8.41 |
-| 31 | 18.86 / 18.94 | -8.83 | -8.94 | 0.115 | -9.24 |
-| 32 | 18.66 / 18.72 | -8.34 | -8.37 | 0.033 | -8.63 |
-| 33 | 19.05 / 19.13 | -8.65 | -8.69 | 0.034 | -9.12 |
-| 34 | 18.78 / 18.86 | -8.85 | -9.02 | 0.170 | -9.28 |
-| 35 | 18.87 / 18.94 | -8.56 | -8.61 | 0.052 | -8.97 |
-| 36 | 18.88 / 18.95 | -8.50 | -8.50 | 0.004 | -8.82 |
-| 37 | 18.85 / 18.93 | -8.76 | -8.86 | 0.100 | -9.14 |
-| 38 | 18.90 / 18.97 | -8.63 | -8.61 | 0.015 | -8.94 |
-| 39 | 18.20 / 18.27 | -8.38 | -8.65 | 0.272 | -8.78 |
-| 40 | 18.81 / 18.88 | -8.33 | -8.37 | 0.048 | -8.71 |
+| Figure | Row | Nominal | Least (sample) | Greatest (sample) | Sigma | Samples outside the row |
+|---|---|---|---|---|---|---|
+| gain_db (1 of 2) | gain | 18.7159 | 18.1016 (39) | 19.0426 (6) | 0.2263 | none |
+| gain_db (2 of 2) | gain | 18.7849 | 18.1669 (39) | 19.1185 (6) | 0.2287 | none |
+| iip3_dbm | iip3 | -8.64562 | -9.10964 (15) | -8.20408 (20) | 0.1942 | none |
+| iip3_2f1_f2_dbm |  | -8.54514 | -9.02945 (15) | -8.11329 (20) | 0.1908 |  |
+| iip3_2f2_f1_dbm |  | -8.64562 | -9.10964 (15) | -8.20408 (20) | 0.1942 |  |
+| iip3_sideband_db | iip3_sideband | 0.100825 | 0.0773428 (30) | 0.11931 (1) | 0.01035 | none |
+| iip3_spread_db | iip3_spread | 0.0744961 | 0.00831707 (13) | 0.105277 (39) | 0.02418 | none |
+| gain_spread_db | gain_spread | 0.0690886 | 0.0620458 (30) | 0.0773503 (13) | 0.003518 | none |
 
-Gain and IIP3 hold in every sample, the least gain 18.20 dB (sample 39) and the least IIP3
--9.35 dBm (sample 15). The largest IIP3 spread is 0.272 dB (sample 39), inside the 0.5 dB row.
-The 20 MHz cross-check now reads 0.21 dB to 0.46 dB under the upper level's IIP3 in every sample,
-where it read within 0.09 dB with the earlier sizes and amplifier (see Open misses).
+| Figure | Row | Nominal | Least (sample) | Greatest (sample) | Sigma | Samples outside the row |
+|---|---|---|---|---|---|---|
+| idd_ma | supply_current | 3.22834 | 2.92328 (39) | 3.43905 (13) | 0.1285 | none |
+| iq_on_ua | quad_current_lo_on | 369.904 | 310.035 (15) | 422.73 (12) | 22.64 | none |
+| sa_v | node_a | 0.441691 | 0.376603 (39) | 0.493104 (1) | 0.02498 | none |
+| sb_v | node_b | 0.441691 | 0.380781 (39) | 0.498275 (1) | 0.02522 | none |
+| ifcm_v | if_common_mode | 1.02269 | 0.955775 (12) | 1.09991 (15) | 0.02913 | none |
+| iq_off_ua | quad_current_lo_off | 355.118 | 297.738 (15) | 406.98 (12) | 22.15 | none |
+| iq_change_pct | quad_current_lo_change | 4.16377 | 3.543 (13) | 5.64741 (39) | 0.3999 | none |
+| vr_vm_mv | vr_vm_lo_on | -1.88203 | -7.4215 (23) | 4.12302 (9) | 2.592 | none |
+| vr_vm_off_mv | vr_vm_lo_off | -1.83289 | -7.38672 (23) | 4.2196 (9) | 2.582 | none |
 
-| Figure | Nominal | Least of 40 (sample) | Greatest of 40 (sample) | Sigma |
-|---|---|---|---|---|
-| Supply (mA) | 2.785 | 2.522 (39) | 2.968 (13) | 0.109 |
-| Quad current a side, LO on (uA) | 370.7 | 295.6 (15) | 457.2 (12) | 33.4 |
-| Quad current a side, LO off (uA) | 356.0 | 283.6 (15) | 440.7 (12) | 32.2 |
-| Quad current change (%) | 4.14 | 3.24 (23) | 5.78 (39) | 0.50 |
-| SA, LO on (V) | 0.442 | 0.375 (39) | 0.497 (13) | 0.026 |
-| SB, LO on (V) | 0.442 | 0.380 (39) | 0.501 (1) | 0.026 |
-| IF common mode, LO on (V) | 1.022 | 0.911 (12) | 1.118 (15) | 0.043 |
-| VR - VM, LO on (mV) | -3.4 | -23.5 (23) | 16.4 (9) | 9.5 |
-| VR - VM, LO off (mV) | -3.3 | -23.3 (23) | 16.6 (9) | 9.5 |
+Every row holds in every sample. The least gain is 18.10 dB (sample 39) and the least IIP3
+-9.11 dBm (sample 15), the two sidebands lie 0.08 dB to 0.12 dB apart, and the largest IIP3 spread
+between the levels is 0.105 dB. The quad current stays between 310 uA and 423 uA a side, the IF
+common mode between 0.956 V (sample 12, the most quad current) and 1.100 V, and VR - VM between
+-7.4 mV and +4.1 mV with a sigma of 2.59 mV.
 
-The quad current keeps its rows in every sample (296 uA to 457 uA, change at most 5.8 %). Two
-samples put the IF common mode under its 0.95 V floor (0.945 V in sample 3 and 0.911 V in sample
-12, the samples with the most quad current), which the nominal dc rows do not see. The amplifier's
-own mismatch spreads VR - VM with a sigma of 9.5 mV, and 11 of the 40 samples lie outside the
-10 mV of its nominal rows. The bleeder replica then sees a drain up to 23 mV off node A's, which
-moves its current by well under 1 % and the quad current by a few uA, against the 33 uA sigma
-that the pair and bleeder mismatch give.
+The design before the loop repair (commit acc2c2f, `build/mc40` of that run) put the IF common mode
+under 0.95 V in samples 3 and 12 (0.911 V at worst), with a quad current sigma of 33.4 uA, and VR -
+VM outside 10 mV in 11 samples with a sigma of 9.5 mV. The replica at four times its width took
+the quad current sigma to 22.6 uA, because its mismatch is common to both sides, and the larger
+amplifier pair took the error's sigma to a third of the row.
 
 ## Operating point
 
