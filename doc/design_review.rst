@@ -289,8 +289,8 @@ Findings of the review of the re-sized block
      - With IF tone 2 at 7.5 MHz both IM3 bins held a second-order product (2 f1 at 10 MHz,
        f2 - f1 at 2.5 MHz), and under mismatch one sample's IIP3 spread read 0.64 dB.
      - IF tone 2 at 12.5 MHz (RF tone 2 at f_LO + 2.5 f_IF), IIP3 read at 2 f1 - f2 = 2.5 MHz,
-       and 2 f2 - f1 = 20 MHz printed as the cross-check figure iip3_cross_dbm. The ratio is
-       one constant of ``measure/tones.py``, which the bench writer imports.
+       and 2 f2 - f1 = 20 MHz printed as a cross-check. The ratio is one constant of
+       ``measure/tones.py``, which the bench writer imports. Since G1 both products are judged.
      - ``tests/test_measure.py`` enumerates every product of order four or lower and holds each
        IM3 bin free of all of order three or lower, naming 3 f1 - f2 and 4 f1 as the sharers.
        It also reads a waveform with every other product to order three at 20 mV unchanged.
@@ -379,5 +379,79 @@ Findings of the review of the re-sized block
        chain on a stub with VR 1 mV above VM. The figures and attempts are in ``doc/first_cut.md``
        (VBP amplifier). With the re-sized core of E3 the error is -4.5 mV to -2.1 mV, every
        device keeps at least 135 mV, and the phase margin is 71.7 to 79.4 degrees
-       (``build/final/schematic``, ``build/final/probe``, ``build/final/loop``). Under mismatch at
-       tt the error has a sigma of 9.5 mV, which no row holds yet.
+       (``build/final/schematic``, ``build/final/probe``, ``build/final/loop`` of commit
+       acc2c2f). Under mismatch at tt the error had a sigma of 9.5 mV, which G2 took on.
+
+Findings of the review of the margin after extraction
+-----------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 30
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - G1
+     - high
+     - The iip3 row read only the IM3 product at 2.5 MHz. At ff_cold on the schematic it gave
+       -9.79 dBm, while the 20 MHz product gave -10.09 dBm, under the limit, because the VBP loop
+       answered node A's common mode at the 7.5 MHz tone spacing with a lag.
+     - iip3_dbm is the lowest of both sidebands at both levels, each sideband is printed, and
+       the row of our own iip3_sideband holds their difference within 0.3 dB. Held ideal in
+       turn, VBP, AO and VM each removed the difference, so the loop was made fast enough to
+       answer in phase: MA7 and MA6 at four fingers, MC through RZ, crossover 58 to 97 MHz, 62 to
+       73 degrees of phase margin. conv steps at a 40th of the LO period, because at a 32nd the
+       lower level's sideband difference read up to 0.08 dB high.
+     - ``tests/test_measure.py`` (unequal sidebands in both orders, the difference at the level
+       where it is larger, just past the row, a missing or garbled 20 MHz product) and
+       ``tests/test_benches.py`` (the cubic gives both sidebands within 0.1 dB of the closed
+       form, and a block with memory gives the sideband that a phasor calculation predicts).
+       ``signoff sim signoff/gilbert_mixer.toml conv dc --schematic -j 7 --out
+       build/final/schematic`` at commit 11afbec: the sidebands lie at most 0.136 dB apart and
+       the worse one reads -9.91 dBm at ff_cold. Around the extracted core they lie at most
+       0.059 dB apart. The experiments and attempts are in ``doc/first_cut.md`` (VBP amplifier,
+       The loop at the tone spacing).
+   * - G2
+     - high
+     - The VBP amplifier's input mismatch gave VR - VM a sigma of 9.5 mV at tt, and 11 of 40
+       samples fell outside the 10 mV rows.
+     - The pair is 2 x 13 x 1.3 um and the mirror 10 x 2.5 um on a 22 uA tail.
+     - dc over 40 samples at tt, ``signoff sim signoff/gilbert_mixer.toml dc --schematic
+       --samples 40 --corner tt -j 3 --out build/final/dc40`` at commit 11afbec: sigma 2.59 mV,
+       every sample within -7.4 mV and +4.1 mV. Start-up at tt, ss_cold and ff_hot and the phase
+       margin in ``doc/first_cut.md`` (VBP amplifier).
+   * - G3
+     - medium
+     - The IF common mode fell under 0.95 V in 2 of 40 mismatch samples at tt (0.911 V).
+     - The replica MB2 and MB3 runs at four times its width, so its mismatch, which both sides
+       share, moves the IF common mode less (quad current sigma 33.4 uA to 22.6 uA).
+     - The same dc run over 40 samples, read by ``benches/probes/samples.py``: every dc row of our
+       own holds in every sample, the IF common mode at least 0.956 V (sample 12). conv over the
+       same 40 samples holds every conv row in every sample.
+   * - G4
+     - medium
+     - The RF gates' wiring resistance raised IIP3 by 0.8 dB at ff_cold on the extracted core,
+       unexplained.
+     - Split by removing the gates' capacitance, their resistance (scaled by a thousandth) and
+       both from the own extraction. The resistance raises IIP3 by 1.38 dB and costs 0.68 dB of
+       gain at ff_cold. The lumped input pole (57.9 ohm, 315 fF, 8.7 GHz) explains only 0.2 dB of
+       that, so the rest acts through the pair's feedback from node A, which is not split further.
+     - conv at ff_cold and ss_hot around the edited cores (``build/gates``, ``doc/first_cut.md``,
+       Margin after extraction, RF gates). Without the gates' contribution IIP3 reads
+       -10.02 dBm at ff_cold, 0.02 dB under the row, so the margin rests on the drawn gate
+       routing. This stays an open miss in ``doc/first_cut.md`` for the whole layout.
+   * - G5
+     - medium
+     - The schematic's IIP3 margin at ff_cold was 0.21 dB, and the extracted core's rise carried
+       the extracted figure.
+     - The design is judged on the block around the extracted core at seven corners, with the
+       schematic beside it and the difference split by cause (G4).
+     - ``python3 benches/postlayout/assemble.py conv dc --corner ... --core
+       build/own/gilbert_core.spice --decks build/final/schematic --out build/final/extracted``
+       at commit 11afbec: gain at least 16.07 dB (ss_hot), IIP3 at least -8.43 dBm (ff_cold),
+       supply at most 3.28 mA, against the targets of 15.8 dB, -9.2 dBm and 3.6 mA. On the
+       schematic the worse sideband keeps 0.09 dB at ff_cold. The whole block is not drawn yet,
+       so the rows ``gilbert_mixer:spec:*`` stay in ``signoff/pending``.

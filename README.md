@@ -40,7 +40,12 @@ an extracted core, outside CI, from the decks that `signoff sim --schematic` lea
 --out build/postlayout/own --jobs 4`. `benches/postlayout/compare.py` sets two such sets of runs side
 by side with the budget's tolerances (`reports/ci_budget.md`). `benches/postlayout/attempt.sh OUT
 NAME.KEY=VALUE ...` runs one sizing, given as edits of sizes.yaml, through its views, its drawn and
-extracted core and both benches (`doc/first_cut.md`, Margin after extraction).
+extracted core and both benches (`doc/first_cut.md`, Margin after extraction), and with `LOOP=1`,
+`SAMPLES=40` and `STARTUP=1` also the VBP loop's gain, dc over mismatch samples and the supply ramp.
+`assemble.py --hold NET=VOLTS` holds a net of the block ideal for an experiment, and
+`benches/probes/samples.py FOLDER BENCH` tabulates a run over mismatch samples against the rows.
+`signoff/crossings.toml` adds the resistor and capacitor crossings to the sign-off's corners for
+`signoff sim`, outside CI (`doc/first_cut.md`, Crossings).
 
 Two variables of the environment name the tools' own places, and every target that needs
 them stops with one line when either is missing:

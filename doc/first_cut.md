@@ -44,7 +44,7 @@ conductance. A static replica of node A is not enough, because node A's mean fol
 We hold a replica of one side of node A at the sensed mean of SA and SB instead. MB2 is the pair
 device scaled by 1/3.5 (four fingers of 11.43 um against 160 um, same gate), and MB3 is the bleeder
 scaled by 1/2.46 (four fingers of 6.5 um against 64 um, same gate VBP). Both drains meet at VR. RS1
-and RS2 (about 5.5 kohm each) average SA and SB into VM, which cancels the differential RF and,
+and RS2 (about 5.8 kohm each) average SA and SB into VM, which cancels the differential RF and,
 with the amplifier's input capacitance, filters the ripple at twice the LO frequency. The amplifier
 (see VBP amplifier, below) moves VBP until VR equals VM. The replica devices then see the same gate
 and drain voltages as M1 and M7 with the LO running, so
@@ -241,6 +241,51 @@ edge stripes (12 against 8 in the schematic's model). A run with the resistance 
 shorted is left out of the table, because its lower level read 1.49 dB of IIP3 spread at ff_cold
 (its upper level agreed with the extracted run within 0.05 dB).
 
+### RF gates
+
+The extraction raises IIP3 by 1.15 dB to 1.60 dB (Figures at the seven corners, below), and the
+split of the version before found most of that rise on the RF gates' wiring resistance, unexplained
+(review G4). We split it again on the design of this version, at ff_cold, where IIP3 binds, and at
+ss_hot, where the gain binds. Each case edits the own extraction of the core (`build/own/gilbert_core.spice`)
+and runs conv around it from the decks of `build/final/schematic` (commit 11afbec):
+
+    python3 -m elemixsizer.parasitics edit build/own/gilbert_core.spice build/gates/cores/no_c.spice --no-capacitance RFP RFN
+    python3 -m elemixsizer.parasitics edit ... no_rc.spice --no-resistance RFP RFN --no-capacitance RFP RFN
+    python3 benches/postlayout/assemble.py conv --corner ff_cold,ss_hot --core build/gates/cores/CASE.spice \
+        --decks build/final/schematic --out build/gates/CASE
+
+With `--no-resistance RFP RFN` alone, which joins every piece of each gate net into one node, the
+transient stopped with "timestep too small" at both corners, so the gate resistance was instead
+scaled by a thousandth in a copy of the netlist (57 resistors, `build/gates/cores/r_milli.spice`).
+That run took 973 s of CPU at ff_cold and read the two levels 0.28 dB apart, so its IIP3 is good to
+about a quarter of a dB, while its gain agrees with the case without gate R and C to 0.03 dB.
+
+| Case | ff_cold gain (dB) | ff_cold IIP3 (dBm) | ss_hot gain (dB) | ss_hot IIP3 (dBm) |
+|---|---|---|---|---|
+| schematic | 20.23 | -9.91 | 17.53 | -7.70 |
+| extracted core | 19.06 | -8.43 | 16.07 | -6.34 |
+| without the gates' wiring capacitance (27 fF on RFP) | 19.12 | -8.66 | 16.14 | -6.55 |
+| gate wiring resistance a thousandth | 19.74 | -9.81 | 16.71 | -7.64 |
+| without both | 19.74 | -10.02 | 16.74 | -7.60 |
+
+The gates' wiring resistance costs 0.68 dB of gain at ff_cold and 0.64 dB at ss_hot, and raises
+IIP3 by 1.38 dB and 1.30 dB. Its capacitance adds 0.23 dB and 0.21 dB of IIP3 for 0.06 dB to
+0.07 dB of gain. Together they account for 1.59 dB at ff_cold, more than the 1.48 dB that the whole
+extraction adds there, the rest of the extraction taking 0.11 dB back. The resistance from the RFP
+port to the 16 gate terminals joined is 57.9 ohm in the own extraction, and M1's gate capacitance
+at ff_cold is 288 fF (`.op` of the dc deck, cgg). With the wiring's 27 fF that input pole lies at
+8.7 GHz and loses only 0.2 dB at 1.85 GHz, so the gain lost to the gate resistance is more than the
+lumped pole explains, and IIP3 rises twice as much as the gain falls, where a pure attenuation in
+front of the pair would move both by the same amount. The rest must act through the pair's own
+feedback from node A to its gate (the gate-drain capacitance against the gate resistance, at RF and
+at twice the LO frequency), which we have not split further.
+
+Without the gates' contribution the block around the extracted core reads -10.02 dBm at ff_cold,
+0.02 dB under the -10 dBm row and 0.82 dB under this step's -9.2 dBm target, while with it the
+margin is 1.57 dB to the row. The IIP3 margin after extraction therefore rests on the gate
+resistance of the drawn core, and the whole layout must keep the RF gates' routing as drawn or
+measure the change.
+
 ### Layout levers
 
 Node A's wiring is mostly the met2 tracks that run across each row and cross every stripe of it,
@@ -396,7 +441,8 @@ sideband rose by 0.01 to 0.11 dB and the 20 MHz sideband by 0.18 to 0.30 dB agai
 upper-level cross-check, because the loop now lifts both. The supply current rose by 0.44 mA to
 0.45 mA (the replica at four times its width, MA6 and MA7 at four fingers and the
 amplifier's tail). The extraction moves gain down by 1.17 to 1.46 dB and IIP3 up by 1.15 to
-1.60 dB. The RF gates' wiring resistance carries most of that rise (RF gates, below).
+1.60 dB. The RF gates' wiring resistance carries most of that rise (Margin after extraction, RF
+gates).
 
 ## Settling of the conv window
 
@@ -504,6 +550,30 @@ The levels sit 25 and 35 dB under the expected IIP3 of -8 dBm. In an early attem
 80 dB under the tones, where the settling residue of a 100 ns window was larger than IM3 itself.
 The two levels agree within 0.15 dB in IIP3 and 0.09 dB in gain at every corner.
 
+## Numerical floor of conv
+
+The lower level's IM3 lies about 66 dB under its fundamental, where the simulator's own error shows.
+conv reads every tone from a grid that `linearize` interpolates from the simulator's points. On the
+repaired design (`python3 benches/postlayout/assemble.py conv --corner ... --decks
+build/final/schematic32 --out build/final/schematicN --steps N`, the schematic decks of commit
+11afbec before the step changed), a 48th, a 64th and a 96th of the LO period read every figure of
+both levels within 0.01 dB of each other at tt and ss_cold. At a 32nd the lower level's 20 MHz
+sideband read up to 0.09 dB off (IIP3 -8.54 against -8.63 dBm at tt) and the sideband difference
+0.07 dB to 0.08 dB high at ff_cold, ss_cold and tt_cold, more than the 0.05 dB that the budget's
+step check allows. A 40th read every figure within 0.021 dB of a 48th at tt, tt_cold, ss_cold and
+ff_cold, and within 0.012 dB of a 96th at tt and ss_cold, so conv now steps at a 40th
+(`CONV_STEPS_PER_LO_PERIOD` in `emit/benches.py`).
+
+A tighter reltol is not the cure. At a 32nd, reltol 1e-4 moved the real block's figures by up to
+0.07 dB, but on the cubic stand-in of the hand check it moved the lower level's IIP3 by 6 dB,
+because the simulator then takes steps off the uniform grid and the interpolation of the stand-in's
+unfiltered 3.7 GHz output leaks into the IF bins. At reltol 1e-4 and a 64th the stand-in agrees
+with the closed form within 0.03 dB. On the real block the 1 pF IF load filters that content, which
+is why the step, not the tolerance, sets the floor there. At a 40th and the default reltol the
+stand-in reads the upper level within 0.01 dB of the closed form and the lower level 0.08 dB high,
+so every sideband figure, which takes the lower of the two levels, stays within the hand check's
+0.1 dB.
+
 ## Loads and offset
 
 Each load is two parallel res_high_po strips of 2.85 um by 21.4 um (about 2.6 kohm each), 122 um2
@@ -541,34 +611,35 @@ against 1.90 mV. SA now carries 111.7 fF of wiring, 17.7 fF of it to SB, against
 
 The amplifier holds the replica drain VR at VM. Its PMOS pair, MA1 (gate VR) and MA2 (gate VM), sits
 on the tail MA5 and works into the NMOS mirror MA3 and MA4. The output AO, at MA1's drain, drives
-MA6, and MA6's drain current flows from VDD through the diode MA7, whose gate is VBP. MA7 is one 4
-um finger of a bleeder at the bleeders' length, so it carries a little under a sixteenth of a
-bleeder's current (41 uA at tt, at its lower source-drain voltage). VBP goes wherever MA7 needs it
-for that current, from 0.641 V (ss_cold) to 0.964 V (ff_hot), while AO stays at MA6's gate voltage,
-0.58 V to 0.68 V, far under the pair's tail node. The tail has a diode of its own, MA8, fed from
-IBIAS by MA9 (a 0.5 um mirror of MB1), and MA5 carries three quarters of MA8's current (2.8 uA at
-tt). MC, an NMOS capacitor of 24 um by 10 um (1.63 pF to 1.70 pF over the corners) from AO to GND,
-sets the loop's dominant pole. The amplifier draws 43 uA at tt.
+MA6, and MA6's drain current flows from VDD through the diode MA7, whose gate is VBP. MA7 is four
+4 um fingers of a bleeder at the bleeders' length, so it carries a little under a quarter of a
+bleeder's current (164 uA at tt, at its lower source-drain voltage). VBP goes wherever MA7 needs it
+for that current, from 0.641 V (ss_cold) to 0.963 V (ff_hot), while AO stays at MA6's gate voltage,
+0.61 V to 0.72 V, under the pair's tail node. The tail has a diode of its own, MA8, fed from IBIAS
+by MA9 (a 4 um mirror of MB1, about 30 uA), and MA5 carries three quarters of MA8's current (22 uA at
+tt). MC, an NMOS capacitor of 40 um by 10 um (2.77 pF to 2.89 pF over the corners), goes from AO to
+GND through RZ (0.44 kohm of res_high_po), whose zero near 130 MHz gives phase back at the
+loop's crossover. The
+amplifier draws 216 uA at tt.
 
 | Device | Role | W x L (um) |
 |---|---|---|
-| MA1, MA2 | pair, gates VR and VM | 4 x 1 |
-| MA3, MA4 | mirror, MA3 the diode | 1.5 x 1 |
-| MA5 | tail | 3 x 1 |
-| MA6 | driver, gate AO, drain VBP | 12 x 1 |
-| MA7 | VBP diode, one bleeder finger | 4 x 0.35 |
-| MA8, MA9 | tail diode and its sink from IBIAS | 4 x 1, 0.5 x 0.35 |
-| MC | compensation, gate AO, the rest on GND | 2 x 12 x 10 |
+| MA1, MA2 | pair, gates VR and VM | 2 x 13 x 1.3 |
+| MA3, MA4 | mirror, MA3 the diode | 10 x 2.5 |
+| MA5 | tail | 18 x 1 |
+| MA6 | driver, gate AO, drain VBP | 4 x 6 x 0.5 |
+| MA7 | VBP diode, four bleeder fingers | 4 x 4 x 0.35 |
+| MA8, MA9 | tail diode and its sink from IBIAS | 24 x 1, 4 x 0.35 |
+| MC | compensation, gate AZ, the rest on GND | 2 x 20 x 10 |
+| RZ | compensation zero, AO to AZ | 5.73 x 6.5, res_high_po |
 | MS | start-up, unchanged | 2 x 0.35 |
 
-We changed the topology because no size of the earlier amplifier reaches the range. It drove VBP
-from MA2's drain. MA2's source-drain voltage is VM + VSG - VBP and its vdsat is about
-VSG - |Vt|, so it keeps 50 mV of margin only while |Vt| exceeds VBP - VM + 50 mV. That is 0.61 V
-at ff_hot with the LO off (VBP 0.981 V, VM 0.421 V), where the kit model gives MA2 a threshold of
-0.34 V. Its tail MA5 hung on VBL, whose overdrive the quad bias sets, so its vdsat was 0.35 V to
-0.45 V and it sat in triode with the LO running at every corner. Driving a current into a diode
-puts VBP's range on MA7, which tracks the bleeders, and leaves the amplifier's output at an NMOS
-gate voltage whatever the corner or the bleeders' width.
+The topology dates from the version before (attempts 0 to 6, below). The earlier amplifier drove
+VBP from MA2's drain. MA2's source-drain voltage is VM + VSG - VBP and its vdsat is about
+VSG - |Vt|, so it kept 50 mV of margin only while |Vt| exceeded VBP - VM + 50 mV, which failed at
+ff_hot with the LO off. Its tail hung on VBL and sat in triode with the LO running at every
+corner. Driving a current into a diode puts VBP's range on MA7, which tracks the bleeders, and
+leaves the amplifier's output at an NMOS gate voltage whatever the corner or the bleeders' width.
 
 MC goes to GND, not to VDD. A capacitor to VDD lifts AO with the supply ramp, MA6 then pulls VBP
 down, the bleeders take the whole pair current and node A rises to VDD, where the PMOS pair is off
@@ -576,121 +647,175 @@ and nothing pulls AO back (attempt 4 below). With MC to GND the ramp holds MA6 o
 start off and node A starts low.
 
 The loop has two paths from VBP back to the pair. Through MB3, VR falls as VBP rises, which is the
-negative feedback, and through the bleeders and node A VM falls as well, with a small part of that
+negative feedback, and through the bleeders and node A VM falls as well, with a twelfth of that
 gain and the opposite sign. Both paths pass MA6's gate, where `benches/probes/loop_gain.py` breaks
-the loop with a voltage and a current injection at the LO-off operating point
-(`python3 benches/probes/loop_gain.py build/final/probe --out build/final/loop`, on the run folders
-of the probe below):
+the loop with a voltage and a current injection at the LO-off operating point. It also reads the
+loop gain and phase at the conv tone spacing, 7.5 MHz (`signoff sim benches/probes/amplifier.toml amp
+--schematic -j 3 --out build/final/probe`, then `python3 benches/probes/loop_gain.py build/final/probe
+--out build/final/loop`, commit 11afbec):
 
-| Corner | Loop gain at 1 kHz (dB) | Crossover (MHz) | Phase margin (deg) | Gain margin (dB) |
-|---|---|---|---|---|
-| tt | 47.8 | 18.3 | 75.7 | 22.2 |
-| tt_cold | 49.9 | 21.0 | 75.7 | 22.6 |
-| tt_hot | 45.2 | 16.8 | 75.5 | 21.9 |
-| ss_cold | 49.3 | 15.4 | 79.4 | 26.0 |
-| ss_hot | 45.5 | 13.1 | 78.6 | 24.3 |
-| ff_cold | 50.1 | 26.9 | 71.7 | 20.0 |
-| ff_hot | 44.8 | 20.6 | 72.2 | 20.0 |
+| Corner | Loop gain at 1 kHz (dB) | Crossover (MHz) | Phase margin (deg) | Gain margin (dB) | Loop gain at 7.5 MHz (dB) | Loop phase at 7.5 MHz (deg) |
+|---|---|---|---|---|---|---|
+| tt | 52.9 | 72.1 | 66.9 | 20.9 | 20.7 | -91.6 |
+| tt_cold | 55.1 | 89.2 | 69.7 | 20.9 | 22.4 | -90.8 |
+| tt_hot | 50.2 | 64.0 | 65.1 | 20.8 | 19.7 | -91.8 |
+| ss_cold | 54.5 | 78.8 | 73.0 | 21.8 | 21.2 | -90.8 |
+| ss_hot | 50.3 | 57.7 | 68.1 | 21.7 | 18.7 | -92.0 |
+| ff_cold | 55.3 | 97.2 | 66.1 | 20.0 | 23.1 | -90.8 |
+| ff_hot | 50.0 | 69.0 | 62.4 | 19.8 | 20.4 | -91.7 |
 
-The figures in this section are for the re-sized core, except where a paragraph says that it ran
-with the core sizes before the re-sizing for margin after extraction.
+### The loop at the tone spacing
+
+conv's two tones put a second-order current at f2 - f1 = 7.5 MHz into SA and SB alike, and VM
+carries it to the amplifier. With the earlier amplifier (commit acc2c2f, crossover 13 to 27 MHz)
+the loop answered with a lag, and the bleeder current it moved at 7.5 MHz put an IM3 term of its
+own on both sidebands with opposite phases. At ff_cold on the schematic the 2.5 MHz product read
+-9.68 dBm and the 20 MHz one -10.09 dBm at the upper level. We held VBP, AO and VM ideal in turn at
+their LO-on means, in copies of that run's folder (`python3 benches/postlayout/assemble.py conv
+--corner ff_cold --decks build/base/schematic --out build/hold/NET --hold NET=VOLTS`, decks of
+`signoff sim` at acc2c2f, a 32nd of the LO period):
+
+| Held | Volts | Upper level, 2 f1 - f2 / 2 f2 - f1 (dBm) | Difference (dB) | Lower level (dBm) | Difference (dB) |
+|---|---|---|---|---|---|
+| nothing | | -9.684 / -10.091 | +0.406 | -9.790 / -10.268 | +0.478 |
+| VBP | 0.8228 | -10.078 / -10.138 | +0.061 | -10.178 / -10.402 | +0.224 |
+| AO | 0.6347 | -10.033 / -10.100 | +0.067 | -10.113 / -10.357 | +0.244 |
+| VM | 0.4514 | -10.045 / -10.107 | +0.062 | -10.139 / -10.364 | +0.224 |
+
+Each of the three removes the difference at the upper level, so the asymmetry enters where node
+A's common mode reaches the loop, at VM, and leaves at VBP. The lower level kept about 0.22 dB, which
+is numerical: the same runs at a 64th of the LO period, or with reltol 1e-4, read 0.03 dB to
+0.05 dB there (Numerical floor of conv, below). Held ideal, the loop's help is gone as well, and
+both sidebands read about -10.1 dBm, under the limit.
+
+The term that the loop adds reaches the lower sideband through its closed-loop answer T at +7.5 MHz
+and the upper one through T at -7.5 MHz, the complex conjugate. With the block's own IM3 as the
+reference, the two magnitudes differ in proportion to the imaginary part of T, so the answer must
+be small or in phase. With a dominant pole, T is about L / (1 + L) of the loop gain L at 7.5 MHz.
+The earlier loop had L of 4.9 dB to 11.3 dB there, so T lagged by 15.5 degrees (ff_cold) to 31.1
+degrees (ss_hot). A slow loop would need L well under 1 at 7.5 MHz, a crossover under 0.5 MHz, and
+its settling would then set the conv and dc windows. So the loop was made faster, and the loop
+gain at 7.5 MHz became the sizing figure. The design has 18.7 dB to 23.1 dB there, and T lags by
+4.0 to 6.6 degrees. Its imaginary part fell from 0.26 to 0.47 to 0.07 to 0.12.
+
+Experiments on copies of the earlier netlist, outside the design (conv at a 32nd, upper level):
+
+| Change | ff_cold difference (dB) | ss_cold difference (dB) | Finding |
+|---|---|---|---|
+| MC at half its width | 0.245 | 0.295 | phase margin 57.0 degrees at ff_cold |
+| MC at a quarter of its width | 0.153 | 0.167 | phase margin 37.5 degrees at ff_cold, limited by VBP's pole near 130 MHz |
+| an ideal 5 pF from VM to GND | 0.365 | 0.316 | the filter's own lag at 7.5 MHz replaces the loop's |
+| an ideal 20 pF from VM to GND | 0.154 | 0.112 | a 220 ns time constant on VM, longer than the whole settling window |
+
+The review found that a bypass from VBP to VDD widens the difference, because it adds lag inside the
+loop, so none was drawn. The attempts below ran from commit 860eb3f through `benches/postlayout/attempt.sh`
+with `SCHEMATIC=only LOOP=1 SAMPLES=40` (attempts from a5 on with `SIZES=build/attempts/rz.yaml`, the
+sizes with RZ added) and `DECKS=build/base/schematic`, so conv stepped at a 32nd. Each row lists the
+crossover, phase margin and loop gain and phase at 7.5 MHz at ss_cold and ff_cold, the upper level's
+sideband difference at three corners, and the sigma of VR - VM over 40 samples at tt.
+
+| Attempt | Change against the design before | ss_cold: MHz / deg / dB / deg | ff_cold: MHz / deg / dB / deg | Difference at ss_cold / ff_cold / ss_hot (dB) | VR - VM sigma (mV) |
+|---|---|---|---|---|---|
+| before | commit acc2c2f | 15.4 / 79.4 / 6.3 / -95.0 | 26.9 / 71.7 / 11.3 / -94.6 | 0.473 / 0.406 / 0.337 | 9.5 |
+| a1 | MA6 4 x 6 x 0.5 um, MA7 four fingers, replica at four times its width, MC 6 um | 50.7 / 69.6 / 17.0 / -91.7 | 89.3 / 57.2 / 22.1 / -90.5 | 0.180 / 0.161 / 0.122 | 9.6 |
+| a2 | a1 with the pair 20 x 2 um, mirror 1 x 4 um, tail 12 uA | 118.6 / 17.3 / 29.1 / -95.1 | 141.6 / -0.3 / 31.2 / -94.9 | 0.096 / -0.083 / 0.059 | 2.8 |
+| a3 | a1 with the pair 2 x 13 x 1.3 um, mirror 10 x 2.5 um, tail 22 uA, RS 5.8 kohm, MC 62 um | 49.8 / 57.5 / 17.4 / -94.6 | 59.7 / 50.0 / 19.3 / -94.6 | 0.156 / 0.185 / 0.126 | 2.6 |
+| a3b | a3 with MC 100 um | 33.1 / 67.6 / 13.4 / -94.9 | 40.2 / 62.1 / 15.2 / -95.0 | 0.243 / 0.272 / 0.205 | 2.6 |
+| a4 | a3 with the mirror 7 x 1.75 um | 53.1 / 62.4 / 17.5 / -93.2 | 64.1 / 54.6 / 19.3 / -93.4 | 0.155 / 0.184 / 0.123 | 3.0 |
+| a4b | a4 with MC 48 um | 66.3 / 55.8 / 19.6 / -93.0 | 79.3 / 46.6 / 21.5 / -93.1 | 0.124 / 0.153 / 0.093 | 3.0 |
+| a5 | a4 with RZ 5.73 x 3.4 um in series with MC | 57.0 / 82.6 / 17.5 / -90.2 | 71.0 / 77.8 / 19.3 / -90.3 | 0.157 / 0.185 / 0.122 | |
+| a5b | a5 with MC 40 um and RZ 5.73 x 5.3 um | 86.4 / 74.9 / 21.2 / -90.0 | 106.7 / 66.9 / 23.0 / -90.1 | 0.110 / 0.137 / 0.079 | 3.0 |
+| a6 | a5b with the mirror back at 10 x 2.5 um | 75.5 / 69.5 / 21.1 / -91.4 | 91.7 / 62.9 / 23.0 / -91.4 | 0.111 / 0.138 / 0.080 | 2.6 |
+| a7 | a6 with MA5 18 um, MA8 24 um, RZ 5.73 x 6.5 um (the design) | 78.8 / 73.0 / 21.2 / -90.8 | 97.2 / 66.1 / 23.1 / -90.8 | 0.109 / 0.136 / 0.078 | 2.6 |
+
+Four fingers of MA7 move VBP's pole from about 130 MHz to about 500 MHz, which is what lets the loop
+cross over near 100 MHz. The larger pair cuts the amplifier's offset, and its gate capacitance on VR
+is carried by the replica at four times its width, whose drain is a quarter of the impedance it was.
+The mirror at 10 x 2.5 um keeps its share of the offset small but puts a pole near 80 MHz on NA,
+which cost 7 to 12 degrees of phase margin (a3 against a1), and RZ's zero gives 20 to 23 degrees
+back (a5 against a4). The tail at 22 uA, from a 4 um MA9 in place of 0.5 um, also narrowed the
+crossover's spread over the corners from 2.0 to 1.6 times, because the narrow MA9 had mirrored
+1.8 times more current at ff_cold than at ss_cold. MA5 and MA8 were widened last, because MA5 kept
+only 72 mV of vds - vdsat at ss_cold with the LO running (a6).
+
+With the design held at VBP's LO-on mean (a5b, ff_cold and ss_cold) the upper level's difference
+is 0.062 dB and 0.030 dB, so the loop adds 0.075 dB to 0.08 dB to it now, against 0.35 dB before.
+The rest is not the loop's. The loop also lifts both sidebands: held ideal, ff_cold reads
+-9.93 / -9.99 dBm at the upper level, and with the loop -9.62 / -9.76 dBm.
 
 ### Figures at the seven corners
 
 VR - VM, VBP and each device's vds - vdsat, from the kit model's [vds] and [vdsat] of every
-device (`signoff sim benches/probes/amplifier.toml amp --schematic -j 7 --out build/final/probe`,
-deck `benches/probes/amplifier.spice`). The LO-off figures come from the operating point, and the
-LO-on figures are time-weighted means over the dc bench's window (37 LO periods after 332 ns).
-We require 50 mV of margin. The least is 135 mV (MA7, ff_hot, LO off), and MA7 is a diode. The
-least of the others is 141 mV (MA1, ff_hot, LO off). MS carries under 1 pA at every corner with the LO off, so
-its margin means nothing. MC has no margin, being a capacitor.
+device (`signoff sim benches/probes/amplifier.toml amp --schematic -j 3 --out build/final/probe`,
+deck `benches/probes/amplifier.spice`, commit 11afbec). The LO-off figures come from the operating
+point, and the LO-on figures are time-weighted means over the dc bench's window (37 LO periods after
+332 ns). We require 50 mV of margin. The least is 127 mV (MA5, the tail, at ss_cold with the LO
+running), then 137 mV (MA1 with the LO off and MA7, a diode, both at ff_hot). MS carries under 1 pA
+at every corner with the LO off, so its margin means nothing. MC has no margin, being a capacitor.
 
 | Figure, LO off / on | tt | tt_cold | tt_hot | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|---|
-| VR - VM (mV) | -3.3 / -3.4 | -2.5 / -3.2 | -4.2 / -3.8 | -3.0 / -3.8 | -4.5 / -4.3 | -2.1 / -2.6 | -3.8 / -3.4 |
-| VBP (V) | 0.820 / 0.798 | 0.755 / 0.734 | 0.877 / 0.855 | 0.662 / 0.641 | 0.788 / 0.766 | 0.844 / 0.823 | 0.964 / 0.942 |
-| MA1 margin (mV) | 213 / 320 | 283 / 393 | 155 / 259 | 303 / 412 | 174 / 276 | 264 / 375 | 141 / 245 |
-| MA2 margin (mV) | 293 / 411 | 352 / 473 | 243 / 358 | 385 / 507 | 278 / 392 | 320 / 442 | 213 / 328 |
-| MA3 margin (mV) | 458 / 457 | 513 / 512 | 414 / 413 | 529 / 529 | 431 / 430 | 496 / 495 | 396 / 395 |
-| MA4 margin (mV) | 535 / 547 | 580 / 591 | 499 / 510 | 610 / 621 | 532 / 544 | 550 / 560 | 465 / 476 |
-| MA5 margin (mV) | 365 / 250 | 338 / 220 | 387 / 275 | 329 / 212 | 388 / 276 | 338 / 219 | 375 / 263 |
-| MA6 margin (mV) | 679 / 650 | 645 / 617 | 711 / 681 | 551 / 523 | 619 / 589 | 736 / 708 | 801 / 771 |
-| MA7 margin (mV) | 357 / 363 | 490 / 496 | 242 / 248 | 598 / 604 | 350 / 355 | 382 / 388 | 135 / 140 |
-| MA8 margin (mV) | 447 / 447 | 579 / 579 | 334 / 334 | 663 / 663 | 418 / 418 | 495 / 495 | 250 / 250 |
-| MA9 margin (mV) | 750 / 750 | 684 / 684 | 806 / 806 | 627 / 627 | 754 / 754 | 736 / 736 | 853 / 853 |
-| MS margin (mV) | 635 / 657 | 710 / 731 | 568 / 591 | 803 / 824 | 658 / 680 | 620 / 642 | 481 / 503 |
+| VR - VM (mV) | -1.8 / -1.9 | -1.6 / -1.8 | -2.2 / -2.0 | -1.8 / -2.1 | -2.4 / -2.2 | -1.4 / -1.6 | -2.0 / -1.7 |
+| VBP (V) | 0.820 / 0.798 | 0.755 / 0.734 | 0.877 / 0.855 | 0.663 / 0.641 | 0.788 / 0.766 | 0.844 / 0.823 | 0.963 / 0.941 |
+| MA1 margin (mV) | 204 / 311 | 268 / 379 | 149 / 252 | 287 / 397 | 166 / 268 | 252 / 363 | 137 / 242 |
+| MA2 margin (mV) | 284 / 403 | 348 / 471 | 230 / 345 | 380 / 503 | 260 / 375 | 319 / 442 | 204 / 319 |
+| MA3 margin (mV) | 446 / 445 | 500 / 499 | 403 / 403 | 518 / 517 | 421 / 421 | 482 / 481 | 385 / 384 |
+| MA4 margin (mV) | 525 / 537 | 578 / 590 | 482 / 494 | 609 / 621 | 514 / 527 | 548 / 559 | 450 / 460 |
+| MA5 margin (mV) | 296 / 180 | 272 / 151 | 316 / 204 | 246 / 127 | 294 / 183 | 291 / 170 | 331 / 218 |
+| MA6 margin (mV) | 676 / 647 | 642 / 615 | 706 / 677 | 547 / 519 | 613 / 583 | 734 / 706 | 797 / 768 |
+| MA7 margin (mV) | 358 / 363 | 490 / 496 | 242 / 248 | 596 / 602 | 347 / 353 | 385 / 390 | 137 / 143 |
+| MA8 margin (mV) | 470 / 470 | 597 / 597 | 362 / 362 | 686 / 686 | 450 / 450 | 509 / 509 | 274 / 274 |
+| MA9 margin (mV) | 702 / 702 | 638 / 638 | 758 / 758 | 561 / 561 | 683 / 683 | 713 / 713 | 832 / 832 |
+| MS margin (mV) | 635 / 657 | 710 / 731 | 569 / 591 | 803 / 824 | 658 / 680 | 621 / 642 | 482 / 504 |
 
 The dc bench prints the same error as vr_vm_mv and vr_vm_off_mv, held by the rows vr_vm_lo_on and
-vr_vm_lo_off to 10 mV either way (-4.5 mV to -2.1 mV in `build/final/schematic`). The error is
-negative at every corner, because AO sits 30 mV to 70 mV above NA and MA4 then sinks a little more
-than MA3.
-
-With the core sizes before the re-sizing, and the bleeders narrowed to 40 um at the same current (4 units of nf 4 at w 2.5) and MB3 scaled
-with them to 4.2125 um, VBP falls by 0.09 V to 0.13 V, AO rises to 0.72 V and the error grows to
--5.7 mV (ss_hot). That run used a copy of sizes.yaml, which is not committed (`make views
-SIZES=build/amp/narrow_bleeders.yaml VIEWS=build/amp/views_narrow`, then the probe with `-D
-views=build/amp/views_narrow --out build/amp/probe_narrow`). The rows below are those of the table
-above with the least margins. The least of any device is 135 mV (MA1, ff_hot, LO off). The loop
-keeps 74.7 to 80.3 degrees of phase margin and at least 20.2 dB of gain margin there (loop_gain.py
-on `build/amp/probe_narrow`).
-
-| Figure, LO off / on | tt | tt_cold | tt_hot | ss_cold | ss_hot | ff_cold | ff_hot |
-|---|---|---|---|---|---|---|---|
-| VR - VM (mV) | -4.2 / -4.4 | -3.2 / -3.9 | -5.5 / -4.9 | -3.7 / -4.5 | -5.7 / -5.3 | -2.9 / -3.3 | -5.3 / -4.6 |
-| VBP (V) | 0.741 / 0.719 | 0.688 / 0.666 | 0.789 / 0.766 | 0.597 / 0.575 | 0.701 / 0.679 | 0.774 / 0.753 | 0.873 / 0.850 |
-| MA1 margin (mV) | 215 / 320 | 288 / 397 | 153 / 255 | 309 / 417 | 173 / 274 | 268 / 377 | 135 / 238 |
-| MA5 margin (mV) | 299 / 186 | 280 / 163 | 316 / 205 | 272 / 156 | 318 / 207 | 279 / 161 | 305 / 194 |
-| MA7 margin (mV) | 378 / 384 | 508 / 514 | 265 / 271 | 616 / 622 | 372 / 378 | 401 / 407 | 158 / 164 |
+vr_vm_lo_off to 10 mV either way (-2.4 mV to -1.4 mV in `build/final/schematic`). The error is
+negative at every corner, because AO sits above NA and MA4 then sinks a little more than MA3.
+The earlier check with the bleeders narrowed to 40 um was not repeated for this amplifier.
 
 ### Settling, start-up and the operating point
 
-With the core sizes before the re-sizing, the dc bench's LO-on transient, 1.2 us long, settled without ringing at every corner (`python3
-benches/postlayout/settling.py build/amp/final/spec/dc/CORNER --out build/amp/settle_final_CORNER`).
-No node's block means change sign, the slowest time constant is 70.1 ns (ff_cold) to 75.6 ns
-(ss_hot) on VM, against 73.0 ns at tt and 75.7 ns at ss_hot with the earlier amplifier, and VLO
-keeps 69.4 ns to 74.7 ns. VBP settles with at most 72.2 ns and VR with 70.0 ns to 75.1 ns, so they
-follow the quad gate bias as before. The window of four time constants of 75 ns stays. Block means
-would hide a fast oscillation, so we also wrote out VBP, VR, VM and AO of the probe's LO-on
-transient at tt and ff_hot over 600 ns (a scratch copy of its run folders, build/amp/wave_final_tt
-and build/amp/wave_final_ff_hot). After the first 20 ns VR ripples by 1.0 mV peak to peak and AO by
-under 0.1 mV at twice the LO frequency, where attempt 1 swung VR by 1.15 V.
+The dc bench's LO-on transient, 1.2 us long, settles without ringing at tt, ss_hot and ff_cold
+(`python3 benches/postlayout/settling.py build/final/schematic/spec/dc/CORNER --out
+build/final/settle_CORNER`). The slowest time constant is still the quad gate bias, 76.4 ns
+(ff_cold) to 83.0 ns (ss_hot) on VM, and VBP settles with 79.5 ns at ss_hot, so the window of four
+time constants of 83 ns stays.
 
-From the supply ramp of `benches/probes/startup.spice`
-(`signoff sim benches/probes/amplifier.toml startup nodeset --schematic --corner tt,ss_cold,ff_hot -j 6
---out build/final/startup`, re-sized core), the quad current lies within 1 % of its final value from
-1094 ns (tt), 1258 ns (ss_cold) and 1121 ns (ff_hot) after the ramp starts (1126, 1116 and 1156 ns
-in `reports/characterisation.md`), and node A rises at most 0.2 mV above its final value. From the bad guess
-of `benches/probes/nodeset.spice` the operating point is the normal one at the three corners.
+From the supply ramp of `benches/probes/startup.spice` (`signoff sim benches/probes/amplifier.toml
+startup nodeset --schematic --corner tt,ss_cold,ff_hot -j 3 --out build/final/startup`), the quad
+current lies within 1 % of its final value from 1122 ns (tt), 1115 ns (ss_cold) and 1130 ns (ff_hot)
+after the ramp starts, against 1094, 1258 and 1121 ns with the earlier amplifier, and node A never
+rises above its final value. From the bad guess of `benches/probes/nodeset.spice` the operating point
+is the normal one at the three corners.
 
-dc and conv now start VR at node A's guess as well (`.nodeset v(xdut.vr)=0.35`). VR is a net of
-the block's own top cell, so the same line serves an extracted block. Without it Newton needed
-dynamic gmin stepping at every corner with this amplifier. With it neither bench falls back to
-gmin or source stepping at any of the seven corners, tt_cold included (`build/amp/final`).
+dc and conv start VR at node A's guess as well (`.nodeset v(xdut.vr)=0.35`). VR is a net of the
+block's own top cell, so the same line serves an extracted block.
 
 ### Conversion and dc rows
 
-`signoff sim signoff/gilbert_mixer.toml conv dc --schematic -j 3` before the change (commit
-e8cac02, `--out build/amp/before`) and after it (`--out build/amp/final`), both with the core
-sizes before the re-sizing. Gain is the lower of
-the two levels. Every dc row holds at every corner.
+`signoff sim signoff/gilbert_mixer.toml conv dc --schematic` before the repair (commit acc2c2f, read
+again with the worse-sideband measure, `build/base/schematic`, conv at a 32nd) and after it (commit
+11afbec, `build/final/schematic`, conv at a 40th). Gain is the lower of the two levels and IIP3 the
+lowest sideband at either level.
 
-| Corner | Gain before / after (dB) | IIP3 before / after (dBm) | Quad on before / after (uA) | Quad off before / after (uA) | Change before / after (%) | Supply after (mA) |
-|---|---|---|---|---|---|---|
-| tt | 17.03 / 17.04 | -7.87 / -7.76 | 344 / 350 | 329 / 338 | 4.7 / 3.5 | 2.512 |
-| tt_cold | 18.25 / 18.26 | -9.09 / -8.98 | 336 / 340 | 321 / 326 | 4.6 / 4.4 | 2.462 |
-| tt_hot | 16.18 / 16.19 | -7.27 / -7.15 | 347 / 356 | 324 / 345 | 7.0 / 3.1 | 2.546 |
-| ss_cold | 17.98 / 17.98 | -8.95 / -8.85 | 332 / 334 | 316 / 318 | 5.1 / 5.0 | 2.438 |
-| ss_hot | 15.88 / 15.89 | -6.97 / -6.88 | 346 / 351 | 331 / 339 | 4.6 / 3.5 | 2.520 |
-| ff_cold | 18.53 / 18.54 | -9.22 / -9.11 | 340 / 345 | 324 / 333 | 4.8 / 3.8 | 2.490 |
-| ff_hot | 16.47 / 16.49 | -7.68 / -7.56 | 340 / 361 | 303 / 351 | 12.0 / 2.7 | 2.575 |
+| Corner | Gain before / after (dB) | IIP3 before / after (dBm) | Sideband difference before / after (dB) | Quad on before / after (uA) | Supply before / after (mA) |
+|---|---|---|---|---|---|
+| tt | 18.80 / 18.72 | -8.90 / -8.65 | +0.383 / +0.101 | 371 / 370 | 2.785 / 3.228 |
+| tt_cold | 20.01 / 19.94 | -10.16 / -9.77 | +0.502 / +0.132 | 360 / 359 | 2.727 / 3.163 |
+| tt_hot | 17.94 / 17.85 | -8.31 / -7.98 | +0.316 / +0.091 | 378 / 377 | 2.825 / 3.273 |
+| ss_cold | 19.72 / 19.64 | -10.09 / -9.62 | +0.544 / +0.100 | 352 / 353 | 2.698 / 3.135 |
+| ss_hot | 17.62 / 17.53 | -8.04 / -7.70 | +0.337 / +0.081 | 371 / 371 | 2.794 / 3.244 |
+| ff_cold | 20.30 / 20.23 | -10.27 / -9.91 | +0.478 / +0.136 | 368 / 367 | 2.759 / 3.195 |
+| ff_hot | 18.24 / 18.16 | -8.78 / -8.50 | +0.308 / +0.105 | 385 / 384 | 2.860 / 3.307 |
 
-Gain moved by +0.002 dB to +0.015 dB and IIP3 by +0.09 dB to +0.13 dB, because the loop now holds
-the replica at node A and the quad carries the current that the geometry sets. The IIP3 spread at
-ff_hot rose from 0.017 dB to 0.084 dB (row at most 0.5 dB).
+The before column of the sideband difference carries the 32nd's numerical error, up to 0.08 dB at
+the lower level (Numerical floor of conv, below). Every dc row holds at every corner after the
+repair.
 
-### Attempts
+### Attempts of the earlier amplifier
 
-Attempts 0 to 5 ran with the core sizes before the re-sizing, on a copy of sizes.yaml in build/amp, whose views were built with `make views
+These attempts made the amplifier of the version before this one. Attempts 0 to 5 ran with the core
+sizes before the re-sizing, on a copy of sizes.yaml in build/amp, whose views were built with `make views
 SIZES=... VIEWS=...`, through the amplifier probe with the device lists of that attempt and through
 loop_gain.py. The copies are not committed. Attempt 6 ran on the re-sized core as `bash
 benches/postlayout/attempt.sh build/screen/amp3 MA1.w=8.0 MA1.l=2.0 MA2.w=8.0 MA2.l=2.0 MA3.w=3.0
@@ -708,35 +833,80 @@ LO on, and margins are vds - vdsat.
 | 5 | MC an NMOS to GND (landed) | -1.2 to -2.9 | -1.8 to -3.1 | starts at tt, ss_cold and ff_hot, phase margin 66.5 to 75.2 degrees |
 | 6 | on the re-sized core, pair 8 x 2 um, mirror 3 x 4 um, MC 36 x 10 um | -0.8 to -1.7 | -0.9 to -1.7 | 3.8 mV of sigma at tt under mismatch (none of 40 samples beyond 10 mV, against 11 of 40), phase margin 60.8 to 69.4 degrees, starts at the three corners, but the 20 MHz IM3 product reads 0.2 dB lower IIP3 (-10.26 dBm at ff_cold on the schematic, -8.71 dBm extracted), so not taken |
 
+## Crossings
+
+The gain is gm times a poly load, and the loads' drop sets the quad's headroom, so the resistor and
+capacitor corners bind some rows (review G10). `signoff/crossings.toml` adds the eight crossings of
+ss and ff at -40 C and 85 C with resistors and capacitors low or high to the sign-off's configuration,
+outside CI. conv and dc ran once on the schematic (`signoff sim signoff/crossings.toml conv dc
+--schematic --corner ss_hot_rc_low,... -j 8 --out build/crossings/schematic`) and on the block around
+the extracted core (`python3 benches/postlayout/assemble.py conv dc --corner ... --core
+build/own/gilbert_core.spice --decks build/crossings/schematic --out build/crossings/extracted --jobs 7`),
+both from commit 662cb1b with the design of 11afbec. The extracted core's wiring does not follow the
+crossing. The devices, the load and bias resistors and the kit's capacitor models do.
+
+| Corner | Netlist | Gain (dB) | IIP3 (dBm) | Sideband (dB) | IIP3 spread (dB) | Gain spread (dB) | Supply (mA) | Quad on / off (uA) | Node A (V) | IF CM (V) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| ss_hot_rc_low | schematic | 16.22 | -7.32 | +0.088 | 0.081 | 0.052 | 3.210 | 367 / 350 | 0.393 | 1.084 |
+| ss_hot_rc_low | extracted core | 14.78 | -5.97 | +0.020 | 0.032 | 0.038 | 3.155 | 362 / 345 | 0.387 | 1.090 |
+| ss_hot_rc_high | schematic | 18.50 | -8.88 | +0.075 | 0.206 | 0.078 | 3.271 | 374 / 361 | 0.466 | 0.936 |
+| ss_hot_rc_high | extracted core | 17.00 | -7.54 | +0.050 | 0.156 | 0.058 | 3.216 | 368 / 356 | 0.460 | 0.944 |
+| ff_cold_rc_low | schematic | 18.93 | -9.63 | +0.145 | 0.156 | 0.082 | 3.160 | 363 / 346 | 0.414 | 1.110 |
+| ff_cold_rc_low | extracted core | 17.79 | -8.17 | +0.058 | 0.027 | 0.060 | 3.136 | 354 / 336 | 0.412 | 1.120 |
+| ff_cold_rc_high | schematic | 21.22 | -10.58 | +0.120 | 0.130 | 0.109 | 3.224 | 370 / 355 | 0.485 | 0.970 |
+| ff_cold_rc_high | extracted core | 20.03 | -9.21 | +0.070 | 0.167 | 0.080 | 3.199 | 360 / 345 | 0.483 | 0.984 |
+| ss_cold_rc_low | schematic | 18.32 | -9.43 | +0.104 | 0.135 | 0.078 | 3.103 | 349 / 327 | 0.351 | 1.127 |
+| ss_cold_rc_low | extracted core | 17.10 | -7.94 | +0.042 | 0.038 | 0.059 | 3.039 | 344 / 322 | 0.347 | 1.132 |
+| ss_cold_rc_high | schematic | 20.68 | -9.89 | +0.096 | 0.070 | 0.089 | 3.162 | 356 / 338 | 0.410 | 0.994 |
+| ss_cold_rc_high | extracted core | 19.42 | -8.33 | +0.054 | 0.040 | 0.064 | 3.097 | 351 / 333 | 0.407 | 1.001 |
+| ff_hot_rc_low | schematic | 16.91 | -7.59 | +0.115 | 0.071 | 0.055 | 3.273 | 380 / 367 | 0.461 | 1.067 |
+| ff_hot_rc_low | extracted core | 15.58 | -6.40 | +0.044 | 0.024 | 0.041 | 3.250 | 372 / 359 | 0.457 | 1.075 |
+| ff_hot_rc_high | schematic | 18.93 | -12.19 | +0.059 | 1.052 | 0.167 | 3.335 | 386 / 375 | 0.544 | 0.912 |
+| ff_hot_rc_high | extracted core | 17.51 | -10.62 | +0.035 | 0.651 | 0.118 | 3.312 | 379 / 368 | 0.540 | 0.924 |
+
+Around the extracted core the crossings miss these rows, each kept as a `design:` row in
+`signoff/pending`:
+
+| Crossing | Row | Figure | Limit |
+|---|---|---|---|
+| ss_hot, resistors and capacitors low | gain (binding) | 14.78 dB | at least 15 dB |
+| ff_hot, resistors and capacitors high | iip3 (binding) | -10.62 dBm | at least -10 dBm |
+| ff_hot, resistors and capacitors high | iip3_spread | 0.65 dB | at most 0.5 dB |
+| ff_hot, resistors and capacitors high | gain_spread | 0.118 dB | at most 0.1 dB |
+| ff_hot, resistors and capacitors high | if_common_mode | 0.924 V | at least 0.95 V |
+| ss_hot, resistors and capacitors high | if_common_mode | 0.944 V | at least 0.95 V |
+| ss_cold, resistors and capacitors low | node_a and node_b | 0.347 V | at least 0.35 V |
+
+The gain at ss_hot with low resistors and the IF common mode at ss_hot with high ones repeat the
+review's figures (14.91 dB and 0.944 V there). ff_hot with high resistors is new and is now the
+worst crossing: the loads' drop leaves the IF common mode at 0.924 V with node A at 0.540 V, the
+quad runs close to triode at the upper tone level, the two levels read IIP3 0.65 dB apart, and the
+lower of them is -10.62 dBm. ff_cold with high resistors, which the review found binding, reads
+-9.21 dBm, inside the row. All of these follow the poly sheet through the bias current, which the
+reference made from a poly resistor of the loads' kind is meant to cancel (the next step), so none
+was mended here. The sideband difference stays at 0.07 dB or less at every crossing.
+
 ## Open misses
 
-- With the new VBP amplifier the IM3 product at 20 MHz (2 f2 - f1), printed as the cross-check,
-  reads 0.14 dB to 0.47 dB lower IIP3 than the 2.5 MHz product that the iip3 row reads. At ff_cold
-  on the schematic it gives -10.09 dBm, under the -10 dBm limit, and -8.62 dBm with the extracted
-  core. With the earlier amplifier the two agreed within 0.12 dB (attempt D1). The same conv run at
-  ff_cold with VBP held by an ideal source at its LO-on mean of 0.823 V (a copy of the run folder,
-  outside the design) reads -10.07 dBm at 2.5 MHz and -10.13 dBm at 20 MHz. So the amplifier's loop,
-  which sees node A's common mode at f2 - f1, raises the 2.5 MHz product's IIP3 by about 0.4 dB
-  and leaves the 20 MHz one nearly where it was, and the row's figure carries that benefit. A four
-  and sixteen times larger MC moved the 20 MHz product to -10.32 and -10.25 dBm, so slowing the loop
-  alone does not remove it. Either the row reads the worse of the two products, or the loop must not
-  respond at the IF, and neither is done.
-- The VBP amplifier's own mismatch spreads VR - VM with a sigma of 9.5 mV at tt, and 11 of 40
-  samples fall outside 10 mV (its pair and mirror have 4 um2 and 1.5 um2 of gate). Larger devices
-  (attempt 6 of the amplifier) cut it to 3.8 mV but gave the loop more gain at the IF and the 20 MHz
-  product 0.2 dB less IIP3, so they wait for the loop's response at the IF to be dealt with.
-- Over 40 mismatch samples at tt two samples put the IF common mode under 0.95 V (0.911 V at
-  worst), because the load drop is now 0.48 V. The dc rows run without mismatch.
-- The gain spread between the two tone levels is 0.094 dB at ff_cold on the schematic, 6 mdB
-  inside its row, and 0.068 dB with the extracted core.
-- On the schematic IIP3 keeps 0.21 dB at ff_cold. The margin of this step is judged with the
-  extracted core, where extraction adds 1.1 dB to 1.5 dB of IIP3.
+- The IIP3 margin after extraction rests on the RF gates' wiring resistance. Without the gates'
+  resistance and capacitance the block around the extracted core reads -10.02 dBm at ff_cold, and
+  the part of the rise that the lumped input pole does not explain has not been split (RF gates).
+- The eight crossings miss the gain at ss_hot with low resistors (14.78 dB), IIP3 at ff_hot with
+  high ones (-10.62 dBm), and five rows of our own (Crossings). Each is a `design:` row until the
+  bias reference follows the poly sheet.
+- With VBP held ideal the sidebands still differ by 0.03 dB to 0.06 dB at the upper level on the
+  schematic, and the extracted core reads 0.03 dB to 0.06 dB where the schematic reads 0.08 dB to
+  0.14 dB. Neither part has been split by cause.
+- The schematic keeps 0.09 dB of IIP3 at ff_cold and the gain spread is 0.089 dB there against its
+  0.1 dB row. The margin of this step is judged with the extracted core.
+- `parasitics edit --no-resistance RFP RFN` writes a netlist on which the transient stops with
+  "timestep too small". The gate split used a netlist with the resistance scaled instead.
 - The core's offset with no mismatch is -0.086 mV at tt (landed core -0.001 mV), inside its 0.3 mV
   row, and its cause has not been split.
 - Over 40 mismatch samples at ff_hot (characterisation, commit 3d323a2 sizes) the LO-off quad
   current of one side fell to 243 uA (seed 15), under the 250 uA floor of the dc row, and the
   LO-on against LO-off change exceeded 15 % in two samples. That run was not repeated for these
-  sizes.
+  sizes, and no corner but tt has run with mismatch.
 - The symmetric core extracts with a larger GND mesh (6901 resistors against 4876), and its
   transient costs 2.3 times as much a step as the core it replaces.
 - The sizing attempts A to X ran on a copy of the circuit without junction areas, which reads

@@ -38,7 +38,8 @@ signoff/gilbert_mixer.toml gilbert_core`, 10478 resistors) is the reference thro
 
 | Lever | Check | Measured | CPU saved | Taken |
 |---|---|---|---|---|
-| conv at a 32nd of the LO period | 0.05 dB against a 48th | 0.021 dB on signoff's extraction, 0.026 dB on the schematic | 35 to 40 % | yes |
+| conv at a 32nd of the LO period | 0.05 dB against a 48th | 0.021 dB on signoff's extraction, 0.026 dB on the schematic for the 2.5 MHz sideband; 0.08 dB for the sideband difference and 0.09 dB for the lower level's 20 MHz sideband once both are judged (schematic, commit 11afbec) | 35 to 40 % | withdrawn |
+| conv at a 40th of the LO period | 0.05 dB against a 48th and a 96th | 0.021 dB against a 48th at tt, tt_cold, ss_cold and ff_cold, 0.012 dB against a 96th at tt and ss_cold (schematic, commit 11afbec) | 20 to 25 % (14 % measured on the extracted core) | yes |
 | dc at a 32nd of the LO period | 0.5 %, 0.1 mV against a 48th | node A 0.27 mV (extracted, tt) and 0.42 to 0.47 mV (schematic), IF CM 0.11 to 0.22 mV | 39 to 52 % | no |
 | LO-off dc figures from the operating point | 0.1 % of the LO-off transient's mean | 0.034 % extracted, 0.041 % schematic (node A at tt) | 26 to 30 % of dc | yes |
 | settling of 3 time constants (225 ns) | against 6 (450 ns) | IIP3 0.093 dB (ff_hot), node A 0.104 mV (ss_hot), schematic | 11 % of conv, 23 % of dc | no |
@@ -64,7 +65,11 @@ The commands, in the order measured (decks from the proof above unless named):
 
 The step only changes how finely ngspice follows the LO. conv reads dB figures, and at a 32nd
 every one of them stayed within 0.021 dB on signoff's extraction and 0.026 dB on the schematic of a
-48th, at all four corners. Part of that is a reading error of the RF tone: linearize interpolates
+48th, at all four corners, while IIP3 was read from the 2.5 MHz product alone. Once both IM3
+sidebands were judged (design review G1), the lower level's 20 MHz sideband read up to 0.09 dB off
+at a 32nd and the sideband difference up to 0.08 dB high, so conv now steps at a 40th, which holds
+every figure within 0.021 dB of a 48th (`doc/first_cut.md`, Numerical floor of conv, for the runs).
+The rest of this section describes the 32nd as it was measured. Part of that is a reading error of the RF tone: linearize interpolates
 between the simulator's points, which reads the 1.85 GHz tone 0.034 dB low at a 32nd against
 0.015 dB at a 48th, and gain and IIP3 share it. dc reads millivolts, and there a 32nd moved the mean
 of node A up by 0.27 mV on the extraction and 0.42 to 0.47 mV on the schematic, and the IF common
@@ -181,6 +186,13 @@ same without `--core`) took 145.7 s of CPU for conv and 45.9 s for dc with the e
 17.2 s and 5.8 s on the schematic. The longer window and the larger pair about cancel the narrower
 tracks, so the projection below stands.
 
+After the loop repair (commit 11afbec: the replica at four times its width, MA6 and MA7 at four
+fingers, and conv at a 40th of the LO period), the same clean run at tt (`taskset -c 0,1
+python3 benches/postlayout/assemble.py conv dc --corner tt --core build/own/gilbert_core.spice
+--decks build/final/schematic --out build/final/cost --jobs 2`, and on `taskset -c 2,3` without
+`--core`) took 166.2 s of CPU for conv and 49.7 s for dc with the extracted core, and 24.7 s and
+7.4 s on the schematic. The finer step costs conv 14 % and the larger bias costs dc 8 %.
+
 The conv run as before reproduces the review's 1,184 s (E4). With the levers taken, conv costs 8.2
 times less and dc 7.4 times less. The offset bench is not built yet. Its cost is projected from
 the dc run, which holds the same operating point and LO-on transient, so a sample costs what a dc
@@ -197,21 +209,21 @@ the rest of the block (below).
 | install and tests (`make test`) | | | 0.8 | 48 s of CPU in the CI clone |
 | views, layout, own extraction | | | 0.2 | `make views layout extraction`, 8 s |
 | signoff lock, drc, lvs, pex, rebuilt of both cells | | | 1.0 | 24 s in CI for the core, doubled for the block |
-| conv, seven corners | 7 | 144 s x 1.3 | 21.9 | clean run |
-| dc, seven corners | 7 | 45 s x 1.3 | 6.8 | clean run |
-| offset, 40 samples at tt, 100 ns settling | 40 | 18.6 s x 1.3 | 16.1 | projected from dc |
+| conv, seven corners | 7 | 166 s x 1.3 | 25.2 | clean run, commit 11afbec |
+| dc, seven corners | 7 | 50 s x 1.3 | 7.5 | clean run, commit 11afbec |
+| offset, 40 samples at tt, 100 ns settling | 40 | 20.5 s x 1.3 | 17.8 | projected from dc, scaled by 49.7 / 45.1 |
 | core_offset (tt, ss_cold, ff_hot) | 3 | 50 s | 2.5 | signoff's extraction |
 | faults: if_short, cut_spacing, bleeder_wide_layout | 3 | 1 min | 3 | a rebuild (8 s) and one lvs or drc |
 | fault bleeder_wide_design on one dc row at tt | 1 | 1.5 min | 1.5 | a rebuild and one dc run |
 | verify on the schematic (six corners, 160 samples, conv and dc), later step | | | 5 | the plan's figure |
 | noise and tailind (stretch), later step | | | 10 | the plan's figures |
-| total | | | 68.8 | 34.4 minutes on 2 cores |
+| total | | | 74.5 | 37.3 minutes on 2 cores |
 
 Seven conv runs on two cores leave one core idle for the last run, which adds about 1.6 minutes
-of wall time, so the full sign-off comes to about 36 minutes on 2 cores against 45 planned. It
-fits only with the offset bench at a settling of its own. At the dc bench's 300 ns a sample costs
-45.1 s, the offset line becomes 39.1 CPU minutes, and the whole comes to about 47 minutes, over
-the plan and under the 60 allowed. That settling (about 100 ns, from the differential's own decay
+of wall time, so the full sign-off comes to about 39 minutes on 2 cores against 45 planned (36
+minutes before the loop repair and the 40th). It fits only with the offset bench at a settling of
+its own. At the dc bench's 332 ns a sample costs 49.7 s, the offset line becomes 43.1 CPU minutes,
+and the whole comes to about 52 minutes, over the plan and under the 60 allowed. That settling (about 100 ns, from the differential's own decay
 above) is the lever still to take, with the offset bench, and it is worth 23 CPU minutes.
 
 The factor of 1.3 for the rest of the block comes from what the reduced extraction keeps. Its cost
@@ -236,3 +248,4 @@ block replaces this estimate once it is drawn.
 | clean clone of commit 4c23b64, 2 cores | `HOME= taskset -c 0,1 bash .ci/run` | 288 s, of which the spec benches (schematic conv at a 32nd, dc with its operating point, core_offset on the extraction) took 222 s, while another job used two other cores |
 | clean clone of commit 9756972, 2 cores | `HOME= taskset -c 0,1 bash .ci/run` | 299 s, of which the spec benches took 236 s, nothing else running |
 | clean clone of commit 5b45d80, 2 cores | `HOME= taskset -c 0,1 bash .ci/run` | 237 s, of which the spec benches (332 ns of settling, the re-sized core) took 158 s, while schematic screening runs used other cores |
+| clean clone of commit 12ec0c9, 2 cores | `HOME= taskset -c 0,1 bash .ci/run` | 251 s (417 tests in 77 s, the spec benches 149 s, conv at a 40th on the schematic), with only light work on the other cores |
