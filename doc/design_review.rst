@@ -428,7 +428,7 @@ Findings of the review of the margin after extraction
      - The IF common mode fell under 0.95 V in 2 of 40 mismatch samples at tt (0.911 V).
      - The replica MB2 and MB3 runs at four times its width, so its mismatch, which both sides
        share, moves the IF common mode less (quad current sigma 33.4 uA to 22.6 uA).
-     - The same dc run over 40 samples, read by ``benches/probes/samples.py``: every dc row of our
+     - The same dc run over 40 samples, read by ``benches/postlayout/samples.py``: every dc row of our
        own holds in every sample, the IF common mode at least 0.956 V (sample 12). conv over the
        same 40 samples holds every conv row in every sample.
    * - G4

@@ -4,7 +4,7 @@ import pytest
 
 from conftest import ROOT
 
-sys.path.insert(0, str(ROOT / "benches/probes"))
+sys.path.insert(0, str(ROOT / "benches/postlayout"))
 
 import samples  # noqa: E402
 
@@ -47,7 +47,8 @@ def test_least_and_greatest_in_either_order(tmp_path, capsys, first, second):
     assert cells[6] == f"{min(least, greatest)}, {max(least, greatest)}"
 
 
-@pytest.mark.parametrize("damage", ["missing log", "garbled line", "not a number", "missing figure", "gap in samples"])
+@pytest.mark.parametrize("damage", ["missing log", "garbled line", "not a number", "not finite", "missing figure",
+                                    "gap in samples"])
 def test_missing_or_garbled_samples_fail(tmp_path, capsys, damage):
     write_samples(tmp_path, [{}, {}, {}])
     log = tmp_path / "spec/dc/tt_sample_2/post.log"
@@ -57,6 +58,8 @@ def test_missing_or_garbled_samples_fail(tmp_path, capsys, damage):
         log.write_text(log.read_text() + "measure: no tone\n")
     elif damage == "not a number":
         log.write_text(log.read_text().replace("1.02", "1.0.2"))
+    elif damage == "not finite":
+        log.write_text(log.read_text().replace("1.02", "nan"))
     elif damage == "missing figure":
         log.write_text("idd_ma = 2.78\n")
     else:

@@ -55,7 +55,7 @@ fi
 if [ -n "${SAMPLES:-}" ]; then
     signoff sim $probes dc --schematic -D views="$out/views" --corner tt --samples "$SAMPLES" -j "$jobs" \
         --out "$out/samples" > "$out/samples.txt"
-    python3 benches/probes/samples.py "$out/samples" dc > "$out/samples.md"
+    python3 benches/postlayout/samples.py "$out/samples" dc > "$out/samples.md"
 fi
 if [ -n "${STARTUP:-}" ]; then
     signoff sim $probes startup nodeset --schematic -D views="$out/views" --corner tt,ss_cold,ff_hot -j "$jobs" \

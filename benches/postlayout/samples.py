@@ -7,9 +7,10 @@ import sys
 import tomllib
 from pathlib import Path
 
+from compare import CompareError, read_figures
+
 ROOT = Path(__file__).resolve().parents[2]
 CONFIG = ROOT / "signoff/gilbert_mixer.toml"
-FIGURE = re.compile(r"^(\w+) = (\S+)$")
 SAMPLE = re.compile(r"^(\w+)_sample_(\d+)$")
 
 
@@ -36,27 +37,16 @@ def rows(config=CONFIG):
 
 def figures(path):
     """The figures of one post.log by name, a name printed more than once as NAME (K of N)."""
-    if not path.is_file():
-        raise SamplesError(f"{path}: missing")
-    printed = []
-    for line in path.read_text().splitlines():
-        match = FIGURE.match(line)
-        if match is None:
-            raise SamplesError(f"{path}: '{line}' is no figure")
-        try:
-            value = float(match.group(2))
-        except ValueError:
-            raise SamplesError(f"{path}: '{match.group(2)}' is no number") from None
-        if not math.isfinite(value):
-            raise SamplesError(f"{path}: {match.group(1)} is {match.group(2)}")
-        printed.append((match.group(1), value))
-    if not printed:
-        raise SamplesError(f"{path}: no figure")
-    names = [name for name, _ in printed]
-    found, seen = {}, {}
-    for name, value in printed:
-        seen[name] = seen.get(name, 0) + 1
-        found[name if names.count(name) == 1 else f"{name} ({seen[name]} of {names.count(name)})"] = value
+    try:
+        printed = read_figures(path)
+    except CompareError as error:
+        raise SamplesError(str(error)) from None
+    found = {}
+    for name, values in printed.items():
+        for place, value in enumerate(values, start=1):
+            if not math.isfinite(value):
+                raise SamplesError(f"{path}: {name} is {value}")
+            found[name if len(values) == 1 else f"{name} ({place} of {len(values)})"] = value
     return found
 
 

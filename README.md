@@ -43,7 +43,7 @@ NAME.KEY=VALUE ...` runs one sizing, given as edits of sizes.yaml, through its v
 extracted core and both benches (`doc/first_cut.md`, Margin after extraction), and with `LOOP=1`,
 `SAMPLES=40` and `STARTUP=1` also the VBP loop's gain, dc over mismatch samples and the supply ramp.
 `assemble.py --hold NET=VOLTS` holds a net of the block ideal for an experiment, and
-`benches/probes/samples.py FOLDER BENCH` tabulates a run over mismatch samples against the rows.
+`benches/postlayout/samples.py FOLDER BENCH` tabulates a run over mismatch samples against the rows.
 `signoff/crossings.toml` adds the resistor and capacitor crossings to the sign-off's corners for
 `signoff sim`, outside CI (`doc/first_cut.md`, Crossings).
 

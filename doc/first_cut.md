@@ -472,7 +472,7 @@ within 0.01 mV of its final value after 60 ns, and the rms of the differential t
 conv and dc over 40 fixed-seed mismatch samples at tt on the schematic, outside CI, from commit
 11afbec: `signoff sim signoff/gilbert_mixer.toml dc --schematic --samples 40 --corner tt -j 3 --out
 build/final/dc40`, the same for conv into `build/final/conv40`, and `python3
-benches/probes/samples.py build/final/dc40 dc` (and `conv`) for the tables. Every sample printed
+benches/postlayout/samples.py build/final/dc40 dc` (and `conv`) for the tables. Every sample printed
 every figure. The last column names the samples outside the row, and gain_db, which conv prints
 for each level, is judged at both places.
 
