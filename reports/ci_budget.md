@@ -249,3 +249,4 @@ block replaces this estimate once it is drawn.
 | clean clone of commit 9756972, 2 cores | `HOME= taskset -c 0,1 bash .ci/run` | 299 s, of which the spec benches took 236 s, nothing else running |
 | clean clone of commit 5b45d80, 2 cores | `HOME= taskset -c 0,1 bash .ci/run` | 237 s, of which the spec benches (332 ns of settling, the re-sized core) took 158 s, while schematic screening runs used other cores |
 | clean clone of commit 12ec0c9, 2 cores | `HOME= taskset -c 0,1 bash .ci/run` | 251 s (417 tests in 77 s, the spec benches 149 s, conv at a 40th on the schematic), with only light work on the other cores |
+| clean clone of commit 0dc6fa5, 2 cores | `HOME= taskset -c 0,1 bash .ci/run` | 255 s (419 tests in 93 s, the spec benches 134 s), nothing else of ours running |
