@@ -317,14 +317,14 @@ def test_conv_chain_on_a_cubic_block():
 
     figures = printed_figures(simulate_stub(CUBIC, "conv", "cubic_check"), "conv", "tt")
 
-    # The lower level reads its IIP3 about 0.17 dB high, because ngspice's Newton residual on the ideal sources
-    # (reltol 1e-3) leaks into an IM3 product 82 dB under the tone. Each figure takes the lower level of the two,
-    # so the upper level sets it.
+    # The lower level reads its IIP3 about 0.08 dB high at a 40th of the LO period, because its IM3 lies 82 dB
+    # under the tone, where interpolating the simulator's points of this unfiltered output onto the grid leaks
+    # into the IF bins. Each figure takes the lower level of the two, so the upper level sets it.
     for name in ("iip3_dbm", "iip3_2f1_f2_dbm", "iip3_2f2_f1_dbm"):
         assert figures[name] == [pytest.approx(iip3_dbm, abs=0.1)], name
     assert figures["iip3_sideband_db"] == [pytest.approx(0.0, abs=0.05)]
 
-    # linearize reads the RF tones about 0.015 dB low
+    # linearize reads the RF tones about 0.02 dB low at a 40th of the LO period
     assert figures["tone_upper_dbm"] == [pytest.approx(upper, abs=0.05)]
     assert figures["tone_lower_dbm"] == [pytest.approx(lower, abs=0.05)]
 
