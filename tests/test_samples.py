@@ -78,3 +78,13 @@ def test_a_figure_printed_twice_is_judged_at_each_place(tmp_path, capsys):
     out = capsys.readouterr().out
     assert line_of(out, "gain_db (1 of 2)")[6] == "none"
     assert line_of(out, "gain_db (2 of 2)")[6] == "1"
+
+
+@pytest.mark.parametrize("config", ["[[spec]]\nname = \"gain\"\nmin = 15\n", "[[spec\nname = 1\n"],
+                         ids=["row without a figure", "unreadable"])
+def test_a_garbled_configuration_fails(tmp_path, capsys, config):
+    write_samples(tmp_path, [{}, {}])
+    (tmp_path / "rows.toml").write_text(config)
+    assert samples.main([str(tmp_path), "dc", "--config", str(tmp_path / "rows.toml")]) == 2
+    (line,) = capsys.readouterr().err.splitlines()
+    assert line.startswith("samples: ")

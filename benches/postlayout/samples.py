@@ -31,6 +31,8 @@ def rows(config=CONFIG):
         if "include" in data:
             paths.append(ROOT / data["include"])
         for row in data.get("spec", []):
+            if not {"name", "figure"} <= set(row):
+                raise SamplesError(f"{path}: a [[spec]] row without its name or figure")
             found.setdefault(row["figure"], []).append((row["name"], row.get("min"), row.get("max")))
     return found
 
