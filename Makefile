@@ -108,7 +108,7 @@ update-views: views
 timing: install environment
 	$(call need,build/gds/gilbert_core.gds,layout)
 	signoff extract signoff/gilbert_mixer.toml gilbert_core
-	$(PYTHON) benches/timing/run_timing.py
+	$(PYTHON) studies/timing/run_timing.py
 
 clean:
 	rm -rf build

@@ -320,8 +320,8 @@ Findings of the review of the re-sized block
        (quad current about 370 uA) and RX at 5.3 um. The settling window grew to 332 ns for the
        83 ns time constant that the larger RX gives.
      - ``doc/first_cut.md`` (Margin after extraction): the split, the layout variants and every
-       circuit attempt with its command (``benches/postlayout/attempt.sh``). With the extracted
-       core (``benches/postlayout/assemble.py ... --core build/own/gilbert_core.spice --out
+       circuit attempt with its command (``studies/postlayout/attempt.sh``). With the extracted
+       core (``studies/postlayout/assemble.py ... --core build/own/gilbert_core.spice --out
        build/final/extracted``) the least gain is 16.15 dB (ss_hot), the least IIP3 -8.44 dBm
        (ff_cold) and the supply current at most 2.84 mA at the seven corners, and every dc row
        of our own holds. The core's 40-sample offset sigma is 2.39 mV against 2.15 mV on the
@@ -338,7 +338,7 @@ Findings of the review of the re-sized block
        stays at four time constants of the quad gate bias (72 ns measured). dc keeps a 48th,
        because a 32nd moves node A by up to 0.47 mV.
      - ``reports/ci_budget.md``: each lever against signoff's extraction at tt, ss_hot, ff_cold
-       and ff_hot through ``benches/postlayout/assemble.py`` and ``compare.py``, with the
+       and ff_hot through ``studies/postlayout/assemble.py`` and ``compare.py``, with the
        commands. One conv run now takes 144 s of CPU and one dc run 45 s with the extracted core.
    * - E5
      - medium
@@ -371,9 +371,9 @@ Findings of the review of the re-sized block
      - The dc bench prints VR - VM as vr_vm_mv and vr_vm_off_mv, held to 10 mV either way by the
        rows vr_vm_lo_on and vr_vm_lo_off (-3.07 mV to -1.23 mV at seven corners,
        ``signoff sim signoff/gilbert_mixer.toml conv dc --schematic -j 3 --out build/amp/final``).
-       ``benches/probes/amplifier.spice`` gives every amplifier device at least 127 mV of
+       ``studies/probes/amplifier.spice`` gives every amplifier device at least 127 mV of
        vds - vdsat at seven corners with the LO off and on (``build/amp/probe_final``), and 135 mV
-       with bleeders of 40 um (``build/amp/probe_narrow``). ``benches/probes/loop_gain.py`` gives
+       with bleeders of 40 um (``build/amp/probe_narrow``). ``studies/probes/loop_gain.py`` gives
        66.5 to 75.2 degrees of phase margin. ``tests/test_measure.py`` reads a known +1 mV as +1 mV
        and refuses a missing or garbled VR or VM column, and ``tests/test_benches.py`` runs the dc
        chain on a stub with VR 1 mV above VM. The figures and attempts are in ``doc/first_cut.md``
@@ -428,7 +428,7 @@ Findings of the review of the margin after extraction
      - The IF common mode fell under 0.95 V in 2 of 40 mismatch samples at tt (0.911 V).
      - The replica MB2 and MB3 runs at four times its width, so its mismatch, which both sides
        share, moves the IF common mode less (quad current sigma 33.4 uA to 22.6 uA).
-     - The same dc run over 40 samples, read by ``benches/postlayout/samples.py``: every dc row of our
+     - The same dc run over 40 samples, read by ``studies/postlayout/samples.py``: every dc row of our
        own holds in every sample, the IF common mode at least 0.956 V (sample 12). conv over the
        same 40 samples holds every conv row in every sample.
    * - G4
@@ -449,7 +449,7 @@ Findings of the review of the margin after extraction
        the extracted figure.
      - The design is judged on the block around the extracted core at seven corners, with the
        schematic beside it and the difference split by cause (G4).
-     - ``python3 benches/postlayout/assemble.py conv dc --corner ... --core
+     - ``python3 studies/postlayout/assemble.py conv dc --corner ... --core
        build/own/gilbert_core.spice --decks build/final/schematic --out build/final/extracted``
        at commit 11afbec: gain at least 16.07 dB (ss_hot), IIP3 at least -8.43 dBm (ff_cold),
        supply at most 3.28 mA, against the targets of 15.8 dB, -9.2 dBm and 3.6 mA. On the

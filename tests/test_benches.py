@@ -444,3 +444,9 @@ def test_inner_nets_of_the_benches_belong_to_the_top_cell():
     for path in signoff_decks().values():
         for inner in re.findall(r"xdut\.([\w.]+)", path.read_text()):
             assert "." not in inner and inner in nets, (path.name, inner)
+
+
+def test_benches_folder_holds_only_what_the_signoff_runs():
+    configuration = (ROOT / "signoff/gilbert_mixer.toml").read_text()
+    held = sorted(path.relative_to(ROOT).as_posix() for path in (ROOT / "benches").rglob("*") if path.is_file())
+    assert held and all(f'"{path}"' in configuration for path in held), held

@@ -7,7 +7,7 @@ import pytest
 
 from conftest import CASES, ROOT
 
-PROBE = ROOT / "benches/probes/loop_gain.py"
+PROBE = ROOT / "studies/probes/loop_gain.py"
 
 
 def probe_folder(tmp_path, cells=None):

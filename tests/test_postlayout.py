@@ -5,7 +5,7 @@ import pytest
 
 from conftest import ROOT
 
-sys.path.insert(0, str(ROOT / "benches/postlayout"))
+sys.path.insert(0, str(ROOT / "studies/postlayout"))
 
 import assemble  # noqa: E402
 import compare  # noqa: E402

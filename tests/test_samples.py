@@ -4,7 +4,7 @@ import pytest
 
 from conftest import ROOT
 
-sys.path.insert(0, str(ROOT / "benches/postlayout"))
+sys.path.insert(0, str(ROOT / "studies/postlayout"))
 
 import samples  # noqa: E402
 

@@ -21,5 +21,5 @@ $edit "$out/netlists/lop_bulk_tied.spice" --no-capacitance --tie-bulk LOP
 $edit "$out/netlists/lon_bulk_tied.spice" --no-capacitance --tie-bulk LON
 $edit "$out/netlists/pair_bulk_tied.spice" --no-capacitance --tie-bulk RFP,RFN
 
-python3 benches/symmetry/experiment.py benches/mixer/core_offset.spice "$out"/netlists/*.spice \
+python3 studies/symmetry/experiment.py benches/mixer/core_offset.spice "$out"/netlists/*.spice \
     --jobs "$jobs" --out "$out/runs"

@@ -1,7 +1,7 @@
 #!/bin/bash
 # One sizing of the block: its views, the core drawn and extracted, and conv and dc on the schematic
 # and with the extracted core through the assembly.
-#   bash benches/postlayout/attempt.sh OUT [NAME.KEY=VALUE ...]
+#   bash studies/postlayout/attempt.sh OUT [NAME.KEY=VALUE ...]
 # Each edit changes one entry of a copy of SIZES (default design/gilbert_mixer/sizes.yaml), for
 # example M7.w=3.0 or RL1.l=23.5. CORNERS (default all seven) and JOBS (ngspice runs at a time,
 # default 3) can be set, and DECKS names the schematic runs of signoff sim that the assembly starts
@@ -43,19 +43,19 @@ yaml.safe_dump(sizes, open(target, "w"), sort_keys=False)
 EDIT
 make -s views SIZES="$out/sizes.yaml" VIEWS="$out/views" > "$out/views.log"
 
-python3 benches/postlayout/assemble.py conv dc --corner "$corners" --cells "$out/views/gilbert_mixer.spice" \
+python3 studies/postlayout/assemble.py conv dc --corner "$corners" --cells "$out/views/gilbert_mixer.spice" \
     --decks "$decks" --out "$out/schematic" --jobs "$jobs" > "$out/schematic.txt"
 
 # probes of the amplifier and the loop
-probes=benches/probes/amplifier.toml
+probes=studies/probes/amplifier.toml
 if [ -n "${LOOP:-}" ]; then
     signoff sim $probes amp --schematic -D views="$out/views" --corner "$corners" -j "$jobs" --out "$out/probe" > "$out/probe.txt"
-    python3 benches/probes/loop_gain.py "$out/probe" --out "$out/loop" > "$out/loop.txt"
+    python3 studies/probes/loop_gain.py "$out/probe" --out "$out/loop" > "$out/loop.txt"
 fi
 if [ -n "${SAMPLES:-}" ]; then
     signoff sim $probes dc --schematic -D views="$out/views" --corner tt --samples "$SAMPLES" -j "$jobs" \
         --out "$out/samples" > "$out/samples.txt"
-    python3 benches/postlayout/samples.py "$out/samples" dc > "$out/samples.md"
+    python3 studies/postlayout/samples.py "$out/samples" dc > "$out/samples.md"
 fi
 if [ -n "${STARTUP:-}" ]; then
     signoff sim $probes startup nodeset --schematic -D views="$out/views" --corner tt,ss_cold,ff_hot -j "$jobs" \
@@ -78,5 +78,5 @@ cp "$out/views/gilbert_mixer.spice" "$out/design/gilbert_mixer/"
 PYTHONPATH=src .venv/bin/python -m elemixsizer.parasitics reduce "$out/build/extracted/gilbert_core.spice" \
     "$out/core.spice" --fraction 0.01
 
-python3 benches/postlayout/assemble.py conv dc --corner "$corners" --cells "$out/views/gilbert_mixer.spice" \
+python3 studies/postlayout/assemble.py conv dc --corner "$corners" --cells "$out/views/gilbert_mixer.spice" \
     --core "$out/core.spice" --decks "$decks" --out "$out/extracted" --jobs "$jobs" > "$out/extracted.txt"

@@ -34,16 +34,16 @@ the project's own extraction of each drawn cell into `build/own/` (signoff's RC 
 `make timing` times one LO-on transient of the core on the schematic and on the extracted netlist
 (`reports/timing.md`).
 
-While `gilbert_mixer` has no layout, `benches/postlayout/assemble.py` runs conv or dc on the block with
+While `gilbert_mixer` has no layout, `studies/postlayout/assemble.py` runs conv or dc on the block with
 an extracted core, outside CI, from the decks that `signoff sim --schematic` leaves, for example
-`python3 benches/postlayout/assemble.py conv dc --corner tt,ss_hot --core build/own/gilbert_core.spice
---out build/postlayout/own --jobs 4`. `benches/postlayout/compare.py` sets two such sets of runs side
-by side with the budget's tolerances (`reports/ci_budget.md`). `benches/postlayout/attempt.sh OUT
+`python3 studies/postlayout/assemble.py conv dc --corner tt,ss_hot --core build/own/gilbert_core.spice
+--out build/postlayout/own --jobs 4`. `studies/postlayout/compare.py` sets two such sets of runs side
+by side with the budget's tolerances (`reports/ci_budget.md`). `studies/postlayout/attempt.sh OUT
 NAME.KEY=VALUE ...` runs one sizing, given as edits of sizes.yaml, through its views, its drawn and
 extracted core and both benches (`doc/first_cut.md`, Margin after extraction), and with `LOOP=1`,
 `SAMPLES=40` and `STARTUP=1` also the VBP loop's gain, dc over mismatch samples and the supply ramp.
 `assemble.py --hold NET=VOLTS` holds a net of the block ideal for an experiment, and
-`benches/postlayout/samples.py FOLDER BENCH` tabulates a run over mismatch samples against the rows.
+`studies/postlayout/samples.py FOLDER BENCH` tabulates a run over mismatch samples against the rows.
 `signoff/crossings.toml` adds the resistor and capacitor crossings to the sign-off's corners for
 `signoff sim`, outside CI (`doc/first_cut.md`, Crossings).
 
@@ -84,7 +84,8 @@ no limit in it is eased.
 | `targets/` | YAML targets |
 | `src/elemixsizer/` | the tool: target and sizes readers, the writers in `emit/`, the benches' post-processing in `measure/`, and `parasitics.py`, which reads couplings and wiring resistance from an extracted netlist |
 | `design/gilbert_mixer/` | `sizes.yaml` and the views written from it |
-| `benches/` | the testbenches (`mixer/`), the sizing probes (`sizing/`), the layout symmetry experiments (`symmetry/`), the block around an extracted core (`postlayout/`) and other probe decks |
+| `benches/mixer/` | the testbenches that the sign-off runs |
+| `studies/` | the probes, sizing decks, symmetry experiments, timing scripts and post-layout attempts, listed with the documents they feed in `studies/README.md` |
 | `signoff/` | sign-off configuration, locked limits and `pending` |
 | `tests/` | tests, with our own inputs in `tests/cases/` |
 | `doc/` | the hand calculation of the sizes and the design review table |

@@ -11,7 +11,7 @@ version keeps that core and repairs the bias loop that sets VBP. The loop answer
 mode at the conv tone spacing with a lag, which lifted one IM3 sideband and left the other under the
 IIP3 row, and its amplifier's offset spread too far under mismatch (VBP amplifier, below). `signoff run
 signoff/gilbert_mixer.toml` runs the conv and dc benches on the schematic netlist while
-`gilbert_mixer` has no layout, and `benches/postlayout/assemble.py` runs the same decks on the block
+`gilbert_mixer` has no layout, and `studies/postlayout/assemble.py` runs the same decks on the block
 around the extracted core (Margin after extraction, below).
 
 ## Circuit
@@ -159,8 +159,8 @@ attempts after extraction (below) revised the second:
 
 ## Attempts
 
-Attempts A to X ran on a parametrised copy of the circuit (`benches/sizing/`, one tone level a
-run, `bash benches/sizing/run.sh ATTEMPT CORNER TEMP LEVEL`, window of 400 ns after 300 ns). That
+Attempts A to X ran on a parametrised copy of the circuit (`studies/sizing/`, one tone level a
+run, `bash studies/sizing/run.sh ATTEMPT CORNER TEMP LEVEL`, window of 400 ns after 300 ns). That
 copy leaves out the drain and source junction areas, which the xschem netlist carries, so it reads
 about 0.5 dB more gain and 0.3 dB more IIP3 than the signoff runs. Attempts A to P ran before MS was
 added. The figures are at -43 dBm a tone, the gain in dB and IIP3 in dBm.
@@ -214,7 +214,7 @@ extraction` wrote it at commit e8cac02, 999 resistors) and running conv on the b
 the earlier VBP amplifier and 300 ns of settling:
 
     python3 -m elemixsizer.parasitics edit build/own/gilbert_core.spice build/split/cores/CASE.spice EDIT
-    python3 benches/postlayout/assemble.py conv --corner tt,ss_hot,ff_cold --core build/split/cores/CASE.spice \
+    python3 studies/postlayout/assemble.py conv --corner tt,ss_hot,ff_cold --core build/split/cores/CASE.spice \
         --decks build/postlayout/final/schematic --out build/split/CASE
 
 | Case | Edit | tt gain / IIP3 | ss_hot gain / IIP3 | ff_cold gain / IIP3 | G_sh + I_fc |
@@ -251,7 +251,7 @@ and runs conv around it from the decks of `build/final/schematic` (commit 11afbe
 
     python3 -m elemixsizer.parasitics edit build/own/gilbert_core.spice build/gates/cores/no_c.spice --no-capacitance RFP RFN
     python3 -m elemixsizer.parasitics edit ... no_rc.spice --no-resistance RFP RFN --no-capacitance RFP RFN
-    python3 benches/postlayout/assemble.py conv --corner ff_cold,ss_hot --core build/gates/cores/CASE.spice \
+    python3 studies/postlayout/assemble.py conv --corner ff_cold,ss_hot --core build/gates/cores/CASE.spice \
         --decks build/final/schematic --out build/gates/CASE
 
 With `--no-resistance RFP RFN` alone, which joins every piece of each gate net into one node, the
@@ -293,7 +293,7 @@ so we tried the writer's track width, the track order and the supply plates. Eac
 drawn from the landed sizes by editing the generated place.py in a scratch tree, extracted with
 `signoff extract` and reduced as `make extraction` does, and read with `parasitics couplings`.
 The offset and the LO tone (the rms of the differential IF at f_LO) are the core_offset bench at
-tt on signoff's extraction, through `benches/symmetry/experiment.py`.
+tt on signoff's extraction, through `studies/symmetry/experiment.py`.
 
 | Variant | SA wiring (fF) | SA to SB (fF) | Core offset at tt (mV) | LO tone (mV) |
 |---|---|---|---|---|
@@ -314,12 +314,12 @@ sources on the edges. Putting the SA and SB tracks apart saves 3.3 fF between th
 different distances from the gate tracks, and cutting the supply plate over them saves 4 fF of
 wiring. Neither was taken. With the landed sizes the narrow
 tracks and the inner quad sources together moved G_sh + I_fc by only 0.09 dB on the extracted
-block (`bash benches/postlayout/attempt.sh build/attempts/Y0`, drawn with the inner quad
+block (`bash studies/postlayout/attempt.sh build/attempts/Y0`, drawn with the inner quad
 sources: 15.03 dB at ss_hot, -8.83 dBm at ff_cold), so the margin has to come from the circuit.
 
 ### Circuit attempts
 
-Each attempt is a list of edits of sizes.yaml, run by `bash benches/postlayout/attempt.sh OUT EDIT...`,
+Each attempt is a list of edits of sizes.yaml, run by `bash studies/postlayout/attempt.sh OUT EDIT...`,
 which writes the views, draws and extracts the core as `make layout` and `make extraction` do, and
 runs conv and dc on the schematic and on the block around the extracted core from the same decks.
 The screening runs took `SCHEMATIC=only CORNERS=ss_hot,ff_cold` (out `build/screen/NAME`), the
@@ -401,7 +401,7 @@ the design below. Its sum on the extracted block is 7.69 dB.
 
 On the schematic, `signoff sim signoff/gilbert_mixer.toml conv dc --schematic -j 7 --out
 build/final/schematic`, which `signoff run` reads the same. With the extracted core, `make layout
-extraction` and then `python3 benches/postlayout/assemble.py conv dc --corner
+extraction` and then `python3 studies/postlayout/assemble.py conv dc --corner
 tt,tt_cold,tt_hot,ss_cold,ss_hot,ff_cold,ff_hot --core build/own/gilbert_core.spice --decks
 build/final/schematic --out build/final/extracted --jobs 4`, the block's schematic with the
 project's own extraction of the drawn core (1056 resistors, reduced from signoff's 7805). Both ran
@@ -450,7 +450,7 @@ The conv and dc windows start after four time constants of the slowest node (332
 4` and `slowest_tau_ns: 83` in sizes.yaml). conv then holds 400 ns and dc 37 LO periods.
 
 The slowest node was measured from one 1.2 us transient of the dc bench with the LO running, whose
-means over blocks of 37 LO periods decay as exp(-t/tau) (`python3 benches/postlayout/settling.py
+means over blocks of 37 LO periods decay as exp(-t/tau) (`python3 studies/postlayout/settling.py
 build/final/schematic/spec/dc/CORNER --out build/final/settle_CORNER`). The slowest mode is the quad
 gate bias (VLO, VX, LOP and LON), which node A, VM and the amplifier's nodes follow through the VBP
 loop: 79.7 ns at tt, 83.0 ns at ss_hot and 76.4 ns at ff_cold on VM. The faster loop of this
@@ -472,7 +472,7 @@ within 0.01 mV of its final value after 60 ns, and the rms of the differential t
 conv and dc over 40 fixed-seed mismatch samples at tt on the schematic, outside CI, from commit
 11afbec: `signoff sim signoff/gilbert_mixer.toml dc --schematic --samples 40 --corner tt -j 3 --out
 build/final/dc40`, the same for conv into `build/final/conv40`, and `python3
-benches/postlayout/samples.py build/final/dc40 dc` (and `conv`) for the tables. Every sample printed
+studies/postlayout/samples.py build/final/dc40 dc` (and `conv`) for the tables. Every sample printed
 every figure. The last column names the samples outside the row, and gain_db, which conv prints
 for each level, is judged at both places.
 
@@ -554,7 +554,7 @@ The two levels agree within 0.15 dB in IIP3 and 0.09 dB in gain at every corner.
 
 The lower level's IM3 lies about 66 dB under its fundamental, where the simulator's own error shows.
 conv reads every tone from a grid that `linearize` interpolates from the simulator's points. On the
-repaired design (`python3 benches/postlayout/assemble.py conv --corner ... --decks
+repaired design (`python3 studies/postlayout/assemble.py conv --corner ... --decks
 build/final/schematic32 --out build/final/schematicN --steps N`, the schematic decks of commit
 11afbec before the step changed), a 48th, a 64th and a 96th of the LO period read every figure of
 both levels within 0.01 dB of each other at tt and ss_cold. At a 32nd the lower level's 20 MHz
@@ -648,10 +648,10 @@ start off and node A starts low.
 
 The loop has two paths from VBP back to the pair. Through MB3, VR falls as VBP rises, which is the
 negative feedback, and through the bleeders and node A VM falls as well, with a twelfth of that
-gain and the opposite sign. Both paths pass MA6's gate, where `benches/probes/loop_gain.py` breaks
+gain and the opposite sign. Both paths pass MA6's gate, where `studies/probes/loop_gain.py` breaks
 the loop with a voltage and a current injection at the LO-off operating point. It also reads the
-loop gain and phase at the conv tone spacing, 7.5 MHz (`signoff sim benches/probes/amplifier.toml amp
---schematic -j 3 --out build/final/probe`, then `python3 benches/probes/loop_gain.py build/final/probe
+loop gain and phase at the conv tone spacing, 7.5 MHz (`signoff sim studies/probes/amplifier.toml amp
+--schematic -j 3 --out build/final/probe`, then `python3 studies/probes/loop_gain.py build/final/probe
 --out build/final/loop`, commit 11afbec):
 
 | Corner | Loop gain at 1 kHz (dB) | Crossover (MHz) | Phase margin (deg) | Gain margin (dB) | Loop gain at 7.5 MHz (dB) | Loop phase at 7.5 MHz (deg) |
@@ -671,7 +671,7 @@ carries it to the amplifier. With the earlier amplifier (commit acc2c2f, crossov
 the loop answered with a lag, and the bleeder current it moved at 7.5 MHz put an IM3 term of its
 own on both sidebands with opposite phases. At ff_cold on the schematic the 2.5 MHz product read
 -9.68 dBm and the 20 MHz one -10.09 dBm at the upper level. We held VBP, AO and VM ideal in turn at
-their LO-on means, in copies of that run's folder (`python3 benches/postlayout/assemble.py conv
+their LO-on means, in copies of that run's folder (`python3 studies/postlayout/assemble.py conv
 --corner ff_cold --decks build/base/schematic --out build/hold/NET --hold NET=VOLTS`, decks of
 `signoff sim` at acc2c2f, a 32nd of the LO period):
 
@@ -708,7 +708,7 @@ Experiments on copies of the earlier netlist, outside the design (conv at a 32nd
 | an ideal 20 pF from VM to GND | 0.154 | 0.112 | a 220 ns time constant on VM, longer than the whole settling window |
 
 The review found that a bypass from VBP to VDD widens the difference, because it adds lag inside the
-loop, so none was drawn. The attempts below ran from commit 860eb3f through `benches/postlayout/attempt.sh`
+loop, so none was drawn. The attempts below ran from commit 860eb3f through `studies/postlayout/attempt.sh`
 with `SCHEMATIC=only LOOP=1 SAMPLES=40` (attempts from a5 on with `SIZES=build/attempts/rz.yaml`, the
 sizes with RZ added) and `DECKS=build/base/schematic`, so conv stepped at a 32nd. Each row lists the
 crossover, phase margin and loop gain and phase at 7.5 MHz at ss_cold and ff_cold, the upper level's
@@ -746,8 +746,8 @@ The rest is not the loop's. The loop also lifts both sidebands: held ideal, ff_c
 ### Figures at the seven corners
 
 VR - VM, VBP and each device's vds - vdsat, from the kit model's [vds] and [vdsat] of every
-device (`signoff sim benches/probes/amplifier.toml amp --schematic -j 3 --out build/final/probe`,
-deck `benches/probes/amplifier.spice`, commit 11afbec). The LO-off figures come from the operating
+device (`signoff sim studies/probes/amplifier.toml amp --schematic -j 3 --out build/final/probe`,
+deck `studies/probes/amplifier.spice`, commit 11afbec). The LO-off figures come from the operating
 point, and the LO-on figures are time-weighted means over the dc bench's window (37 LO periods after
 332 ns). We require 50 mV of margin. The least is 127 mV (MA5, the tail, at ss_cold with the LO
 running), then 137 mV (MA1 with the LO off and MA7, a diode, both at ff_hot). MS carries under 1 pA
@@ -776,16 +776,16 @@ The earlier check with the bleeders narrowed to 40 um was not repeated for this 
 ### Settling, start-up and the operating point
 
 The dc bench's LO-on transient, 1.2 us long, settles without ringing at tt, ss_hot and ff_cold
-(`python3 benches/postlayout/settling.py build/final/schematic/spec/dc/CORNER --out
+(`python3 studies/postlayout/settling.py build/final/schematic/spec/dc/CORNER --out
 build/final/settle_CORNER`). The slowest time constant is still the quad gate bias, 76.4 ns
 (ff_cold) to 83.0 ns (ss_hot) on VM, and VBP settles with 79.5 ns at ss_hot, so the window of four
 time constants of 83 ns stays.
 
-From the supply ramp of `benches/probes/startup.spice` (`signoff sim benches/probes/amplifier.toml
+From the supply ramp of `studies/probes/startup.spice` (`signoff sim studies/probes/amplifier.toml
 startup nodeset --schematic --corner tt,ss_cold,ff_hot -j 3 --out build/final/startup`), the quad
 current lies within 1 % of its final value from 1122 ns (tt), 1115 ns (ss_cold) and 1130 ns (ff_hot)
 after the ramp starts, against 1094, 1258 and 1121 ns with the earlier amplifier, and node A never
-rises above its final value. From the bad guess of `benches/probes/nodeset.spice` the operating point
+rises above its final value. From the bad guess of `studies/probes/nodeset.spice` the operating point
 is the normal one at the three corners.
 
 dc and conv start VR at node A's guess as well (`.nodeset v(xdut.vr)=0.35`). VR is a net of the
@@ -818,7 +818,7 @@ These attempts made the amplifier of the version before this one. Attempts 0 to 
 sizes before the re-sizing, on a copy of sizes.yaml in build/amp, whose views were built with `make views
 SIZES=... VIEWS=...`, through the amplifier probe with the device lists of that attempt and through
 loop_gain.py. The copies are not committed. Attempt 6 ran on the re-sized core as `bash
-benches/postlayout/attempt.sh build/screen/amp3 MA1.w=8.0 MA1.l=2.0 MA2.w=8.0 MA2.l=2.0 MA3.w=3.0
+studies/postlayout/attempt.sh build/screen/amp3 MA1.w=8.0 MA1.l=2.0 MA2.w=8.0 MA2.l=2.0 MA3.w=3.0
 MA3.l=4.0 MA4.w=3.0 MA4.l=4.0 MC.nf=3` with `DECKS=build/final/schematic`, and through the probe with
 `-D views=build/screen/amp3/views` (its mismatch with MC at nf 2, build/screen/amp2_mc). Errors are VR - VM over the seven corners, LO off and
 LO on, and margins are vds - vdsat.
@@ -840,7 +840,7 @@ capacitor corners bind some rows (review G10). `signoff/crossings.toml` adds the
 ss and ff at -40 C and 85 C with resistors and capacitors low or high to the sign-off's configuration,
 outside CI. conv and dc ran once on the schematic (`signoff sim signoff/crossings.toml conv dc
 --schematic --corner ss_hot_rc_low,... -j 8 --out build/crossings/schematic`) and on the block around
-the extracted core (`python3 benches/postlayout/assemble.py conv dc --corner ... --core
+the extracted core (`python3 studies/postlayout/assemble.py conv dc --corner ... --core
 build/own/gilbert_core.spice --decks build/crossings/schematic --out build/crossings/extracted --jobs 7`),
 both from commit 662cb1b with the design of 11afbec. The extracted core's wiring does not follow the
 crossing. The devices, the load and bias resistors and the kit's capacitor models do.

@@ -15,23 +15,23 @@ The quad-current probe on the landed sizes gave 345 uA a side at tt with the LO 
 
 Every run was on the schematic netlist (`design/gilbert_mixer/gilbert_mixer.spice`) through
 `signoff sim`, one ngspice thread per run and at most two runs at a time. The probe decks are in
-`benches/probes`, and they run from a scratch configuration, `build/char.toml`, which is not
+`studies/probes`, and they run from a scratch configuration, `build/char.toml`, which is not
 committed. It holds the lines below on top of the include, the schematic and the `gilbert_mixer`
 cell with the ports of the sign-off configuration.
 
 ```toml
 [[bench]]
 name = "quad"
-deck = "benches/probes/quad_current.spice"
+deck = "studies/probes/quad_current.spice"
 
 [[bench]]
 name = "startup"
-deck = "benches/probes/startup.spice"
+deck = "studies/probes/startup.spice"
 minutes = 20
 
 [[bench]]
 name = "nodeset"
-deck = "benches/probes/nodeset.spice"
+deck = "studies/probes/nodeset.spice"
 
 # the dc bench, as in the sign-off configuration, and two corners of our own
 [[corner]]
@@ -52,7 +52,7 @@ the LO-off figure is the same run with the LO amplitude at zero. The change is (
 ## Quad current at the specification corners
 
 Command: `signoff sim build/char.toml quad --schematic --corner tt,tt_cold,tt_hot,ss_cold,ss_hot,ff_cold,ff_hot -j 2 --out build/sim/quad_corners`
-(deck `benches/probes/quad_current.spice`).
+(deck `studies/probes/quad_current.spice`).
 
 | Corner | Side A, LO on | Side B, LO on | Side A, LO off | Side B, LO off | Change (%) | Node A, LO on (V) | Node A, LO off (V) | VR - VM, LO off (mV) |
 |---|---|---|---|---|---|---|---|---|
@@ -100,7 +100,7 @@ corner, so its margin means nothing.
 ## Resistor and capacitor crossings
 
 Command: `signoff sim build/char.toml quad --schematic --corner ff_hot_rc_high,ss_cold_rc_low,ss_cold,ff_hot -j 2 --out build/sim/quad_rc`
-(deck `benches/probes/quad_current.spice`). The run decks include `parameters_res_high`,
+(deck `studies/probes/quad_current.spice`). The run decks include `parameters_res_high`,
 `parameters_cap_high` and `res_high__cap_high` for ff_hot_rc_high, and the low files for
 ss_cold_rc_low.
 
@@ -120,7 +120,7 @@ floor.
 ## Quad current under mismatch
 
 Command: `signoff sim build/char.toml quad --schematic --corner tt --samples 40 -j 2 --out build/sim/quad_mc`
-(deck `benches/probes/quad_current.spice`). We also ran the same 40 seeds at ff_hot, the corner
+(deck `studies/probes/quad_current.spice`). We also ran the same 40 seeds at ff_hot, the corner
 with the least LO-off current, with `--corner ff_hot --out build/sim/quad_mc_ffhot`. Sample k
 runs with `.option seed=k`. signoff prints ranges and a sigma but no seeds, so the means, sample
 sigmas (n - 1) and seeds below were read from each sample's run folder.
@@ -154,7 +154,7 @@ so a seed draws the same mismatch in both decks.
 ## Start-up
 
 Command: `signoff sim build/char.toml startup --schematic --corner tt,ss_cold,ff_hot -j 2 --out build/sim/startup`
-(deck `benches/probes/startup.spice`). VDD, and VDDL through the 0 V source, rise from 0 to 1.5 V
+(deck `studies/probes/startup.spice`). VDD, and VDDL through the 0 V source, rise from 0 to 1.5 V
 in 1 us, IBIAS rises from 0 to 80 uA over the same ramp, and the LO runs from t = 0. The run is
 4 us long. Each signal is averaged over one LO period ending at every time point, and the settling
 time is the end of the last such period whose mean is more than 1 % from the final value, counted
@@ -173,7 +173,7 @@ above its final value, and node A overshoots by 30 mV at ff_hot only. Every run 
 ### Operating point from a bad guess
 
 Command: `signoff sim build/char.toml nodeset --schematic --corner ss_cold -j 1 --out build/sim/nodeset`
-(deck `benches/probes/nodeset.spice`). The deck sets `.nodeset v(sa)=1.4 v(sb)=1.4
+(deck `studies/probes/nodeset.spice`). The deck sets `.nodeset v(sa)=1.4 v(sb)=1.4
 v(xdut.vbp)=0.2` with the LO sources at 0 V and solves the operating point twice, with the default
 DC iteration limit (`itl1` = 100) and with `itl1` = 5000. The last column is the plain operating
 point of the quad probe at ss_cold, which has no nodeset.

@@ -15,17 +15,17 @@ runs of the same batch.
 
 ## The block around an extracted core
 
-`benches/postlayout/assemble.py` takes the run folders that `signoff sim --schematic` leaves (deck,
+`studies/postlayout/assemble.py` takes the run folders that `signoff sim --schematic` leaves (deck,
 models, corner, seed and options), replaces `gilbert_core` in `cells.spice` by an extracted netlist,
 runs ngspice with signoff's own `.spiceinit` from the run's `spice/` folder and post-processes with
-`elemixsizer.measure`. `benches/postlayout/compare.py` sets two sets of runs side by side.
+`elemixsizer.measure`. `studies/postlayout/compare.py` sets two sets of runs side by side.
 
 With the schematic core it reproduces `signoff sim` exactly. Every figure of conv and dc at tt,
 ss_hot, ff_cold and ff_hot agreed to all six printed digits (80 of 80 within 0.01 dB, 0.01 % and
 0.01 mV):
 
-    python3 benches/postlayout/assemble.py conv dc --corner tt,ss_hot,ff_cold,ff_hot --out build/postlayout/proof --jobs 8
-    python3 benches/postlayout/compare.py build/postlayout/proof/schematic build/postlayout/proof --db 0.01 --pct 0.01 --mv 0.01
+    python3 studies/postlayout/assemble.py conv dc --corner tt,ss_hot,ff_cold,ff_hot --out build/postlayout/proof --jobs 8
+    python3 studies/postlayout/compare.py build/postlayout/proof/schematic build/postlayout/proof --db 0.01 --pct 0.01 --mv 0.01
 
 ngspice must read signoff's `.spiceinit`. Without it (a relative `SPICE_USERINIT_DIR` in a first
 try) the same deck ran without `ngbehavior=hsa` and read the tt quad current 0.5 % low.
@@ -90,7 +90,7 @@ point's convergence tolerance, and no row reads the LO-off node voltages.
 ### Settling
 
 The slowest node was measured from one 1.2 us dc transient with the LO running, as the decay of
-its means over blocks of 37 LO periods (`benches/postlayout/settling.py RUN_FOLDER --out FOLDER
+its means over blocks of 37 LO periods (`studies/postlayout/settling.py RUN_FOLDER --out FOLDER
 [--core NETLIST]`). It is the quad gate bias, 72 ns on VLO, VX, LOP and LON at tt. Node A, VM and
 the VBP amplifier follow it with 73 ns, the IF nets settle with 51 ns, and the RF gate bias has
 settled within the first blocks. The figure is the same on the schematic and with the own
@@ -109,7 +109,7 @@ take a settling of its own, about 100 ns, checked against twice that when it is 
 ### Own extraction
 
 Magic's `extresist tolerance` made no difference on this layout. With resistance on every net it
-gave 10857 resistors at every tolerance from 1e-6 to 100 (`benches/timing/extract_coarse.tcl` run
+gave 10857 resistors at every tolerance from 1e-6 to 100 (`studies/timing/extract_coarse.tcl` run
 by Magic with `EXTRACT_TOLERANCE` set and `EXTRACT_LUMPED` empty),
 and its raw netlist lacks the device areas that signoff's carries. The own extraction therefore
 starts from signoff's netlist and reduces its resistor network
@@ -180,7 +180,7 @@ Clean runs at tt (`taskset -c 0,1 ... --jobs 2`, build/postlayout/clean):
 
 After the re-sizing for margin after extraction (a 160 um pair, 0.5 um signal tracks, 1056
 resistors in the own extraction) and with 332 ns of settling, one run at tt on 2 free cores
-(`taskset -c 2,3 python3 benches/postlayout/assemble.py conv dc --corner tt --core
+(`taskset -c 2,3 python3 studies/postlayout/assemble.py conv dc --corner tt --core
 build/own/gilbert_core.spice --decks build/final/schematic --out build/final/cost --jobs 2`, and the
 same without `--core`) took 145.7 s of CPU for conv and 45.9 s for dc with the extracted core, and
 17.2 s and 5.8 s on the schematic. The longer window and the larger pair about cancel the narrower
@@ -188,7 +188,7 @@ tracks, so the projection below stands.
 
 After the loop repair (commit 11afbec: the replica at four times its width, MA6 and MA7 at four
 fingers, and conv at a 40th of the LO period), the same clean run at tt (`taskset -c 0,1
-python3 benches/postlayout/assemble.py conv dc --corner tt --core build/own/gilbert_core.spice
+python3 studies/postlayout/assemble.py conv dc --corner tt --core build/own/gilbert_core.spice
 --decks build/final/schematic --out build/final/cost --jobs 2`, and on `taskset -c 2,3` without
 `--core`) took 166.2 s of CPU for conv and 49.7 s for dc with the extracted core, and 24.7 s and
 7.4 s on the schematic. The finer step costs conv 14 % and the larger bias costs dc 8 %.

@@ -27,10 +27,10 @@ within 0.0005 mV.
 ## Experiments
 
 Each experiment edits a copy of signoff's extraction with `python3 -m elemixsizer.parasitics edit`
-and runs the bench at tt with `benches/symmetry/experiment.py`, which loads the models as signoff
+and runs the bench at tt with `studies/symmetry/experiment.py`, which loads the models as signoff
 does. Both are run together by
 
-    sh benches/symmetry/run.sh EXTRACTED_NETLIST OUTPUT_FOLDER
+    sh studies/symmetry/run.sh EXTRACTED_NETLIST OUTPUT_FOLDER
 
 The before netlist is `signoff extract signoff/gilbert_mixer.toml gilbert_core` after
 `make views layout` in a checkout of commit 327e250. The after netlist is the same on this commit.
@@ -82,7 +82,7 @@ Three changes to the layout writer mend it at the cause.
 
 ## Wiring figures
 
-From `sh benches/symmetry/figures.sh NETLIST`. The resistance is taken from the port's node to
+From `sh studies/symmetry/figures.sh NETLIST`. The resistance is taken from the port's node to
 each device terminal on its own, then averaged, and to all the terminals joined.
 
 | Path | Before, A side | Before, B side | After, A side | After, B side |
@@ -122,7 +122,7 @@ Forty fixed-seed samples at tt (`signoff sim signoff/gilbert_mixer.toml core_off
 | after, capacitors on LOP and LON removed | -0.32 | 3.08 |
 | after, resistors shorted | -0.30 | 2.92 |
 
-The rows below the schematic come from `python3 benches/symmetry/experiment.py
+The rows below the schematic come from `python3 studies/symmetry/experiment.py
 benches/mixer/core_offset.spice NETLIST ... --seeds 40`, which draws the same mismatch for a
 seed as signoff does (seeds 1 to 3 agree within 0.0005 mV). The mean now matches the schematic's
 within its error (about 0.5 mV with 40 samples). The sigma does not. It is 3.12 mV against
