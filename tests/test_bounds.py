@@ -12,7 +12,6 @@ from elemixsizer.units import Bounds
 # key, the bound's low and high ends, and a value just past each
 TARGET_BOUNDS = [
     ("supply.vdd_v", 0.8, 1.95, 0.799, 1.951),
-    ("supply.current_budget_ma", 0.01, 100, 0.0099, 100.1),
     ("rf.f_hz", 1e8, 2e10, 0.999e8, 2.001e10),
     ("rf.source_ohm", 1, 1e4, 0.99, 10001),
     ("lo.f_hz", 1e8, 2e10, 0.999e8, 2.001e10),

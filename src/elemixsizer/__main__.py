@@ -28,7 +28,9 @@ def target(arguments):
     for name, value in conditions.corner_params().items():
         print(f"{name} = {value:g}")
     print(f"vdd = {conditions.supply.vdd_v:g}")
-    print(f"current_budget_ma = {conditions.supply.current_budget_ma:g}")
+    for name, row in conditions.rows.items():
+        bounds = " ".join(f"{side} {getattr(row, side):g}" for side in ("min", "max") if getattr(row, side) is not None)
+        print(f"{name}: {bounds} {row.unit}{' (stretch)' if row.stretch else ''}".rstrip())
 
 
 def main(argv=None):

@@ -9,7 +9,6 @@ from .units import SUPPLY_V, bounded
 
 class Supply(Strict):
     vdd_v: SUPPLY_V
-    current_budget_ma: bounded(0.01, 100, "mA")
 
 
 class Port(Strict):
@@ -27,6 +26,21 @@ class Output(Strict):
     load_cap_f: bounded(1e-15, 1e-9, "F")
 
 
+class Row(Strict):
+    min: float | None = None
+    max: float | None = None
+    unit: str = ""
+    stretch: bool = False
+
+    @model_validator(mode="after")
+    def bounded_somewhere(self):
+        if self.min is None and self.max is None:
+            raise FieldProblem("min", "a min, a max or both")
+        if self.min is not None and self.max is not None and self.min > self.max:
+            raise FieldProblem("max", f"at least min ({self.min:g})")
+        return self
+
+
 class Target(Strict):
     block: Literal[BLOCK]
     kit: Literal[KIT]
@@ -35,6 +49,7 @@ class Target(Strict):
     lo: Local
     if_: Output = Field(alias="if")
     lo_feedthrough_limit_dbv: bounded(-200, 0, "dBV")
+    rows: dict[str, Row]
 
     @model_validator(mode="after")
     def intermediate_frequency(self):
@@ -50,6 +65,28 @@ class Target(Strict):
             "rload_ohm": self.if_.load_ohm, "cload_f": self.if_.load_cap_f,
             "lo_ft_limit_dbv": self.lo_feedthrough_limit_dbv,
         }
+
+
+    def differences(self, limits):
+        """The rows whose limit, unit or kind differs from the specification's [[spec]] rows, one line each."""
+        specification = {}
+        for index, row in enumerate(limits.get("spec", [])):
+            if not isinstance(row, dict) or not isinstance(row.get("name"), str):
+                raise ValueError(f"spec row {index + 1} has no name")
+            specification[row["name"]] = Row(min=row.get("min"), max=row.get("max"), unit=row.get("unit", ""),
+                                              stretch=row.get("stretch", False))
+        if not specification:
+            raise ValueError("the limits hold no [[spec]] row")
+        lines = []
+        for name in sorted(set(specification) | set(self.rows)):
+            ours, theirs = self.rows.get(name), specification.get(name)
+            if ours is None:
+                lines.append(f"{name}: in the specification, not in the target")
+            elif theirs is None:
+                lines.append(f"{name}: in the target, not in the specification")
+            elif ours != theirs:
+                lines.append(f"{name}: target {ours.model_dump()} against specification {theirs.model_dump()}")
+        return lines
 
 
 def load_target(path):

@@ -11,6 +11,14 @@ script that draws every unit device with the PDK's generators, and a KLayout scr
 places and wires the matched core. xschem netlists the schematics, and `signoff` judges
 the layout and the specification.
 
+The target holds the operating conditions (supply, RF and LO frequencies, source and load
+impedances, LO power) and the specification's rows with their limits. Today it feeds the
+`elemixsizer target` command, which prints both, and the tests, which hold its conditions
+equal to every corner of the specification and its rows equal to the specification's rows, so
+the target cannot drift from the locked limits. The benches take the same conditions from the
+specification's corners. The sizing step, still to be built, will read the conditions and the
+binding rows from the target and size the block against the rows with a margin to each.
+
 ## Getting started
 
 On a fresh clone these two commands do the whole set-up and then run:
@@ -19,6 +27,17 @@ On a fresh clone these two commands do the whole set-up and then run:
 make run     # installs the package, writes the views, draws the layout, runs the sign-off
 make test    # installs the package and runs the tests
 ```
+
+`make run` takes these steps in order, and each can be run alone by its make target:
+
+| Step | Make target | Runs | Writes |
+|---|---|---|---|
+| 1 | `install` | `python3 -m venv` and `pip install -e '.[test]'` | `.venv/` |
+| 2 | `views` | `elemixsizer emit design/gilbert_mixer/sizes.yaml` | the schematics and symbols of `gilbert_core` and `gilbert_mixer`, the schematics of the conv, dc and core_offset benches, `devices.tcl` and `place.py`, all in `build/views/` |
+| 3 | `netlist` (called by `views`) | `xschem -n` on each schematic | `build/views/gilbert_mixer.spice` and the bench decks `conv.spice`, `dc.spice` and `core_offset.spice` |
+| 4 | `layout` | Magic on `devices.tcl`, then `place.py` in `$PYTHON_EXE` | one GDS a unit device in `build/devices/`, the placed and wired core in `build/gds/gilbert_core.gds` with its placement summary `gilbert_core.place.json` |
+| 5 | `extraction` | `signoff extract` of every drawn cell, then `elemixsizer.parasitics reduce` | signoff's RC extraction in `build/extracted/gilbert_core.spice`, and the project's own reduced copy in `build/own/gilbert_core.spice` |
+| 6 | `signoff` | `signoff run signoff/gilbert_mixer.toml` | `build/signoff/gilbert_mixer/` with `report.json`, every tool's script and log, and the verdict as the last line printed |
 
 Both install the package and its few dependencies into a virtual environment, `.venv`
 in the project, which every target uses. Every make target runs the tool from the working
