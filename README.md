@@ -48,7 +48,9 @@ names the step to run first when what it reads is missing. The views are written
 `design/gilbert_mixer/`. The conv and dc testbenches of the block, and the core_offset bench of
 the core alone, are written and netlisted with them, and their committed copies are in
 `benches/mixer/`. After a change of the sizes or of a writer,
-`make update-views` copies the views just built over the committed ones. `make extraction` writes
+`make update-views` copies the views just built over the committed ones. The project's `xschemrc` adds the
+committed cells and benches to the PDK's symbol path, so `xschem design/gilbert_mixer/gilbert_mixer.sch`
+or `xschem benches/mixer/conv.sch`, started in the project's root, opens with every symbol found. `make extraction` writes
 the project's own extraction of each drawn cell into `build/own/` (signoff's RC network, reduced).
 `make timing` times one LO-on transient of the core on the schematic and on the extracted netlist
 (`reports/timing.md`).
