@@ -5,6 +5,12 @@ from elemixsizer.errors import InputError
 from elemixsizer.sizes import load_sizes
 
 QUAD = [["M3", "M4", "M5", "M6"], ["M6", "M5", "M4", "M3"]]
+CORE_PORTS = ["VDD", "GND", "RFP", "RFN", "LOP", "LON", "IFP", "IFN", "VBP", "SA", "SB"]
+BLOCK_PORTS = ["VDD", "VDDL", "GND", "RFP", "RFN", "LOP", "LON", "IFP", "IFN", "IBIAS", "SA", "SB"]
+NODE_VOLTAGES = ["benches.guess.node_a_v", "benches.guess.if_v",
+                 "benches.core.rf_bias_v", "benches.core.lo_bias_v", "benches.core.vbp_v"]
+SPARE = {"cell": "gilbert_mixer", "model": "nfet_01v8_lvt", "group": "bias", "w": 1.0, "l": 0.35, "nf": 1, "units": 1,
+         "d": "VX", "g": "VX", "s": "GND", "b": "GND"}
 
 # one edit of the valid sizes each, the key that the one line must name, and a word of what it expects
 BAD_SIZES = {
@@ -32,7 +38,8 @@ BAD_SIZES = {
     "stranger in a row": ({"placement.pair.rows": [["M1", "M2", "M2", "M9"]]}, "placement.pair", "not M9"),
     "unit missing from a row": ({"placement.pair.rows": [["M1", "M2", "M2"]]}, "placement.pair", "M1 placed 2 times"),
     "rail not the body": ({"placement.bleed.rail": "GND"}, "placement.bleed", "as the body"),
-    "two models in a group": ({"transistors.M2.model": "pfet_01v8_lvt"}, "placement.pair", "one model"),
+    "two models in a group": ({"transistors.M2.model": "pfet_01v8_lvt", "transistors.M2.body_reason": "on the rail"},
+                              "placement.pair", "one model"),
     "three gates in a group": ({"transistors.M4.g": "VBP"}, "placement.quad", "two gate nets"),
     "quad row under its tracks": ({f"transistors.M{index}.w": 2.79 for index in (3, 4, 5, 6)}, "placement.quad",
                                   "w 2.8 um or more in row 1"),
@@ -53,6 +60,52 @@ BAD_SIZES = {
                           "ports.gilbert_core", "VBP"),
     "port named twice": ({"ports.gilbert_mixer": ["VDD", "VDD", "GND"]}, "ports.gilbert_mixer", "once"),
     "stray block port": ({"ports.gilbert_mixer": ["VDD", "GND", "VZZ"]}, "ports.gilbert_mixer", "VZZ"),
+    "stray core port": ({"ports.gilbert_core": CORE_PORTS + ["VZZ"]}, "ports.gilbert_core", "exactly the nets"),
+    "block without VDDL": ({"ports.gilbert_mixer": [net for net in BLOCK_PORTS if net != "VDDL"]},
+                           "ports.gilbert_mixer", "missing VDDL"),
+    "block without LO and bias": ({"ports.gilbert_mixer": [net for net in BLOCK_PORTS if net not in ("LOP", "IBIAS")]},
+                                  "ports.gilbert_mixer", "missing LOP, IBIAS"),
+
+    # devices drawn where they belong
+    "resistor in the core": ({"resistors.RB1.cell": "gilbert_core"}, "resistors.RB1.cell", "draws resistors"),
+    "MOS model on a resistor": ({"resistors.RX.model": "nfet_01v8_lvt"}, "resistors.RX.model", "res_high_po"),
+    "resistor model on a MOS": ({"transistors.MB1.model": "res_high_po"}, "transistors.MB1.model", "nfet_01v8_lvt"),
+
+    # nets of one terminal
+    "drain alone on its net": ({"transistors.MB4.d": "VLQ"}, "transistors.MB4.d", "not VLQ"),
+    "resistor end alone on its net": ({"resistors.RO2.p": "VLP"}, "resistors.RO2.p", "not VLP"),
+    "core pin alone in the block": ({"transistors.M7.g": "VBQ", "transistors.M8.g": "VBQ",
+                                     "ports.gilbert_core": [net.replace("VBP", "VBQ") for net in CORE_PORTS]},
+                                    "ports.gilbert_core", "not VBQ"),
+
+    # bodies
+    "PMOS body on GND": ({"transistors.MB3.b": "GND"}, "transistors.MB3.b", "VDD or VDDL"),
+    "NMOS body on VDD": ({"transistors.MB1.b": "VDD"}, "transistors.MB1.b", "GND as the body"),
+    "NMOS body on its source": ({"transistors.MB5.b": "VX"}, "transistors.MB5.b", "body_reason"),
+    "blank body reason": ({"transistors.MB5.b": "VX", "transistors.MB5.body_reason": " "},
+                          "transistors.MB5.body_reason", "a reason in words"),
+    "body reason on the rail": ({"transistors.MB5.body_reason": "follows VX"},
+                                "transistors.MB5.body_reason", "on its rail GND"),
+
+    # device names
+    "name with a space": ({"transistors.MB 6": SPARE}, "transistors.MB 6", "letters, digits and underscores"),
+    "name from a digit": ({"transistors.6MB": SPARE}, "transistors.6MB", "begins with a letter"),
+    "name with a dash": ({"transistors.MB-6": SPARE}, "transistors.MB-6", "letters, digits and underscores"),
+
+    # node voltages of the benches past the supply
+    **{f"{key} over the supply": ({key: 1.51}, key, "between 0 and the supply 1.5 V") for key in NODE_VOLTAGES},
+    "supply under the IF guess": ({"vdd_v": 1.0}, "benches.guess.if_v", "between 0 and the supply 1 V"),
+}
+
+# edits that sit just inside a rule and must be written
+GOOD_SIZES = {
+    "node voltages at the supply": {key: 1.5 for key in NODE_VOLTAGES},
+    "node voltages at 0": {key: 0.0 for key in NODE_VOLTAGES},
+    "net of one terminal that is a port": {"resistors.RO2.p": "VLP", "ports.gilbert_mixer": BLOCK_PORTS + ["VLP"]},
+    "PMOS bodies on VDDL": {"transistors.MB3.b": "VDDL", "transistors.MB4.b": "VDDL"},
+    "NMOS body off its rail with its reason": {"transistors.MB5.b": "VX",
+                                               "transistors.MB5.body_reason": "follows VX to keep its threshold"},
+    "name of a letter, digits and underscores": {"transistors.B_6x": SPARE},
 }
 
 
@@ -67,6 +120,15 @@ def test_bad_sizes_stop_the_writers_with_one_line(stops, tmp_path, case):
     assert not out.exists()
 
 
+@pytest.mark.parametrize("case", GOOD_SIZES)
+def test_sizes_just_inside_a_rule_are_written(stops, tmp_path, case):
+    path = edited(VALID_SIZES, tmp_path, GOOD_SIZES[case], "sizes.yaml")
+    out = tmp_path / "views"
+    code, lines, _ = stops("emit", path, "--out", out)
+    assert code == 0 and lines == []
+    assert (out / "gilbert_mixer.sch").is_file()
+
+
 def text_case(tmp_path, text):
     path = tmp_path / "sizes.yaml"
     path.write_bytes(text)
@@ -77,6 +139,8 @@ TEXT_CASES = {
     "garbled": (lambda text: text.replace(b"  M4:  {", b"  M4:  {{"), "line 33", "well-formed YAML"),
     "repeated key": (lambda text: text + b"vdd_v: 1.2\n", "line 62", "'vdd_v' is repeated"),
     "repeated device": (lambda text: text.replace(b"  M2:  {", b"  M1:  {"), "line 30", "'M1' is repeated"),
+    "resistor named as a transistor": (lambda text: text.replace(b"  RX:   {", b"  MB5:  {"), "resistors.MB5",
+                                       "not that of a transistor"),
     "not UTF-8": (lambda text: text.replace(b"Gilbert", b"Gilb\xe9rt"), "byte", "UTF-8 text"),
     "not a mapping": (lambda text: b"- M1\n- M2\n", "(top)", "a mapping"),
 }

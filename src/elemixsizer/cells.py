@@ -4,5 +4,13 @@ BLOCK = "gilbert_mixer"
 CORE = "gilbert_core"
 CELLS = (CORE, BLOCK)
 
+# the core is drawn from transistors alone, so resistors are placed in the block only
+RESISTOR_CELLS = (BLOCK,)
+
 # differential nets, P side first
 DIFFERENTIAL = (("SA", "SB"), ("IFP", "IFN"), ("LOP", "LON"), ("RFP", "RFN"))
+
+# rails, and the ports that the benches drive or read on the block
+GROUND = "GND"
+SUPPLIES = ("VDD", "VDDL")
+BLOCK_PORTS = ("VDD", "VDDL", "GND", "RFP", "RFN", "LOP", "LON", "IFP", "IFN", "IBIAS")

@@ -1,13 +1,15 @@
+import re
 from typing import Literal
 
 from pydantic import field_validator, model_validator
 
-from .cells import BLOCK, CELLS, CORE, DIFFERENTIAL, KIT
+from .cells import BLOCK, BLOCK_PORTS, CELLS, CORE, DIFFERENTIAL, GROUND, KIT, RESISTOR_CELLS, SUPPLIES
 from .loading import FieldProblem, Strict, read_yaml, validate
 from .units import SUPPLY_V, bounded, counted
 
 RESISTOR_WIDTHS = (0.35, 0.69, 1.41, 2.85, 5.73)
 TERMINALS = ("d", "g", "s", "b")
+DEVICE_NAME = re.compile(r"[A-Za-z][A-Za-z0-9_]*")
 CURRENT_UA = bounded(0.1, 1e4, "uA", "amperes")
 NODE_V = bounded(0.0, 1.95, "V")
 
@@ -31,6 +33,26 @@ class Transistor(Strict):
     g: str
     s: str
     b: str
+    # why the body sits off its rail (VDD or VDDL for a PMOS, GND for an NMOS), without which it is refused
+    body_reason: str | None = None
+
+    @field_validator("body_reason")
+    @classmethod
+    def reason_in_words(cls, value):
+        if value is not None and not value.strip():
+            raise ValueError("a reason in words, not an empty string")
+        return value
+
+    @model_validator(mode="after")
+    def body_on_its_rail(self):
+        rails = SUPPLIES if self.model.startswith("pfet") else (GROUND,)
+        kind = "PMOS" if self.model.startswith("pfet") else "NMOS"
+        if self.body_reason is None and self.b not in rails:
+            raise FieldProblem("b", f"{' or '.join(rails)} as the body of the {kind}, or a body_reason "
+                                    f"that says why not, not {self.b}")
+        if self.body_reason is not None and self.b in rails:
+            raise FieldProblem("body_reason", f"no reason, since the body sits on its rail {self.b}")
+        return self
 
     @property
     def total_width(self):
@@ -53,12 +75,22 @@ class Resistor(Strict):
     p: str
     n: str
 
+    @field_validator("cell")
+    @classmethod
+    def drawn(cls, value):
+        if value not in RESISTOR_CELLS:
+            raise ValueError(f"a cell that draws resistors ({', '.join(RESISTOR_CELLS)})")
+        return value
+
     @field_validator("w")
     @classmethod
     def kit_width(cls, value):
         if value not in RESISTOR_WIDTHS:
             raise ValueError(f"one of the kit's poly widths in um {RESISTOR_WIDTHS}")
         return value
+
+    def nets(self):
+        return {"p": self.p, "n": self.n}
 
 
 class Group(Strict):
@@ -125,8 +157,27 @@ class Sizes(Strict):
     placement: dict[str, Group]
     ports: dict[str, list[str]]
 
+    @field_validator("transistors", "resistors")
+    @classmethod
+    def named_as_words(cls, devices):
+        for name in devices:
+            if not DEVICE_NAME.fullmatch(name):
+                raise FieldProblem(name, "a name of letters, digits and underscores that begins with a letter")
+        return devices
+
     @model_validator(mode="after")
     def consistent(self):
+        # node voltages of the benches
+        for group in ("guess", "core"):
+            for field, value in getattr(self.benches, group):
+                if field.endswith("_v") and value > self.vdd_v:
+                    raise FieldProblem(f"benches.{group}.{field}",
+                                       f"between 0 and the supply {self.vdd_v:g} V, not {value:g}")
+
+        for name in self.resistors:
+            if name in self.transistors:
+                raise FieldProblem(f"resistors.{name}", "a name of its own, not that of a transistor too")
+
         core = self.devices_of(CORE)
         for name, device in core.items():
             if device.group not in self.placement:
@@ -159,14 +210,21 @@ class Sizes(Strict):
         for positive, negative in DIFFERENTIAL:
             if (positive in core_nets) != (negative in core_nets):
                 raise FieldProblem(f"ports.{CORE}", f"{positive} and {negative} together")
-        block_nets = set(self.ports[CORE])
-        for device in self.devices_of(BLOCK).values():
-            block_nets |= set(device.nets().values())
-        for resistor in self.resistors.values():
-            block_nets |= {resistor.p, resistor.n}
+
+        # the block sees the core through its instance pins
+        block_terminals = [(f"ports.{CORE}", net) for net in self.ports[CORE]]
+        block_terminals += terminals_of("transistors", self.devices_of(BLOCK))
+        block_terminals += terminals_of("resistors", self.resistors_of(BLOCK))
+        block_nets = {net for _, net in block_terminals}
         stray = [net for net in self.ports[BLOCK] if net not in block_nets]
         if stray:
             raise FieldProblem(f"ports.{BLOCK}", f"nets of the block, not {stray}")
+        missing = [net for net in BLOCK_PORTS if net not in self.ports[BLOCK]]
+        if missing:
+            raise FieldProblem(f"ports.{BLOCK}", f"the ports {', '.join(BLOCK_PORTS)}, missing {', '.join(missing)}")
+
+        check_connections(CORE, terminals_of("transistors", core), self.ports[CORE])
+        check_connections(BLOCK, block_terminals, self.ports[BLOCK])
         return self
 
     def devices_of(self, cell):
@@ -178,6 +236,24 @@ class Sizes(Strict):
 
     def resistors_of(self, cell):
         return {name: device for name, device in self.resistors.items() if device.cell == cell}
+
+
+def terminals_of(kind, devices):
+    """The key and net of every terminal of the devices."""
+    found = []
+    for name, device in devices.items():
+        found += [(f"{kind}.{name}.{terminal}", net) for terminal, net in device.nets().items()]
+    return found
+
+
+def check_connections(cell, terminals, ports):
+    touches = {}
+    for key, net in terminals:
+        touches.setdefault(net, []).append(key)
+    for net, keys in touches.items():
+        if len(keys) == 1 and net not in ports:
+            raise FieldProblem(keys[0], f"a net that another terminal or a port of {cell} touches too, "
+                                        f"not {net}, which nothing else touches")
 
 
 def check_group(group, plan, members):
