@@ -1,18 +1,45 @@
 # Sizes of the Gilbert mixer
 
 These are the sizes in `design/gilbert_mixer/sizes.yaml`, chosen by hand before the tool sizes
-anything. The first cut missed IIP3 (-13.4 dBm at tt against -10 dBm) and carried 0.18 mA of quad
-current a side against 0.28 mA designed. The next version repaired the quad bias at its cause and
-traded gain margin for IIP3 until both rows held at the seven corners on the schematic, but its
-drawn core cost 1.07 dB of gain at ss_hot, which broke the gain row. The version after it was
-re-sized for margin after extraction: a larger pair at more current, a larger load drop and a
-bleeder replica that keeps the quad current near 370 uA, with the core re-drawn to match. This
-version keeps that core and repairs the bias loop that sets VBP. The loop answered node A's common
-mode at the conv tone spacing with a lag, which lifted one IM3 sideband and left the other under the
-IIP3 row, and its amplifier's offset spread too far under mismatch (VBP amplifier, below). `signoff run
-signoff/gilbert_mixer.toml` runs the conv and dc benches on the schematic netlist while
-`gilbert_mixer` has no layout, and `studies/postlayout/assemble.py` runs the same decks on the block
-around the extracted core (Margin after extraction, below).
+anything. The first cut missed IIP3 (-13.4 dBm at tt against -10 dBm, `signoff run` on the first
+cut's sizes, recorded with commit 3d15215) and carried 0.18 mA of quad current a side against
+0.28 mA designed (first-cut run, commit 203abbc). The next version repaired the quad bias at its
+cause and traded gain margin for IIP3 until both rows held at the seven corners on the schematic,
+but its drawn core cost 1.07 dB of gain at ss_hot (split run, commit 18b26e8), which broke the gain
+row. The version after it was re-sized for margin after extraction: a larger pair at more current,
+a larger load drop and a bleeder replica that keeps the quad current near 370 uA, with the core
+re-drawn to match. This version keeps that core and repairs the bias loop that sets VBP. The loop
+answered node A's common mode at the conv tone spacing with a lag, which lifted one IM3 sideband and
+left the other under the IIP3 row, and its amplifier's offset spread too far under mismatch (VBP
+amplifier, below). `signoff run signoff/gilbert_mixer.toml` runs the conv and dc benches on the
+schematic netlist while `gilbert_mixer` has no layout, and `studies/postlayout/assemble.py` runs the
+same decks on the block around the extracted core (Margin after extraction, below).
+
+## Runs
+
+Every figure below names the run that made it, by the short name of this table or by its command
+and folder, and the commit of the tree it ran on. The design has not changed since commit 11afbec,
+so the runs of that commit describe the present design. Where only the commit that recorded a
+figure of an earlier circuit is known, the text says so ("recorded with").
+
+| Run | Command | Commit | Feeds |
+|---|---|---|---|
+| CI run | `bash .ci/run` on a clean clone, whose `signoff run signoff/gilbert_mixer.toml` writes `build/signoff/gilbert_mixer/report.json` | 440d5c4 | conv and dc on the schematic at the seven corners, the core's area and offset, the cubic hand check |
+| pair probe | `ngspice -b studies/probes/pair_gm.spice` from the root, with the kit's spinit as start-up file | tree of 440d5c4 plus the probe | gm and current of M1, the bias nets and branch currents at tt |
+| final | `signoff sim signoff/gilbert_mixer.toml conv dc --schematic -j 7 --out build/final/schematic`, then `assemble.py` into `build/final/extracted` | 11afbec | the block around the extracted core at the seven corners, and the decks that later runs of this commit read |
+| final probes | the amplifier probe (`build/final/probe`), `loop_gain.py`, `settling.py` and the start-up probe | 11afbec | VBP amplifier, settling |
+| final mismatch | conv and dc over 40 samples at tt (`build/final/conv40`, `build/final/dc40`) | 11afbec | Gain and IIP3 under mismatch |
+| gates, floor | `assemble.py` on edited cores (`build/gates`) and at other steps (`build/final/schematicN`) | decks of 11afbec | RF gates, Numerical floor of conv |
+| crossings | `signoff sim signoff/crossings.toml` and `assemble.py` (`build/crossings`) | 662cb1b | Crossings |
+| loop attempts | `studies/postlayout/attempt.sh` with `SCHEMATIC=only LOOP=1 SAMPLES=40` | 860eb3f | The loop at the tone spacing |
+| base | `signoff sim signoff/gilbert_mixer.toml conv dc --schematic --out build/base/schematic`, the loop held in `build/hold` | acc2c2f | the design before the loop repair |
+| circuit attempts, split | `studies/postlayout/attempt.sh` (`build/screen`, `build/attempts`) and `assemble.py` on edited cores (`build/split`) | 18b26e8 | Margin after extraction |
+| sizing attempts | `bash studies/sizing/run.sh ATTEMPT CORNER TEMP LEVEL` (`build/sizing`) | 3d15215 | Attempts |
+| first-cut run | `benches/first_cut/run.sh` (`build/first_cut/mixer_lo_on_tt_27`) | 203abbc | the first cut's quad current and node A |
+
+The schematic figures of the final run agree with those of the CI run to the digits given here.
+Commands give today's paths. Before commit 34e1edf the studies lived under `benches/`, and the
+first-cut scripts were removed in that commit.
 
 ## Circuit
 
@@ -29,17 +56,22 @@ that port.
 | VR | drain of the replica branch MB2 (pair replica) and MB3 (bleeder replica) | equal to VM |
 | VM | mean of SA and SB through RS1 and RS2 | 0.44 V |
 | VBP | diode MA7, fed by the amplifier MA1 to MA6, which holds VR at VM | 0.80 V |
-| VBL | MB4 (35 uA) into the diode MB5 | |
-| VLO | MB6 (160 uA) into MB7, a quad replica, on VX | 0.92 V |
-| VX | 160 uA in RX | 0.33 V |
+| VBL | MB4 (26 uA) into the diode MB5 | |
+| VLO | MB6 (110 uA) into MB7, a quad replica, on VX | 0.92 V |
+| VX | MB6's current in RX | 0.33 V |
+
+The voltages and currents in the table are means over the dc bench's window from the pair probe
+(tree of commit 440d5c4 plus the probe). The hand calculation of sizes.yaml gives the quad gate bias
+stack 160 uA, but with MB4 at 3.5/10 of MB1 and MB6 at 4.6 times MB5 it carries 110 uA.
 
 ### Quad bias
 
-The quad current is the small difference between the pair current and the bleeder current, so
-the bias must set that difference and not only the two large currents. In the first cut the
-bleeder mirror's diode MB3 ran at a source-drain voltage 0.19 V below the bleeders', and node A
-rose 0.13 V when the LO started, which moved the pair and the bleeders through their output
-conductance. A static replica of node A is not enough, because node A's mean follows the LO.
+The quad current is the small difference between the pair current and the bleeder current, so the
+bias must set that difference and not only the two large currents. In the first cut the bleeder
+mirror's diode MB3 ran at a lower source-drain voltage than the bleeders, and node A rose 0.13 V
+when the LO started (0.403 V to 0.535 V at tt, first-cut run, commit 203abbc), which moved the pair
+and the bleeders through their output conductance. A static replica of node A is not enough, because
+node A's mean follows the LO.
 
 We hold a replica of one side of node A at the sensed mean of SA and SB instead. MB2 is the pair
 device scaled by 1/3.5 (four fingers of 11.43 um against 160 um, same gate), and MB3 is the bleeder
@@ -54,7 +86,8 @@ and drain voltages as M1 and M7 with the LO running, so
 whatever node A's mean does, and at every corner. The replica's mismatch moves both sides' quad
 current together, so it moves the IF common mode, which the pair's and the bleeders' own mismatch
 largely averages out. At a quarter of its present width the replica put the IF common mode under
-its row in 2 of 40 mismatch samples at tt. At this width the least of 40 samples is 0.956 V.
+its row in 2 of 40 mismatch samples at tt (base run, commit acc2c2f). At this width the least of 40
+samples is 0.956 V (final mismatch run, commit 11afbec).
 
 The loop carries no RF, but it does see node A's common mode at IF. The pair's second-order
 current at f2 - f1 (7.5 MHz in conv) moves SA and SB together, VM follows, and the loop answers by
@@ -65,49 +98,57 @@ amplifier, below).
 
 We also tried a common-mode loop that senses the IF common mode and drives VBP (a five-transistor
 OTA against a divider at 1.0 V). It held the quad current best, but its loop reacts to the
-even-order common mode at the IF (f2 - f1 and 2 f1) and modulates the quad current there, which
-put an IM3 product of its own into the 10 MHz bin of the tone plan then in use. IIP3 at tt fell
-from -9.1 dBm (the same circuit with VBP held by an ideal source) to -10.9 dBm. A loop slow
-enough to stay out of the IF band would settle in microseconds, which every conv run would pay
-for. So the replica loop was kept.
+even-order common mode at the IF (f2 - f1 and 2 f1) and modulates the quad current there, which put
+an IM3 product of its own into the 10 MHz bin of the tone plan then in use. IIP3 at tt fell under
+the row, where the same circuit with VBP held by an ideal source met it (recorded with commit
+3d15215). A loop slow enough to stay out of the IF band would settle in microseconds, which every
+conv run would pay for. So the replica loop was kept.
 
 With node A pulled high (bleeders on hard, quad off) the amplifier's PMOS inputs sit near VDD and
-the amplifier stops. At ss and -40 C the operating point of an earlier attempt (M, below) settled
-there, with no quad current. MS, an NMOS follower from VDD to VBP with its gate on VM, lifts VBP
-whenever VM rises above VBP by a threshold, which turns the bleeders down until the quad conducts.
-In normal operation VM is 0.35 V below VBP and MS is off.
+the amplifier stops. At ss and -40 C the operating point of sizing attempt M (Attempts, below)
+settled there, with no quad current. MS, an NMOS follower from VDD to VBP with its gate on VM, lifts
+VBP whenever VM rises above VBP by a threshold, which turns the bleeders down until the quad
+conducts. In normal operation VM is 0.36 V below VBP at tt (pair probe) and MS is off.
 
 ### Quad gate bias
 
-VLO is a quad replica MB7 (28 um at 160 uA, the density of a quad device at the LO crossing) on
-VX. RO1 and RO2 carry VLO to the quad gates. The LO is AC-coupled outside the block through 10 pF,
-so the gate bias network is the slowest node of the block: the quad gates draw a little DC current
-once the LO swings them, and the coupling capacitors settle to the new bias with a time constant of
-2 C_c (RO/2 + R_VLO). With the first cut's RO (5.4 kohm) and RX (10.8 kohm at 35 uA) that was about
-300 ns. We raised the stack current to 160 uA, made RX 2.4 kohm and RO 1.1 kohm (both res_high_po),
-which gave about 75 ns in the trace of attempt X. RX is now 5.3 um of strip in place of 4.75 um, which
-lifts node A by about 25 mV where the larger quad current had lowered it, and the slowest time
-constant is 80 ns at tt and 83 ns at ss_hot (Settling, below). The RF gate bias (RB of 2.2 kohm,
-the diode MB1 and the 10 pF coupling) settles in about 40 ns.
+VLO is set by MB7, a quad replica of four fingers of 28 um (112 um, against 80 um for a quad
+device), on VX. RO1 and RO2 carry VLO to the quad gates. The LO is AC-coupled outside the block
+through 10 pF, so the gate bias network is the slowest node of the block: the quad gates draw a
+little DC current once the LO swings them, and the coupling capacitors settle to the new bias with a
+time constant of 2 C_c (RO/2 + R_VLO). With the first cut's RO (5.4 kohm) and RX (10.8 kohm at
+35 uA, first-cut run, commit 203abbc) that formula gives about 300 ns. In the sizing copy we raised
+the stack current to 160 uA and made RX 2.4 kohm and RO 1.1 kohm (both res_high_po), which gave
+about 75 ns in the trace of sizing attempt X (commit 3d15215). RX is now 5.3 um of strip in place of
+4.75 um, which lifts node A by about 25 mV where the larger quad current had lowered it (C2 against
+D1, Circuit attempts, commit 18b26e8). The slowest time constant is 80 ns at tt and 83 ns at ss_hot
+(final probes, commit 11afbec, Settling of the conv window). The RF gate bias (RB of 2.2 kohm, the
+diode MB1 and the 10 pF coupling) is faster. Both gates charge through the one diode, so each sees
+RB + 2/gm of MB1, and 10 pF times that is about 40 ns.
 
 ## Operating point and current budget
 
-| Quantity | Hand value | dc bench at tt |
+| Quantity | Hand value | Measured at tt |
 |---|---|---|
-| Pair current a side | 16 x 80 uA = 1.28 mA | |
+| Pair current a side, LO off | 16 x 80 uA = 1.28 mA | 1.16 mA |
+| Pair current a side, LO running | 16 x 80 uA = 1.28 mA | 1.21 mA |
 | Bleeder current a side | 0.703 x 1.28 = 0.90 mA | |
 | Quad current a side, LO off | 0.38 mA | 355 uA |
 | Quad current a side, LO running | 0.38 mA | 370 uA |
 | Node A, LO off | 0.30 V | 0.300 V |
 | Node A, LO running | 0.30 V plus 0.14 V | 0.442 V |
 | IF common mode | 1.5 V - 1.29 kohm x 0.38 mA = 1.01 V | 1.023 V |
-| Supply current with IBIAS | 2.56 + 0.08 + 0.37 + 0.035 + 0.16 + 0.22 = 3.42 mA | 3.228 mA |
+| Supply current with IBIAS | 2.56 + 0.08 + 0.366 + 0.035 + 0.16 + 0.216 = 3.42 mA | 3.228 mA |
 
 The supply sum counts the pair, IBIAS, the replica branch (1.28 mA / 3.5), VBL, the quad gate bias
-stack and the amplifier (164 uA in MA6 and MA7, 30 uA in MA8 and 22 uA in its tail). The bench
-figures are those of `build/final/schematic` (below). The quad current with the LO running is
-3.2 % to 5.9 % above the LO-off value over the corners, where the first cut moved by 96 %. Node A
-rises 0.14 V when the LO starts. The budget is 4 mA, so 0.69 mA is left at the worst corner (ff_hot,
+stack and the amplifier (164 uA in MA6 and MA7, 30 uA in MA8 and 22 uA in its tail, final probes,
+commit 11afbec). The pair currents are from the pair probe, and the other measured figures are the
+dc bench's in the CI run of commit 440d5c4. The bench reads 0.19 mA less than the hand sum. Most
+of that is the pair. M1's drain sits at node A, 0.30 V with the LO off and 0.44 V with it running,
+where MB1's sits at 0.66 V, so each side carries 1.16 mA or 1.21 mA and not 1.28 mA. The rest is
+the quad gate bias stack, which carries 110 uA (Circuit, above). The quad current with the LO
+running is 3.2 % to 5.9 % above the LO-off value over the corners. Node A rises 0.14 V when the LO
+starts. The supply_current row allows at most 4 mA, so 0.69 mA is left at the worst corner (ff_hot,
 3.31 mA).
 
 ## Headroom
@@ -123,47 +164,49 @@ The dc rows of our own hold node A and the IF common mode where every device kee
 - The IF common mode stays at 1.2 V or less, because a smaller load drop gives up the gain and
   IIP3 product (see below).
 
-The quad current rows hold 250 uA to 500 uA a side with the LO on and off. Below about 250 uA the
-IIP3 of this design falls under the row at the cold corners (attempts E and N, below, at
-0.33 to 0.39 mA already sit at the edge). Over 40 mismatch samples at tt the quad current has a
-sigma of 22.6 uA a side and stays between 310 uA and 423 uA (Gain and IIP3 under mismatch, below).
-The LO-on and LO-off values must agree within 15 %.
+The quad current rows hold 250 uA to 500 uA a side with the LO on and off, and the LO-on and
+LO-off values must agree within 15 %. Over 40 mismatch samples at tt the quad current has a sigma
+of 22.6 uA a side and stays between 310 uA and 423 uA (final mismatch run, commit 11afbec).
 
 The load drop is 0.48 V at tt and 0.51 V at ff_hot, which leaves the IF common mode 37 mV above its
-floor at ff_hot on the schematic and 48 mV with the extracted core. The quad keeps its headroom
-there, because node A is at most 0.51 V.
+floor at ff_hot on the schematic (CI run, commit 440d5c4) and 48 mV with the extracted core (final
+run, commit 11afbec). The quad keeps its headroom there, because node A is at most 0.51 V.
 
 ## Gain and IIP3
 
 The gain model is Av = (2/pi) gm1 R_eff eta, with R_eff = RL parallel to half the 20 kohm load.
-At tt, the kit model gives gm1 = 14.9 mS at 1.16 mA with the LO off, and R_eff = 1.29 kohm ||
-10 kohm = 1.14 kohm, so (2/pi) gm1 R_eff = 10.8 (20.7 dB). The conv bench reads 18.8 dB, so eta
-(node A's split times the switching efficiency) is about 0.80.
+At tt with the LO off the pair probe gives gm1 = 14.9 mS at 1.16 mA (a gm/ID of 12.8 at a V_DS of
+0.30 V), and R_eff = 1.29 kohm || 10 kohm = 1.14 kohm, so (2/pi) gm1 R_eff = 10.8 (20.7 dB). The
+conv bench of the CI run reads 18.72 dB at tt, a gain of 8.63, so eta (node A's split times the
+switching efficiency) is 8.63 / 10.8 = 0.80. M1 carries 1.16 mA and not the 1.28 mA of the mirror
+ratio because its drain sits at node A (Operating point and current budget). With the LO running
+the pair's mean gm is 15.6 mS at 1.21 mA, and against that eta is 0.76.
 
-Gain times the IIP3 voltage does not depend on gm1 (gain goes as gm1 R_eff eta(r), the IIP3
-voltage as (I_q / gm1) y(r), with r = 2 pi f C_A n U_T / I_q). So we judged each attempt by the
-sum of gain in dB and IIP3 in dBm, which must be at least 5 at every corner, and then set gm1 to
-split the margin between the rows. The sum of the design is 9.9 dB at ss_hot and 10.5 dB at
-ff_cold on the schematic. Two facts from the attempts A to X set the earlier design, and the
-attempts after extraction (below) revised the second:
+Gain times the IIP3 voltage does not depend on gm1 (gain goes as gm1 R_eff eta(r), the IIP3 voltage
+as (I_q / gm1) y(r), with r = 2 pi f C_A n U_T / I_q). So we judged each attempt by the sum of gain
+in dB and IIP3 in dBm, which must be at least 5 at every corner, and then set gm1 to split the
+margin between the rows. The sum of the design is 9.83 dB at ss_hot and 10.32 dB at ff_cold on the
+schematic (CI run). Two facts from the attempts A to X set the earlier design, and the attempts
+after extraction (below) revised the second:
 
-- The cold corners bind IIP3 and the hot corners bind gain. Gain falls by 2.1 dB from -40 C to
-  85 C (gm/ID falls with U_T), and IIP3 rises by 1.8 dB, so each row has its worst case at
-  the opposite temperature and the sum must cover both margins plus that spread.
+- The cold corners bind IIP3 and the hot corners bind gain. At tt in the CI run gain falls by 2.1 dB
+  from -40 C to 85 C (gm/ID falls with U_T), and IIP3 rises by 1.8 dB, so each row has its worst
+  case at the opposite temperature and the sum must cover both margins plus that spread.
 - Node A's capacitance set the sum more than the load drop did on the parametrised copy. Smaller
-  bleeders (L of 0.35 um at 64 um instead of 0.5 um at 144 um) and a smaller pair at the same
-  gm/ID raised it, more load drop at hot corners pushed the quad towards triode (attempt T2), and
-  more pair current with bigger bleeders lowered it (attempt R). On the xschem netlist and the
-  extracted core the load drop up to an IF common mode of about 1.0 V is the strongest lever, and
-  a larger pair at the same current raises the sum.
+  bleeders (L of 0.35 um at 64 um instead of 0.5 um at 144 um) and a smaller pair at the same gm/ID
+  raised it, more load drop at hot corners pushed the quad towards triode (attempt T2), and more
+  pair current with bigger bleeders lowered it (attempt R). On the xschem netlist and the extracted
+  core the load drop up to an IF common mode of about 1.0 V is the strongest lever, and a larger
+  pair at the same current raises the sum.
 
 ## Attempts
 
-Attempts A to X ran on a parametrised copy of the circuit (`studies/sizing/`, one tone level a
-run, `bash studies/sizing/run.sh ATTEMPT CORNER TEMP LEVEL`, window of 400 ns after 300 ns). That
-copy leaves out the drain and source junction areas, which the xschem netlist carries, so it reads
-about 0.5 dB more gain and 0.3 dB more IIP3 than the signoff runs. Attempts A to P ran before MS was
-added. The figures are at -43 dBm a tone, the gain in dB and IIP3 in dBm.
+Attempts A to X ran on a parametrised copy of the circuit (`studies/sizing/`, one tone level a run,
+`bash studies/sizing/run.sh ATTEMPT CORNER TEMP LEVEL`, window of 400 ns after 300 ns, the sizing
+attempts of commit 3d15215). That copy leaves out the drain and source junction areas, which the
+xschem netlist carries, so it reads about 0.5 dB more gain and 0.3 dB more IIP3 than the signoff
+runs. Attempts A to P ran before MS was added. The figures are at -43 dBm a tone, the gain in dB and
+IIP3 in dBm.
 
 | Attempt | Change against the one before | Corner | Gain | IIP3 | Sum |
 |---|---|---|---|---|---|
@@ -189,19 +232,22 @@ added. The figures are at -43 dBm a tone, the gain in dB and IIP3 in dBm.
 | X | U with the faster quad gate bias (the design) | ff_cold | 18.67 | -9.39 | 9.28 |
 | X | the same, worst gain | ss_hot | 16.14 | -7.13 | 9.01 |
 
-Attempt X, netlisted by xschem and run by signoff, gave 15.57 dB at ss_hot and -9.08 dBm at
-ff_cold. Raising RL to 21.5 um of strip (1.3 kohm), the bleeder replica to 6.74 um and the quad to
-80 um moved 0.3 dB from the IIP3 margin to the gain margin. That was the design before the
-re-sizing for margin after extraction.
+Attempt X, netlisted by xschem and run by `signoff run` at commit 3d323a2, gave 15.57 dB at
+ss_hot and -9.08 dBm at ff_cold. Raising RL to 21.5 um of strip (1.3 kohm), the bleeder replica to
+6.74 um and the quad to 80 um moved 0.3 dB from the IIP3 margin to the gain margin (`signoff run`,
+recorded with commit 3d15215). That was the design before the re-sizing for margin after
+extraction.
 
 ## Margin after extraction
 
-The targets of this re-sizing are 0.8 dB inside each binding row on the block around the
-extracted core, at every corner: gain at least 15.8 dB and IIP3 at least -9.2 dBm, so that the
-loads and the bias still have room when they are drawn. Gain is worst at ss_hot and IIP3 at
-ff_cold, so we judge a sizing by G_sh + I_fc, the gain at ss_hot in dB plus IIP3 at ff_cold in dBm,
-which must reach 6.6 dB before the margin can be split between the rows. The previous sizes gave
-6.66 dB on the schematic and 6.11 dB with the extracted core.
+The targets of this re-sizing lie inside each binding row on the block around the extracted core, at
+every corner: gain at least 15.8 dB and IIP3 at least -9.2 dBm (0.8 dB inside the gain and iip3
+rows), and supply current at most 3.6 mA (0.4 mA inside the supply_current row's 4 mA). The margin
+leaves the loads and the bias room when they are drawn. A figure passes or fails on the rows (15 dB,
+-10 dBm and 4 mA), and the targets only measure the margin of this step. Gain is worst at ss_hot and
+IIP3 at ff_cold, so we judge a sizing by G_sh + I_fc, the gain at ss_hot in dB plus IIP3 at ff_cold
+in dBm, which must reach 6.6 dB before the margin can be split between the rows. The previous sizes
+gave 6.66 dB on the schematic and 6.11 dB with the extracted core (split run, commit 18b26e8).
 
 ### Cost of the extraction by cause
 
@@ -211,7 +257,7 @@ own worst corners, whose sum G_sh + I_fc must reach 15.8 - 9.2 = 6.6 dB for the 
 step, fell from 6.66 to 6.11 dB. We split that cost by removing one kind of parasitic at a time
 from the project's own extraction of that core (`build/own/gilbert_core.spice` as `make
 extraction` wrote it at commit e8cac02, 999 resistors) and running conv on the block around it, with
-the earlier VBP amplifier and 300 ns of settling:
+the earlier VBP amplifier and 300 ns of settling (split run, tree of commit 18b26e8):
 
     python3 -m elemixsizer.parasitics edit build/own/gilbert_core.spice build/split/cores/CASE.spice EDIT
     python3 studies/postlayout/assemble.py conv --corner tt,ss_hot,ff_cold --core build/split/cores/CASE.spice \
@@ -293,7 +339,8 @@ so we tried the writer's track width, the track order and the supply plates. Eac
 drawn from the landed sizes by editing the generated place.py in a scratch tree, extracted with
 `signoff extract` and reduced as `make extraction` does, and read with `parasitics couplings`.
 The offset and the LO tone (the rms of the differential IF at f_LO) are the core_offset bench at
-tt on signoff's extraction, through `studies/symmetry/experiment.py`.
+tt on signoff's extraction, through `studies/symmetry/experiment.py`. The variants' figures were
+recorded with commit 9ce2d7d.
 
 | Variant | SA wiring (fF) | SA to SB (fF) | Core offset at tt (mV) | LO tone (mV) |
 |---|---|---|---|---|
@@ -392,23 +439,27 @@ C1, C2 and D1. D1 took the pair to 160 um (16 fingers of 10 um) at 1.28 mA and t
 0.5 V, and gave 16.21 dB at ss_hot and -8.48 dBm at ff_cold extracted. D2, at 192 um, reached
 8.21 dB of sum but put node A at 0.345 V at ss_cold on the schematic, under its 0.35 V floor.
 
-With the new VBP amplifier the loop now holds the replica at the hot corners too, which raised
-the quad current there, and D1's IF common mode fell to 0.960 V at ff_hot on the schematic. The
-bleeder replica MB3 went from 6.65 um to 6.5 um, which takes the quad current back by 5 % and gives
-the design below. Its sum on the extracted block is 7.69 dB.
+With the VBP amplifier of commit 85417a6 the loop held the replica at the hot corners too, which
+raised D1's quad current there and took its IF common mode close to the 0.95 V floor at ff_hot on
+the schematic. The bleeder replica MB3 went from 6.65 um to 6.5 um, which takes the quad current
+back and gives the sizes of commit d362e63, which this design keeps. Its G_sh + I_fc on the
+extracted block is 7.64 dB (16.07 dB at ss_hot and -8.43 dBm at ff_cold, final run, commit
+11afbec).
 
 ## Figures at the seven corners
 
-On the schematic, `signoff sim signoff/gilbert_mixer.toml conv dc --schematic -j 7 --out
-build/final/schematic`, which `signoff run` reads the same. With the extracted core, `make layout
-extraction` and then `python3 studies/postlayout/assemble.py conv dc --corner
+The schematic rows are those of the CI run of commit 440d5c4 (a clean clone, `bash .ci/run`,
+`signoff run signoff/gilbert_mixer.toml`). The final run, `signoff sim signoff/gilbert_mixer.toml
+conv dc --schematic -j 7 --out build/final/schematic` at commit 11afbec, read the same figures and
+made the decks for the extracted core. With the extracted core, `make layout extraction` and then
+`python3 studies/postlayout/assemble.py conv dc --corner
 tt,tt_cold,tt_hot,ss_cold,ss_hot,ff_cold,ff_hot --core build/own/gilbert_core.spice --decks
 build/final/schematic --out build/final/extracted --jobs 4`, the block's schematic with the
-project's own extraction of the drawn core (1056 resistors, reduced from signoff's 7805). Both ran
-from commit 11afbec. conv runs at -33 and -43 dBm a tone with a step of a 40th of the LO period,
-dc with the LO on and its LO-off figures from the operating point, both after 332 ns of settling.
-The gain is the lower of the two levels, and IIP3 the lowest of the two sidebands at the two levels.
-The sideband column is IIP3 from 2 f1 - f2 less IIP3 from 2 f2 - f1, at the level where they differ
+project's own extraction of the drawn core (1056 resistors, reduced from signoff's 7805), also at
+commit 11afbec. conv runs at -33 and -43 dBm a tone with a step of a 40th of the LO period, dc with
+the LO on and its LO-off figures from the operating point, both after 332 ns of settling. The gain
+is the lower of the two levels, and IIP3 the lowest of the two sidebands at the two levels. The
+sideband column is IIP3 from 2 f1 - f2 less IIP3 from 2 f2 - f1, at the level where they differ
 more.
 
 | Corner | Netlist | Gain (dB) | IIP3 (dBm) | 2 f1 - f2 / 2 f2 - f1 (dBm) | Sideband (dB) | IIP3 spread (dB) | Gain spread (dB) | Supply (mA) | Quad on / off (uA) | Node A (V) | IF CM (V) | VR - VM on / off (mV) |
@@ -428,12 +479,12 @@ more.
 | ff_hot | schematic | 18.16 | -8.50 | -8.40 / -8.50 | +0.105 | 0.101 | 0.070 | 3.307 | 384 / 372 | 0.506 | 0.987 | -1.7 / -2.0 |
 | ff_hot | extracted core | 16.78 | -7.35 | -7.29 / -7.35 | +0.059 | 0.089 | 0.054 | 3.284 | 376 / 364 | 0.502 | 0.998 | -1.7 / -2.0 |
 
-Every row holds on both netlists, and the targets of this step hold on the extracted core: the
-least gain is 16.07 dB (ss_hot, 0.27 dB above 15.8 dB), the least IIP3 -8.43 dBm (ff_cold, 0.77 dB
-above -9.2 dBm), and the supply current at most 3.28 mA (3.6 mA allowed). On the schematic the
-margins on the binding rows are 2.53 dB of gain, 0.09 dB of IIP3 (-9.91 dBm at ff_cold, from the
-20 MHz sideband) and 0.69 mA. The sidebands lie at most 0.14 dB apart on the schematic and 0.06 dB
-with the extracted core, against the 0.3 dB row.
+Every row holds on both netlists, and the targets of this step hold on the extracted core: the least
+gain is 16.07 dB (ss_hot, 0.27 dB above 15.8 dB), the least IIP3 -8.43 dBm (ff_cold, 0.77 dB above
+-9.2 dBm), and the supply current at most 3.28 mA (0.32 mA under the 3.6 mA target, 0.72 mA under
+the 4 mA row). On the schematic the margins on the binding rows are 2.53 dB of gain, 0.09 dB of IIP3
+(-9.91 dBm at ff_cold, from the 20 MHz sideband) and 0.69 mA of supply current. The sidebands lie at
+most 0.14 dB apart on the schematic and 0.06 dB with the extracted core, against the 0.3 dB row.
 
 Against the design before the loop repair (commit acc2c2f, whose table read only the 2.5 MHz
 sideband and stepped at a 32nd of the LO period), the gain fell by 0.07 to 0.09 dB, the 2.5 MHz
@@ -453,19 +504,22 @@ The slowest node was measured from one 1.2 us transient of the dc bench with the
 means over blocks of 37 LO periods decay as exp(-t/tau) (`python3 studies/postlayout/settling.py
 build/final/schematic/spec/dc/CORNER --out build/final/settle_CORNER`). The slowest mode is the quad
 gate bias (VLO, VX, LOP and LON), which node A, VM and the amplifier's nodes follow through the VBP
-loop: 79.7 ns at tt, 83.0 ns at ss_hot and 76.4 ns at ff_cold on VM. The faster loop of this
-version left those figures as they were (the same three corners from commit 11afbec), with VBP at
-79.5 ns at ss_hot and the IF nets at 54 ns. The sizes before the re-sizing for margin gave 72 ns
-to 76 ns, and the larger RX makes the difference. With the
-window at 300 ns, as before, the lower level's IIP3 read up to 0.08 dB low on the schematic and up
-to 0.12 dB low with the extracted core (compare.py of build/final300 against build/final), while
-the gains and the dc figures agreed within 0.05 dB, 0.01 % and 0.03 mV. So the window grew to 332
-ns. With the earlier sizes, 600 ns gave the same gains to 0.001 dB and IIP3 at most 0.064 dB higher
-than 300 ns, so the window reads IIP3 slightly low and never high.
+loop: 79.7 ns at tt, 83.0 ns at ss_hot and 76.4 ns at ff_cold on VM, with VBP at 79.5 ns at
+ss_hot and the IF nets at 54 ns (final probes, commit 11afbec). The faster loop of this version
+left those figures as they were. The sizes before the re-sizing for margin gave 72 ns to 76 ns
+(`settling.py`, recorded with commits 4c23b64 and fbe21be), and the larger RX makes the difference.
+With the window at 300 ns, as before, the lower level's IIP3 read up to 0.08 dB low on the
+schematic and up to 0.12 dB low with the extracted core (compare.py of build/final300 against
+build/final, recorded with commit 9ce2d7d), while the gains and the dc figures agreed within
+0.05 dB, 0.01 % and 0.03 mV. So the window grew to 332 ns. With the sizes of commit 3d15215, a
+window starting at 600 ns (`settle_taus: 8`, `signoff run`, recorded with that commit) gave the
+same gains to 0.001 dB and IIP3 at most 0.064 dB higher than 300 ns, so the window reads IIP3
+slightly low and never high.
 
-For the earlier sizes the differential IF was also measured on two mismatch samples: its mean lay
-within 0.01 mV of its final value after 60 ns, and the rms of the differential tone at f_LO within
-0.01 dB after 80 ns, because the slow mode is common to both sides.
+For the sizes of commit 4c23b64 the differential IF was also measured on two mismatch samples
+(`settling.py`, recorded with commit 4c23b64): its mean lay within 0.01 mV of its final value after
+60 ns, and the rms of the differential tone at f_LO within 0.01 dB after 80 ns, because the slow
+mode is common to both sides.
 
 ## Gain and IIP3 under mismatch
 
@@ -473,8 +527,8 @@ conv and dc over 40 fixed-seed mismatch samples at tt on the schematic, outside 
 11afbec: `signoff sim signoff/gilbert_mixer.toml dc --schematic --samples 40 --corner tt -j 3 --out
 build/final/dc40`, the same for conv into `build/final/conv40`, and `python3
 studies/postlayout/samples.py build/final/dc40 dc` (and `conv`) for the tables. Every sample printed
-every figure. The last column names the samples outside the row, and gain_db, which conv prints
-for each level, is judged at both places.
+every figure, and the nominal column equals the CI run's figures at tt. The last column names the
+samples outside the row, and gain_db, which conv prints for each level, is judged at both places.
 
 | Figure | Row | Nominal | Least (sample) | Greatest (sample) | Sigma | Samples outside the row |
 |---|---|---|---|---|---|---|
@@ -513,13 +567,13 @@ amplifier pair took the error's sigma to a third of the row.
 
 ## Operating point
 
-With RS1 and RS2 on res_xhigh_po, conv samples 7 and 39 did not simulate (`signoff sim ... conv
---samples 40`, build/mc/conv40 of this study). Sample 7 stopped with "1.70865e+166, 2 out of
-range for ^" in the body of RS2, and sample 39's transient operating point failed after gmin and
-source stepping. dc simulated both seeds, with warnings, because its idle RF terminations give
-Newton a different matrix and path. Nearly every run, at most corners, first failed both gmin
-methods and converged only by source stepping, with "singular matrix: check node xdut.vm" on
-the way.
+RS1 and RS2 were once res_xhigh_po, and then conv samples 7 and 39 did not simulate (`signoff sim
+... conv --samples 40`, build/mc/conv40, recorded with commit 989fb5e). Sample 7 stopped with
+"1.70865e+166, 2 out of range for ^" in the body of RS2, and sample 39's transient operating point
+failed after gmin and source stepping. dc simulated both seeds, with warnings, because its idle RF
+terminations give Newton a different matrix and path. Nearly every run, at most corners, first
+failed both gmin methods and converged only by source stepping, with "singular matrix: check node
+xdut.vm" on the way.
 
 The cause is the kit's res_xhigh_po body model. Its resistance is rbody (1 - bp2 + bp2 sqrt(1 +
 (bq2 V Efac)^2)) with bp2 = -0.1228, which falls through zero at about 58 V across a 6.9 um strip
@@ -528,31 +582,36 @@ and is negative beyond. Newton's first iterates from a zero start reach hundreds
 collapse or overflow, its row of the matrix is singular, and the overflow is an ngspice error,
 which voids the run.
 
-Two changes mend it:
+Two changes mended it in commit 989fb5e, and the figures below are from the runs of that study:
 
-- RS1 and RS2 are res_high_po strips of 0.69 um by 45 um, about 22 kohm each as before, whose
-  body is a linear resistor. VM is only a common-mode sense, so the larger strip costs no figure.
+- RS1 and RS2 became res_high_po strips of 0.69 um by 45 um, about 22 kohm each as before, whose
+  body is a linear resistor. VM is only a common-mode sense, so the larger strip cost no figure.
   With this alone all 40 samples simulated, with no singular matrix and no error, but 38 of the
-  41 runs still needed source stepping.
+  41 runs still needed source stepping. The strips are 11.25 um long now (about 5.8 kohm, Quad
+  bias).
 - dc and conv set `.nodeset` on SA, SB (0.35 V) and IFP, IFN (1.07 V), the tt operating point
   with the LO off, from `benches.guess` in sizes.yaml. Only ports are set, so the same line
-  serves the extracted netlist. Newton then converges directly in 46 of 47 runs (seven corners
+  serves the extracted netlist. Newton then converged directly in 46 of 47 runs (seven corners
   and 40 samples), against 6 of 47 with no nodeset. At tt_cold it still fell back to source
   stepping and converged, while the same run with no nodeset, or with a nodeset at that corner's
   own values, converged directly. A nodeset on the IF nets alone converged directly in 17 of 47.
-  With the VBP amplifier of this version the nodeset also starts VR at node A's guess, and dc and
-  conv converge directly at all seven corners (see VBP amplifier).
+
+The nodeset now also starts VR at node A's guess. In the CI run of commit 440d5c4 dc and conv
+converge directly at six corners, and at ss_cold after dynamic gmin stepping, which completes
+without error.
 
 ## Tone levels
 
-The levels sit 25 and 35 dB under the expected IIP3 of -8 dBm. In an early attempt (IIP3 of
--9.3 dBm at tt) the gain at -30 dBm a tone was 0.13 dB under the gain at -40 dBm, more than the 0.1 dB row allows, and at -50 dBm IM3 is
-80 dB under the tones, where the settling residue of a 100 ns window was larger than IM3 itself.
-The two levels agree within 0.15 dB in IIP3 and 0.09 dB in gain at every corner.
+The levels sit 25 and 35 dB under the expected IIP3 of -8 dBm. In the CI run of commit 440d5c4
+the two levels agree within 0.134 dB in IIP3 and 0.089 dB in gain at every corner. The gain figure
+is already close to the gain_spread row's 0.1 dB, so the upper level cannot rise much. A lower
+level puts IM3 deeper under the tones (at -50 dBm a tone, 2 x 42 = 84 dB), where the simulator's
+own error shows (Numerical floor of conv).
 
 ## Numerical floor of conv
 
-The lower level's IM3 lies about 66 dB under its fundamental, where the simulator's own error shows.
+The lower level's IM3 lies 66 dB to 71 dB under its fundamental over the corners (2 (IIP3 - P) in
+the CI run), where the simulator's own error shows.
 conv reads every tone from a grid that `linearize` interpolates from the simulator's points. On the
 repaired design (`python3 studies/postlayout/assemble.py conv --corner ... --decks
 build/final/schematic32 --out build/final/schematicN --steps N`, the schematic decks of commit
@@ -565,22 +624,23 @@ ff_cold, and within 0.012 dB of a 96th at tt and ss_cold, so conv now steps at a
 (`CONV_STEPS_PER_LO_PERIOD` in `emit/benches.py`).
 
 A tighter reltol is not the cure. At a 32nd, reltol 1e-4 moved the real block's figures by up to
-0.07 dB, but on the cubic stand-in of the hand check it moved the lower level's IIP3 by 6 dB,
-because the simulator then takes steps off the uniform grid and the interpolation of the stand-in's
-unfiltered 3.7 GHz output leaks into the IF bins. At reltol 1e-4 and a 64th the stand-in agrees
-with the closed form within 0.03 dB. On the real block the 1 pF IF load filters that content, which
-is why the step, not the tolerance, sets the floor there. At a 40th and the default reltol the
-stand-in reads the upper level within 0.01 dB of the closed form and the lower level 0.08 dB high,
-so every sideband figure, which takes the lower of the two levels, stays within the hand check's
-0.1 dB.
+0.07 dB (same decks, recorded with commit 2e014de), but on the cubic stand-in of the hand check it
+moved the lower level's IIP3 by 6 dB, because the simulator then takes steps off the uniform grid
+and the interpolation of the stand-in's unfiltered 3.7 GHz output leaks into the IF bins. At reltol
+1e-4 and a 64th the stand-in agrees with the closed form within 0.03 dB. On the real block the 1 pF
+IF load filters that content, which is why the step, not the tolerance, sets the floor there. At a
+40th and the default reltol the stand-in reads the upper level within 0.01 dB of the closed form
+(-1.86 dBm) and the lower level 0.08 dB high (the hand check of `make test` in the CI run), so every
+sideband figure, which takes the lower of the two levels, stays within the hand check's 0.1 dB.
 
 ## Loads and offset
 
-Each load is two parallel res_high_po strips of 2.85 um by 21.4 um (about 2.6 kohm each), 122 um2
-in all. The kit gives res_high_po a mismatch coefficient of 2.06 % um, so sigma(dR/R) of one load is
-0.19 % and of the pair difference 0.27 %, which is 1.3 mV of offset sigma with 0.48 V across the
-loads. The quad devices are 28 um2 of gate each, which gives about 1 mV of threshold mismatch a
-device. The offset bench and its Monte Carlo come with a later step.
+Each load is two parallel res_high_po strips of 2.85 um by 21.4 um (about 2.6 kohm each), 122 um2 in
+all. The kit gives res_high_po a mismatch coefficient of 2.06 % um, so sigma(dR/R) of one load is
+0.19 % and of the pair difference 0.26 %, which is 1.3 mV of offset sigma with 0.48 V across the
+loads (the load drop at tt in the CI run). The quad devices are 28 um2 of gate each, which gives
+about 1 mV of threshold mismatch a device. The offset bench and its Monte Carlo come with a later
+step.
 
 ## Drawing of the core
 
@@ -588,23 +648,26 @@ Each row of `gilbert_core` is its own mirror image with the A and B sides exchan
 Magic's extraction joins the substrate terminals of fingers drawn at the same x, across rows,
 and any difference between the sides then shows as offset (`reports/core_symmetry.md`). The
 quad rows were already drawn so. The pair and the bleeders now take four units a device in the
-order M1 M2 M2 M1 M2 M1 M1 M2, which is both common centroid and a mirror image of itself. The
-pair is 16 fingers of 7 um (112 um as before) and the bleeders 16 fingers of 4 um (64 um as
-before). On the schematic this moved the worst gain from 15.89 to 15.87 dB and the worst IIP3
-from -9.32 to -9.33 dBm (`signoff run signoff/gilbert_mixer.toml`).
+order M1 M2 M2 M1 M2 M1 M1 M2, which is both common centroid and a mirror image of itself. When
+this order was drawn, the pair was 16 fingers of 7 um (112 um as before), and the bleeders are 16
+fingers of 4 um (64 um as before). On the schematic this moved the worst gain from 15.89 to
+15.87 dB and the worst IIP3 from -9.32 to -9.33 dBm (`signoff run signoff/gilbert_mixer.toml`,
+recorded with commit b5595cb).
 
 The re-sized pair is 16 fingers of 10 um (160 um), drawn in the same order, and the signal tracks
-over the rows are 0.5 um wide (Layout levers). The core is 1716 um2 against 1612 um2 before, and
-drc, lvs and pex pass (`signoff run signoff/gilbert_mixer.toml --only drc,lvs,pex`). The core_offset
-bench on signoff's extraction reads -0.086 mV at tt, -0.089 mV at ss_cold and -0.070 mV at ff_hot
-(`signoff sim signoff/gilbert_mixer.toml core_offset -j 3 --out build/final/core_offset`), inside
-its 0.3 mV row but larger than the landed core's -0.001 mV, and its LO tone (the rms of the
-differential IF) is 0.088 mV at tt against 0.046 mV. We have not split that rise by cause. Over 40
-mismatch samples at tt the extracted core's offset has a sigma of 2.39 mV and a mean of -0.54 mV,
-against 2.15 mV and -0.39 mV on the schematic (`signoff sim signoff/gilbert_mixer.toml core_offset
---corner tt --samples 40 -j 7 --out build/final/core_offset40`, and with `--schematic`). The ratio of
-1.11 lies within the 11 % statistical error of 40 samples, where the landed core gave 3.12 mV
-against 1.90 mV. SA now carries 111.7 fF of wiring, 17.7 fF of it to SB, against 120.0 fF and
+over the rows are 0.5 um wide (Layout levers). The core has been drawn the same way since commit
+d362e63. In the CI run of commit 440d5c4 it is 1716 um2 (1612 um2 before the re-sizing, recorded
+with commit 9ce2d7d), drc, lvs and pex pass, and the core_offset bench on signoff's extraction reads
+-0.086 mV at tt, -0.089 mV at ss_cold and -0.070 mV at ff_hot, inside its 0.3 mV row but larger than
+the landed core's -0.001 mV (Layout levers). The other figures of this paragraph were recorded with
+commit 9ce2d7d on the same core. Its LO tone (the rms of the differential IF) is 0.088 mV at tt
+against 0.046 mV (`signoff sim signoff/gilbert_mixer.toml core_offset -j 3 --out
+build/final/core_offset`). We have not split that rise by cause. Over 40 mismatch samples at tt the
+extracted core's offset has a sigma of 2.39 mV and a mean of -0.54 mV, against 2.15 mV and -0.39 mV
+on the schematic (`signoff sim signoff/gilbert_mixer.toml core_offset --corner tt --samples 40 -j 7
+--out build/final/core_offset40`, and with `--schematic`). The ratio of 1.11 lies within the 11 %
+statistical error of 40 samples, where the landed core gave 3.12 mV against 1.90 mV (recorded with
+commit b5595cb). SA now carries 111.7 fF of wiring, 17.7 fF of it to SB, against 120.0 fF and
 24.1 fF on the landed core, although the pair's row is taller.
 
 ## VBP amplifier
@@ -616,11 +679,11 @@ MA6, and MA6's drain current flows from VDD through the diode MA7, whose gate is
 bleeder's current (164 uA at tt, at its lower source-drain voltage). VBP goes wherever MA7 needs it
 for that current, from 0.641 V (ss_cold) to 0.963 V (ff_hot), while AO stays at MA6's gate voltage,
 0.61 V to 0.72 V, under the pair's tail node. The tail has a diode of its own, MA8, fed from IBIAS
-by MA9 (a 4 um mirror of MB1, about 30 uA), and MA5 carries three quarters of MA8's current (22 uA at
-tt). MC, an NMOS capacitor of 40 um by 10 um (2.77 pF to 2.89 pF over the corners), goes from AO to
-GND through RZ (0.44 kohm of res_high_po), whose zero near 130 MHz gives phase back at the
-loop's crossover. The
-amplifier draws 216 uA at tt.
+by MA9 (a 4 um mirror of MB1, about 30 uA), and MA5 carries three quarters of MA8's current (22 uA
+at tt). MC, an NMOS capacitor of 40 um by 10 um (2.77 pF to 2.89 pF over the corners), goes from AO
+to GND through RZ (0.44 kohm of res_high_po), whose zero near 130 MHz gives phase back at the loop's
+crossover. The amplifier draws 216 uA at tt. These figures come from the final probes of commit
+11afbec (Figures at the seven corners, below).
 
 | Device | Role | W x L (um) |
 |---|---|---|
@@ -690,15 +753,17 @@ both sidebands read about -10.1 dBm, under the limit.
 
 The term that the loop adds reaches the lower sideband through its closed-loop answer T at +7.5 MHz
 and the upper one through T at -7.5 MHz, the complex conjugate. With the block's own IM3 as the
-reference, the two magnitudes differ in proportion to the imaginary part of T, so the answer must
-be small or in phase. With a dominant pole, T is about L / (1 + L) of the loop gain L at 7.5 MHz.
-The earlier loop had L of 4.9 dB to 11.3 dB there, so T lagged by 15.5 degrees (ff_cold) to 31.1
-degrees (ss_hot). A slow loop would need L well under 1 at 7.5 MHz, a crossover under 0.5 MHz, and
-its settling would then set the conv and dc windows. So the loop was made faster, and the loop
-gain at 7.5 MHz became the sizing figure. The design has 18.7 dB to 23.1 dB there, and T lags by
-4.0 to 6.6 degrees. Its imaginary part fell from 0.26 to 0.47 to 0.07 to 0.12.
+reference, the two magnitudes differ in proportion to the imaginary part of T, so the answer must be
+small or in phase. With a dominant pole, T is about L / (1 + L) of the loop gain L at 7.5 MHz. The
+earlier loop had L of 4.9 dB to 11.3 dB there (loop attempts, commit 860eb3f, row before of the
+table below), so T lagged by 15.5 degrees (ff_cold) to 31.1 degrees (ss_hot). A slow loop would need
+L well under 1 at 7.5 MHz, a crossover under 0.5 MHz, and its settling would then set the conv and
+dc windows. So the loop was made faster, and the loop gain at 7.5 MHz became the sizing figure. The
+design has 18.7 dB to 23.1 dB there (final probes, commit 11afbec), and T lags by 4.0 to
+6.6 degrees. Its imaginary part fell from 0.26 to 0.47 to 0.07 to 0.12.
 
-Experiments on copies of the earlier netlist, outside the design (conv at a 32nd, upper level):
+Experiments on copies of the netlist of commit acc2c2f, outside the design (conv at a 32nd, upper
+level, recorded with commit 2e014de):
 
 | Change | ff_cold difference (dB) | ss_cold difference (dB) | Finding |
 |---|---|---|---|
@@ -769,14 +834,15 @@ at every corner with the LO off, so its margin means nothing. MC has no margin, 
 | MS margin (mV) | 635 / 657 | 710 / 731 | 569 / 591 | 803 / 824 | 658 / 680 | 621 / 642 | 482 / 504 |
 
 The dc bench prints the same error as vr_vm_mv and vr_vm_off_mv, held by the rows vr_vm_lo_on and
-vr_vm_lo_off to 10 mV either way (-2.4 mV to -1.4 mV in `build/final/schematic`). The error is
+vr_vm_lo_off to 10 mV either way (-2.4 mV to -1.4 mV in the CI run of commit 440d5c4). The error is
 negative at every corner, because AO sits above NA and MA4 then sinks a little more than MA3.
 The earlier check with the bleeders narrowed to 40 um was not repeated for this amplifier.
 
 ### Settling, start-up and the operating point
 
-The dc bench's LO-on transient, 1.2 us long, settles without ringing at tt, ss_hot and ff_cold
-(`python3 studies/postlayout/settling.py build/final/schematic/spec/dc/CORNER --out
+The runs of this subsection are the final probes of commit 11afbec. The dc bench's LO-on transient,
+1.2 us long, settles without ringing at tt, ss_hot and ff_cold (`python3
+studies/postlayout/settling.py build/final/schematic/spec/dc/CORNER --out
 build/final/settle_CORNER`). The slowest time constant is still the quad gate bias, 76.4 ns
 (ff_cold) to 83.0 ns (ss_hot) on VM, and VBP settles with 79.5 ns at ss_hot, so the window of four
 time constants of 83 ns stays.
@@ -784,9 +850,9 @@ time constants of 83 ns stays.
 From the supply ramp of `studies/probes/startup.spice` (`signoff sim studies/probes/amplifier.toml
 startup nodeset --schematic --corner tt,ss_cold,ff_hot -j 3 --out build/final/startup`), the quad
 current lies within 1 % of its final value from 1122 ns (tt), 1115 ns (ss_cold) and 1130 ns (ff_hot)
-after the ramp starts, against 1094, 1258 and 1121 ns with the earlier amplifier, and node A never
-rises above its final value. From the bad guess of `studies/probes/nodeset.spice` the operating point
-is the normal one at the three corners.
+after the ramp starts, against 1094, 1258 and 1121 ns with the earlier amplifier (recorded with
+commit 9ce2d7d), and node A never rises above its final value. From the bad guess of
+`studies/probes/nodeset.spice` the operating point is the normal one at the three corners.
 
 dc and conv start VR at node A's guess as well (`.nodeset v(xdut.vr)=0.35`). VR is a net of the
 block's own top cell, so the same line serves an extracted block.
@@ -795,8 +861,8 @@ block's own top cell, so the same line serves an extracted block.
 
 `signoff sim signoff/gilbert_mixer.toml conv dc --schematic` before the repair (commit acc2c2f, read
 again with the worse-sideband measure, `build/base/schematic`, conv at a 32nd) and after it (commit
-11afbec, `build/final/schematic`, conv at a 40th). Gain is the lower of the two levels and IIP3 the
-lowest sideband at either level.
+11afbec, `build/final/schematic`, conv at a 40th). The after figures are also those of the CI run
+of commit 440d5c4. Gain is the lower of the two levels and IIP3 the lowest sideband at either level.
 
 | Corner | Gain before / after (dB) | IIP3 before / after (dBm) | Sideband difference before / after (dB) | Quad on before / after (uA) | Supply before / after (mA) |
 |---|---|---|---|---|---|
@@ -815,13 +881,14 @@ repair.
 ### Attempts of the earlier amplifier
 
 These attempts made the amplifier of the version before this one. Attempts 0 to 5 ran with the core
-sizes before the re-sizing, on a copy of sizes.yaml in build/amp, whose views were built with `make views
-SIZES=... VIEWS=...`, through the amplifier probe with the device lists of that attempt and through
-loop_gain.py. The copies are not committed. Attempt 6 ran on the re-sized core as `bash
-studies/postlayout/attempt.sh build/screen/amp3 MA1.w=8.0 MA1.l=2.0 MA2.w=8.0 MA2.l=2.0 MA3.w=3.0
-MA3.l=4.0 MA4.w=3.0 MA4.l=4.0 MC.nf=3` with `DECKS=build/final/schematic`, and through the probe with
-`-D views=build/screen/amp3/views` (its mismatch with MC at nf 2, build/screen/amp2_mc). Errors are VR - VM over the seven corners, LO off and
-LO on, and margins are vds - vdsat.
+sizes before the re-sizing, on a copy of sizes.yaml in build/amp, whose views were built with `make
+views SIZES=... VIEWS=...`, through the amplifier probe with the device lists of that attempt and
+through loop_gain.py. The copies are not committed, and the figures were recorded with commit
+fbe21be. Attempt 6 ran on the re-sized core as `bash studies/postlayout/attempt.sh build/screen/amp3
+MA1.w=8.0 MA1.l=2.0 MA2.w=8.0 MA2.l=2.0 MA3.w=3.0 MA3.l=4.0 MA4.w=3.0 MA4.l=4.0 MC.nf=3` with
+`DECKS=build/final/schematic`, and through the probe with `-D views=build/screen/amp3/views` (its
+mismatch with MC at nf 2, build/screen/amp2_mc), recorded with commit 633defc. Errors are VR - VM
+over the seven corners, LO off and LO on, and margins are vds - vdsat.
 
 | Attempt | Change against the one before | VR - VM off (mV) | VR - VM on (mV) | Finding |
 |---|---|---|---|---|
@@ -895,20 +962,22 @@ was mended here. The sideband difference stays at 0.07 dB or less at every cross
   high ones (-10.62 dBm), and five rows of our own (Crossings). Each is a `design:` row until the
   bias reference follows the poly sheet.
 - With VBP held ideal the sidebands still differ by 0.03 dB to 0.06 dB at the upper level on the
-  schematic, and the extracted core reads 0.03 dB to 0.06 dB where the schematic reads 0.08 dB to
-  0.14 dB. Neither part has been split by cause.
+  schematic (a5b, loop attempts, commit 860eb3f), and the extracted core reads 0.03 dB to 0.06 dB
+  (final run, commit 11afbec) where the schematic reads 0.08 dB to 0.14 dB (CI run). Neither part
+  has been split by cause.
 - The schematic keeps 0.09 dB of IIP3 at ff_cold and the gain spread is 0.089 dB there against its
-  0.1 dB row. The margin of this step is judged with the extracted core.
+  0.1 dB row (CI run). The margin of this step is judged with the extracted core.
 - `parasitics edit --no-resistance RFP RFN` writes a netlist on which the transient stops with
   "timestep too small". The gate split used a netlist with the resistance scaled instead.
-- The core's offset with no mismatch is -0.086 mV at tt (landed core -0.001 mV), inside its 0.3 mV
-  row, and its cause has not been split.
-- Over 40 mismatch samples at ff_hot (characterisation, commit 3d323a2 sizes) the LO-off quad
-  current of one side fell to 243 uA (seed 15), under the 250 uA floor of the dc row, and the
-  LO-on against LO-off change exceeded 15 % in two samples. That run was not repeated for these
-  sizes, and no corner but tt has run with mismatch.
-- The symmetric core extracts with a larger GND mesh (6901 resistors against 4876), and its
-  transient costs 2.3 times as much a step as the core it replaces.
-- The sizing attempts A to X ran on a copy of the circuit without junction areas, which reads
-  about 0.5 dB more gain than the xschem netlist. The attempts after extraction ran on the xschem
-  netlist.
+- The core's offset with no mismatch is -0.086 mV at tt (CI run, landed core -0.001 mV), inside its
+  0.3 mV row, and its cause has not been split.
+- Over 40 mismatch samples at ff_hot on the sizes of commit 3d323a2 (Characterisation of the
+  re-sized mixer on the schematic, Quad current under mismatch) the LO-off quad current of one side
+  fell to 243 uA (seed 15), under the 250 uA floor of the dc row, and the LO-on against LO-off
+  change exceeded 15 % in two samples. That run was not repeated for these sizes, and no corner but
+  tt has run with mismatch.
+- The symmetric core extracted with a larger GND mesh than the core before it (6901 resistors
+  against 4876), and its transient cost 2.3 times as much a step (recorded with commit b5595cb). The
+  present core's signoff extraction has 7805 resistors in all (CI run).
+- The sizing attempts A to X ran on a copy of the circuit without junction areas, which reads about
+  0.5 dB more gain than the xschem netlist. The attempts after extraction ran on the xschem netlist.

@@ -10,8 +10,14 @@ and the 60 allowed on 2 cores.
 Every CPU time below is the ngspice process's own user and system time, one thread a run. Runs
 marked clean ran two at a time on two cores pinned with `taskset -c 0,1` or `2,3` and nothing else
 on them. The lever runs shared the 8 cores with up to 12 other runs, which inflated their CPU time
-by up to a fifth (172.7 s against a clean 144.3 s for one conv run), so they are compared only with
-runs of the same batch.
+by up to a fifth (172.7 s against a clean 144.3 s for one conv run at commit 4c23b64), so they are
+compared only with runs of the same batch.
+
+Most of the measurements were made at commit 4c23b64, before the re-sizing for margin after
+extraction (commit 9ce2d7d) and the loop repair (commit 11afbec), and each section names the
+design it measured. The present core, as the CI run of commit 440d5c4 extracts it, holds 104
+transistors, 188 capacitors and 7805 resistors (348.2 fF of wiring) in signoff's netlist, and
+1056 resistors in the project's own (`build/extracted` and `build/own` of that run).
 
 ## The block around an extracted core
 
@@ -20,9 +26,9 @@ models, corner, seed and options), replaces `gilbert_core` in `cells.spice` by a
 runs ngspice with signoff's own `.spiceinit` from the run's `spice/` folder and post-processes with
 `elemixsizer.measure`. `studies/postlayout/compare.py` sets two sets of runs side by side.
 
-With the schematic core it reproduces `signoff sim` exactly. Every figure of conv and dc at tt,
-ss_hot, ff_cold and ff_hot agreed to all six printed digits (80 of 80 within 0.01 dB, 0.01 % and
-0.01 mV):
+With the schematic core it reproduced `signoff sim` exactly at commit 4c23b64. Every figure of conv
+and dc at tt, ss_hot, ff_cold and ff_hot agreed to all six printed digits (80 of 80 within 0.01 dB,
+0.01 % and 0.01 mV):
 
     python3 studies/postlayout/assemble.py conv dc --corner tt,ss_hot,ff_cold,ff_hot --out build/postlayout/proof --jobs 8
     python3 studies/postlayout/compare.py build/postlayout/proof/schematic build/postlayout/proof --db 0.01 --pct 0.01 --mv 0.01
@@ -31,15 +37,17 @@ ngspice must read signoff's `.spiceinit`. Without it (a relative `SPICE_USERINIT
 try) the same deck ran without `ngbehavior=hsa` and read the tt quad current 0.5 % low.
 
 The rows bind at ss_hot (gain), ff_cold (IIP3) and ff_hot (supply current), so every lever was
-measured at those corners and at tt. Signoff's extraction of the core (`signoff extract
-signoff/gilbert_mixer.toml gilbert_core`, 10478 resistors) is the reference throughout.
+measured at those corners and at tt. Signoff's extraction of the core of commit 4c23b64 (`signoff
+extract signoff/gilbert_mixer.toml gilbert_core`, 10478 resistors) is the reference throughout.
 
 ## Levers
+
+Every lever was measured on the design of commit 4c23b64 unless its row names another commit.
 
 | Lever | Check | Measured | CPU saved | Taken |
 |---|---|---|---|---|
 | conv at a 32nd of the LO period | 0.05 dB against a 48th | 0.021 dB on signoff's extraction, 0.026 dB on the schematic for the 2.5 MHz sideband; 0.08 dB for the sideband difference and 0.09 dB for the lower level's 20 MHz sideband once both are judged (schematic, commit 11afbec) | 35 to 40 % | withdrawn |
-| conv at a 40th of the LO period | 0.05 dB against a 48th and a 96th | 0.021 dB against a 48th at tt, tt_cold, ss_cold and ff_cold, 0.012 dB against a 96th at tt and ss_cold (schematic, commit 11afbec) | 20 to 25 % (14 % measured on the extracted core) | yes |
+| conv at a 40th of the LO period | 0.05 dB against a 48th and a 96th | 0.021 dB against a 48th at tt, tt_cold, ss_cold and ff_cold, 0.012 dB against a 96th at tt and ss_cold (schematic, commit 11afbec) | 20 to 25 % (14 % measured on the extracted core, commit 11afbec) | yes |
 | dc at a 32nd of the LO period | 0.5 %, 0.1 mV against a 48th | node A 0.27 mV (extracted, tt) and 0.42 to 0.47 mV (schematic), IF CM 0.11 to 0.22 mV | 39 to 52 % | no |
 | LO-off dc figures from the operating point | 0.1 % of the LO-off transient's mean | 0.034 % extracted, 0.041 % schematic (node A at tt) | 26 to 30 % of dc | yes |
 | settling of 3 time constants (225 ns) | against 6 (450 ns) | IIP3 0.093 dB (ff_hot), node A 0.104 mV (ss_hot), schematic | 11 % of conv, 23 % of dc | no |
@@ -63,56 +71,63 @@ The commands, in the order measured (decks from the proof above unless named):
 
 ### Time step
 
-The step only changes how finely ngspice follows the LO. conv reads dB figures, and at a 32nd
-every one of them stayed within 0.021 dB on signoff's extraction and 0.026 dB on the schematic of a
-48th, at all four corners, while IIP3 was read from the 2.5 MHz product alone. Once both IM3
-sidebands were judged (design review G1), the lower level's 20 MHz sideband read up to 0.09 dB off
-at a 32nd and the sideband difference up to 0.08 dB high, so conv now steps at a 40th, which holds
-every figure within 0.021 dB of a 48th (`doc/first_cut.md`, Numerical floor of conv, for the runs).
-The rest of this section describes the 32nd as it was measured. Part of that is a reading error of the RF tone: linearize interpolates
-between the simulator's points, which reads the 1.85 GHz tone 0.034 dB low at a 32nd against
-0.015 dB at a 48th, and gain and IIP3 share it. dc reads millivolts, and there a 32nd moved the mean
-of node A up by 0.27 mV on the extraction and 0.42 to 0.47 mV on the schematic, and the IF common
-mode down by up to 0.22 mV, against 0.1 mV allowed. So conv steps at a 32nd and dc and core_offset
-keep a 48th. The offset bench reads millivolts as well and starts at a 48th.
+The step only changes how finely ngspice follows the LO. conv reads dB figures, and at commit
+4c23b64 a 32nd kept every one of them within 0.021 dB of a 48th on signoff's extraction and
+0.026 dB on the schematic, at all four corners, while IIP3 was read from the 2.5 MHz product alone.
+Part of that is a reading error of the RF tone. linearize interpolates between the simulator's
+points, which read the 1.85 GHz tone 0.034 dB low at a 32nd against 0.015 dB at a 48th, and gain
+and IIP3 share it. dc reads millivolts, and there a 32nd moved the mean of node A up by 0.27 mV on
+the extraction and 0.42 to 0.47 mV on the schematic, and the IF common mode down by up to 0.22 mV,
+against 0.1 mV allowed. So conv stepped at a 32nd, and dc and core_offset kept a 48th.
+
+Once both IM3 sidebands were judged (design review, G1), the design of commit 11afbec read the
+lower level's 20 MHz sideband up to 0.09 dB off at a 32nd and the sideband difference up to
+0.08 dB high, so conv now steps at a 40th, which holds every figure within 0.021 dB of a 48th
+(`doc/first_cut.md`, Numerical floor of conv, for the runs). dc and core_offset keep a 48th, and
+the offset bench reads millivolts as well and starts at a 48th.
 
 ### LO-off figures
 
 With the LO off nothing in the block moves, and a sine source holds its offset (0 V) in the
-operating point, so dc now writes its LO-off figures from `op` before the LO-on transient. The
-LO-off quad current, node A and IF common mode agree with the old transient's window mean within
-0.041 % on the schematic and 0.034 % on signoff's extraction at all four corners, and the LO-on
-figures are unchanged to the last digit. On signoff's extraction the dc run at tt fell from 352 s
-to 261 s of CPU, and on the own extraction from 65 s to 46 s (lever batch). The transient's own
-mean drifts 0.1 to 0.2 mV from the operating point in 300 ns, which is within the operating
-point's convergence tolerance, and no row reads the LO-off node voltages.
+operating point, so dc now writes its LO-off figures from `op` before the LO-on transient. At
+commit 4c23b64 the LO-off quad current, node A and IF common mode agreed with the old transient's
+window mean within 0.041 % on the schematic and 0.034 % on signoff's extraction at all four
+corners, and the LO-on figures were unchanged to the last digit. On signoff's extraction the dc
+run at tt fell from 352 s to 261 s of CPU, and on the own extraction from 65 s to 46 s (lever
+batch). The transient's own mean drifted 0.1 to 0.2 mV from the operating point in 300 ns, which is
+within the operating point's convergence tolerance, and no row reads the LO-off node voltages.
 
 ### Settling
 
-The slowest node was measured from one 1.2 us dc transient with the LO running, as the decay of
-its means over blocks of 37 LO periods (`studies/postlayout/settling.py RUN_FOLDER --out FOLDER
-[--core NETLIST]`). It is the quad gate bias, 72 ns on VLO, VX, LOP and LON at tt. Node A, VM and
-the VBP amplifier follow it with 73 ns, the IF nets settle with 51 ns, and the RF gate bias has
-settled within the first blocks. The figure is the same on the schematic and with the own
-extraction (72.1 and 72.1 ns on VLO), and two mismatch samples on the schematic gave 69 and 73 ns.
-By hand, the two 10 pF LO coupling capacitors discharge through RO/2 (0.55 kohm) into VLO, whose
-impedance is RX (2.4 kohm, raised by MB7's body effect) plus 1/gm of MB7 (about 0.5 kohm at
-160 uA), so tau = 2 Cc (RO/2 + R_VLO) is 70 to 80 ns.
-Four time constants (sizes.yaml, `settle_taus: 4` of `slowest_tau_ns: 75`) hold against eight on
-every figure, and three fail against six, so the count stays at four and saves nothing.
+At commit 4c23b64 the slowest node was measured from one 1.2 us dc transient with the LO running,
+as the decay of its means over blocks of 37 LO periods (`studies/postlayout/settling.py RUN_FOLDER
+--out FOLDER [--core NETLIST]`). It was the quad gate bias, 72 ns on VLO, VX, LOP and LON at tt.
+Node A, VM and the VBP amplifier followed it with 73 ns, the IF nets settled with 51 ns, and the RF
+gate bias had settled within the first blocks. The figure was the same on the schematic and with
+the own extraction (72.1 and 72.1 ns on VLO), and two mismatch samples on the schematic gave 69 and
+73 ns. By hand, for those sizes, the two 10 pF LO coupling capacitors discharge through RO/2
+(0.55 kohm) into VLO, whose impedance was RX (2.4 kohm, raised by MB7's body effect) plus 1/gm of
+MB7 (about 0.5 kohm at 160 uA), so tau = 2 Cc (RO/2 + R_VLO) came to 70 to 80 ns. Four time
+constants (`settle_taus: 4` of the then `slowest_tau_ns: 75` in sizes.yaml) held against eight on
+every figure, and three failed against six, so the count stayed at four and saved nothing.
+
+The larger RX of the re-sizing raised the slowest time constant. On the design of commit 11afbec it
+is 79.7 ns at tt, 83.0 ns at ss_hot and 76.4 ns at ff_cold on VM (`build/final/settle_CORNER`,
+`doc/first_cut.md`, Settling of the conv window), so sizes.yaml now holds `slowest_tau_ns: 83` and
+conv and dc settle for 332 ns.
 
 The differential figures settle much faster, because the slow mode is common to both sides. In two
-mismatch samples the mean of IFP - IFN lay within 0.01 mV of its final value after 60 ns, and the
-rms of the differential tone at f_LO within 0.01 dB after 80 ns. The offset bench can therefore
-take a settling of its own, about 100 ns, checked against twice that when it is built.
+mismatch samples at commit 4c23b64 the mean of IFP - IFN lay within 0.01 mV of its final value after
+60 ns, and the rms of the differential tone at f_LO within 0.01 dB after 80 ns. The offset bench can
+therefore take a settling of its own, about 100 ns, checked against twice that when it is built.
 
 ### Own extraction
 
-Magic's `extresist tolerance` made no difference on this layout. With resistance on every net it
-gave 10857 resistors at every tolerance from 1e-6 to 100 (`studies/timing/extract_coarse.tcl` run
-by Magic with `EXTRACT_TOLERANCE` set and `EXTRACT_LUMPED` empty),
-and its raw netlist lacks the device areas that signoff's carries. The own extraction therefore
-starts from signoff's netlist and reduces its resistor network
+Magic's `extresist tolerance` made no difference on the core of commit 4c23b64. With resistance on
+every net it gave 10857 resistors at every tolerance from 1e-6 to 100
+(`studies/timing/extract_coarse.tcl` run by Magic with `EXTRACT_TOLERANCE` set and `EXTRACT_LUMPED`
+empty), and its raw netlist lacks the device areas that signoff's carries. The own extraction
+therefore starts from signoff's netlist and reduces its resistor network
 (`python3 -m elemixsizer.parasitics reduce IN OUT --fraction F`, `make extraction`):
 
 1. Every node that carries only resistors is removed by star-mesh reduction. That is exact, and
@@ -120,26 +135,29 @@ starts from signoff's netlist and reduces its resistor network
 2. An edge whose conductance is under F times the smaller of its two nodes' totals is dropped,
    unless the net needs it to stay joined (a spanning forest of largest conductance is kept).
 
-Signoff's GND net is 6901 resistors among 198 nodes, a nearly dense block, and that block is what
-every time step pays to factor. At F = 0.01 the core keeps 999 resistors, every capacitor and every
-device. signoff accepts it through `extracted` (361.3 fF and 999 resistors of wiring, `signoff run
-build/postlayout/own_check.toml --only pex` on a copy of the configuration with that key). Against
-signoff's extraction at tt, ss_hot, ff_cold and ff_hot every conv figure agreed within 0.033 dB
-(both at a 32nd), every current within 0.056 % and every node within 0.24 mV (dc at a 48th). F
-above 0.01 saves nothing more, because the devices and their terminal nodes are what remains.
+In signoff's netlist of the core of commit 4c23b64 the GND net was 6901 resistors among 198 nodes,
+a nearly dense block, and that block is what every time step pays to factor. At F = 0.01 that core
+kept 999 resistors, every capacitor and every device, and signoff accepted it through `extracted`
+(361.3 fF and 999 resistors of wiring, `signoff run build/postlayout/own_check.toml --only pex` on a
+copy of the configuration with that key). Against signoff's extraction at tt, ss_hot, ff_cold and
+ff_hot every conv figure agreed within 0.033 dB (both at a 32nd), every current within 0.056 % and
+every node within 0.24 mV (dc at a 48th). F above 0.01 saves nothing more, because the devices and
+their terminal nodes are what remains. In the CI run of commit 440d5c4 signoff's netlist of the
+present core holds 7805 resistors, 4683 of them between pieces of GND, and `make extraction`
+reduces them to 1056.
 
 core_offset stays on signoff's own extraction, since the resistive half of the core's earlier
 offset came from the GND mesh.
 
 ### Run-to-run spread of the extraction
 
-`signoff extract` does not write the same netlist every time. Six runs on one GDS gave three
-netlists, which number the pieces of a net differently and agree in every count, capacitance and
-terminal resistance. Reduced, they read the lower-level IIP3 at tt as -7.348, -7.372 and
--7.383 dBm, and the reduced netlist with its resistors in reverse order read -7.370 dBm, while the
-gain and the upper level's IIP3 agreed within 0.001 dB. So the order of the matrix alone moves the
-lower level's IM3 by up to 0.035 dB, about two thirds of the step check's 0.05 dB, and the lever
-comparisons above were made on one netlist each.
+`signoff extract` does not write the same netlist every time. At commit 4c23b64 six runs on one GDS
+gave three netlists, which numbered the pieces of a net differently and agreed in every count,
+capacitance and terminal resistance. Reduced, they read the lower-level IIP3 at tt as -7.348,
+-7.372 and -7.383 dBm, and the reduced netlist with its resistors in reverse order read
+-7.370 dBm, while the gain and the upper level's IIP3 agreed within 0.001 dB. So the order of the
+matrix alone moved the lower level's IM3 by up to 0.035 dB, about two thirds of the step check's
+0.05 dB, and the lever comparisons above were made on one netlist each.
 
 ### Solver
 
@@ -147,11 +165,12 @@ KLU was already on (`[spice] options = "klu"`). No other solver option was measu
 
 ## Figures on the extracted core
 
-conv and dc at the seven corners with the own extraction of the core, the benches as taken
-(`assemble.py conv dc --core build/postlayout/cores/reduced_1e-2.spice --decks
-build/postlayout/final/schematic --out build/postlayout/final/reduced`). The loads and bias are
-still schematic. The gain at ss_hot misses the 15 dB row, as the review found (E3). These are the
-sizes before the re-sizing for margin after extraction, whose figures are in `doc/first_cut.md`.
+conv and dc at the seven corners with the own extraction of the core of commit 4c23b64, the benches
+as taken then (`assemble.py conv dc --core build/postlayout/cores/reduced_1e-2.spice --decks
+build/postlayout/final/schematic --out build/postlayout/final/reduced`). The loads and bias were
+still schematic. The gain at ss_hot missed the 15 dB row, as the review found (E3). These are the
+sizes before the re-sizing for margin after extraction. The present design's figures, on the
+schematic and around its extracted core, are in `doc/first_cut.md` (Figures at the seven corners).
 
 | Corner | Gain (dB) | IIP3 (dBm) | Supply (mA) | Quad on / off (uA) | Node A (V) | IF CM (V) |
 |---|---|---|---|---|---|---|
@@ -165,7 +184,8 @@ sizes before the re-sizing for margin after extraction, whose figures are in `do
 
 ## Cost of each run
 
-Clean runs at tt (`taskset -c 0,1 ... --jobs 2`, build/postlayout/clean):
+Clean runs at tt on the design of commit 4c23b64 (`taskset -c 0,1 ... --jobs 2`,
+build/postlayout/clean):
 
 | Bench | Netlist | Simulated time | CPU a run |
 |---|---|---|---|
@@ -178,25 +198,26 @@ Clean runs at tt (`taskset -c 0,1 ... --jobs 2`, build/postlayout/clean):
 | offset sample, 300 ns settling | own extraction | 320 ns at a 48th | 45.1 s |
 | offset sample, 100 ns settling | own extraction | 120 ns at a 48th | 18.6 s |
 
-After the re-sizing for margin after extraction (a 160 um pair, 0.5 um signal tracks, 1056
-resistors in the own extraction) and with 332 ns of settling, one run at tt on 2 free cores
-(`taskset -c 2,3 python3 studies/postlayout/assemble.py conv dc --corner tt --core
+The conv and dc runs as before are the cost that the design review found (E4). With the levers
+taken, conv cost 8.2 times less and dc 7.4 times less. The offset bench is not built yet. Its cost
+is projected from the dc run, which holds the same operating point and LO-on transient, so a sample
+costs what a dc run costs at the same settling.
+
+After the re-sizing for margin after extraction (commit 9ce2d7d, with a 160 um pair, 0.5 um signal
+tracks and 1056 resistors in the own extraction) and with 332 ns of settling, one run at tt on 2
+free cores (`taskset -c 2,3 python3 studies/postlayout/assemble.py conv dc --corner tt --core
 build/own/gilbert_core.spice --decks build/final/schematic --out build/final/cost --jobs 2`, and the
 same without `--core`) took 145.7 s of CPU for conv and 45.9 s for dc with the extracted core, and
-17.2 s and 5.8 s on the schematic. The longer window and the larger pair about cancel the narrower
-tracks, so the projection below stands.
+17.2 s and 5.8 s on the schematic. The longer window and the larger pair about cancelled the
+narrower tracks, so the projection then stood.
 
 After the loop repair (commit 11afbec: the replica at four times its width, MA6 and MA7 at four
 fingers, and conv at a 40th of the LO period), the same clean run at tt (`taskset -c 0,1
 python3 studies/postlayout/assemble.py conv dc --corner tt --core build/own/gilbert_core.spice
 --decks build/final/schematic --out build/final/cost --jobs 2`, and on `taskset -c 2,3` without
 `--core`) took 166.2 s of CPU for conv and 49.7 s for dc with the extracted core, and 24.7 s and
-7.4 s on the schematic. The finer step costs conv 14 % and the larger bias costs dc 8 %.
-
-The conv run as before reproduces the review's 1,184 s (E4). With the levers taken, conv costs 8.2
-times less and dc 7.4 times less. The offset bench is not built yet. Its cost is projected from
-the dc run, which holds the same operating point and LO-on transient, so a sample costs what a dc
-run costs at the same settling.
+7.4 s on the schematic. The finer step costs conv 14 % and the larger bias costs dc 8 %. These are
+the costs of the present design.
 
 ## The full sign-off
 
@@ -206,35 +227,39 @@ the rest of the block (below).
 
 | Work in CI | Runs | CPU a run | CPU minutes | Source |
 |---|---|---|---|---|
-| install and tests (`make test`) | | | 0.8 | 48 s of CPU in the CI clone |
-| views, layout, own extraction | | | 0.2 | `make views layout extraction`, 8 s |
-| signoff lock, drc, lvs, pex, rebuilt of both cells | | | 1.0 | 24 s in CI for the core, doubled for the block |
+| install and tests (`make test`) | | | 1.5 | 87.9 s of CPU (474 tests), `HOME= taskset -c 2,3 /usr/bin/time make test` on a clean clone of commit 440d5c4 |
+| views, layout, own extraction | | | 0.1 | `make views layout extraction`, about 6 s in the CI run of commit 440d5c4 |
+| signoff lock, drc, lvs, pex, rebuilt of both cells | | | 1.1 | 33 s for the core in the CI run of commit 440d5c4, doubled for the block |
 | conv, seven corners | 7 | 166 s x 1.3 | 25.2 | clean run, commit 11afbec |
 | dc, seven corners | 7 | 50 s x 1.3 | 7.5 | clean run, commit 11afbec |
-| offset, 40 samples at tt, 100 ns settling | 40 | 20.5 s x 1.3 | 17.8 | projected from dc, scaled by 49.7 / 45.1 |
-| core_offset (tt, ss_cold, ff_hot) | 3 | 50 s | 2.5 | signoff's extraction |
-| faults: if_short, cut_spacing, bleeder_wide_layout | 3 | 1 min | 3 | a rebuild (8 s) and one lvs or drc |
+| offset, 40 samples at tt, 100 ns settling | 40 | 20.5 s x 1.3 | 17.8 | the 100 ns sample of commit 4c23b64, scaled by 49.7 / 45.1 |
+| core_offset (tt, ss_cold, ff_hot) | 3 | 27.3 s | 1.4 | signoff's extraction, the longest ngspice elapsed time of the three in the CI run of commit 440d5c4 |
+| faults: if_short, cut_spacing, bleeder_wide_layout | 3 | 1 min | 3 | a rebuild (about 6 s) and one lvs or drc |
 | fault bleeder_wide_design on one dc row at tt | 1 | 1.5 min | 1.5 | a rebuild and one dc run |
 | verify on the schematic (six corners, 160 samples, conv and dc), later step | | | 5 | the plan's figure |
 | noise and tailind (stretch), later step | | | 10 | the plan's figures |
-| total | | | 74.5 | 37.3 minutes on 2 cores |
+| total | | | 74.1 | 37.1 minutes on 2 cores |
 
-Seven conv runs on two cores leave one core idle for the last run, which adds about 1.6 minutes
-of wall time, so the full sign-off comes to about 39 minutes on 2 cores against 45 planned (36
-minutes before the loop repair and the 40th). It fits only with the offset bench at a settling of
-its own. At the dc bench's 332 ns a sample costs 49.7 s, the offset line becomes 43.1 CPU minutes,
-and the whole comes to about 52 minutes, over the plan and under the 60 allowed. That settling (about 100 ns, from the differential's own decay
-above) is the lever still to take, with the offset bench, and it is worth 23 CPU minutes.
+Seven conv runs on two cores leave one core idle for the last run, which adds about 1.8 minutes
+of wall time (half of one conv run), so the full sign-off comes to about 39 minutes on 2 cores
+against 45 planned (about 36 minutes with the run costs of commit 4c23b64). It fits only with the
+offset bench at a settling of its own. At the dc bench's 332 ns a sample costs 49.7 s, the offset
+line becomes 43.1 CPU minutes, and the whole comes to about 51.5 minutes, over the plan and under the
+60 allowed. That settling (about 100 ns, from the differential's own decay above) is the lever
+still to take, with the offset bench, and it is worth 25 CPU minutes.
 
-The factor of 1.3 for the rest of the block comes from what the reduced extraction keeps. Its cost
-follows the devices and their terminal nodes, since the meshes of nodes that carry only resistors
-are gone. The core's extraction holds 104 transistors. The bias adds 13 transistors (MB7 in four
-fingers) and the block 11 resistors (the four load strips, RB, RO, RX and RS), about 30 devices,
-on nets whose wiring is short. The loads' dummy strips and the guard rings add only supply nodes
-that the reduction removes. That is about 25 % more devices and nodes. The budget has room beyond
-that, since the extracted benches (34.5 CPU minutes for the core alone) could grow 1.8 times
-before the whole reaches 45 minutes and 2.7 times before it reaches 60. The timing of the whole
-block replaces this estimate once it is drawn.
+The factor of 1.3 for the rest of the block was set at commit 4c23b64 from what the reduced
+extraction keeps. Its cost follows the devices and their terminal nodes, since the meshes of nodes
+that carry only resistors are gone. The core's extraction holds 104 transistors. The bias then
+added 13 transistors (MB7 in four fingers) and the block 11 resistors (the four load strips, RB,
+RO, RX and RS), about 30 devices, on nets whose wiring is short. The loads' dummy strips and the
+guard rings add only supply nodes that the reduction removes. That was about 25 % more devices and
+nodes. The bias of commit 440d5c4 is larger, with 18 transistors in 36 fingers and 12 resistor
+strips including RZ (`design/gilbert_mixer/sizes.yaml`), so by the same count the rest of the block
+adds about 46 % and the factor of 1.3 is likely low. The budget has room for that, since the
+extracted benches (38.9 CPU minutes for the core alone) could grow 1.6 times before the whole
+reaches 45 minutes and 2.4 times before it reaches 60. The timing of the whole block replaces this
+estimate once it is drawn.
 
 ## Whole CI
 
@@ -250,3 +275,4 @@ block replaces this estimate once it is drawn.
 | clean clone of commit 5b45d80, 2 cores | `HOME= taskset -c 0,1 bash .ci/run` | 237 s, of which the spec benches (332 ns of settling, the re-sized core) took 158 s, while schematic screening runs used other cores |
 | clean clone of commit 12ec0c9, 2 cores | `HOME= taskset -c 0,1 bash .ci/run` | 251 s (417 tests in 77 s, the spec benches 149 s, conv at a 40th on the schematic), with only light work on the other cores |
 | clean clone of commit 0dc6fa5, 2 cores | `HOME= taskset -c 0,1 bash .ci/run` | 255 s (419 tests in 93 s, the spec benches 134 s), nothing else of ours running |
+| clean clone of commit 440d5c4, 2 cores | `HOME= taskset -c 0,1 bash .ci/run` | 244 s (474 tests in 70 s, the spec benches 156 s), while `make test` of a second clean clone ran on two other cores; the tests alone took 78.0 s of CPU (`/usr/bin/time` of `pytest -q` in that clone, 72.8 s user and 5.2 s system) |

@@ -12,6 +12,7 @@ and writes into `build/`.
 | `postlayout/samples.py` | the rows of a run over mismatch samples, a sample a line | `doc/first_cut.md`, Gain and IIP3 under mismatch and Conversion and dc rows |
 | `postlayout/settling.py` | the decay of dc's means over blocks of LO periods, which sets the conv window's start | `doc/first_cut.md`, Settling of the conv window; `reports/ci_budget.md`, Settling |
 | `probes/amplifier.toml`, `amplifier.spice`, `loop_gain.py` | the VBP amplifier's operating point and its loop gain and phase | `doc/first_cut.md`, VBP amplifier and The loop at the tone spacing |
+| `probes/pair_gm.spice` | gm and drain current of M1 at tt with the LO off and running, with the bias nets and the branch currents of MB4 and MB6, by `ngspice -b` with the kit's spinit as start-up file | `doc/first_cut.md`, Circuit, Operating point and current budget, and Gain and IIP3 |
 | `probes/quad_current.spice` | the quad current at the corners, the crossings and over mismatch | `reports/characterisation.md`, Quad current at the specification corners and Quad current under mismatch |
 | `probes/startup.spice`, `nodeset.spice` | the supply ramp and an operating point from a bad guess | `reports/characterisation.md`, Start-up; `doc/first_cut.md`, Settling, start-up and the operating point |
 | `sizing/` | attempts A to X on a parametrised copy of the circuit, one tone level a run | `doc/first_cut.md`, Attempts |
