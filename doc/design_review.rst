@@ -529,7 +529,7 @@ Findings of the review of the margin after extraction
        written schematic is a grid of devices with net labels and no wires.
      - A project ``xschemrc`` that adds ``design/gilbert_mixer`` and ``benches/mixer`` to the
        kit's search path. Drawing the schematic in the circuit's shape is left to the report
-       step and stands as ``brief:emit:schematic_shape`` in ``signoff/pending``.
+       step and stands as ``brief:emit:xschem`` in ``signoff/pending``.
      - ``tests/test_netlist.py`` opens gilbert_mixer, gilbert_core and the three benches with
        xschem from the root in batch mode with an empty HOME, finds no missing symbol and
        finds every committed netlist line in the root's netlist.
