@@ -533,3 +533,23 @@ Findings of the review of the margin after extraction
      - ``tests/test_netlist.py`` opens gilbert_mixer, gilbert_core and the three benches with
        xschem from the root in batch mode with an empty HOME, finds no missing symbol and
        finds every committed netlist line in the root's netlist.
+   * - G9
+     - medium
+     - A draw of 40 single-line mutations over ``measure/``, ``parasitics.py`` and the
+       post-layout scripts left ten real survivors: the whole-steps bound could double, a
+       reduced netlist could be written as ``.subckt .subckt``, a five-field device line
+       crashed, and settling's block means and assemble's main had no test. ``parasitics
+       edit`` given a net that does not exist wrote an unchanged copy labelled as edited.
+     - Tests at 0.008 and 0.012 of a step on each side of the whole-steps bound, a wrdata file
+       with trailing blank lines and one with a garbled first line, the cell name and ports of
+       every written netlist read back, one-line refusals of a device without a model, of
+       every missing pair of an ``--even`` group and of an edit or a ``resistance`` path whose
+       net or gate does not exist, with nothing written. settling's block means are checked
+       against hand figures of a step and a ramp, its table order holds with growing and
+       ringing nodes in both input orders, and assemble's main runs a resistor stand-in end to
+       end with and without ``--decks``. Bad input exits 2 in measure and parasitics.
+     - ``tests/test_measure.py``, ``tests/test_parasitics.py``, ``tests/test_postlayout.py``.
+       Each test was run once against one-line mutations of its file in a scratch copy (13 in
+       ``measure/``, 24 in ``parasitics.py``, 23 in ``settling.py`` and ``assemble.py``, the
+       named ones among them), and every mutation failed the tests. The mutations are not kept
+       as planted faults.

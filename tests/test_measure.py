@@ -10,7 +10,7 @@ from pathlib import Path
 import pytest
 
 from conftest import ROOT
-from elemixsizer.measure.__main__ import main
+from elemixsizer.measure.__main__ import BENCHES, main
 from elemixsizer.measure.tones import tone_plan
 from elemixsizer.measure.waveform import RESOLUTION, MeasureError, Waveform
 
@@ -295,7 +295,7 @@ def test_missing_20_mhz_product_names_its_file(tmp_path, name):
     level = UPPER if name == "conv_upper.txt" else LOWER
     write_level(tmp_path / name, *level[:3], math.inf)
     done = command("conv", tmp_path)
-    assert (done.returncode, done.stdout) == (1, "")
+    assert (done.returncode, done.stdout) == (2, "")
     (line,) = done.stderr.splitlines()
     assert name in line and "no tone at 20 MHz" in line
 
@@ -317,27 +317,31 @@ def stretch_times(factor):
     return edit
 
 
-@pytest.mark.parametrize("steps, accepted", [(0.005, True), (0.02, False)])
+# 0.002 of a step inside and outside the bound of 0.01 step, both ways, as literals so that a changed bound fails
+NEAR_WHOLE_STEPS = [(0.008, True), (-0.008, True), (0.012, False), (-0.012, False)]
+
+
+@pytest.mark.parametrize("steps, accepted", NEAR_WHOLE_STEPS)
 def test_whole_window_tolerance(tmp_path, conv_folder, capsys, steps, accepted):
     shutil.copytree(conv_folder, tmp_path / "run")
     intervals = round(PLAN.period * F_LO) * STEPS_PER_LO
     rewrite(tmp_path / "run/conv_upper.txt", stretch_times(1 + steps / intervals))
-    assert main(["conv", "--dir", str(tmp_path / "run")], dict(CONDITIONS)) == (0 if accepted else 1)
+    assert main(["conv", "--dir", str(tmp_path / "run")], dict(CONDITIONS)) == (0 if accepted else 2)
     assert ("not a whole multiple" in capsys.readouterr().err) != accepted
 
 
-@pytest.mark.parametrize("steps, accepted", [(0.005, True), (0.02, False)])
+@pytest.mark.parametrize("steps, accepted", NEAR_WHOLE_STEPS)
 def test_uniform_grid_tolerance(tmp_path, dc_folder, capsys, steps, accepted):
     shutil.copytree(dc_folder, tmp_path / "run")
     rewrite(tmp_path / "run/dc_on.txt", shift_time(500, steps))
-    assert main(["dc", "--dir", str(tmp_path / "run")], dict(CONDITIONS)) == (0 if accepted else 1)
+    assert main(["dc", "--dir", str(tmp_path / "run")], dict(CONDITIONS)) == (0 if accepted else 2)
     assert ("off the uniform grid" in capsys.readouterr().err) != accepted
 
 
 @pytest.mark.parametrize("step, accepted", [(9.89, False), (9.91, True), (10.09, True), (10.11, False)])
 def test_level_step_tolerance(tmp_path, capsys, step, accepted):
     write_pair(tmp_path, UPPER, (UPPER[0] - step, *LOWER[1:]))
-    assert main(["conv", "--dir", str(tmp_path)], dict(CONDITIONS)) == (0 if accepted else 1)
+    assert main(["conv", "--dir", str(tmp_path)], dict(CONDITIONS)) == (0 if accepted else 2)
     captured = capsys.readouterr()
     assert ("not the bench's step of 10 dB" in captured.err) != accepted
     if accepted:
@@ -349,17 +353,17 @@ def test_dc_window_of_the_bench_periods(tmp_path, periods, accepted):
     write_dc_pair(tmp_path)
     write_dc(tmp_path / "dc_on.txt", 3.2, 560.0, ON_NODES, periods=periods)
     done = command("dc", tmp_path)
-    assert done.returncode == (0 if accepted else 1)
+    assert done.returncode == (0 if accepted else 2)
     if not accepted:
         (line,) = done.stderr.splitlines()
         assert "dc_on.txt" in line and "shorter than the bench's 37" in line and done.stdout == ""
 
 
-@pytest.mark.parametrize("steps, accepted", [(0.005, True), (0.02, False)])
+@pytest.mark.parametrize("steps, accepted", NEAR_WHOLE_STEPS)
 def test_whole_lo_periods_tolerance(tmp_path, dc_folder, capsys, steps, accepted):
     shutil.copytree(dc_folder, tmp_path / "run")
     rewrite(tmp_path / "run/dc_on.txt", stretch_times(1 + steps / (37 * STEPS_PER_LO)))
-    assert main(["dc", "--dir", str(tmp_path / "run")], dict(CONDITIONS)) == (0 if accepted else 1)
+    assert main(["dc", "--dir", str(tmp_path / "run")], dict(CONDITIONS)) == (0 if accepted else 2)
     assert ("not a whole number" in capsys.readouterr().err) != accepted
 
 
@@ -539,17 +543,31 @@ def test_refused_input_prints_one_line_and_no_figure(tmp_path, conv_folder, dc_f
             edit(folder)
     done = command(bench, folder, environment)
     lines = done.stderr.strip().splitlines()
-    assert (done.returncode, done.stdout) == (1, ""), done.stderr
+    assert (done.returncode, done.stdout) == (2, ""), done.stderr
     assert len(lines) == 1 and named in lines[0], done.stderr
 
 
 def test_refused_run_folder(tmp_path):
     done = command("conv", None)
-    assert (done.returncode, done.stdout) == (1, "")
+    assert (done.returncode, done.stdout) == (2, "")
     assert done.stderr.strip().splitlines() == ["measure: SIGNOFF_DIR: not set and no --dir given"]
     done = command("dc", None, None, "--dir", str(tmp_path / "absent"))
-    assert (done.returncode, done.stdout, len(done.stderr.splitlines())) == (1, "", 1)
+    assert (done.returncode, done.stdout, len(done.stderr.splitlines())) == (2, "", 1)
     assert "absent" in done.stderr
+
+
+def test_refused_command_line(dc_folder):
+    done = command("noise", dc_folder)
+    assert (done.returncode, done.stdout) == (2, "")
+    (line,) = done.stderr.splitlines()
+    assert line.startswith("measure: command line: ") and "'noise'" in line
+
+
+def test_crash_exits_1_with_one_line(dc_folder, capsys, monkeypatch):
+    monkeypatch.setitem(BENCHES, "dc", lambda folder, environment: 1 / 0)
+    assert main(["dc", "--dir", str(dc_folder)], dict(CONDITIONS)) == 1
+    captured = capsys.readouterr()
+    assert (captured.out, captured.err) == ("", "measure: ZeroDivisionError (division by zero)\n")
 
 
 def test_command_line_prints_only_figures(conv_folder, dc_folder):
@@ -578,6 +596,29 @@ def test_only_the_standard_library(conv_folder):
     done = subprocess.run([python, "-c", probe], cwd=ROOT, env=settings, capture_output=True, text=True, timeout=60)
     assert done.returncode == 0, done.stderr
     assert done.stderr.strip() == "outside = 0 []"
+
+
+# blank and garbled lines
+
+def test_blank_lines_after_the_last_row(tmp_path, dc_folder, capsys):
+    folder = shutil.copytree(dc_folder, tmp_path / "run")
+    for name in ("dc_on.txt", "dc_off.txt"):
+        (folder / name).write_text((folder / name).read_text() + "\n  \n")
+    assert measured("dc", folder, capsys) == measured("dc", dc_folder, capsys)
+
+
+@pytest.mark.parametrize("first, expected", [
+    ("", "the first line holds no vector names"),
+    ("1.00000000e-07 -3.2e-03 5.6e-04", "the first line holds no vector names"),
+    ("\x00\x00\x1b[0m#?me vsupply#br", "no column time"),
+], ids=["blank", "a row of numbers", "control characters"])
+def test_garbled_first_line(tmp_path, dc_folder, first, expected):
+    folder = shutil.copytree(dc_folder, tmp_path / "run")
+    rewrite(folder / "dc_on.txt", lambda lines: [first] + lines)
+    done = command("dc", folder)
+    assert (done.returncode, done.stdout) == (2, "")
+    (line,) = done.stderr.splitlines()
+    assert f"dc_on.txt: {expected}" in line
 
 
 # dc
@@ -622,7 +663,7 @@ def test_dc_quad_current_change(tmp_path, capsys, iq_on_ua, iq_off_ua, change_pc
 def test_dc_refuses_a_quad_without_current(tmp_path, capsys):
     write_dc_pair(tmp_path, 280.0, 0.0)
     rewrite(tmp_path / "dc_off.txt", zero_column(2))
-    assert main(["dc", "--dir", str(tmp_path)], dict(CONDITIONS)) == 1
+    assert main(["dc", "--dir", str(tmp_path)], dict(CONDITIONS)) == 2
     captured = capsys.readouterr()
     assert captured.out == "" and "dc_off.txt" in captured.err
 

@@ -1,9 +1,12 @@
+import json
 import math
+import os
+import shutil
 import sys
 
 import pytest
 
-from conftest import ROOT
+from conftest import CASES, ROOT
 
 sys.path.insert(0, str(ROOT / "studies/postlayout"))
 
@@ -113,6 +116,87 @@ def test_a_settled_or_ringing_node_has_no_time_constant():
     assert math.isnan(settling.time_constant(ringing, BLOCK_S, 2e-7)[0])
 
 
+def write_blocks(path, rows, columns):
+    """A wrdata file of the settling deck with 0.25 us steps, holding the given columns and 0 elsewhere."""
+    names = ["time", *settling.NODES]
+    lines = [" ".join(names)]
+    for index in range(rows):
+        values = {"time": index * 0.25e-6, **{name: column[index] for name, column in columns.items()}}
+        lines.append(" ".join(f"{values.get(name, 0):.9e}" for name in names))
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+# 37 LO periods of 37 MHz are 1 us, so a block holds 4 steps
+F_LO = 37e6
+
+
+def test_block_means_of_a_step_and_a_ramp(tmp_path):
+    # 12 rows are 11 steps, so two whole blocks (rows 0 to 4 and 4 to 8), and the last 3 steps are dropped
+    step = [1, 1, 1, 1, 1, 3, 3, 3, 3, 5, 5, 5]
+    ramp = [0.5 * index for index in range(12)]
+    path = write_blocks(tmp_path / "settling.txt", 12, {"v(sa)": step, "v(sb)": ramp, "vload#branch": [-2e-3] * 12})
+    means, block_s = settling.block_means(path, F_LO)
+    assert block_s == pytest.approx(1e-6, rel=1e-12)
+
+    # by hand: the step's second block is (1/2 + 3 + 3 + 3 + 3/2) / 4 = 2.75,
+    # and the ramp's means are the midpoints of 0 to 2 and of 2 to 4
+    assert means["v(sa)"] == pytest.approx([1, 2.75], abs=1e-12)
+    assert means["v(sb)"] == pytest.approx([1, 3], abs=1e-12)
+    assert means["vload#branch"] == pytest.approx([-2e-3, -2e-3], abs=1e-15)
+    assert means["v(xdut.vx)"] == [0, 0]
+
+
+@pytest.mark.parametrize("rows, blocks", [(9, 2), (8, None)])
+def test_block_means_need_two_whole_blocks(tmp_path, rows, blocks):
+    path = write_blocks(tmp_path / "settling.txt", rows, {})
+    if blocks is None:
+        with pytest.raises(SystemExit, match="fill 1 of the two blocks"):
+            settling.block_means(path, F_LO)
+    else:
+        assert len(settling.block_means(path, F_LO)[0]["v(sa)"]) == blocks
+
+
+@pytest.mark.parametrize("damage, message", [
+    ("missing", "missing"), ("no column", "no column v\\(xdut.vbp\\)"), ("garbled line", "line 5"),
+    ("one row", "fewer than two rows"), ("time backwards", "fill 0 of"),
+])
+def test_a_missing_or_garbled_settling_file_fails(tmp_path, damage, message):
+    path = write_blocks(tmp_path / "settling.txt", 12, {})
+    lines = path.read_text().splitlines()
+    if damage == "missing":
+        path.unlink()
+    elif damage == "no column":
+        path.write_text(path.read_text().replace("v(xdut.vbp)", "v(xdut.vbq)"))
+    elif damage == "garbled line":
+        lines[4] = lines[4].replace("0.000000000e+00", "nan", 1)
+    elif damage == "one row":
+        lines = lines[:2]
+    elif damage == "time backwards":
+        lines = [lines[0], *reversed(lines[1:])]
+    if damage in ("garbled line", "one row", "time backwards"):
+        path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(SystemExit, match=f"^settling: .*{message}"):
+        settling.block_means(path, F_LO)
+
+
+def decay(tau):
+    return [0.5 - 3e-3 * math.exp(-index * BLOCK_S / tau) for index in range(12)]
+
+
+TABLE = {"v(grows)": [0.5 + 1e-3 * 1.2 ** index for index in range(12)], "v(slow)": decay(100e-9),
+         "v(fast)": decay(50e-9), "v(rings)": [0.5 + 1e-3 * (-0.9) ** index for index in range(12)],
+         "v(flat)": [0.5] * 12}
+
+
+@pytest.mark.parametrize("order", [list(TABLE), list(reversed(TABLE))])
+def test_the_table_puts_growth_first_and_settled_nodes_last(capsys, order):
+    settling.print_table({name: TABLE[name] for name in order}, BLOCK_S)
+    rows = [line.split(" | ")[:2] for line in capsys.readouterr().out.splitlines()[3:]]
+    assert rows == [["| v(grows)", "inf"], ["| v(slow)", "100.0"], ["| v(fast)", "50.0"],
+                    ["| v(rings)", "not monotonic"], ["| v(flat)", "settled"]]
+
+
 # assembly
 
 def test_a_core_with_other_ports_is_refused(tmp_path):
@@ -171,6 +255,94 @@ def test_a_deck_edit_must_match_once():
         assemble.edited(deck + deck, {"steps": 32})
     with pytest.raises(SystemExit, match="settle_ns"):
         assemble.edited(".param t_settle=300n\n", {"settle_ns": 600})
+
+
+STAND_IN = CASES / "postlayout"
+
+
+def signoff_runs(folder):
+    """signoff's schematic runs of dc at tt, as sim --schematic leaves them, on the resistor stand-in."""
+    run = folder / "spec/dc/tt"
+    run.mkdir(parents=True)
+    for name in ("run.sp", "cells.spice"):
+        shutil.copy(STAND_IN / name, run)
+    (folder / "spice").mkdir()
+    shutil.copy(STAND_IN / "spiceinit", folder / "spice/.spiceinit")
+    return folder
+
+
+def stub_signoff(folder, monkeypatch, runs, status=0):
+    """A signoff first on PATH that records its folder and arguments and copies the runs to --out."""
+    folder.mkdir()
+    script = folder / "signoff"
+    script.write_text(f"#!/bin/sh\npwd > '{folder}/called'\necho \"$@\" >> '{folder}/called'\n"
+                      "while [ \"$1\" != --out ]; do shift; done\n"
+                      f"mkdir -p \"$(dirname \"$2\")\"\ncp -r '{runs}' \"$2\"\necho stub signoff\nexit {status}\n")
+    script.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{folder}{os.pathsep}{os.environ['PATH']}")
+    return folder / "called"
+
+
+def files(folder):
+    return {str(path.relative_to(folder)) for path in folder.rglob("*") if path.is_file()}
+
+
+RUN_FILES = {"dc/tt/" + name for name in ("run.sp", "cells.spice", "spice/.spiceinit", "run.log", "dc_on.txt",
+                                          "dc_off.txt", "post.log", "result.json")}
+SCHEMATIC_FILES = {"schematic.txt", "schematic/spec/dc/tt/run.sp", "schematic/spec/dc/tt/cells.spice",
+                   "schematic/spice/.spiceinit"}
+
+
+@pytest.mark.parametrize("given, core", [(True, True), (False, False)])
+def test_the_assembly_runs_a_stand_in_into_its_own_folder(tmp_path, monkeypatch, capsys, given, core):
+    assert assemble.ROOT == ROOT and (assemble.ROOT / assemble.CONFIG).is_file()
+    decks = signoff_runs(tmp_path / "decks")
+    called = stub_signoff(tmp_path / "bin", monkeypatch, decks)
+    (tmp_path / "elsewhere").mkdir()
+    monkeypatch.chdir(tmp_path / "elsewhere")
+    signoffs = files(decks)
+    out = tmp_path / "out"
+    arguments = ["assemble.py", "dc", "--out", str(out), "--settle-ns", "20"]
+    arguments += ["--decks", str(decks)] * given + ["--core", str(STAND_IN / "core.spice")] * core
+    monkeypatch.setattr(sys, "argv", arguments)
+    assemble.main()
+
+    # signoff is called from the root only when no decks are given
+    if given:
+        assert not called.exists() and files(out) == RUN_FILES
+    else:
+        command = f"sim {assemble.CONFIG} dc --schematic --corner tt --out {out / 'schematic'} -j 1"
+        assert called.read_text() == f"{ROOT}\n{command}\n"
+        assert files(out) == RUN_FILES | SCHEMATIC_FILES
+        assert (out / "schematic.txt").read_text() == "stub signoff\n"
+    assert files(tmp_path / "elsewhere") == set() and files(decks) == signoffs
+    assert (decks / "spec/dc/tt/run.sp").read_text() == (STAND_IN / "run.sp").read_text()
+
+    # by hand: 1.5 V over 1k, 1k and R5 puts sa at 0.5 V and 0.5 mA in a branch with R5 at 1k, and 0.75 V and 0.375 mA
+    # at 2k, so Vload carries two branches and 0.5 mA through vr and vm (1.5 or 1.25 mA), and Vsupply 80 uA more
+    run = out / "dc/tt"
+    sa_v, iq_ua, idd_ma = (0.75, 625, 1.33) if core else (0.5, 750, 1.58)
+    result = json.loads((run / "result.json").read_text())
+    figures = {name: values[0] for name, values in result["figures"].items()}
+    assert figures["sa_v"] == pytest.approx(sa_v, abs=1e-4)
+    assert figures["iq_off_ua"] == pytest.approx(iq_ua, rel=1e-5)
+    assert figures["idd_ma"] == pytest.approx(idd_ma, rel=1e-5)
+    assert figures["vr_vm_mv"] == pytest.approx(500, rel=1e-5)
+    assert result["core"] == (str(STAND_IN / "core.spice") if core else "schematic")
+    assert ("R5 SA GND 2k" in (run / "cells.spice").read_text()) == core
+    assert "t_settle=20n " in (run / "run.sp").read_text()
+    assert "spiceinit read" in (run / "run.log").read_text()
+    assert capsys.readouterr().out.startswith("dc tt: cpu ")
+
+
+@pytest.mark.parametrize("given, status, message", [(True, 0, "no run of dc at tt"), (False, 1, "exited 1")])
+def test_the_assembly_without_runs_fails(tmp_path, monkeypatch, given, status, message):
+    (tmp_path / "empty").mkdir()
+    stub_signoff(tmp_path / "bin", monkeypatch, tmp_path / "empty", status)
+    arguments = ["assemble.py", "dc", "--out", str(tmp_path / "out")] + ["--decks", str(tmp_path / "empty")] * given
+    monkeypatch.setattr(sys, "argv", arguments)
+    with pytest.raises(SystemExit, match=f"^assemble: .*{message}"):
+        assemble.main()
 
 
 @pytest.mark.parametrize("line, void", [

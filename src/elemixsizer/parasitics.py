@@ -1,6 +1,7 @@
 """Coupling capacitance between nets and wiring resistance in an extracted netlist."""
 import argparse
 import math
+import os
 import re
 import sys
 from collections import defaultdict
@@ -51,10 +52,14 @@ def parse(text, where="netlist"):
                 raise NetlistError(place, "a second or empty .subckt")
             cell, ports = fields[1], fields[2:]
         elif head == ".ends":
+            if len(fields) > 1 and fields[1] != cell:
+                raise NetlistError(place, f".ends {fields[1]} does not match .subckt {cell}")
             ended = True
         elif cell is None or ended:
             raise NetlistError(place, "an element outside the subcircuit")
-        elif head[0] == "x" and len(fields) >= 6:
+        elif head[0] == "x":
+            if len(fields) < 6:
+                raise NetlistError(place, f"a device without a model: {line.strip()[:60]}")
             if not all(re.fullmatch(r"\w+=\S+", field) for field in fields[6:]):
                 raise NetlistError(place, f"a device parameter that is not NAME=VALUE: {line.strip()[:60]}")
             parameters = dict(field.split("=", 1) for field in fields[6:])
@@ -187,7 +192,7 @@ def reduced(netlist, fraction):
     thinned: an edge goes when its conductance is under fraction of the smaller of its two nodes' totals,
     unless the net needs it to stay joined. With fraction 0 the network is exact."""
     if not 0 <= fraction < 1:
-        raise NetlistError("reduce", f"fraction {fraction} is not in [0, 1)")
+        raise NetlistError("--fraction", f"{fraction} is not in [0, 1)")
     kept = set(netlist.ports)
     for device in netlist.devices:
         kept.update(device[key] for key in "dgsb")
@@ -206,6 +211,10 @@ def reduced(netlist, fraction):
     return Netlist(netlist.cell, netlist.ports, netlist.devices, resistors, netlist.capacitors)
 
 
+def no_capacitance_between(pairs):
+    return "no capacitance between " + ", nor between ".join(f"{first} and {second}" for first, second in pairs)
+
+
 def evened(netlist, groups):
     """Capacitors of each group of net pairs scaled so that every pair holds the group's mean."""
     totals = couplings(netlist)
@@ -214,7 +223,7 @@ def evened(netlist, groups):
         pairs = [tuple(sorted(pair)) for pair in group]
         missing = [pair for pair in pairs if pair not in totals]
         if missing:
-            raise NetlistError("even", f"no capacitance between {missing[0][0]} and {missing[0][1]}")
+            raise NetlistError("--even", no_capacitance_between(missing))
         mean = sum(totals[pair] for pair in pairs) / len(pairs)
         scale.update({pair: mean / totals[pair] for pair in pairs})
     capacitors = []
@@ -260,7 +269,7 @@ def without_couplings(netlist, pairs):
     wanted = {tuple(sorted(pair)) for pair in pairs}
     missing = sorted(wanted - set(couplings(netlist)))
     if missing:
-        raise NetlistError("no coupling", f"no capacitance between {missing[0][0]} and {missing[0][1]}")
+        raise NetlistError("--no-coupling", no_capacitance_between(missing))
     kept = [(first, second, farads) for first, second, farads in netlist.capacitors
             if tuple(sorted((net_of(first), net_of(second)))) not in wanted]
     return Netlist(netlist.cell, netlist.ports, netlist.devices, netlist.resistors, kept)
@@ -298,6 +307,100 @@ def path_argument(text):
     return port, tuple(gates.split(","))
 
 
+def gated(netlist):
+    return {net_of(device["g"]) for device in netlist.devices}
+
+
+def check_nets(netlist, names, where):
+    known = nets(netlist)
+    for name in names:
+        if name not in known:
+            raise NetlistError(where, f"no such net {name}")
+
+
+def check_gates(netlist, gates, where):
+    known = gated(netlist)
+    for gate in gates:
+        if gate not in known:
+            raise NetlistError(where, f"no device has the gate {gate}")
+
+
+def check_edit(netlist, arguments):
+    """Every net and gate that the edit names, checked on the input before any step."""
+    check_nets(netlist, arguments.no_resistance or [], "--no-resistance")
+    check_nets(netlist, arguments.no_capacitance or [], "--no-capacitance")
+    for gates, net in arguments.tie:
+        where = f"--tie {','.join(gates)}:{net}"
+        check_gates(netlist, gates, where)
+        check_nets(netlist, [net], where)
+        if not any(net_of(device["g"]) in gates and net_of(device[key]) == net
+                   for device in netlist.devices for key in "dsb"):
+            raise NetlistError(where, f"no device on {','.join(gates)} has a terminal on {net}")
+    for gates in arguments.tie_bulk:
+        check_gates(netlist, gates, f"--tie-bulk {','.join(gates)}")
+
+
+def edited(netlist, arguments):
+    check_edit(netlist, arguments)
+    if arguments.even:
+        netlist = evened(netlist, arguments.even)
+    if arguments.no_resistance is not None:
+        netlist = without_resistance(netlist, set(arguments.no_resistance) or None)
+    if arguments.no_capacitance is not None:
+        netlist = without_capacitance(netlist, set(arguments.no_capacitance) or None)
+    if arguments.no_coupling:
+        netlist = without_couplings(netlist, arguments.no_coupling)
+    for gates, net in arguments.tie:
+        netlist = tied(netlist, gates, net=net)
+    for gates in arguments.tie_bulk:
+        netlist = tied(netlist, gates, "b")
+    steps = [flag for flag, chosen in (("even", arguments.even), ("no resistance", arguments.no_resistance is not None),
+                                       ("no capacitance", arguments.no_capacitance is not None),
+                                       ("no coupling", arguments.no_coupling), ("tied", arguments.tie),
+                                       ("bulk tied", arguments.tie_bulk)) if chosen]
+    note = f"{Path(arguments.netlist).name} edited for an experiment ({', '.join(steps) or 'unchanged'})"
+    return spice(netlist, note)
+
+
+def run(netlist, arguments):
+    """The figures to print or the netlist to write, made whole before any of it goes out."""
+    lines = []
+    if arguments.command == "couplings":
+        totals = couplings(netlist)
+        for pair in arguments.pairs:
+            check_nets(netlist, pair, ":".join(pair))
+            lines.append(f"{pair[0]} {pair[1]} {totals.get(tuple(sorted(pair)), 0.0):.3f} fF")
+    elif arguments.command == "resistance":
+        for port, gates in arguments.paths:
+            where = f"{port}:{','.join(gates)}"
+            check_nets(netlist, [port], where)
+            check_gates(netlist, gates, where)
+            ends = terminals(netlist, port, gates)
+            joined = effective_resistance(netlist, port, ends)
+            each = sum(effective_resistance(netlist, port, {end}) for end in ends) / len(ends)
+            lines.append(f"{port} {','.join(gates)} {each:.3f} ohm mean of {len(ends)}, {joined:.3f} ohm joined")
+    elif arguments.command == "reduce":
+        smaller = reduced(netlist, arguments.fraction)
+        note = (f"generated by python3 -m elemixsizer.parasitics reduce --fraction {arguments.fraction:g} "
+                f"from {Path(arguments.netlist).name}: {len(netlist.resistors)} resistors became {len(smaller.resistors)}")
+        return spice(smaller, note)
+    else:
+        return edited(netlist, arguments)
+    return "".join(line + "\n" for line in lines)
+
+
+def write(path, text):
+    """Writes the whole text or nothing: a file already at path stays as it was when the write fails."""
+    path = Path(path)
+    part = path.with_name(path.name + ".part")
+    try:
+        part.write_text(text)
+        os.replace(part, path)
+    except OSError as error:
+        part.unlink(missing_ok=True)
+        raise NetlistError(str(path), f"not written ({error.strerror})") from None
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m elemixsizer.parasitics",
                                      description="couplings and wiring resistance of an extracted netlist")
@@ -329,50 +432,20 @@ def main(argv=None):
                         help="an edge under this share of its nodes' conductance goes (0 keeps the network exact)")
     arguments = parser.parse_args(argv)
 
+    # exit 2 on a bad input, as argparse does
     try:
         netlist = read(arguments.netlist)
-        if arguments.command == "couplings":
-            totals = couplings(netlist)
-            known = nets(netlist)
-            for net in (net for pair in arguments.pairs for net in pair):
-                if net not in known:
-                    raise NetlistError(net, f"no such net in {arguments.netlist}")
-            for pair in arguments.pairs:
-                key = tuple(sorted(pair))
-                print(f"{pair[0]} {pair[1]} {totals.get(key, 0.0):.3f} fF")
-        elif arguments.command == "resistance":
-            for port, gates in arguments.paths:
-                ends = terminals(netlist, port, gates)
-                joined = effective_resistance(netlist, port, ends)
-                each = sum(effective_resistance(netlist, port, {end}) for end in ends) / len(ends)
-                print(f"{port} {','.join(gates)} {each:.3f} ohm mean of {len(ends)}, {joined:.3f} ohm joined")
-        elif arguments.command == "reduce":
-            smaller = reduced(netlist, arguments.fraction)
-            note = (f"generated by python3 -m elemixsizer.parasitics reduce --fraction {arguments.fraction:g} "
-                    f"from {Path(arguments.netlist).name}: {len(netlist.resistors)} resistors became {len(smaller.resistors)}")
-            Path(arguments.output).write_text(spice(smaller, note))
+        try:
+            text = run(netlist, arguments)
+        except NetlistError as error:
+            raise NetlistError(arguments.netlist, str(error)) from None
+        if arguments.command in ("reduce", "edit"):
+            write(arguments.output, text)
         else:
-            if arguments.even:
-                netlist = evened(netlist, arguments.even)
-            if arguments.no_resistance is not None:
-                netlist = without_resistance(netlist, set(arguments.no_resistance) or None)
-            if arguments.no_capacitance is not None:
-                netlist = without_capacitance(netlist, set(arguments.no_capacitance) or None)
-            if arguments.no_coupling:
-                netlist = without_couplings(netlist, arguments.no_coupling)
-            for gates, net in arguments.tie:
-                netlist = tied(netlist, gates, net=net)
-            for gates in arguments.tie_bulk:
-                netlist = tied(netlist, gates, "b")
-            steps = [flag for flag, chosen in (("even", arguments.even), ("no resistance", arguments.no_resistance is not None),
-                                               ("no capacitance", arguments.no_capacitance is not None),
-                                               ("no coupling", arguments.no_coupling), ("tied", arguments.tie),
-                                               ("bulk tied", arguments.tie_bulk)) if chosen]
-            note = f"{Path(arguments.netlist).name} edited for an experiment ({', '.join(steps) or 'unchanged'})"
-            Path(arguments.output).write_text(spice(netlist, note))
+            print(text, end="")
     except NetlistError as error:
         print(f"parasitics: {error}", file=sys.stderr)
-        return 1
+        return 2
     return 0
 
 

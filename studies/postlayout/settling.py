@@ -46,10 +46,18 @@ def block_means(path, f_lo):
         rows = read_table(path, ["time", *NODES])
     except MeasureError as error:
         fail(str(error))
+    if len(rows) < 2:
+        fail(f"{path}: fewer than two rows, so no time step")
     step = rows[1][0] - rows[0][0]
-    per_block = round(BLOCK_PERIODS / f_lo / step)
+    per_block = round(BLOCK_PERIODS / f_lo / step) if step > 0 else 0
+    blocks = (len(rows) - 1) // per_block if per_block > 0 else 0
+
+    # the table needs a step between two block means
+    if blocks < 2:
+        fail(f"{path}: {len(rows) - 1} steps of {step:.6g} s fill {blocks} of the two blocks of {BLOCK_PERIODS} "
+             "LO periods that a decay needs")
     means = {name: [] for name in NODES}
-    for block in range((len(rows) - 1) // per_block):
+    for block in range(blocks):
         part = rows[block * per_block:(block + 1) * per_block + 1]
         times, *columns = map(list, zip(*part))
         waveform = Waveform(path, times, dict(zip(NODES, columns)))
@@ -81,6 +89,32 @@ def settled_after(values, block_s, tolerance):
     return (outside[-1] + 1 if outside else 0) * block_s
 
 
+def slowest_first(row):
+    """Sort key of a table row: growing steps (inf) first, then decays from the slowest, then ringing, then settled."""
+    name, tau = row[:2]
+
+    # NaN compares false both ways, so sorting on it would leave the order to chance
+    if tau is None:
+        return 2, 0, name
+    if math.isnan(tau):
+        return 1, 0, name
+    return 0, -tau, name
+
+
+def print_table(means, block_s):
+    print(f"blocks of {block_s * 1e9:.3f} ns, {len(next(iter(means.values())))} of them")
+    print("| Node | Time constant (ns) | Step of the first block | Step of the last block | Within 0.1 mV or 1 nA from (ns) |")
+    print("|---|---|---|---|---|")
+    found = []
+    for name, values in means.items():
+        kind = "i" if "#branch" in name else "v"
+        tau, steps = time_constant(values, block_s, FLOOR[kind])
+        found.append((name, tau, steps, settled_after(values, block_s, WITHIN[kind])))
+    for name, tau, steps, after in sorted(found, key=slowest_first):
+        shown = "settled" if tau is None else "not monotonic" if math.isnan(tau) else f"{tau * 1e9:.1f}"
+        print(f"| {name} | {shown} | {steps[0]:.3g} | {steps[-1]:.3g} | {after * 1e9:.0f} |")
+
+
 def main():
     parser = argparse.ArgumentParser(description="prints each node's settling time constant in the dc bench")
     parser.add_argument("run", type=Path, help="signoff's run folder of dc at one corner")
@@ -97,17 +131,7 @@ def main():
 
     means, block_s = block_means(out / "settling.txt", f_lo)
     means["v(ifp)-v(ifn)"] = [p - n for p, n in zip(means["v(ifp)"], means["v(ifn)"])]
-    print(f"blocks of {block_s * 1e9:.3f} ns, {len(next(iter(means.values())))} of them")
-    print("| Node | Time constant (ns) | Step of the first block | Step of the last block | Within 0.1 mV or 1 nA from (ns) |")
-    print("|---|---|---|---|---|")
-    found = []
-    for name, values in means.items():
-        kind = "i" if "#branch" in name else "v"
-        tau, steps = time_constant(values, block_s, FLOOR[kind])
-        found.append((name, tau, steps, settled_after(values, block_s, WITHIN[kind])))
-    for name, tau, steps, after in sorted(found, key=lambda row: -row[1] if row[1] and math.isfinite(row[1]) else 0):
-        shown = "settled" if tau is None else "not monotonic" if math.isnan(tau) else f"{tau * 1e9:.1f}"
-        print(f"| {name} | {shown} | {steps[0]:.3g} | {steps[-1]:.3g} | {after * 1e9:.0f} |")
+    print_table(means, block_s)
 
 
 if __name__ == "__main__":

@@ -52,6 +52,7 @@ def main(argv=None, environment=None):
     parser.add_argument("--dir", help="the run folder (default $SIGNOFF_DIR)")
 
     # Every problem becomes one line on stderr and no figure, because signoff reads each stdout line as a figure.
+    # A bad input exits 2 and a fault of our own 1, and signoff fails the run on either.
     try:
         arguments = parser.parse_args(argv)
         folder = arguments.dir or environment.get("SIGNOFF_DIR")
@@ -62,7 +63,7 @@ def main(argv=None, environment=None):
         figures = BENCHES[arguments.bench](Path(folder), environment)
     except MeasureError as error:
         print(f"measure: {error}", file=sys.stderr)
-        return 1
+        return 2
     except Exception as error:
         print(f"measure: {type(error).__name__} ({error})", file=sys.stderr)
         return 1

@@ -122,4 +122,9 @@ no limit in it is eased.
 | `reports/` | short reports, such as the simulation timing and the symmetry of the drawn core |
 
 A bad input stops the tool with one line that names the file, the key and what was
-expected, and exit code 2. No output file is left half written.
+expected, and exit code 2. No output file is left half written. The same holds for the
+benches' post-processing (`python3 -m elemixsizer.measure`) and for `python3 -m
+elemixsizer.parasitics`, which writes an edited or reduced netlist only once every edit has
+found its nets and gates. A fault inside measure itself, which is not a bad input, exits 1
+with one line that gives the exception. signoff fails a bench on any nonzero exit of its
+post-processing.
