@@ -214,7 +214,8 @@ def test_data_columns_are_the_ones_measure_reads():
     written = {name: Deck(COMMITTED / f"{name}.spice").commands("wrdata") for name in ("conv", "dc")}
     assert written["conv"] == [["conv_upper.txt", conv.OUTPUT, conv.PINS, conv.SOURCE],
                                ["conv_lower.txt", conv.OUTPUT, conv.PINS, conv.SOURCE]]
-    assert written["dc"] == [["dc_off.txt", dc.SUPPLY, dc.LOAD, *dc.NODES], ["dc_on.txt", dc.SUPPLY, dc.LOAD, *dc.NODES]]
+    assert written["dc"] == [["dc_off.txt", dc.SUPPLY, dc.LOAD, dc.REFERENCE, *dc.NODES],
+                             ["dc_on.txt", dc.SUPPLY, dc.LOAD, dc.REFERENCE, *dc.NODES]]
 
 
 # generated files
@@ -410,7 +411,8 @@ def test_dc_chain_on_a_resistive_stub():
 
     # the values worked by hand in the stub's header, LO running and off alike
     expected = {"idd_ma": 1.60501, "iq_on_ua": 320.0, "iq_off_ua": 320.0, "sa_v": 0.5, "sb_v": 0.375, "ifcm_v": 1.02,
-                "sa_off_v": 0.5, "sb_off_v": 0.375, "ifcm_off_v": 1.02, "vr_vm_mv": 1.0, "vr_vm_off_mv": 1.0}
+                "sa_off_v": 0.5, "sb_off_v": 0.375, "ifcm_off_v": 1.02, "vr_vm_mv": 1.0, "vr_vm_off_mv": 1.0,
+                "iref_ua": 80.0, "iref_off_ua": 80.0}
     for name, value in expected.items():
         assert figures[name] == [pytest.approx(value, rel=1e-3)], name
     assert figures["iq_change_pct"] == [pytest.approx(0.0, abs=0.1)]

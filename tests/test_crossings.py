@@ -3,7 +3,10 @@ import tomllib
 from conftest import ROOT
 
 LIMITS = ROOT / "signoff/gilbert_mixer.limits.toml"
+SIGNOFF = ROOT / "signoff/gilbert_mixer.toml"
 CROSSINGS = ROOT / "signoff/crossings.toml"
+# the crossings that bound a row while the bias did not follow the poly sheet, run at every sign-off
+BINDING = {"ss_hot_rc_low", "ss_hot_rc_high", "ff_cold_rc_high"}
 
 
 def corners(path):
@@ -12,7 +15,10 @@ def corners(path):
 
 def test_every_crossing_is_a_process_corner_with_its_resistors_and_capacitors_moved():
     specified = corners(LIMITS)
+    signed = corners(SIGNOFF)
     crossings = corners(CROSSINGS)
+    assert set(signed) == BINDING and not set(crossings) & BINDING
+    crossings.update(signed)
     assert len(crossings) == 8
     for name, crossing in crossings.items():
         base, _, rc = name.rpartition("_rc_")

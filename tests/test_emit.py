@@ -49,7 +49,7 @@ def test_sizes_outside_a_project_are_named_alone(tool, tmp_path):
 def earlier(tmp_path, stops):
     """A folder of views from other sizes, which a failed emit must leave exactly as they are."""
     out = tmp_path / "views"
-    other = edited(VALID_SIZES, tmp_path, {"transistors.M1.w": 9.0}, "other.yaml")
+    other = edited(VALID_SIZES, tmp_path, {"transistors.M1.w": 9.0, "bias.ibias_ua": 124.5}, "other.yaml")
     assert stops("emit", other, "--out", out)[0] == 0
     return out, views(out)
 

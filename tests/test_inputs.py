@@ -6,7 +6,7 @@ from elemixsizer.sizes import load_sizes
 
 QUAD = [["M3", "M4", "M5", "M6"], ["M6", "M5", "M4", "M3"]]
 CORE_PORTS = ["VDD", "GND", "RFP", "RFN", "LOP", "LON", "IFP", "IFN", "VBP", "SA", "SB"]
-BLOCK_PORTS = ["VDD", "VDDL", "GND", "RFP", "RFN", "LOP", "LON", "IFP", "IFN", "IBIAS", "SA", "SB"]
+BLOCK_PORTS = ["VDD", "VDDL", "VDDR", "GND", "RFP", "RFN", "LOP", "LON", "IFP", "IFN", "IBIAS", "SA", "SB"]
 NODE_VOLTAGES = ["benches.guess.node_a_v", "benches.guess.if_v",
                  "benches.core.rf_bias_v", "benches.core.lo_bias_v", "benches.core.vbp_v"]
 SPARE = {"cell": "gilbert_mixer", "model": "nfet_01v8_lvt", "group": "bias", "w": 1.0, "l": 0.35, "nf": 1, "units": 1,
@@ -95,6 +95,17 @@ BAD_SIZES = {
     # node voltages of the benches past the supply
     **{f"{key} over the supply": ({key: 1.51}, key, "between 0 and the supply 1.5 V") for key in NODE_VOLTAGES},
     "supply under the IF guess": ({"vdd_v": 1.0}, "benches.guess.if_v", "between 0 and the supply 1 V"),
+
+    # the reference
+    "reference resistor missing": ({"bias.reference": "RQ"}, "bias.reference", "not RQ"),
+    "reference on a transistor": ({"bias.reference": "MB1"}, "bias.reference", "a resistor of gilbert_mixer"),
+    "reference into another net": ({"resistors.RREF.n": "VX"}, "resistors.RREF", "not VDDR and VX"),
+    "reference not of the loads' kind": ({"resistors.RREF.model": "res_xhigh_po"}, "resistors.RREF.model",
+                                         "the loads' kind res_high_po"),
+    "two diodes on IBIAS": ({"transistors.MB2.d": "IBIAS"}, "transistors", "one diode on IBIAS"),
+    # the mirror of MB1 (16 um) to the pair (160 um) at 140 uA gives 1400 uA, 5 % of which is 70 uA
+    "pair under its budget": ({"bias.ibias_ua": 132.9}, "bias.pair_ua", "within 5% of pair_ua"),
+    "pair over its budget": ({"bias.ibias_ua": 147.1}, "bias.pair_ua", "1471 uA"),
 }
 
 # edits that sit just inside a rule and must be written
@@ -106,6 +117,8 @@ GOOD_SIZES = {
     "NMOS body off its rail with its reason": {"transistors.MB5.b": "VX",
                                                "transistors.MB5.body_reason": "follows VX to keep its threshold"},
     "name of a letter, digits and underscores": {"transistors.B_6x": SPARE},
+    "pair just inside its budget": {"bias.ibias_ua": 133.1},
+    "pair just inside its budget above": {"bias.ibias_ua": 146.9},
 }
 
 
@@ -136,9 +149,9 @@ def text_case(tmp_path, text):
 
 
 TEXT_CASES = {
-    "garbled": (lambda text: text.replace(b"  M4:  {", b"  M4:  {{"), "line 33", "well-formed YAML"),
-    "repeated key": (lambda text: text + b"vdd_v: 1.2\n", "line 62", "'vdd_v' is repeated"),
-    "repeated device": (lambda text: text.replace(b"  M2:  {", b"  M1:  {"), "line 30", "'M1' is repeated"),
+    "garbled": (lambda text: text.replace(b"  M4:  {", b"  M4:  {{"), "line 34", "well-formed YAML"),
+    "repeated key": (lambda text: text + b"vdd_v: 1.2\n", "line 64", "'vdd_v' is repeated"),
+    "repeated device": (lambda text: text.replace(b"  M2:  {", b"  M1:  {"), "line 31", "'M1' is repeated"),
     "resistor named as a transistor": (lambda text: text.replace(b"  RX:   {", b"  MB5:  {"), "resistors.MB5",
                                        "not that of a transistor"),
     "not UTF-8": (lambda text: text.replace(b"Gilbert", b"Gilb\xe9rt"), "byte", "UTF-8 text"),

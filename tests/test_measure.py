@@ -20,11 +20,11 @@ START = 100e-9
 STEPS_PER_LO = 48
 CONDITIONS = {"SIGNOFF_F_LO": "1845000000.0", "SIGNOFF_F_RF": "1850000000.0", "SIGNOFF_RSRC_OHM": "50"}
 
-DC_COLUMNS = ["vsupply#branch", "vload#branch", "v(sa)", "v(sb)", "v(ifp)", "v(ifn)", "v(xdut.vr)", "v(xdut.vm)"]
+DC_COLUMNS = ["vsupply#branch", "vload#branch", "vref#branch", "v(sa)", "v(sb)", "v(ifp)", "v(ifn)", "v(xdut.vr)", "v(xdut.vm)"]
 CONV_NAMES = ["gain_db", "gain_db", "iip3_dbm", "iip3_upper_dbm", "iip3_lower_dbm", "iip3_2f1_f2_dbm", "iip3_2f2_f1_dbm",
               "iip3_sideband_db", "iip3_spread_db", "gain_spread_db", "tone_upper_dbm", "tone_lower_dbm"]
 DC_NAMES = ["idd_ma", "iq_on_ua", "sa_v", "sb_v", "ifcm_v", "iq_off_ua", "sa_off_v", "sb_off_v", "ifcm_off_v", "iq_change_pct",
-            "vr_vm_mv", "vr_vm_off_mv"]
+            "vr_vm_mv", "vr_vm_off_mv", "iref_ua", "iref_off_ua"]
 
 # signoff's reading of a figure line
 FIGURE = re.compile(r"([A-Za-z_]\w*) = ([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)")
@@ -94,11 +94,15 @@ def write_pair(folder, upper, lower, **options):
     return folder
 
 
+# reference current, unequal with the LO running and off so that a swap shows
+REFERENCE_ON_UA = 81.0
+REFERENCE_OFF_UA = 79.5
+
 UPPER = (-30.0, 17.4, -8.2, -9.1)
 LOWER = (-40.0, 17.35, -8.6, -9.5)
 
 
-def write_dc(path, supply_ma, load_ua, nodes, periods=37, steps_per_lo=STEPS_PER_LO):
+def write_dc(path, supply_ma, load_ua, nodes, periods=37, steps_per_lo=STEPS_PER_LO, reference_ua=REFERENCE_ON_UA):
     """A dc file whose whole-period means are the given values, under ripple at f_lo and 2 f_lo."""
     offsets = grid(periods / F_LO, steps_per_lo)
     ripple = [(0.3, F_LO, 0.4), (0.1, 2 * F_LO, 1.7)]
@@ -106,14 +110,15 @@ def write_dc(path, supply_ma, load_ua, nodes, periods=37, steps_per_lo=STEPS_PER
     def column(value):
         return signal(offsets, value, [(abs(value) * scale + 1e-3, frequency, phase) for scale, frequency, phase in ripple])
 
-    columns = {"vsupply#branch": column(-supply_ma * 1e-3), "vload#branch": column(load_ua * 1e-6)}
-    columns.update({name: column(value) for name, value in zip(DC_COLUMNS[2:], nodes)})
+    columns = {"vsupply#branch": column(-supply_ma * 1e-3), "vload#branch": column(load_ua * 1e-6),
+               "vref#branch": column(reference_ua * 1e-6)}
+    columns.update({name: column(value) for name, value in zip(DC_COLUMNS[3:], nodes)})
     write_wrdata(path, offsets, columns)
 
 
-def write_op(path, supply_ma, load_ua, nodes):
+def write_op(path, supply_ma, load_ua, nodes, reference_ua=REFERENCE_OFF_UA):
     """An operating point as wrdata writes it, one row after the op plot's scale (ngspice puts v(sa) there)."""
-    values = [-supply_ma * 1e-3, load_ua * 1e-6, *nodes]
+    values = [-supply_ma * 1e-3, load_ua * 1e-6, reference_ua * 1e-6, *nodes]
     lines = [" " + "".join(f"{name:<18}" for name in ["sa", *DC_COLUMNS]),
              "".join(f"{value: .10e} " for value in [nodes[0], *values])]
     path.write_text("\n".join(lines) + "\n")
@@ -374,7 +379,7 @@ def test_dc_mean_of_a_drifting_node(tmp_path, capsys):
     offsets = grid(37 / F_LO)
     drift = [0.4 + 0.2 * at / offsets[-1] for at in offsets]
     ripple = signal(offsets, 0.0, [(0.05, F_LO, 0.4)])
-    rewrite(tmp_path / "dc_on.txt", replace_column(3, [value + wave for value, wave in zip(drift, ripple)]))
+    rewrite(tmp_path / "dc_on.txt", replace_column(4, [value + wave for value, wave in zip(drift, ripple)]))
     figures = by_name(measured("dc", tmp_path, capsys))
     assert figures["sa_v"] == pytest.approx(0.5, abs=2e-8)
     assert figures["sb_v"] == pytest.approx(ON_NODES[1], abs=1e-7)
@@ -482,6 +487,7 @@ REFUSED = {
     "dc repeated column": ("dc", "dc_off.txt", ("dc_off.txt", repeat_column("v(sb) ", "v(sa) ")), None),
     "dc supply zero everywhere": ("dc", "dc_on.txt", ("dc_on.txt", zero_column(1)), None),
     "dc quad current zero everywhere": ("dc", "dc_on.txt", ("dc_on.txt", zero_column(2)), None),
+    "dc reference current zero everywhere": ("dc", "dc_on.txt", ("dc_on.txt", zero_column(3)), None),
     "dc window half a LO period long": ("dc", "dc_on.txt", ("", dc_window(periods=37.5)), None),
     "dc window at two points a LO period": ("dc", "dc_on.txt", ("", dc_window(steps_per_lo=2)), None),
     "window one step short": ("conv", "conv_upper.txt", ("conv_upper.txt", lambda lines: lines[:-1]), None),
@@ -523,6 +529,7 @@ REFUSED = {
     "dc operating point with no row": ("dc", "dc_off.txt", ("dc_off.txt", lambda lines: lines[:1]), None),
     "dc transient where the operating point belongs": ("dc", "dc_off.txt", ("", lambda folder: shutil.copy(folder / "dc_on.txt", folder / "dc_off.txt")), None),
     "dc operating point without supply current": ("dc", "dc_off.txt", ("dc_off.txt", zero_column(1)), None),
+    "dc operating point without reference current": ("dc", "dc_off.txt", ("dc_off.txt", zero_column(3)), None),
     "dc non-uniform grid": ("dc", "dc_on.txt", ("dc_on.txt", shift_time(200, -0.05)), None),
     "dc missing SIGNOFF_F_LO": ("dc", "SIGNOFF_F_LO", None, {}),
 }
@@ -639,6 +646,8 @@ def test_dc_means_over_whole_lo_periods(dc_folder, capsys):
     assert figures["iq_change_pct"] == pytest.approx(12.0, rel=1e-5)
     assert figures["vr_vm_mv"] == pytest.approx(1.0, abs=1e-4)
     assert figures["vr_vm_off_mv"] == pytest.approx(-1.0, abs=1e-4)
+    assert figures["iref_ua"] == pytest.approx(REFERENCE_ON_UA, rel=1e-6)
+    assert figures["iref_off_ua"] == pytest.approx(REFERENCE_OFF_UA, rel=1e-6)
 
 
 @pytest.mark.parametrize("error_mv", [1.0, -1.0, 0.0])

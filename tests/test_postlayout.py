@@ -328,6 +328,7 @@ def test_the_assembly_runs_a_stand_in_into_its_own_folder(tmp_path, monkeypatch,
     assert figures["iq_off_ua"] == pytest.approx(iq_ua, rel=1e-5)
     assert figures["idd_ma"] == pytest.approx(idd_ma, rel=1e-5)
     assert figures["vr_vm_mv"] == pytest.approx(500, rel=1e-5)
+    assert figures["iref_ua"] == pytest.approx(80, rel=1e-5)
     assert result["core"] == (str(STAND_IN / "core.spice") if core else "schematic")
     assert ("R5 SA GND 2k" in (run / "cells.spice").read_text()) == core
     assert "t_settle=20n " in (run / "run.sp").read_text()

@@ -8,7 +8,7 @@ from elemixsizer.sizes import load_sizes
 EDITS = {
     "quad_unit_wide": {"transistors.M3.w": 10.0},
     "bleeder_fault": {"transistors.M7.w": 13.5},
-    "narrowest_units": {"transistors.M3.w": 2.8, "transistors.M1.w": 2.5, "transistors.M8.w": 2.5},
+    "narrowest_units": {"transistors.M3.w": 2.8, "transistors.M1.w": 2.5, "transistors.M8.w": 2.5, "bias.ibias_ua": 448},
 }
 
 

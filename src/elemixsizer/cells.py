@@ -12,5 +12,9 @@ DIFFERENTIAL = (("SA", "SB"), ("IFP", "IFN"), ("LOP", "LON"), ("RFP", "RFN"))
 
 # rails, and the ports that the benches drive or read on the block
 GROUND = "GND"
-SUPPLIES = ("VDD", "VDDL")
-BLOCK_PORTS = ("VDD", "VDDL", "GND", "RFP", "RFN", "LOP", "LON", "IFP", "IFN", "IBIAS")
+SUPPLIES = ("VDD", "VDDL", "VDDR")
+BLOCK_PORTS = ("VDD", "VDDL", "VDDR", "GND", "RFP", "RFN", "LOP", "LON", "IFP", "IFN", "IBIAS")
+
+# the reference resistor runs from its own supply port, so that a bench reads its current, into the diode on IBIAS
+REFERENCE_SUPPLY = "VDDR"
+REFERENCE = "IBIAS"

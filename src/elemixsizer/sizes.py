@@ -3,7 +3,8 @@ from typing import Literal
 
 from pydantic import field_validator, model_validator
 
-from .cells import BLOCK, BLOCK_PORTS, CELLS, CORE, DIFFERENTIAL, GROUND, KIT, RESISTOR_CELLS, SUPPLIES
+from .cells import (BLOCK, BLOCK_PORTS, CELLS, CORE, DIFFERENTIAL, GROUND, KIT, REFERENCE, REFERENCE_SUPPLY,
+                    RESISTOR_CELLS, SUPPLIES)
 from .loading import FieldProblem, Strict, read_yaml, validate
 from .units import SUPPLY_V, bounded, counted
 
@@ -12,6 +13,8 @@ TERMINALS = ("d", "g", "s", "b")
 DEVICE_NAME = re.compile(r"[A-Za-z][A-Za-z0-9_]*")
 CURRENT_UA = bounded(0.1, 1e4, "uA", "amperes")
 NODE_V = bounded(0.0, 1.95, "V")
+# the pair current a side that the reference mirror may give, against bias.pair_ua
+PAIR_BUDGET = 0.05
 
 # The source and drain tracks of a core row run in met2 over the diffusion that all its units
 # share, at least 0.3 um apart and 0.4 um wide, the rail's twice as wide.
@@ -109,6 +112,8 @@ class Group(Strict):
 
 
 class Bias(Strict):
+    # the resistor from the reference supply into the diode on IBIAS, which sets ibias_ua
+    reference: str
     ibias_ua: CURRENT_UA
     pair_ua: CURRENT_UA
     bleed_ua: CURRENT_UA
@@ -225,6 +230,7 @@ class Sizes(Strict):
 
         check_connections(CORE, terminals_of("transistors", core), self.ports[CORE])
         check_connections(BLOCK, block_terminals, self.ports[BLOCK])
+        check_reference(self)
         return self
 
     def devices_of(self, cell):
@@ -254,6 +260,31 @@ def check_connections(cell, terminals, ports):
         if len(keys) == 1 and net not in ports:
             raise FieldProblem(keys[0], f"a net that another terminal or a port of {cell} touches too, "
                                         f"not {net}, which nothing else touches")
+
+
+def check_reference(sizes):
+    """The reference resistor feeds the diode on IBIAS from its supply, and the pair mirrors the diode to its budget."""
+    name = sizes.bias.reference
+    resistor = sizes.resistors.get(name)
+    loads = {device.model for device in sizes.resistors.values() if {device.p, device.n} & {"IFP", "IFN"}}
+    if resistor is None or resistor.cell != BLOCK:
+        raise FieldProblem("bias.reference", f"a resistor of {BLOCK}, not {name}")
+    if {resistor.p, resistor.n} != {REFERENCE_SUPPLY, REFERENCE}:
+        raise FieldProblem(f"resistors.{name}", f"the ends {REFERENCE_SUPPLY} and {REFERENCE}, "
+                                                f"not {resistor.p} and {resistor.n}")
+    if loads and resistor.model not in loads:
+        raise FieldProblem(f"resistors.{name}.model", f"the loads' kind {', '.join(sorted(loads))}, "
+                                                      f"so that the sheet's spread cancels, not {resistor.model}")
+
+    diodes = [device for device in sizes.transistors.values() if device.d == device.g == REFERENCE]
+    pair = [device for device in sizes.devices_of(CORE).values() if device.group == "pair"]
+    if len(diodes) != 1 or not pair:
+        raise FieldProblem("transistors", f"one diode on {REFERENCE} and a pair to mirror it")
+    ratio = (pair[0].total_width / pair[0].l) / (diodes[0].total_width / diodes[0].l)
+    mirrored = ratio * sizes.bias.ibias_ua
+    if abs(mirrored - sizes.bias.pair_ua) > PAIR_BUDGET * sizes.bias.pair_ua:
+        raise FieldProblem("bias.pair_ua", f"the mirror's {ratio:g} x {sizes.bias.ibias_ua:g} uA = {mirrored:g} uA "
+                                           f"within {PAIR_BUDGET:.0%} of pair_ua, not {sizes.bias.pair_ua:g} uA")
 
 
 def check_group(group, plan, members):

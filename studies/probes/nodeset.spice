@@ -1,9 +1,9 @@
 * operating point of gilbert_mixer from a bad initial guess
 * probe for the characterisation: .nodeset puts SA and SB near VDD and VBP near ground, and the solution the operating point reaches is printed
-xdut vdd vddl 0 rfp rfn lop lon ifp ifn ibias sa sb gilbert_mixer
+xdut vdd vddl vddr 0 rfp rfn lop lon ifp ifn ibias sa sb gilbert_mixer
 Vsupply vdd 0 {vdd}
 Vload vdd vddl 0
-Ibias vdd ibias 80u
+Vref vdd vddr 0
 Vlop lo_emfp 0 0
 Rlop lo_emfp lo_cp {rsrc_ohm}
 Clop lo_cp lop 10p

@@ -10,10 +10,10 @@
 * conditions of the tt corner
 .param vdd=1.5 f_lo=1.845e9 rsrc_ohm=50 lo_dbm=-3 rload_ohm=20e3 cload_f=1e-12
 
-xdut vdd vddl 0 rfp rfn lop lon ifp ifn ibias sa sb gilbert_mixer
+xdut vdd vddl vddr 0 rfp rfn lop lon ifp ifn ibias sa sb gilbert_mixer
 Vsupply vdd 0 {vdd}
 Vload vdd vddl 0
-Ibias vdd ibias 80u
+Vref vdd vddr 0
 Vlop lo_emfp 0 sin(0 {a_lo} {f_lo})
 Rlop lo_emfp lo_cp {rsrc_ohm}
 Clop lo_cp lop 10p

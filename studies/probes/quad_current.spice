@@ -1,9 +1,9 @@
 * quad current per side and saturation margins of gilbert_mixer
 * probe for the characterisation: M3+M4 and M5+M6 drain currents with the LO running and off, vds - vdsat of every device at the LO-off operating point
-xdut vdd vddl 0 rfp rfn lop lon ifp ifn ibias sa sb gilbert_mixer
+xdut vdd vddl vddr 0 rfp rfn lop lon ifp ifn ibias sa sb gilbert_mixer
 Vsupply vdd 0 {vdd}
 Vload vdd vddl 0
-Ibias vdd ibias 80u
+Vref vdd vddr 0
 Vlop lo_emfp 0 sin(0 {a_lo} {f_lo})
 Rlop lo_emfp lo_cp {rsrc_ohm}
 Clop lo_cp lop 10p

@@ -1,9 +1,10 @@
 * start-up of gilbert_mixer from a supply ramp
-* probe for the characterisation: VDD, VDDL and IBIAS rise from zero in 1 us with the LO running, and the quad current per side and node A settle
-xdut vdd vddl 0 rfp rfn lop lon ifp ifn ibias sa sb gilbert_mixer
+* probe for the characterisation: VDD, VDDL and VDDR rise from zero in 1 us with the LO running, and the reference current,
+* the quad current per side and node A settle
+xdut vdd vddl vddr 0 rfp rfn lop lon ifp ifn ibias sa sb gilbert_mixer
 Vsupply vdd 0 pwl(0 0 {t_ramp} {vdd})
 Vload vdd vddl 0
-Ibias vdd ibias pwl(0 0 {t_ramp} 80u)
+Vref vdd vddr 0
 Vlop lo_emfp 0 sin(0 {a_lo} {f_lo})
 Rlop lo_emfp lo_cp {rsrc_ohm}
 Clop lo_cp lop 10p
@@ -24,11 +25,11 @@ Cifn ifn 0 {cload_f}
 
 .control
 set num_threads=1
-save v(vdd) v(sa) v(sb) v(xdut.vbp)
+save v(vdd) v(sa) v(sb) v(xdut.vbp) vref#branch
 + @m.xdut.x1.xm3.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.x1.xm4.msky130_fd_pr__nfet_01v8_lvt[id]
 + @m.xdut.x1.xm5.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.x1.xm6.msky130_fd_pr__nfet_01v8_lvt[id]
 run
-linearize v(vdd) v(sa) v(sb) v(xdut.vbp) @m.xdut.x1.xm3.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.x1.xm4.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.x1.xm5.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.x1.xm6.msky130_fd_pr__nfet_01v8_lvt[id]
+linearize v(vdd) v(sa) v(sb) v(xdut.vbp) vref#branch @m.xdut.x1.xm3.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.x1.xm4.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.x1.xm5.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.x1.xm6.msky130_fd_pr__nfet_01v8_lvt[id]
 
 * means over one LO period (48 steps) ending at each point, from the running integral
 let side_a = (@m.xdut.x1.xm3.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xdut.x1.xm4.msky130_fd_pr__nfet_01v8_lvt[id]) * 1e6
@@ -36,6 +37,7 @@ let side_b = (@m.xdut.x1.xm5.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xdut.x1.xm6.m
 let node_a = v(sa)
 let node_b = v(sb)
 let vbp = v(xdut.vbp)
+let reference = vref#branch * 1e6
 let period = 48
 let whole = 48 * 37
 let count = length(side_a)
@@ -44,7 +46,7 @@ let ends = time[period,count-1]
 let index = vector(count - period)
 
 * final value over the last 37 periods, the end of the last period whose mean is more than 1 % off it, and the peak
-foreach signal side_a side_b node_a node_b vbp
+foreach signal reference side_a side_b node_a node_b vbp
   let charge = integ({$signal})
   let running = (charge[period,count-1] - charge[0,count-1-period]) / (period * step)
   let final = (charge[count-1] - charge[count-1-whole]) / (whole * step)
@@ -56,5 +58,12 @@ foreach signal side_a side_b node_a node_b vbp
   echo {$signal}_settled_ns = $&settled
   echo {$signal}_peak = $&peak
 end
+
+* the reference's least period mean once the supply has ramped (t_ramp, 1 us), which must stay far from zero
+let charge = integ(reference)
+let running = (charge[period,count-1] - charge[0,count-1-period]) / (period * step)
+let ramped = ends gt 1e-6
+let lowest = vecmin(running * ramped + (1 - ramped) * 1e6)
+echo reference_lowest_after_ramp = $&lowest
 .endc
 .end

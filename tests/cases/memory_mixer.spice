@@ -3,7 +3,7 @@
 * env is x^2 through an RC low-pass with its pole at the 7.5 MHz tone spacing, as a bias loop would follow the envelope.
 * xf is x through an RC low-pass with its pole at 1.85 GHz, 45 degrees at RF. Without that phase the two sidebands
 * would read the same IIP3.
-.subckt gilbert_mixer VDD VDDL GND RFP RFN LOP LON IFP IFN IBIAS SA SB
+.subckt gilbert_mixer VDD VDDL VDDR GND RFP RFN LOP LON IFP IFN IBIAS SA SB
 .param a1=4 a3=-16 b=10 rin=200 r_env=1000 c_env=21.22e-12 r_rf=1000 c_rf=86.03e-15
 rinp RFP GND {rin}
 rinn RFN GND {rin}
@@ -18,6 +18,7 @@ bifp IFP GND v = v(Y,GND)*cos(2*pi*{f_lo}*time)
 bifn IFN GND v = -v(Y,GND)*cos(2*pi*{f_lo}*time)
 rlop LOP GND 1k
 rlon LON GND 1k
+rref VDDR IBIAS 1k
 rbias IBIAS GND 1k
 rsa SA GND 1k
 rsb SB GND 1k

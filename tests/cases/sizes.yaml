@@ -5,6 +5,7 @@ vdd_v: 1.5
 
 # operating point of the hand calculation, per side of the pair
 bias:
+  reference: RREF
   ibias_ua: 140
   pair_ua: 1400
   bleed_ua: 1120
@@ -44,6 +45,7 @@ transistors:
 resistors:
   RL1:  {cell: gilbert_mixer, model: res_high_po,  w: 2.85, l: 27.0, units: 2, p: VDDL, n: IFP}
   RL2:  {cell: gilbert_mixer, model: res_high_po,  w: 2.85, l: 27.0, units: 2, p: VDDL, n: IFN}
+  RREF: {cell: gilbert_mixer, model: res_high_po,  w: 2.85, l: 40.0, units: 1, p: VDDR, n: IBIAS}
   RB1:  {cell: gilbert_mixer, model: res_xhigh_po, w: 0.69, l: 6.9,  units: 1, p: IBIAS, n: RFP}
   RB2:  {cell: gilbert_mixer, model: res_xhigh_po, w: 0.69, l: 6.9,  units: 1, p: IBIAS, n: RFN}
   RO1:  {cell: gilbert_mixer, model: res_xhigh_po, w: 0.69, l: 1.73, units: 1, p: VLO, n: LOP}
@@ -58,4 +60,4 @@ placement:
 
 ports:
   gilbert_core: [VDD, GND, RFP, RFN, LOP, LON, IFP, IFN, VBP, SA, SB]
-  gilbert_mixer: [VDD, VDDL, GND, RFP, RFN, LOP, LON, IFP, IFN, IBIAS, SA, SB]
+  gilbert_mixer: [VDD, VDDL, VDDR, GND, RFP, RFN, LOP, LON, IFP, IFN, IBIAS, SA, SB]

@@ -22,8 +22,8 @@ CONV_STEPS_PER_LO_PERIOD = 40
 
 CONV_COLUMNS = ("v(ifp)-v(ifn)", "v(rfp)-v(rfn)", "v(emfp)-v(emfn)")
 # VR and VM are nets of the block's top cell, so they keep their names in an extracted block
-DC_COLUMNS = ("vsupply#branch", "vload#branch", "v(sa)", "v(sb)", "v(ifp)", "v(ifn)", "v(xdut.vr)", "v(xdut.vm)")
-OPEN_PORTS = ("SA", "SB")
+DC_COLUMNS = ("vsupply#branch", "vload#branch", "vref#branch", "v(sa)", "v(sb)", "v(ifp)", "v(ifn)", "v(xdut.vr)", "v(xdut.vm)")
+OPEN_PORTS = ("SA", "SB", "IBIAS")
 
 TWO_PINS = {"p": (0, -30), "m": (0, 30)}
 COLUMN = 120
@@ -93,7 +93,7 @@ def supplies(bench, sizes):
     bench.element("vsource.sym", "Vsupply", "{vdd}", "vdd", "0", 0)
     bench.element("vsource.sym", "Vload", "0", "vdd", "vddl", 1)
     bench.next_column()
-    bench.element("isource.sym", "Ibias", f"{sizes.bias.ibias_ua:g}u", "vdd", "ibias", 0)
+    bench.element("vsource.sym", "Vref", "0", "vdd", "vddr", 0)
     bench.next_column()
 
 

@@ -8,7 +8,7 @@ PFET_PINS = {"d": (20, 30), "g": (-20, 0), "s": (20, -30), "b": (20, 0)}
 RESISTOR_PINS = {"p": (0, -30), "n": (0, 30), "b": (-20, 0)}
 
 PITCH = 160
-PORT_DIRECTIONS = {"RFP": "ipin", "RFN": "ipin", "LOP": "ipin", "LON": "ipin", "IBIAS": "ipin",
+PORT_DIRECTIONS = {"RFP": "ipin", "RFN": "ipin", "LOP": "ipin", "LON": "ipin", "IBIAS": "opin",
                    "VBP": "ipin", "IFP": "opin", "IFN": "opin"}
 
 

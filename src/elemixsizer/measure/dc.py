@@ -3,6 +3,7 @@ from .waveform import MeasureError, read_operating_point, read_waveform
 
 SUPPLY = "vsupply#branch"
 LOAD = "vload#branch"
+REFERENCE = "vref#branch"
 NODES = ["v(sa)", "v(sb)", "v(ifp)", "v(ifn)", "v(xdut.vr)", "v(xdut.vm)"]
 
 
@@ -11,6 +12,7 @@ def point_figures(value):
     return {
         "idd_ma": -value(SUPPLY) * 1e3,
         "iq_ua": value(LOAD) / 2 * 1e6,
+        "iref_ua": value(REFERENCE) * 1e6,
         "sa_v": value("v(sa)"),
         "sb_v": value("v(sb)"),
         "ifcm_v": (value("v(ifp)") + value("v(ifn)")) / 2,
@@ -19,14 +21,14 @@ def point_figures(value):
 
 
 def read_running(path, f_lo):
-    waveform = read_waveform(path, [SUPPLY, LOAD, *NODES])
+    waveform = read_waveform(path, [SUPPLY, LOAD, REFERENCE, *NODES])
     periods = waveform.periods(f_lo, "the LO")
     if periods < DC_LO_PERIODS:
         raise MeasureError(path, f"window of {periods} LO periods is shorter than the bench's {DC_LO_PERIODS}")
     waveform.resolves(periods, "the LO")
 
     # a current that never flows through its source reads 0 at every point
-    for name in (SUPPLY, LOAD):
+    for name in (SUPPLY, LOAD, REFERENCE):
         if not any(waveform.columns[name]):
             raise MeasureError(path, f"{name} is 0 at every point")
     return point_figures(waveform.mean)
@@ -34,9 +36,10 @@ def read_running(path, f_lo):
 
 def read_still(path):
     """The LO-off operating point, where nothing moves, so no transient is needed."""
-    point = read_operating_point(path, [SUPPLY, LOAD, *NODES])
-    if point[SUPPLY] == 0:
-        raise MeasureError(path, f"{SUPPLY} is 0")
+    point = read_operating_point(path, [SUPPLY, LOAD, REFERENCE, *NODES])
+    for name in (SUPPLY, REFERENCE):
+        if point[name] == 0:
+            raise MeasureError(path, f"{name} is 0")
     return point_figures(point.__getitem__)
 
 
@@ -58,4 +61,6 @@ def figures(folder, f_lo):
         ("iq_change_pct", 100 * (running["iq_ua"] - still["iq_ua"]) / still["iq_ua"]),
         ("vr_vm_mv", running["vr_vm_mv"]),
         ("vr_vm_off_mv", still["vr_vm_mv"]),
+        ("iref_ua", running["iref_ua"]),
+        ("iref_off_ua", still["iref_ua"]),
     ]

@@ -1,4 +1,4 @@
-* resistor stand-in for the block: sa and sb at 0.5 V, vr at 1.0 V, vm at 0.5 V, 1.58 mA from the supply
+* resistor stand-in for the block: sa and sb at 0.5 V, vr at 1.0 V, vm at 0.5 V, 80 uA in the reference, 1.58 mA from the supply
 .subckt gilbert_core VDD GND RFP RFN LOP LON IFP IFN VBP SA SB
 R1 VDD IFP 1k
 R2 VDD IFN 1k
@@ -10,7 +10,8 @@ R7 VBP GND 1k
 C1 LOP SA 1p
 C2 LON SB 1p
 .ends gilbert_core
-.subckt gilbert_mixer VDD VDDL GND RFP RFN LOP LON IFP IFN IBIAS SA SB
+.subckt gilbert_mixer VDD VDDL VDDR GND RFP RFN LOP LON IFP IFN IBIAS SA SB
+RREF VDDR IBIAS 8.75k
 RI IBIAS GND 10k
 RR VDDL VR 1k
 RM VR VM 1k

@@ -22,8 +22,10 @@ binding rows from the target and size the block against the rows with a margin t
 The sizes reader checks the block before any view is written: a MOS is an nfet_01v8_lvt or a
 pfet_01v8_lvt and a resistor a res_high_po or res_xhigh_po placed in gilbert_mixer (the core
 is drawn from transistors alone); every net is touched by two terminals, or by one and a
-port; the block has the ports VDD, VDDL, GND, RFP, RFN, LOP, LON, IFP, IFN and IBIAS; a PMOS
-body sits on VDD or VDDL and an NMOS body on GND unless the entry gives a `body_reason`;
+port; the block has the ports VDD, VDDL, VDDR, GND, RFP, RFN, LOP, LON, IFP, IFN and IBIAS; the
+resistor named by `bias.reference` runs from VDDR into the one diode on IBIAS, is of the loads' kind,
+and its mirror gives the pair `bias.pair_ua` within 5 %; a PMOS
+body sits on VDD, VDDL or VDDR and an NMOS body on GND unless the entry gives a `body_reason`;
 device names are unique words; and the benches' node voltages lie between 0 and the supply.
 A sizes file that breaks one of these stops the tool with one line naming the device and the
 field, exit 2, and nothing is written.
