@@ -553,3 +553,24 @@ Findings of the review of the margin after extraction
        ``measure/``, 24 in ``parasitics.py``, 23 in ``settling.py`` and ``assemble.py``, the
        named ones among them), and every mutation failed the tests. The mutations are not kept
        as planted faults.
+   * - G10
+     - high
+     - The gain was gm times a poly load with gm set by the benches' ideal 80 uA, so it followed
+       the poly sheet. Around the extracted core (commit 11afbec, crossings run of commit
+       662cb1b) the gain read 14.78 dB at ss_hot with resistors and capacitors low, the IF common
+       mode 0.924 V and IIP3 -10.62 dBm at ff_hot with them high, and the gain spanned 5.25 dB.
+     - The block makes its reference from RREF, a res_high_po strip of the loads' width, into the
+       diode MB1 (a V/R reference), chosen by hand calculation against a constant-gm reference and
+       then by three recorded attempts (``doc/first_cut.md``, Bias reference). VDDR carries the
+       reference current, which dc prints under the row ``reference_current`` of our own, and the
+       benches feed IBIAS nothing. ss_hot_rc_low, ss_hot_rc_high and ff_cold_rc_high are corners
+       of ``signoff/gilbert_mixer.toml``.
+     - The reference CI run (commit 4f65f94) judges every row at the ten corners on the schematic,
+       and ``assemble.py`` around the extracted core (``build/a1x``, design of 4f65f94) meets every
+       row of the specification and of our own there: gain at least 15.44 dB, IIP3 at least
+       -8.67 dBm, supply at most 3.53 mA. Two targets of the step stay open as ``design:`` rows
+       (the least gain under 15.8 dB and a gain spread of 4.01 dB against 3 dB), and the
+       schematic's IIP3 at ff_cold_rc_high (-10.26 dBm) as ``gilbert_mixer:spec:iip3/schematic``.
+       Start-up at tt, ss_cold and ff_hot and the 40 mismatch samples of dc at tt hold every dc row.
+       ``tests/test_inputs.py`` refuses a missing or misplaced reference resistor and a mirror
+       that puts the pair 5 % off ``bias.pair_ua``.

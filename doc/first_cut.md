@@ -11,19 +11,27 @@ a larger load drop and a bleeder replica that keeps the quad current near 370 uA
 re-drawn to match. This version keeps that core and repairs the bias loop that sets VBP. The loop
 answered node A's common mode at the conv tone spacing with a lag, which lifted one IM3 sideband and
 left the other under the IIP3 row, and its amplifier's offset spread too far under mismatch (VBP
-amplifier, below). `signoff run signoff/gilbert_mixer.toml` runs the conv and dc benches on the
+amplifier, below). The latest change moves the bias reference into the block: RREF, a strip of
+the loads' kind, feeds the diode MB1 from VDDR, so that the gain and the loads' drop no longer follow
+the poly sheet as they did with the benches' ideal 80 uA (Bias reference, below). `signoff run
+signoff/gilbert_mixer.toml` runs the conv and dc benches on the
 schematic netlist while `gilbert_mixer` has no layout, and `studies/postlayout/assemble.py` runs the
 same decks on the block around the extracted core (Margin after extraction, below).
 
 ## Runs
 
 Every figure below names the run that made it, by the short name of this table or by its command
-and folder, and the commit of the tree it ran on. The design has not changed since commit 11afbec,
-so the runs of that commit describe the present design. Where only the commit that recorded a
+and folder, and the commit of the tree it ran on. The design changed last at commit 4f65f94, which made the
+bias reference inside the block, and the runs of that commit describe the present design. The runs
+of commits 11afbec and 440d5c4 describe the design before it, biased by the benches' ideal 80 uA,
+whose figures differ from the present ones by up to 0.22 dB of gain at the seven corners. Where only the commit that recorded a
 figure of an earlier circuit is known, the text says so ("recorded with").
 
 | Run | Command | Commit | Feeds |
 |---|---|---|---|
+| reference CI run | `bash .ci/run` on a clean clone, as the CI run below | 4f65f94 | conv and dc on the schematic at the ten corners |
+| reference | `signoff sim signoff/gilbert_mixer.toml conv dc --schematic` with the crossing ff_hot_rc_high from `signoff/crossings.toml` (`build/a1`), `assemble.py` around the project's extraction of the core (`build/a1x`), the other crossings (`build/x2`, `build/x2x`), dc over 40 samples at tt (`build/dc40`) and the start-up probe (`build/startup`) | design of 4f65f94 | Bias reference |
+| reference attempts | `studies/postlayout/attempt.sh` with the eleven corners and the decks of `build/a1` (`build/a2`, and `build/c2` with `SCHEMATIC=only`) | design of 4f65f94 with the attempt's edits | Bias reference |
 | CI run | `bash .ci/run` on a clean clone, whose `signoff run signoff/gilbert_mixer.toml` writes `build/signoff/gilbert_mixer/report.json` | 440d5c4 | conv and dc on the schematic at the seven corners, the core's area and offset, the cubic hand check |
 | pair probe | `ngspice -b studies/probes/pair_gm.spice` from the root, with the kit's spinit as start-up file | tree of 440d5c4 plus the probe | gm and current of M1, the bias nets and branch currents at tt |
 | final | `signoff sim signoff/gilbert_mixer.toml conv dc --schematic -j 7 --out build/final/schematic`, then `assemble.py` into `build/final/extracted` | 11afbec | the block around the extracted core at the seven corners, and the decks that later runs of this commit read |
@@ -52,7 +60,7 @@ that port.
 
 | Net | Set by | About, at tt with the LO running |
 |---|---|---|
-| IBIAS | reference current into the diode MB1, which biases the RF gates through RB1 and RB2 | 80 uA, 0.66 V |
+| IBIAS | RREF from VDDR into the diode MB1, which biases the RF gates through RB1 and RB2; a pin for observation only | 79.9 uA, 0.66 V |
 | VR | drain of the replica branch MB2 (pair replica) and MB3 (bleeder replica) | equal to VM |
 | VM | mean of SA and SB through RS1 and RS2 | 0.44 V |
 | VBP | diode MA7, fed by the amplifier MA1 to MA6, which holds VR at VM | 0.80 V |
@@ -61,7 +69,8 @@ that port.
 | VX | MB6's current in RX | 0.33 V |
 
 The voltages and currents in the table are means over the dc bench's window from the pair probe
-(tree of commit 440d5c4 plus the probe). The hand calculation of sizes.yaml gives the quad gate bias
+(tree of commit 440d5c4 plus the probe, with the benches' ideal 80 uA), and the reference current is
+that of the reference CI run (commit 4f65f94). The hand calculation of sizes.yaml gives the quad gate bias
 stack 160 uA, but with MB4 at 3.5/10 of MB1 and MB6 at 4.6 times MB5 it carries 110 uA.
 
 ### Quad bias
@@ -902,7 +911,8 @@ over the seven corners, LO off and LO on, and margins are vds - vdsat.
 
 ## Crossings
 
-The gain is gm times a poly load, and the loads' drop sets the quad's headroom, so the resistor and
+This section describes the design of commit 11afbec, with the benches' ideal 80 uA. The gain is gm
+times a poly load, and the loads' drop sets the quad's headroom, so the resistor and
 capacitor corners bind some rows (review G10). `signoff/crossings.toml` adds the eight crossings of
 ss and ff at -40 C and 85 C with resistors and capacitors low or high to the sign-off's configuration,
 outside CI. conv and dc ran once on the schematic (`signoff sim signoff/crossings.toml conv dc
@@ -953,14 +963,153 @@ lower of them is -10.62 dBm. ff_cold with high resistors, which the review found
 reference made from a poly resistor of the loads' kind is meant to cancel (the next step), so none
 was mended here. The sideband difference stays at 0.07 dB or less at every crossing.
 
+## Bias reference
+
+With the benches' ideal 80 uA the pair current stays put while the loads follow the poly sheet, so
+the gain and the loads' drop follow the sheet too. Around the extracted core the design of commit
+11afbec read 14.78 dB at ss_hot with resistors and capacitors low and an IF common mode of 0.924 V
+at ff_hot with them high, and its gain spanned 14.78 dB to 20.03 dB, 5.25 dB, over the seven corners
+and the eight crossings (Crossings, above). The block now makes the reference itself from RREF, a
+res_high_po strip of the loads' width (2.85 um by 91.5 um), which runs from its own port VDDR into
+the diode MB1. The benches tie VDDR to VDD through a 0 V source, as they do VDDL, so dc reads the
+reference current exactly and `supply_current` counts it. IBIAS stays a pin for observation, and
+the benches feed it nothing.
+
+### Hand calculation
+
+The reference gives I_ref = (VDD - V_GS1) / R_REF. With V_GS1 = 0.656 V at tt and RREF at 10.3 kohm
+(317.4 ohm a square over 32.2 squares and its head) that is 82 uA by hand, and the dc bench reads
+79.9 uA. Every bias current is a mirror of it, so the pair carries 16 I_ref and the quad 0.297 of
+that a side (Quad bias, above).
+
+A sheet resistance rho moves RREF and the loads together. The loads' drop is I_q R_L, proportional
+to (1 / rho) rho, so it no longer moves with the sheet. The gain goes as gm R_L, and in moderate
+inversion (gm/ID of 12.8 /V, pair probe) gm goes as about I^0.7, so the gain goes as rho^0.3. At
+the resistor corners (about 13 % low and 12 % high) that is -0.4 dB and +0.3 dB, against -1.2 dB
+and +1.0 dB with a fixed current. With temperature, V_GS1 falls while the body's tc1 of 0.51e-3 /K
+raises RREF, and the two about cancel, so the V/R reference keeps the temperature behaviour of the
+ideal source: the gain still falls by about 2.1 dB from -40 C to 85 C, because gm/ID does.
+
+A constant-gm reference (a beta multiplier with its resistor of the loads' kind) makes gm go as
+1 / R_s, so the gain no longer moves with the sheet or the temperature. Its current then goes as
+about rho^-1.4 and, with gm/ID falling as 1 / T, as T, so the loads' drop rises by about 19 % at 85 C
+and falls by 22 % at -40 C. The IF common mode row (0.95 V to 1.2 V) leaves the drop 0.30 V to 0.55 V,
+a ratio of 1.83, and with 0.47 V at tt the drop at ff_hot and at the low sheet would leave it. The
+V/R reference was therefore drawn first and the constant-gm one simulated as the third attempt.
+
+### Attempts
+
+Each attempt ran conv and dc at the ten corners and at ff_hot_rc_high, the worst crossing before
+the reference (`studies/postlayout/attempt.sh` or the reference runs, design of commit 4f65f94).
+Attempt 3 adds devices, which attempt.sh cannot, so it ran from an edited copy of sizes.yaml through a
+sizes reader without the check of RREF's ends, and neither copy is kept.
+The targets on the block around the extracted core are the step's: gain at least 15.8 dB and IIP3
+at least -9.2 dBm at every corner, supply at most 3.6 mA, every own dc row held and a gain spread of
+at most 3 dB.
+
+| Attempt | Reference | Netlist | Least gain (dB) | Gain spread (dB) | Least IIP3 (dBm) | Most supply (mA) | Least IF CM (V) | Outcome |
+|---|---|---|---|---|---|---|---|---|
+| 1 | V/R, RREF 2.85 x 91.5 um from VDDR into MB1 | extracted core | 15.44 (ss_hot_rc_low) | 4.01 | -8.67 (ff_cold_rc_high) | 3.53 (ss_hot_rc_low) | 0.985 (ff_hot_rc_high) | kept |
+| 1 | | schematic | 16.84 (ss_hot_rc_low) | 3.83 | -10.26 (ff_cold_rc_high) | 3.59 (ss_hot_rc_low) | 0.975 (ff_hot_rc_high) | |
+| 2 | as 1, loads 5 % longer (RL1.l and RL2.l 22.5 um) | extracted core | 15.78 (ss_hot_rc_low) | 4.00 | -8.84 (ff_cold_rc_high) | 3.53 (ss_hot_rc_low) | 0.960 (ff_hot_rc_high) | iip3_spread 0.64 dB and sideband -0.46 dB at ss_hot_rc_high |
+| 2 | | schematic | 17.18 (ss_hot_rc_low) | 3.81 | -10.36 (ff_cold_rc_high) | 3.59 (ss_hot_rc_low) | 0.949 (ff_hot_rc_high) | |
+| 3 | constant-gm: MB1 and MR2 (four times MB1) with RREF (2.85 x 10 um) under MR2, a PMOS mirror from VDDR and a start-up device on a divider | schematic | 17.20 (ss_cold) | 2.98 | -17.30 (ff_hot_rc_high) | 4.61 (ff_hot) | 0.780 (ff_hot_rc_high) | supply over 4 mA, IF CM 0.78 V to 1.21 V, quad current 231 uA at ss_cold |
+
+Attempt 3 confirms the hand calculation: the gain spread falls to 2.98 dB, but its supply current
+doubles from ss_cold to ff_hot (2.19 mA to 4.61 mA), which breaks the supply, the IF common mode, the quad current rows and, through
+the quad's headroom, IIP3. Attempt 2 lifts the least gain by 0.34 dB, costs 0.17 dB of IIP3 at ff_cold_rc_high, and
+the IIP3 spread and sideband rows of our own break at ss_hot_rc_high with the extracted core. Attempt
+1 is the design. It meets every row of the specification and of our own around the extracted core
+at the ten corners, IIP3 by 0.53 dB over the step's target, and it misses two targets of the step,
+which stand as `design:` rows in `signoff/pending`: the least gain, 15.44 dB at ss_hot_rc_low (the
+limit is 15 dB), and the spread of 4.01 dB. On the schematic, which CI judges while the block has no
+layout, IIP3 at ff_cold_rc_high reads -10.26 dBm, under the limit, where the extracted core reads
+-8.67 dBm (`gilbert_mixer:spec:iip3/schematic` in `signoff/pending`). All three attempts read
+-10.26 dBm or less there.
+
+### Figures at the ten corners
+
+The schematic figures are those of the reference CI run (commit 4f65f94), the extracted-core ones
+those of `build/a1x` (`assemble.py conv dc --corner ... --core build/own/gilbert_core.spice --decks
+build/a1 --out build/a1x --jobs 6`, design of 4f65f94). The columns are those of Figures at the seven
+corners, with the reference current added.
+
+| Corner | Netlist | Gain (dB) | IIP3 (dBm) | Sideband (dB) | IIP3 spread (dB) | Gain spread (dB) | Supply (mA) | Quad on / off (uA) | Node A (V) | IF CM (V) | Reference (uA) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | schematic | 18.71 | -8.65 | +0.102 | 0.074 | 0.069 | 3.224 | 369 / 355 | 0.441 | 1.023 | 79.9 |
+| tt | extracted core | 17.40 | -7.28 | +0.042 | 0.042 | 0.053 | 3.183 | 362 / 347 | 0.438 | 1.033 | 79.9 |
+| tt_cold | schematic | 19.91 | -9.77 | +0.133 | 0.134 | 0.085 | 3.149 | 358 / 340 | 0.414 | 1.051 | 79.7 |
+| tt_cold | extracted core | 18.71 | -8.21 | +0.047 | 0.005 | 0.054 | 3.105 | 350 / 332 | 0.412 | 1.061 | 79.7 |
+| tt_hot | schematic | 17.79 | -7.96 | +0.092 | 0.017 | 0.061 | 3.235 | 372 / 359 | 0.464 | 1.004 | 79.1 |
+| tt_hot | extracted core | 16.37 | -6.68 | +0.042 | 0.021 | 0.048 | 3.197 | 365 / 352 | 0.459 | 1.014 | 79.1 |
+| ss_cold | schematic | 19.45 | -9.67 | +0.095 | 0.133 | 0.081 | 3.032 | 340 / 321 | 0.377 | 1.075 | 77.5 |
+| ss_cold | extracted core | 18.21 | -8.01 | +0.026 | 0.024 | 0.051 | 2.970 | 336 / 316 | 0.373 | 1.080 | 77.5 |
+| ss_hot | schematic | 17.31 | -7.68 | +0.075 | 0.066 | 0.056 | 3.120 | 356 / 342 | 0.424 | 1.027 | 77.1 |
+| ss_hot | extracted core | 15.84 | -6.28 | -0.024 | 0.066 | 0.038 | 3.068 | 351 / 337 | 0.418 | 1.034 | 77.1 |
+| ff_cold | schematic | 20.36 | -9.91 | +0.140 | 0.107 | 0.091 | 3.271 | 376 / 360 | 0.456 | 1.026 | 81.8 |
+| ff_cold | extracted core | 19.19 | -8.47 | +0.101 | 0.068 | 0.059 | 3.245 | 366 / 350 | 0.454 | 1.039 | 81.8 |
+| ff_hot | schematic | 18.23 | -8.63 | +0.104 | 0.143 | 0.073 | 3.354 | 389 / 377 | 0.509 | 0.980 | 81.1 |
+| ff_hot | extracted core | 16.85 | -7.49 | +0.061 | 0.116 | 0.058 | 3.331 | 381 / 369 | 0.505 | 0.990 | 81.1 |
+| ss_hot_rc_low | schematic | 16.84 | -7.19 | +0.111 | 0.055 | 0.053 | 3.587 | 412 / 395 | 0.413 | 1.033 | 89.0 |
+| ss_hot_rc_low | extracted core | 15.44 | -6.04 | +0.037 | 0.040 | 0.052 | 3.525 | 406 / 389 | 0.407 | 1.041 | 89.0 |
+| ss_hot_rc_high | schematic | 17.63 | -8.02 | +0.052 | 0.064 | 0.057 | 2.784 | 316 / 303 | 0.433 | 1.024 | 68.5 |
+| ss_hot_rc_high | extracted core | 16.06 | -6.37 | -0.017 | 0.054 | 0.043 | 2.739 | 312 / 299 | 0.427 | 1.029 | 68.5 |
+| ff_cold_rc_high | schematic | 20.67 | -10.26 | +0.115 | 0.094 | 0.093 | 2.907 | 332 / 317 | 0.464 | 1.024 | 72.5 |
+| ff_cold_rc_high | extracted core | 19.45 | -8.67 | +0.048 | 0.038 | 0.067 | 2.888 | 323 / 308 | 0.463 | 1.036 | 72.5 |
+
+The gain spans 16.84 dB to 20.67 dB on the schematic and 15.44 dB to 19.45 dB with the extracted core.
+At a given corner the extraction takes 1.17 to 1.57 dB of gain and adds 1.14 to 1.66 dB of IIP3, as
+before. The reference current runs from 68.5 uA (ss_hot_rc_high) to 89.0 uA (ss_hot_rc_low) against
+its row of our own, 64 uA to 96 uA, and the supply current follows it.
+
+### The other crossings
+
+The five crossings that are not corners of the sign-off ran once with the reference (`signoff sim
+signoff/crossings.toml` into `build/x2` and `build/a1`, and `assemble.py` into `build/x2x` and
+`build/a1x`, design of 4f65f94).
+
+| Corner | Netlist | Gain (dB) | IIP3 (dBm) | Sideband (dB) | IIP3 spread (dB) | Gain spread (dB) | Supply (mA) | Quad on / off (uA) | Node A (V) | IF CM (V) | Reference (uA) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| ss_cold_rc_low | schematic | 19.01 | -9.22 | +0.155 | 0.123 | 0.079 | 3.504 | 398 / 376 | 0.370 | 1.076 | 89.7 |
+| ss_cold_rc_low | extracted core | 17.81 | -7.79 | +0.099 | 0.049 | 0.065 | 3.430 | 391 / 369 | 0.366 | 1.083 | 89.7 |
+| ss_cold_rc_high | schematic | 19.75 | -9.96 | +0.061 | 0.112 | 0.082 | 2.694 | 299 / 281 | 0.382 | 1.074 | 68.8 |
+| ss_cold_rc_high | extracted core | 18.44 | -8.20 | +0.032 | 0.043 | 0.061 | 2.640 | 296 / 279 | 0.378 | 1.079 | 68.8 |
+| ff_cold_rc_low | schematic | 19.93 | -9.44 | +0.159 | 0.096 | 0.087 | 3.780 | 438 / 420 | 0.446 | 1.030 | 94.8 |
+| ff_cold_rc_low | extracted core | 18.79 | -8.24 | +0.112 | 0.045 | 0.067 | 3.744 | 425 / 407 | 0.444 | 1.043 | 94.8 |
+| ff_hot_rc_low | schematic | 17.77 | -7.87 | +0.124 | 0.085 | 0.064 | 3.858 | 450 / 437 | 0.494 | 0.986 | 93.7 |
+| ff_hot_rc_low | extracted core | 16.47 | -6.95 | +0.072 | 0.051 | 0.053 | 3.826 | 440 / 427 | 0.490 | 0.998 | 93.7 |
+| ff_hot_rc_high | schematic | 18.53 | -9.27 | +0.094 | 0.225 | 0.082 | 2.992 | 345 / 335 | 0.521 | 0.975 | 72.1 |
+| ff_hot_rc_high | extracted core | 17.09 | -7.92 | +0.077 | 0.176 | 0.058 | 2.974 | 339 / 328 | 0.517 | 0.985 | 72.1 |
+
+Every row of the specification and of our own holds at these crossings with the extracted core, the
+seven misses of the design before the reference included. The low sheet at ff raises the supply to
+3.83 mA at ff_hot_rc_low with the extracted core, inside the 4 mA limit and over the step's 3.6 mA,
+which binds only at the ten corners. On the schematic IIP3 at ss_cold_rc_high reads -9.96 dBm.
+
+### Start-up and mismatch
+
+The reference has one operating point, a resistor into a diode, so it needs no start-up circuit. The
+start-up probe ramps VDD, VDDL and VDDR from 0 to 1.5 V in 1 us with the LO running (`signoff sim
+studies/probes/amplifier.toml startup --schematic --corner tt,ss_cold,ff_hot --out build/startup`):
+the reference current settles to 79.9, 77.5 and 81.1 uA within 1 us of the start, its period mean never
+falls below those values after the ramp, and the quad current, node A and VBP settle as before.
+Over the 40 mismatch samples of dc at tt (`signoff sim signoff/gilbert_mixer.toml dc --schematic
+--samples 40 --corner tt -j 4 --out build/dc40`, read by `studies/postlayout/samples.py`) the
+reference current has a sigma of 0.30 uA (79.4 uA to 80.6 uA), and every dc row holds in every
+sample: the supply at most 3.41 mA, the quad current 312 uA to 421 uA with the LO running, node A at
+least 0.381 V, the IF common mode at least 0.958 V and VR - VM within -7.4 mV and +4.2 mV.
+
 ## Open misses
 
 - The IIP3 margin after extraction rests on the RF gates' wiring resistance. Without the gates'
   resistance and capacitance the block around the extracted core reads -10.02 dBm at ff_cold, and
   the part of the rise that the lumped input pole does not explain has not been split (RF gates).
-- The eight crossings miss the gain at ss_hot with low resistors (14.78 dB), IIP3 at ff_hot with
-  high ones (-10.62 dBm), and five rows of our own (Crossings). Each is a `design:` row until the
-  bias reference follows the poly sheet.
+- The bias reference leaves the least gain with the extracted core at 15.44 dB (ss_hot_rc_low)
+  against the 15.8 dB target and the gain spread over the ten corners at 4.01 dB against 3 dB,
+  after three recorded attempts (Bias reference). On the schematic IIP3 at ff_cold_rc_high reads
+  -10.26 dBm, under the limit, while the extracted core reads -8.67 dBm.
+- The supply current reaches 3.83 mA at ff_hot_rc_low with the extracted core, a crossing outside
+  the sign-off, 0.17 mA from the limit before the rest of the block is drawn.
 - With VBP held ideal the sidebands still differ by 0.03 dB to 0.06 dB at the upper level on the
   schematic (a5b, loop attempts, commit 860eb3f), and the extracted core reads 0.03 dB to 0.06 dB
   (final run, commit 11afbec) where the schematic reads 0.08 dB to 0.14 dB (CI run). Neither part

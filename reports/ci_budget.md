@@ -232,21 +232,22 @@ the rest of the block (below).
 | signoff lock, drc, lvs, pex, rebuilt of both cells | | | 1.1 | 33 s for the core in the CI run of commit 440d5c4, doubled for the block |
 | conv, seven corners | 7 | 166 s x 1.3 | 25.2 | clean run, commit 11afbec |
 | dc, seven corners | 7 | 50 s x 1.3 | 7.5 | clean run, commit 11afbec |
+| conv and dc at the three crossings that are corners (ss_hot_rc_low, ss_hot_rc_high, ff_cold_rc_high) | 3 + 3 | 166 s and 50 s x 1.3 | 14.0 | the clean tt costs above; the reference runs of commit 4f65f94 (`build/a1x`, six at a time on six cores) took 204 to 215 s for conv and 50 to 54 s for dc there, against 226 s and 54 s at tt in the same batch |
 | offset, 40 samples at tt, 100 ns settling | 40 | 20.5 s x 1.3 | 17.8 | the 100 ns sample of commit 4c23b64, scaled by 49.7 / 45.1 |
 | core_offset (tt, ss_cold, ff_hot) | 3 | 27.3 s | 1.4 | signoff's extraction, the longest ngspice elapsed time of the three in the CI run of commit 440d5c4 |
 | faults: if_short, cut_spacing, bleeder_wide_layout | 3 | 1 min | 3 | a rebuild (about 6 s) and one lvs or drc |
 | fault bleeder_wide_design on one dc row at tt | 1 | 1.5 min | 1.5 | a rebuild and one dc run |
 | verify on the schematic (six corners, 160 samples, conv and dc), later step | | | 5 | the plan's figure |
 | noise and tailind (stretch), later step | | | 10 | the plan's figures |
-| total | | | 74.1 | 37.1 minutes on 2 cores |
+| total | | | 88.1 | 44.1 minutes on 2 cores |
 
-Seven conv runs on two cores leave one core idle for the last run, which adds about 1.8 minutes
-of wall time (half of one conv run), so the full sign-off comes to about 39 minutes on 2 cores
-against 45 planned (about 36 minutes with the run costs of commit 4c23b64). It fits only with the
-offset bench at a settling of its own. At the dc bench's 332 ns a sample costs 49.7 s, the offset
-line becomes 43.1 CPU minutes, and the whole comes to about 51.5 minutes, over the plan and under the
-60 allowed. That settling (about 100 ns, from the differential's own decay above) is the lever
-still to take, with the offset bench, and it is worth 25 CPU minutes.
+With the three crossings as corners, conv runs ten times, which two cores share evenly, so the full
+sign-off comes to about 44 minutes on 2 cores against 45 planned (about 39 minutes at the seven
+corners, and about 36 minutes with the run costs of commit 4c23b64). It fits only with the offset
+bench at a settling of its own. At the dc bench's 332 ns a sample costs 49.7 s, the offset line
+becomes 43.1 CPU minutes, and the whole comes to about 57 minutes, over the plan and under the 60
+allowed. That settling (about 100 ns, from the differential's own decay above) is the lever still
+to take, with the offset bench, and it is worth 25 CPU minutes.
 
 The factor of 1.3 for the rest of the block was set at commit 4c23b64 from what the reduced
 extraction keeps. Its cost follows the devices and their terminal nodes, since the meshes of nodes
@@ -254,11 +255,12 @@ that carry only resistors are gone. The core's extraction holds 104 transistors.
 added 13 transistors (MB7 in four fingers) and the block 11 resistors (the four load strips, RB,
 RO, RX and RS), about 30 devices, on nets whose wiring is short. The loads' dummy strips and the
 guard rings add only supply nodes that the reduction removes. That was about 25 % more devices and
-nodes. The bias of commit 440d5c4 is larger, with 18 transistors in 36 fingers and 12 resistor
-strips including RZ (`design/gilbert_mixer/sizes.yaml`), so by the same count the rest of the block
-adds about 46 % and the factor of 1.3 is likely low. The budget has room for that, since the
-extracted benches (38.9 CPU minutes for the core alone) could grow 1.6 times before the whole
-reaches 45 minutes and 2.4 times before it reaches 60. The timing of the whole block replaces this
+nodes. The bias of commit 4f65f94 is larger, with 18 transistors in 36 fingers and 13 resistor
+strips including RZ and RREF (`design/gilbert_mixer/sizes.yaml`), so by the same count the rest of
+the block adds about 47 % and the factor of 1.3 is likely low. The budget has little room for that. At the
+ten corners the extracted benches (49.6 CPU minutes for the core alone) could grow 1.34 times before
+the whole reaches 45 minutes and 1.94 times before it reaches 60, so a factor of 1.47 would pass the
+plan's 45 minutes and stay under the 60 allowed. The timing of the whole block replaces this
 estimate once it is drawn.
 
 ## Whole CI
@@ -276,3 +278,5 @@ estimate once it is drawn.
 | clean clone of commit 12ec0c9, 2 cores | `HOME= taskset -c 0,1 bash .ci/run` | 251 s (417 tests in 77 s, the spec benches 149 s, conv at a 40th on the schematic), with only light work on the other cores |
 | clean clone of commit 0dc6fa5, 2 cores | `HOME= taskset -c 0,1 bash .ci/run` | 255 s (419 tests in 93 s, the spec benches 134 s), nothing else of ours running |
 | clean clone of commit 440d5c4, 2 cores | `HOME= taskset -c 0,1 bash .ci/run` | 244 s (474 tests in 70 s, the spec benches 156 s), while `make test` of a second clean clone ran on two other cores; the tests alone took 78.0 s of CPU (`/usr/bin/time` of `pytest -q` in that clone, 72.8 s user and 5.2 s system) |
+| clean clone of commit 17da45b, 2 cores | `HOME= taskset -c 0,1 bash .ci/run` | 281 s (518 tests in 88 s), while schematic and extracted runs of the reference used the other six cores |
+| clean clone of commit 4f65f94, 2 cores | `HOME= taskset -c 0,1 bash .ci/run` | 298 s (529 tests in 80 s, the spec benches at ten corners 198 s against 145 s to 156 s at seven), with other runs on the other cores; it failed on the schematic's IIP3 at ff_cold_rc_high, which had no row in `signoff/pending` yet |
