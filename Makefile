@@ -73,7 +73,7 @@ layout: environment
 	mkdir -p build/devices build/gds
 	magic -dnull -noconsole -rcfile $(MAGICRC) $(VIEWS)/devices.tcl < /dev/null > build/devices/magic.log 2>&1 \
 		|| { tail -20 build/devices/magic.log; exit 1; }
-	"$$PYTHON_EXE" $(VIEWS)/place.py
+	PYTHONPATH=src "$$PYTHON_EXE" $(VIEWS)/place.py
 
 # The project's own extraction of each drawn cell: signoff's Magic RC network cut to the nodes that a
 # device, a capacitor or a port touches, and thinned where an edge carries under a hundredth of its

@@ -81,5 +81,6 @@ def draw(sizes, folder, note="test drawing"):
     (folder / "place.py").write_text(klayout.place_py(sizes, note))
     subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(magicrc), "devices.tcl"], cwd=folder,
                    stdin=subprocess.DEVNULL, capture_output=True, check=True, timeout=60)
-    subprocess.run([python, "place.py"], cwd=folder, capture_output=True, check=True, timeout=60)
+    environment = dict(os.environ, PYTHONPATH=str(ROOT / "src"))
+    subprocess.run([python, "place.py"], cwd=folder, env=environment, capture_output=True, check=True, timeout=60)
     return json.loads((folder / "build/gds/gilbert_core.place.json").read_text())

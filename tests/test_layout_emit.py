@@ -44,6 +44,12 @@ def test_devices_script_draws_every_unit(scripts, sizes):
     assert re.search(rf"^    dummy_bleed sky130::sky130_fd_pr__pfet_01v8_lvt \{{w {bleeder.w:g} l {bleeder.l:g} nf 1 ", text, re.M)
 
 
+def test_place_script_calls_the_layout_module(scripts):
+    text = scripts["place.py"]
+    assert "from elemixsizer.layout import core" in text and "klayout" not in text
+    assert 'core.main(data, Path("build/devices"), Path("build/gds/gilbert_core.gds"))' in text
+
+
 def test_row_orders(scripts, sizes):
     rows = literals(scripts["place.py"])["ROWS"]
     assert rows == klayout.row_orders(sizes)

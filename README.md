@@ -46,7 +46,7 @@ make test    # installs the package and runs the tests
 | 1 | `install` | `python3 -m venv` and `pip install -e '.[test]'` | `.venv/` |
 | 2 | `views` | `elemixsizer emit design/gilbert_mixer/sizes.yaml` | the schematics and symbols of `gilbert_core` and `gilbert_mixer`, the schematics of the conv, dc and core_offset benches, `devices.tcl` and `place.py`, all in `build/views/` |
 | 3 | `netlist` (called by `views`) | `xschem -n` on each schematic | `build/views/gilbert_mixer.spice` and the bench decks `conv.spice`, `dc.spice` and `core_offset.spice` |
-| 4 | `layout` | Magic on `devices.tcl`, then `place.py` in `$PYTHON_EXE` | one GDS a unit device in `build/devices/`, the placed and wired core in `build/gds/gilbert_core.gds` with its placement summary `gilbert_core.place.json` |
+| 4 | `layout` | Magic on `devices.tcl`, then `place.py` in `$PYTHON_EXE` with `PYTHONPATH=src`, which calls the drawing code in `src/elemixsizer/layout/` | one GDS a unit device in `build/devices/`, the placed and wired core in `build/gds/gilbert_core.gds` with its placement summary `gilbert_core.place.json` |
 | 5 | `extraction` | `signoff extract` of every drawn cell, then `elemixsizer.parasitics reduce` | signoff's RC extraction in `build/extracted/gilbert_core.spice`, and the project's own reduced copy in `build/own/gilbert_core.spice` |
 | 6 | `signoff` | `signoff run signoff/gilbert_mixer.toml` | `build/signoff/gilbert_mixer/` with `report.json`, every tool's script and log, and the verdict as the last line printed |
 
