@@ -284,3 +284,36 @@ def test_an_output_that_cannot_be_written_fails(tmp_path, capsys):
         assert parasitics.main(["reduce", str(REDUCE_MESH), str(output), "--fraction", "0"]) == 2
         assert capsys.readouterr().err.startswith(f"parasitics: {output}: not written")
     assert list(tmp_path.iterdir()) == [folder] and list(folder.iterdir()) == []
+
+
+# the kit's poly resistors are devices of three terminals in an extracted block
+
+BLOCK_WITH_A_RESISTOR = """.subckt block A B GND
+X1 A__x1 G GND__m GND sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35
+X2 B__r1 A__r2 GND__m sky130_fd_pr__res_high_po_0p69 l=4.4
+R1 A__x1 A 5
+R2 A__r2 A 7
+R3 B__r1 B 3
+R4 GND__m GND 2
+C1 A B 1e-15
+.ends block
+"""
+
+
+def test_a_resistor_device_keeps_its_terminals_and_model(tmp_path):
+    netlist = parasitics.parse(BLOCK_WITH_A_RESISTOR)
+    transistor, resistor = netlist.devices
+    assert (resistor["p"], resistor["n"], resistor["body"], resistor["model"]) == \
+        ("B__r1", "A__r2", "GND__m", "sky130_fd_pr__res_high_po_0p69")
+    assert parasitics.gated(netlist) == {"G"}
+    assert parasitics.nets(netlist) == {"A", "B", "G", "GND"}
+
+    # every node of the resistor joins its port's node, and its model stays whole
+    shorted = parasitics.without_resistance(netlist)
+    assert parasitics.spice(shorted, "note").splitlines()[3] == "X2 B A GND sky130_fd_pr__res_high_po_0p69 l=4.4"
+    assert shorted.resistors == []
+    assert parasitics.parse(parasitics.spice(shorted, "note")).devices == shorted.devices
+
+    # the reduction keeps the resistor's terminal nodes
+    kept = parasitics.reduced(netlist, 0.0)
+    assert {node for first, second, _ in kept.resistors for node in (first, second)} >= {"B__r1", "A__r2", "GND__m"}

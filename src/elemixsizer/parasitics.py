@@ -37,6 +37,19 @@ class Netlist:
         self.devices, self.resistors, self.capacitors = devices, resistors, capacitors
 
 
+TRANSISTOR_TERMINALS = "dgsb"
+RESISTOR_TERMINALS = ("p", "n", "body")
+RESISTOR_MODELS = "sky130_fd_pr__res_"
+
+
+def terminals_of(device):
+    return TRANSISTOR_TERMINALS if "g" in device else RESISTOR_TERMINALS
+
+
+def transistors(netlist):
+    return [device for device in netlist.devices if "g" in device]
+
+
 def parse(text, where="netlist"):
     """Reads one flat subcircuit of transistors, resistors and capacitors."""
     cell, ports, ended = None, [], False
@@ -58,13 +71,15 @@ def parse(text, where="netlist"):
         elif cell is None or ended:
             raise NetlistError(place, "an element outside the subcircuit")
         elif head[0] == "x":
-            if len(fields) < 6:
+            # the kit's poly resistors have two ends and a body, its transistors four terminals
+            keys = RESISTOR_TERMINALS if len(fields) > 4 and fields[4].startswith(RESISTOR_MODELS) else TRANSISTOR_TERMINALS
+            if len(fields) < len(keys) + 2:
                 raise NetlistError(place, f"a device without a model: {line.strip()[:60]}")
-            if not all(re.fullmatch(r"\w+=\S+", field) for field in fields[6:]):
+            model = len(keys) + 1
+            if not all(re.fullmatch(r"\w+=\S+", field) for field in fields[model + 1:]):
                 raise NetlistError(place, f"a device parameter that is not NAME=VALUE: {line.strip()[:60]}")
-            parameters = dict(field.split("=", 1) for field in fields[6:])
-            devices.append({"name": fields[0], "d": fields[1], "g": fields[2], "s": fields[3], "b": fields[4],
-                            "model": fields[5], **parameters})
+            parameters = dict(field.split("=", 1) for field in fields[model + 1:])
+            devices.append({"name": fields[0], **dict(zip(keys, fields[1:model])), "model": fields[model], **parameters})
         elif head[0] in "rc" and len(fields) == 4:
             value = number(fields[3], place)
             if value < 0 or (head[0] == "r" and value == 0):
@@ -74,7 +89,7 @@ def parse(text, where="netlist"):
             raise NetlistError(place, f"an unread line: {line.strip()[:60]}")
     if cell is None or not ended:
         raise NetlistError(where, "no whole .subckt")
-    if not devices:
+    if not any("g" in device for device in devices):
         raise NetlistError(where, "no transistor")
     return Netlist(cell, ports, devices, resistors, capacitors)
 
@@ -90,7 +105,7 @@ def nets(netlist):
     """Every net that a port, a device terminal or a resistor or capacitor touches."""
     found = set(netlist.ports)
     for device in netlist.devices:
-        found.update(net_of(device[key]) for key in "dgsb")
+        found.update(net_of(device[key]) for key in terminals_of(device))
     for first, second, _ in netlist.resistors + netlist.capacitors:
         found.update((net_of(first), net_of(second)))
     return found
@@ -109,7 +124,7 @@ def couplings(netlist):
 def terminals(netlist, net, gates):
     """Nodes where the devices gated by one of gates touch net with their drain or source."""
     nodes = set()
-    for device in netlist.devices:
+    for device in transistors(netlist):
         if net_of(device["g"]) in gates:
             nodes.update(device[key] for key in "ds" if net_of(device[key]) == net)
     return nodes
@@ -195,7 +210,7 @@ def reduced(netlist, fraction):
         raise NetlistError("--fraction", f"{fraction} is not in [0, 1)")
     kept = set(netlist.ports)
     for device in netlist.devices:
-        kept.update(device[key] for key in "dgsb")
+        kept.update(device[key] for key in terminals_of(device))
     for first, second, _ in netlist.capacitors:
         kept.update((first, second))
     conductance = eliminate(conductances(netlist), kept)
@@ -237,7 +252,7 @@ def without_resistance(netlist, nets=None):
     """The resistors of the given nets (default every net) shorted, with each such net joined into its port's node."""
     def node(name):
         return net_of(name) if nets is None or net_of(name) in nets else name
-    devices = [{**device, **{key: node(device[key]) for key in "dgsb"}} for device in netlist.devices]
+    devices = [{**device, **{key: node(device[key]) for key in terminals_of(device)}} for device in netlist.devices]
     capacitors = [(node(first), node(second), farads) for first, second, farads in netlist.capacitors
                   if node(first) != node(second)]
     resistors = [(first, second, ohms) for first, second, ohms in netlist.resistors if node(first) != node(second)]
@@ -249,7 +264,7 @@ def tied(netlist, gates, keys="dsb", net=None):
     devices = []
     for device in netlist.devices:
         device = dict(device)
-        if net_of(device["g"]) in gates:
+        if net_of(device.get("g", "")) in gates:
             for key in keys:
                 if net is None or net_of(device[key]) == net:
                     device[key] = net_of(device[key])
@@ -278,8 +293,10 @@ def without_couplings(netlist, pairs):
 def spice(netlist, note):
     lines = [f"* {note}", f".subckt {netlist.cell} {' '.join(netlist.ports)}"]
     for device in netlist.devices:
-        extra = " ".join(f"{key}={value}" for key, value in device.items() if key not in ("name", "d", "g", "s", "b", "model"))
-        lines.append(f"{device['name']} {device['d']} {device['g']} {device['s']} {device['b']} {device['model']} {extra}".rstrip())
+        keys = terminals_of(device)
+        nodes = " ".join(device[key] for key in keys)
+        extra = " ".join(f"{key}={value}" for key, value in device.items() if key not in ("name", "model", *keys))
+        lines.append(f"{device['name']} {nodes} {device['model']} {extra}".rstrip())
     lines += [f"R{index} {first} {second} {ohms:.6g}" for index, (first, second, ohms) in enumerate(netlist.resistors)]
     lines += [f"C{index} {first} {second} {farads:.6g}" for index, (first, second, farads) in enumerate(netlist.capacitors)]
     lines.append(f".ends {netlist.cell}")
@@ -308,7 +325,7 @@ def path_argument(text):
 
 
 def gated(netlist):
-    return {net_of(device["g"]) for device in netlist.devices}
+    return {net_of(device["g"]) for device in transistors(netlist)}
 
 
 def check_nets(netlist, names, where):
@@ -334,7 +351,7 @@ def check_edit(netlist, arguments):
         check_gates(netlist, gates, where)
         check_nets(netlist, [net], where)
         if not any(net_of(device["g"]) in gates and net_of(device[key]) == net
-                   for device in netlist.devices for key in "dsb"):
+                   for device in transistors(netlist) for key in "dsb"):
             raise NetlistError(where, f"no device on {','.join(gates)} has a terminal on {net}")
     for gates in arguments.tie_bulk:
         check_gates(netlist, gates, f"--tie-bulk {','.join(gates)}")
