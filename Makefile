@@ -6,7 +6,7 @@ SIZES = design/gilbert_mixer/sizes.yaml
 COMMITTED = design/gilbert_mixer
 COMMITTED_BENCHES = benches/mixer
 VIEWS ?= build/views
-VIEW_FILES = gilbert_core.sch gilbert_core.sym gilbert_mixer.sch gilbert_mixer.sym gilbert_mixer.spice devices.tcl place.py
+VIEW_FILES = gilbert_core.sch gilbert_core.sym gilbert_mixer.sch gilbert_mixer.sym gilbert_mixer.spice devices.tcl place.py place_block.py
 BENCHES = conv dc core_offset
 BENCH_FILES = $(foreach bench,$(BENCHES),$(bench).sch $(bench).spice)
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -20,7 +20,7 @@ endif
 export OMP_NUM_THREADS = 1
 export PIP_DISABLE_PIP_VERSION_CHECK = 1
 
-.PHONY: install environment test views netlist layout extraction signoff run update-views timing clean
+.PHONY: install environment test views netlist layout extraction signoff run update-views update-floorplan timing clean
 
 # A target that reads what another builds stops with one line that names that target. The test runs
 # in a shell when the recipe starts, because make's own file cache misses files that a recipe made,
@@ -74,11 +74,13 @@ layout: environment
 	magic -dnull -noconsole -rcfile $(MAGICRC) $(VIEWS)/devices.tcl < /dev/null > build/devices/magic.log 2>&1 \
 		|| { tail -20 build/devices/magic.log; exit 1; }
 	PYTHONPATH=src "$$PYTHON_EXE" $(VIEWS)/place.py
+	PYTHONPATH=src "$$PYTHON_EXE" $(VIEWS)/place_block.py
+	PYTHONPATH=src "$$PYTHON_EXE" -m elemixsizer.layout.floorplan build/gds/gilbert_mixer.gds build/gds/gilbert_mixer.png
 
 # The project's own extraction of each drawn cell: signoff's Magic RC network cut to the nodes that a
 # device, a capacitor or a port touches, and thinned where an edge carries under a hundredth of its
 # nodes' conductance, which runs conv four to five times faster within 0.05 dB (reports/ci_budget.md).
-DRAWN = gilbert_core
+DRAWN = gilbert_core gilbert_mixer
 REDUCE_FRACTION = 0.01
 
 define reduce
@@ -89,17 +91,23 @@ endef
 extraction: install
 	$(foreach cell,$(DRAWN),$(call need,build/gds/$(cell).gds,layout))
 	mkdir -p build/own
-	signoff extract signoff/gilbert_mixer.toml $(DRAWN)
+	# the block's own extraction is what this target makes, so signoff's is taken without it
+	signoff extract signoff/gilbert_mixer.toml -D own_extraction= $(DRAWN)
 	$(foreach cell,$(DRAWN),$(call reduce,$(cell)))
 
 signoff:
 	$(call need,build/views/gilbert_mixer.spice,views)
-	$(call need,build/gds/gilbert_core.gds,layout)
+	$(call need,build/gds/gilbert_mixer.gds,layout)
+	$(call need,build/own/gilbert_mixer.spice,extraction)
 	signoff run signoff/gilbert_mixer.toml
 
 run: views layout extraction signoff
 
 # after a change of sizes or writers, the views just built become the committed ones
+update-floorplan:
+	$(call need,build/gds/gilbert_mixer.png,layout)
+	cp build/gds/gilbert_mixer.png doc/gilbert_mixer_floorplan.png
+
 update-views: views
 	cp $(addprefix $(VIEWS)/,$(VIEW_FILES)) $(COMMITTED)/
 	mkdir -p $(COMMITTED_BENCHES)

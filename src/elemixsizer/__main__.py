@@ -6,7 +6,7 @@ from .errors import InputError, staged_outputs
 
 
 def emit(arguments):
-    from .emit import benches, klayout, magic, xschem
+    from .emit import benches, block, klayout, magic, xschem
     from .emit.header import generator_note
     from .sizes import load_sizes
 
@@ -15,6 +15,10 @@ def emit(arguments):
     views = xschem.schematic_views(sizes, note)
     views["devices.tcl"] = magic.devices_tcl(sizes, note)
     views["place.py"] = klayout.place_py(sizes, note)
+    try:
+        views["place_block.py"] = block.place_block_py(sizes, note)
+    except ValueError as error:
+        raise InputError(arguments.sizes, "resistors", str(error)) from None
     views.update(benches.bench_views(sizes, note))
     with staged_outputs() as write:
         for name, text in views.items():

@@ -44,10 +44,10 @@ make test    # installs the package and runs the tests
 | Step | Make target | Runs | Writes |
 |---|---|---|---|
 | 1 | `install` | `python3 -m venv` and `pip install -e '.[test]'` | `.venv/` |
-| 2 | `views` | `elemixsizer emit design/gilbert_mixer/sizes.yaml` | the schematics and symbols of `gilbert_core` and `gilbert_mixer`, the schematics of the conv, dc and core_offset benches, `devices.tcl` and `place.py`, all in `build/views/` |
+| 2 | `views` | `elemixsizer emit design/gilbert_mixer/sizes.yaml` | the schematics and symbols of `gilbert_core` and `gilbert_mixer`, the schematics of the conv, dc and core_offset benches, `devices.tcl`, `place.py` and `place_block.py`, all in `build/views/` |
 | 3 | `netlist` (called by `views`) | `xschem -n` on each schematic | `build/views/gilbert_mixer.spice` and the bench decks `conv.spice`, `dc.spice` and `core_offset.spice` |
-| 4 | `layout` | Magic on `devices.tcl`, then `place.py` in `$PYTHON_EXE` with `PYTHONPATH=src`, which calls the drawing code in `src/elemixsizer/layout/` | one GDS a unit device in `build/devices/`, the placed and wired core in `build/gds/gilbert_core.gds` with its placement summary `gilbert_core.place.json` |
-| 5 | `extraction` | `signoff extract` of every drawn cell, then `elemixsizer.parasitics reduce` | signoff's RC extraction in `build/extracted/gilbert_core.spice`, and the project's own reduced copy in `build/own/gilbert_core.spice` |
+| 4 | `layout` | Magic on `devices.tcl`, then `place.py` and `place_block.py` in `$PYTHON_EXE` with `PYTHONPATH=src`, which call the drawing code in `src/elemixsizer/layout/`, and the floorplan picture | one GDS a unit device in `build/devices/`, the placed and wired core and block in `build/gds/gilbert_core.gds` and `build/gds/gilbert_mixer.gds`, each with its placement summary (`.place.json`), and `build/gds/gilbert_mixer.png` |
+| 5 | `extraction` | `signoff extract` of every drawn cell, then `elemixsizer.parasitics reduce` | signoff's RC extraction of both cells in `build/extracted/`, and the project's own reduced copies in `build/own/`, of which the spec benches simulate `gilbert_mixer.spice` |
 | 6 | `signoff` | `signoff run signoff/gilbert_mixer.toml` | `build/signoff/gilbert_mixer/` with `report.json`, every tool's script and log, and the verdict as the last line printed |
 
 Both install the package and its few dependencies into a virtual environment, `.venv`
@@ -120,7 +120,7 @@ no limit in it is eased.
 | `studies/` | the probes, sizing decks, symmetry experiments, timing scripts and post-layout attempts, listed with the documents they feed in `studies/README.md` |
 | `signoff/` | sign-off configuration, locked limits and `pending` |
 | `tests/` | tests, with our own inputs in `tests/cases/` |
-| `doc/` | the hand calculation of the sizes and the design review table |
+| `doc/` | the hand calculation of the sizes, the floorplan of the layout with its picture, and the design review table |
 | `reports/` | short reports, such as the simulation timing and the symmetry of the drawn core |
 
 A bad input stops the tool with one line that names the file, the key and what was

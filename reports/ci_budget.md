@@ -263,6 +263,29 @@ the whole reaches 45 minutes and 1.94 times before it reaches 60, so a factor of
 plan's 45 minutes and stay under the 60 allowed. The timing of the whole block replaces this
 estimate once it is drawn.
 
+## The drawn block
+
+With gilbert_mixer drawn, `signoff run` simulates conv and dc on the project's own extraction of the
+whole block, reduced from signoff's at a hundredth as the core's is (9737 resistors became 1498 on
+the first drawing). One run at tt on one free core (`taskset -c 0` and `-c 1`, `signoff sim
+signoff/gilbert_mixer.toml conv` and `dc --corner tt -j 1` with `own_extraction` set to a copy of
+that netlist, `/tmp/cost_conv_tt` and `/tmp/cost_dc_tt`) took 494.8 s of CPU for conv and 120.8 s for
+dc, against 166.2 s and 49.7 s around the extracted core alone, because the block adds 51 devices,
+212 nodes and 541 capacitors. ngspice's own count (`rusage` after both conv runs) shows the same
+54,400 time points on both netlists and 14 % more iterations on the block, and each iteration costs
+2.1 times as much. That drawing's GND and VDD wiring was later made wider, which the runs of the
+committed block replace once they are measured.
+
+At those costs the ten corners take 82.5 CPU minutes for conv and 20.1 for dc, which with the tests,
+the build, the checks and core_offset comes to about 55 minutes on 2 cores, under the 60 allowed and
+over the 45 planned. The offset bench of the next issue (40 samples of a dc-sized run) would take the
+whole over 60 at dc's settling and close to it at a settling of its own, so a lever on the block's
+netlist (a coarser reduction or the coupling capacitors lumped, each with its agreement check) must
+come with that bench.
+
+The reduction's agreement with signoff's full extraction was measured on the core alone (Levers,
+above) and is not yet measured on the whole block at tt, ss_hot and ff_cold.
+
 ## Whole CI
 
 | Run | Command | Wall time |
