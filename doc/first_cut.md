@@ -29,6 +29,7 @@ figure of an earlier circuit is known, the text says so ("recorded with").
 
 | Run | Command | Commit | Feeds |
 |---|---|---|---|
+| extracted block | `make views layout extraction` and `signoff run signoff/gilbert_mixer.toml` in a clean clone | f252489 | Extracted block |
 | reference CI run | `bash .ci/run` on a clean clone, as the CI run below | 4f65f94 | conv and dc on the schematic at the ten corners |
 | reference | `signoff sim signoff/gilbert_mixer.toml conv dc --schematic` with the crossing ff_hot_rc_high from `signoff/crossings.toml` (`build/a1`), `assemble.py` around the project's extraction of the core (`build/a1x`), the other crossings (`build/x2`, `build/x2x`), dc over 40 samples at tt (`build/dc40`) and the start-up probe (`build/startup`) | design of 4f65f94 | Bias reference |
 | reference attempts | `studies/postlayout/attempt.sh` with the eleven corners and the decks of `build/a1` (`build/a2`, and `build/c2` with `SCHEMATIC=only`) | design of 4f65f94 with the attempt's edits | Bias reference |
@@ -1099,6 +1100,64 @@ reference current has a sigma of 0.30 uA (79.4 uA to 80.6 uA), and every dc row 
 sample: the supply at most 3.41 mA, the quad current 312 uA to 421 uA with the LO running, node A at
 least 0.381 V, the IF common mode at least 0.958 V and VR - VM within -7.4 mV and +4.2 mV.
 
+## Extracted block
+
+With gilbert_mixer drawn whole (the layout document), `signoff run` judges every row on the
+project's reduced extraction of the block. The figures below are those of `make views layout
+extraction` and `signoff run signoff/gilbert_mixer.toml` in a clean clone of commit f252489, beside
+the schematic (reference CI run, commit 4f65f94) and the block around the extracted core (`build/a1x`,
+design of 4f65f94). Every row of the specification and of our own holds at the ten corners. The
+offset rows wait for their bench.
+
+| Corner | Netlist | Gain (dB) | IIP3 (dBm) | Sideband (dB) | IIP3 spread (dB) | Gain spread (dB) | Supply (mA) | Quad on / off (uA) | Node A (V) | IF CM (V) | Reference (uA) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | schematic | 18.71 | -8.65 | +0.102 | 0.074 | 0.069 | 3.224 | 369 / 355 | 0.441 | 1.023 | 79.9 |
+| tt | extracted core | 17.40 | -7.28 | +0.042 | 0.042 | 0.053 | 3.183 | 362 / 347 | 0.438 | 1.033 | 79.9 |
+| tt | extracted block | 17.26 | -7.14 | +0.034 | 0.010 | 0.049 | 3.169 | 362 / 348 | 0.435 | 1.031 | 79.5 |
+| tt_cold | schematic | 19.91 | -9.77 | +0.133 | 0.134 | 0.085 | 3.149 | 358 / 340 | 0.414 | 1.051 | 79.7 |
+| tt_cold | extracted core | 18.71 | -8.21 | +0.047 | 0.005 | 0.054 | 3.105 | 350 / 332 | 0.412 | 1.061 | 79.7 |
+| tt_cold | extracted block | 18.59 | -8.08 | +0.035 | 0.007 | 0.060 | 3.091 | 349 / 333 | 0.408 | 1.059 | 79.3 |
+| tt_hot | schematic | 17.79 | -7.96 | +0.092 | 0.017 | 0.061 | 3.235 | 372 / 359 | 0.464 | 1.004 | 79.1 |
+| tt_hot | extracted core | 16.37 | -6.68 | +0.042 | 0.021 | 0.048 | 3.197 | 365 / 352 | 0.459 | 1.014 | 79.1 |
+| tt_hot | extracted block | 16.20 | -6.54 | +0.035 | 0.011 | 0.045 | 3.185 | 365 / 353 | 0.456 | 1.012 | 78.8 |
+| ss_cold | schematic | 19.45 | -9.67 | +0.095 | 0.133 | 0.081 | 3.032 | 340 / 321 | 0.377 | 1.075 | 77.5 |
+| ss_cold | extracted core | 18.21 | -8.01 | +0.026 | 0.024 | 0.051 | 2.970 | 336 / 316 | 0.373 | 1.080 | 77.5 |
+| ss_cold | extracted block | 18.07 | -7.94 | +0.029 | 0.024 | 0.058 | 2.954 | 334 / 316 | 0.370 | 1.080 | 77.2 |
+| ss_hot | schematic | 17.31 | -7.68 | +0.075 | 0.066 | 0.056 | 3.120 | 356 / 342 | 0.424 | 1.027 | 77.1 |
+| ss_hot | extracted core | 15.84 | -6.28 | -0.024 | 0.066 | 0.038 | 3.068 | 351 / 337 | 0.418 | 1.034 | 77.1 |
+| ss_hot | extracted block | 15.66 | -6.13 | -0.039 | 0.057 | 0.039 | 3.054 | 350 / 337 | 0.416 | 1.033 | 76.8 |
+| ff_cold | schematic | 20.36 | -9.91 | +0.140 | 0.107 | 0.091 | 3.271 | 376 / 360 | 0.456 | 1.026 | 81.8 |
+| ff_cold | extracted core | 19.19 | -8.47 | +0.101 | 0.068 | 0.059 | 3.245 | 366 / 350 | 0.454 | 1.039 | 81.8 |
+| ff_cold | extracted block | 19.06 | -8.33 | +0.057 | 0.015 | 0.079 | 3.234 | 367 / 351 | 0.449 | 1.036 | 81.4 |
+| ff_hot | schematic | 18.23 | -8.63 | +0.104 | 0.143 | 0.073 | 3.354 | 389 / 377 | 0.509 | 0.980 | 81.1 |
+| ff_hot | extracted core | 16.85 | -7.49 | +0.061 | 0.116 | 0.058 | 3.331 | 381 / 369 | 0.505 | 0.990 | 81.1 |
+| ff_hot | extracted block | 16.69 | -7.37 | +0.056 | 0.114 | 0.055 | 3.320 | 381 / 370 | 0.502 | 0.988 | 80.8 |
+| ss_hot_rc_low | schematic | 16.84 | -7.19 | +0.111 | 0.055 | 0.053 | 3.587 | 412 / 395 | 0.413 | 1.033 | 89.0 |
+| ss_hot_rc_low | extracted core | 15.44 | -6.04 | +0.037 | 0.040 | 0.052 | 3.525 | 406 / 389 | 0.407 | 1.041 | 89.0 |
+| ss_hot_rc_low | extracted block | 15.30 | -5.91 | +0.028 | 0.029 | 0.036 | 3.507 | 405 / 389 | 0.406 | 1.039 | 88.6 |
+| ss_hot_rc_high | schematic | 17.63 | -8.02 | +0.052 | 0.064 | 0.057 | 2.784 | 316 / 303 | 0.433 | 1.024 | 68.5 |
+| ss_hot_rc_high | extracted core | 16.06 | -6.37 | -0.017 | 0.054 | 0.043 | 2.739 | 312 / 299 | 0.427 | 1.029 | 68.5 |
+| ss_hot_rc_high | extracted block | 15.87 | -6.22 | -0.044 | 0.070 | 0.035 | 2.727 | 311 / 299 | 0.425 | 1.029 | 68.3 |
+| ff_cold_rc_high | schematic | 20.67 | -10.26 | +0.115 | 0.094 | 0.093 | 2.907 | 332 / 317 | 0.464 | 1.024 | 72.5 |
+| ff_cold_rc_high | extracted core | 19.45 | -8.67 | +0.048 | 0.038 | 0.067 | 2.888 | 323 / 308 | 0.463 | 1.036 | 72.5 |
+| ff_cold_rc_high | extracted block | 19.33 | -8.56 | +0.042 | 0.037 | 0.067 | 2.879 | 324 / 310 | 0.457 | 1.034 | 72.2 |
+
+Against the block around the extracted core, the drawn block loses 0.12 dB to 0.20 dB of gain and
+gains 0.08 dB to 0.15 dB of IIP3 at every corner, and its supply and quad currents move by 0.6 % or
+less, so no figure moves by more than 0.3 dB or 2 %. Node A sits 1 mV to 5 mV lower and the IF common
+mode up to 3 mV lower. The gain spans 15.30 dB (ss_hot_rc_low) to 19.33 dB (ff_cold_rc_high), 4.03
+dB, and the least gain stays under the reference step's 15.8 dB target (Bias reference).
+
+The first drawing of the block, which was not committed, did not hold the bias (its `signoff run` and the
+edited runs in `build/exp`). Its GND reached the mirrors of IBIAS (MB1,
+MB2, MB4, MA9) through 42 ohm each on average, against 0.6 ohm to the pair's sources (`python3 -m
+elemixsizer.parasitics resistance build/extracted/gilbert_mixer.spice GND:RFP,RFN GND:IBIAS`), so
+the replica MB2 ran at a lower current than the pair it copies and the VBP loop set the bleeders off
+by the same share. The quad current rose to 470 uA a side at tt and the IF common mode fell to 0.889
+V, under its row at every corner. With the resistance of GND alone removed from that extraction
+(`parasitics edit --no-resistance GND`) dc read 349 uA and 1.047 V, which located the cause, and the
+block now carries wide GND and VDD straps from the bias bands to the core's GND plate and VDD strap.
+
 ## Open misses
 
 - The IIP3 margin after extraction rests on the RF gates' wiring resistance. Without the gates'
@@ -1108,6 +1167,9 @@ least 0.381 V, the IF common mode at least 0.958 V and VR - VM within -7.4 mV an
   against the 15.8 dB target and the gain spread over the ten corners at 4.01 dB against 3 dB,
   after three recorded attempts (Bias reference). On the schematic IIP3 at ff_cold_rc_high reads
   -10.26 dBm, under the limit, while the extracted core reads -8.67 dBm.
+- The drawn block's least gain is 15.30 dB at ss_hot_rc_low and its gain spread 4.03 dB over the ten
+  corners (Extracted block). The reduced extraction that the sign-off simulates has not been compared
+  with signoff's full extraction of the whole block.
 - The supply current reaches 3.83 mA at ff_hot_rc_low with the extracted core, a crossing outside
   the sign-off, 0.17 mA from the limit before the rest of the block is drawn.
 - With VBP held ideal the sidebands still differ by 0.03 dB to 0.06 dB at the upper level on the

@@ -14,8 +14,8 @@ into `build/gds/gilbert_mixer.png`, and `make update-floorplan` copies it here.
 
 ## Floorplan
 
-The block is 89.4 um by 118.8 um (`build/gds/gilbert_mixer.place.json` of `make layout` at the
-commit that added this page).
+The block is 89.4 um by 117.5 um, 10,503 um2 (`build/gds/gilbert_mixer.place.json` and the area
+figure of `signoff run` in a clean clone of commit f252489).
 
 | Area | Contents | Ring |
 |---|---|---|
@@ -46,14 +46,20 @@ whose upper heads join the VDDL strap.
 GND is the only substrate net. Every band ends in a tap strip, so every diffusion lies within the
 latch-up reach of a tap.
 
+The sources of the bias bands sit on wide GND and VDD straps that join the core's GND plate and VDD
+strap, so the mirrors of IBIAS and the bleeder replicas see the ground and supply of the devices that
+they copy. A replica's current follows its source's potential, and the quad current is the small
+difference of two large currents, so a few millivolts there move it by a tenth (Extracted block, in
+the sizes document).
+
 ## Checks
 
 `signoff run signoff/gilbert_mixer.toml` runs DRC (the kit's KLayout deck and Magic's full rules),
 LVS (netgen against `design/gilbert_mixer/gilbert_mixer.spice`, pins and sizes) and the extraction of
 both cells. The spec benches simulate the block on the project's own extraction
-(`build/own/gilbert_mixer.spice`), which `make extraction` reduces from signoff's: 9737 resistors
-become 1498. The reduction's agreement with the full extraction of the block, and the block's figures
-at the corners, are in the sizes document (Extracted block) and the CI budget.
+(`build/own/gilbert_mixer.spice`), which `make extraction` reduces from signoff's: 11,626 resistors
+become 1405, and the wiring adds 919 fF (the same run). The reduction's agreement with the full extraction of the block, and the block's figures
+at the corners, are in the sizes document (Extracted block) and the CI budget (The drawn block).
 
 ## Known weaknesses
 
