@@ -1145,7 +1145,7 @@ offset rows wait for their bench.
 Against the block around the extracted core, the drawn block loses 0.12 dB to 0.20 dB of gain and
 gains 0.08 dB to 0.15 dB of IIP3 at every corner, and its supply and quad currents move by 0.6 % or
 less, so no figure moves by more than 0.3 dB or 2 %. Node A sits 1 mV to 5 mV lower and the IF common
-mode up to 3 mV lower. The gain spans 15.30 dB (ss_hot_rc_low) to 19.33 dB (ff_cold_rc_high), 4.03
+mode within 3 mV of it. The gain spans 15.30 dB (ss_hot_rc_low) to 19.33 dB (ff_cold_rc_high), 4.03
 dB, and the least gain stays under the reference step's 15.8 dB target (Bias reference).
 
 The first drawing of the block, which was not committed, did not hold the bias (its `signoff run` and the
@@ -1168,8 +1168,8 @@ block now carries wide GND and VDD straps from the bias bands to the core's GND 
   after three recorded attempts (Bias reference). On the schematic IIP3 at ff_cold_rc_high reads
   -10.26 dBm, under the limit, while the extracted core reads -8.67 dBm.
 - The drawn block's least gain is 15.30 dB at ss_hot_rc_low and its gain spread 4.03 dB over the ten
-  corners (Extracted block). The reduced extraction that the sign-off simulates has not been compared
-  with signoff's full extraction of the whole block.
+  corners (Extracted block). The reduced extraction that the sign-off simulates agrees with signoff's full
+  extraction of the whole block at tt and has not been compared at ss_hot and ff_cold.
 - The supply current reaches 3.83 mA at ff_hot_rc_low with the extracted core, a crossing outside
   the sign-off, 0.17 mA from the limit before the rest of the block is drawn.
 - With VBP held ideal the sidebands still differ by 0.03 dB to 0.06 dB at the upper level on the

@@ -283,8 +283,21 @@ whole over 60 at dc's settling and close to it at a settling of its own, so a le
 netlist (a coarser reduction or the coupling capacitors lumped, each with its agreement check) must
 come with that bench.
 
-The reduction's agreement with signoff's full extraction was measured on the core alone (Levers,
-above) and is not yet measured on the whole block at tt, ss_hot and ff_cold.
+The reduction's agreement with signoff's full extraction of the whole block holds at tt, the one
+corner measured so far (`signoff sim signoff/gilbert_mixer.toml conv dc --corner tt -D
+own_extraction=` in the clean clone of commit f252489, against that clone's `signoff run`):
+
+| Figure | Own reduced extraction | signoff's full extraction | Difference | Tolerance |
+|---|---|---|---|---|
+| gain (lower level) | 17.258 dB | 17.302 dB | 0.044 dB | 0.1 dB |
+| IIP3 from 2 f1 - f2 | -7.103 dBm | -7.158 dBm | 0.055 dB | 0.1 dB |
+| IIP3 from 2 f2 - f1 | -7.136 dBm | -7.172 dBm | 0.036 dB | 0.1 dB |
+| supply current | 3.1694 mA | 3.1756 mA | 0.20 % | 0.5 % |
+| quad current, LO on / off | 361.56 / 347.65 uA | 361.08 / 347.26 uA | 0.13 % / 0.11 % | 0.5 % |
+| IF common mode | 1.03126 V | 1.03190 V | 0.64 mV | 1 mV |
+
+ss_hot and ff_cold are still to run. The full extraction of the block took about half an hour of one
+core for conv at tt, sharing the machine with other runs.
 
 ## Whole CI
 
