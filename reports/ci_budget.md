@@ -316,3 +316,5 @@ core for conv at tt, sharing the machine with other runs.
 | clean clone of commit 440d5c4, 2 cores | `HOME= taskset -c 0,1 bash .ci/run` | 244 s (474 tests in 70 s, the spec benches 156 s), while `make test` of a second clean clone ran on two other cores; the tests alone took 78.0 s of CPU (`/usr/bin/time` of `pytest -q` in that clone, 72.8 s user and 5.2 s system) |
 | clean clone of commit 17da45b, 2 cores | `HOME= taskset -c 0,1 bash .ci/run` | 281 s (518 tests in 88 s), while schematic and extracted runs of the reference used the other six cores |
 | clean clone of commit 4f65f94, 2 cores | `HOME= taskset -c 0,1 bash .ci/run` | 298 s (529 tests in 80 s, the spec benches at ten corners 198 s against 145 s to 156 s at seven), with other runs on the other cores; it failed on the schematic's IIP3 at ff_cold_rc_high, which had no row in `signoff/pending` yet |
+| clean clone of commit 286f766, 2 cores | `HOME= taskset -c 0,1 bash .ci/run` | 332 s (529 tests in 90 s), the spec benches on the schematic at ten corners |
+| clean clone of commit f252489, 2 cores | `HOME= taskset -c 0,1 bash .ci/run` | 3583 s (559 tests in 94 s), every bench on the drawn block's own extraction at ten corners, while two to six other ngspice runs shared the other cores; dc at ss_cold alone took about 17 minutes of one core |
