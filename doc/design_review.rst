@@ -225,11 +225,14 @@ was timed. The re-sized design in ``doc/first_cut.md`` answers the rows below.
      - medium
      - A sizing variant settled with node A high and the quad off (attempt M at ss_cold,
        ``benches/sizing/run.sh`` of commit 3d15215).
-     - A floor on the static quad current, and dc rows that catch a starved side.
+     - A floor on the static quad current, and dc rows that catch a starved side. On a supply
+       ramp MC, from AO to GND, holds AO low, so MA6 starts off and the block stays out of that
+       state. MS does not release a block forced into it. Released with node A, AO, VR or VBP
+       held, the block stays there until leakage discharges AO.
      - quad_current_lo_off (at least 250 uA) and node_a, node_b (0.35 V to 0.65 V) at seven
-       corners, and the start-up device MS. The supply ramp and the bad-guess operating point
-       at tt, ss_cold and ff_hot are in ``doc/first_cut.md`` (VBP amplifier,
-       ``build/final/startup``, commit 11afbec).
+       corners. The supply ramp and the bad-guess operating point at tt, ss_cold and ff_hot
+       are in Sizes of the Gilbert mixer (VBP amplifier, ``build/final/startup``, commit
+       11afbec). No bench releases the block from a forced state.
    * - C6
      - high
      - The extracted core of the first cut simulated 556 times slower than the schematic
@@ -574,3 +577,9 @@ Findings of the review of the margin after extraction
        Start-up at tt, ss_cold and ff_hot and the 40 mismatch samples of dc at tt hold every dc row.
        ``tests/test_inputs.py`` refuses a missing or misplaced reference resistor and a mirror
        that puts the pair 5 % off ``bias.pair_ua``.
+   * - G11
+     - medium
+     - Documents said MS releases the node-A-high state, and omitted that loading SA and SB, or
+       a supply under 1.5 V, fails the gain row.
+     - Corrected in Sizes of the Gilbert mixer and C5.
+     - No bench.

@@ -54,10 +54,12 @@ first-cut scripts were removed in that commit.
 
 The RF pair M1 and M2 has its sources on GND, as in Fig. 3 of "Low Noise And High Gain CMOS Down
 Conversion Mixer" (section II) without the inductors. The bleeders M7 and M8 feed most of each pair
-current into nodes A (SA) and B (SB), and the quad (M3 to M6) carries the rest to the loads. The
-IFP-drain devices are M3 and M5, the IFN-drain devices M4 and M6. The loads RL1 and RL2 hang on
-their own port, VDDL, so that a bench reads the quad current of both sides from the current of
-that port.
+current into nodes A (SA) and B (SB), and the quad (M3 to M6) carries the rest to the loads. SA
+and SB are ports for the tail-inductor option only, and they must be left unconnected in this
+release, because node A carries the RF current and a capacitance of 100 fF on each port takes the
+gain at ss_hot_rc_low under the 15 dB row. The IFP-drain devices are M3 and M5, the IFN-drain
+devices M4 and M6. The loads RL1 and RL2 hang on their own port, VDDL, so that a bench reads the
+quad current of both sides from the current of that port.
 
 | Net | Set by | About, at tt with the LO running |
 |---|---|---|
@@ -114,11 +116,17 @@ the row, where the same circuit with VBP held by an ideal source met it (recorde
 3d15215). A loop slow enough to stay out of the IF band would settle in microseconds, which every
 conv run would pay for. So the replica loop was kept.
 
-With node A pulled high (bleeders on hard, quad off) the amplifier's PMOS inputs sit near VDD and
-the amplifier stops. At ss and -40 C the operating point of sizing attempt M (Attempts, below)
-settled there, with no quad current. MS, an NMOS follower from VDD to VBP with its gate on VM, lifts
-VBP whenever VM rises above VBP by a threshold, which turns the bleeders down until the quad
-conducts. In normal operation VM is 0.36 V below VBP at tt (pair probe) and MS is off.
+The block has a second state, with node A high, the bleeders on and the quad off. There both
+PMOS inputs of the amplifier (MA1 on VR, MA2 on VM) are cut off, so AO is held by MC alone, MA6
+stays on and holds VBP low. At ss and -40 C the operating point of sizing attempt M (Attempts,
+below) settled there, with no quad current. MS, an NMOS follower from VDD to VBP with its gate on
+VM, conducts whenever VM rises above VBP by a threshold, but it cannot out-pull MA6 (4 x 6/0.5
+against 2/0.35), so it does not bring the block out of that state. The block fails when it is
+released with node A held high, AO held at VDD, VR held at 0 V, or, at some corners, VBP held at
+VDD. The bleeders then stay on, the quad carries no current and the IF sits at VDD until leakage
+discharges AO. It reaches its operating point from a supply ramp because MC, from AO to GND, holds
+AO low while the supply rises, so MA6 starts off (VBP amplifier, below). In normal operation VM is
+0.36 V below VBP at tt (pair probe) and MS is off.
 
 ### Quad gate bias
 
@@ -705,7 +713,7 @@ crossover. The amplifier draws 216 uA at tt. These figures come from the final p
 | MA8, MA9 | tail diode and its sink from IBIAS | 24 x 1, 4 x 0.35 |
 | MC | compensation, gate AZ, the rest on GND | 2 x 20 x 10 |
 | RZ | compensation zero, AO to AZ | 5.73 x 6.5, res_high_po |
-| MS | start-up, unchanged | 2 x 0.35 |
+| MS | follower from VDD to VBP, gate VM (Quad bias) | 2 x 0.35 |
 
 The topology dates from the version before (attempts 0 to 6, below). The earlier amplifier drove
 VBP from MA2's drain. MA2's source-drain voltage is VM + VSG - VBP and its vdsat is about
@@ -715,9 +723,9 @@ corner. Driving a current into a diode puts VBP's range on MA7, which tracks the
 leaves the amplifier's output at an NMOS gate voltage whatever the corner or the bleeders' width.
 
 MC goes to GND, not to VDD. A capacitor to VDD lifts AO with the supply ramp, MA6 then pulls VBP
-down, the bleeders take the whole pair current and node A rises to VDD, where the PMOS pair is off
-and nothing pulls AO back (attempt 4 below). With MC to GND the ramp holds MA6 off, so the bleeders
-start off and node A starts low.
+down, the bleeders take the whole pair current and node A rises towards VDD, where the PMOS pair
+is off and nothing pulls AO back (attempt 4 below). With MC to GND the ramp holds MA6 off, so the
+bleeders start off and node A starts low.
 
 The loop has two paths from VBP back to the pair. Through MB3, VR falls as VBP rises, which is the
 negative feedback, and through the bleeders and node A VM falls as well, with a twelfth of that
@@ -1107,7 +1115,8 @@ project's reduced extraction of the block. The figures below are those of `make 
 extraction` and `signoff run signoff/gilbert_mixer.toml` in a clean clone of commit f252489, beside
 the schematic (reference CI run, commit 4f65f94) and the block around the extracted core (`build/a1x`,
 design of 4f65f94). Every row of the specification and of our own holds at the ten corners. The
-offset rows wait for their bench.
+offset rows wait for their bench. The ten corners are all at 1.5 V and no supply tolerance is
+claimed. At 5 % under 1.5 V the gain at ss_hot_rc_low falls under the 15 dB row.
 
 | Corner | Netlist | Gain (dB) | IIP3 (dBm) | Sideband (dB) | IIP3 spread (dB) | Gain spread (dB) | Supply (mA) | Quad on / off (uA) | Node A (V) | IF CM (V) | Reference (uA) |
 |---|---|---|---|---|---|---|---|---|---|---|---|

@@ -91,7 +91,7 @@ deck). The table gives tt and the least margin over the seven corners.
 | MA3 | amplifier load diode | 477 | 412 | ff_hot | 0.566, 0.154 | 5.1 |
 | MA4 | amplifier load | 726 | 599 | ss_cold | 0.689, 0.090 | 3.4 |
 | MA5 | amplifier tail | 53 | -62 | ff_hot | 0.388, 0.450 | 10.4 |
-| MS | start-up | 603 | 458 | ff_hot | 0.513, 0.055 | 2.7e-13 |
+| MS | follower from VDD to VBP, gate VM | 603 | 458 | ff_hot | 0.513, 0.055 | 2.7e-13 |
 
 The devices of a matched group have equal margins at each corner, so they share a row. MA2 is
 already in triode at tt_hot (-95 mV), and MA5 has 6 mV left there. MS carries no current at any
