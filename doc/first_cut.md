@@ -120,8 +120,8 @@ The block has a second state, with node A high, the bleeders on and the quad off
 PMOS inputs of the amplifier (MA1 on VR, MA2 on VM) are cut off, so AO is held by MC alone, MA6
 stays on and holds VBP low. At ss and -40 C the operating point of sizing attempt M (Attempts,
 below) settled there, with no quad current. MS, an NMOS follower from VDD to VBP with its gate on
-VM, conducts whenever VM rises above VBP by a threshold, but it cannot out-pull MA6 (4 x 6/0.5
-against 2/0.35), so it does not bring the block out of that state. The block fails when it is
+VM, conducts whenever VM rises above VBP by a threshold, but it cannot out-pull MA6 (sizes in VBP
+amplifier, below), so it does not bring the block out of that state. The block fails when it is
 released with node A held high, AO held at VDD, VR held at 0 V, or, at some corners, VBP held at
 VDD. The bleeders then stay on, the quad carries no current and the IF sits at VDD until leakage
 discharges AO. It reaches its operating point from a supply ramp because MC, from AO to GND, holds
