@@ -142,6 +142,35 @@ def test_conv_window_holds_whole_periods_of_every_tone():
         assert periods == pytest.approx(round(periods), abs=1e-6)
 
 
+def test_butterworth_values_are_the_tables():
+    # the normalised fourth-order Butterworth ladder from the textbook tables
+    assert benches.butterworth(4) == pytest.approx([0.7654, 1.8478, 1.8478, 0.7654], abs=1e-4)
+
+
+def filter_gain(deck, frequency):
+    """Gain from ifp - ifn to the measured IF, from the committed element values as a hand ladder calculation."""
+    element = {words[0]: words for words in (line.split() for line in deck.lines) if words and words[0][0] in "ERLC"}
+    value = lambda name: deck.value(element[name][3 if name[0] != "E" else 5])
+    assert element["Eif"][1:5] == ["if_drive", "0", "ifp", "ifn"]
+    s = 2j * math.pi * frequency
+    z4 = 1 / (1 / value("Rfl") + s * value("Cf4"))
+    z3 = s * value("Lf3") + z4
+    z2 = 1 / (s * value("Cf2") + 1 / z3)
+    z1 = s * value("Lf1") + z2
+    return abs(value("Eif") * z2 / (value("Rfs") + z1) * z4 / z3)
+
+
+def test_measure_filter_passes_the_if_bins_and_stops_the_lo():
+    deck = Deck(COMMITTED / "conv.spice")
+    plan = tone_plan(deck["f_lo"], deck["f_rf"])
+    for frequency in (plan.im3_low, plan.f1, plan.f2, plan.im3_high):
+        assert 20 * math.log10(filter_gain(deck, frequency)) == pytest.approx(0, abs=1e-4)
+    assert 20 * math.log10(filter_gain(deck, deck["f_lo"])) < -60
+    assert 20 * math.log10(filter_gain(deck, deck["f_lo"] + deck["f_rf"])) < -80
+    # the corner sits where the table puts it
+    assert 20 * math.log10(filter_gain(deck, benches.MEASURE_FILTER_HZ)) == pytest.approx(-3.01, abs=0.01)
+
+
 @pytest.mark.parametrize("name", corners())
 def test_second_tone_is_where_measure_reads_it(name):
     deck = Deck(COMMITTED / "conv.spice", corner(name))

@@ -10,6 +10,7 @@ from pathlib import Path
 import pytest
 
 from conftest import ROOT
+from elemixsizer.measure import conv
 from elemixsizer.measure.__main__ import BENCHES, main
 from elemixsizer.measure.tones import tone_plan
 from elemixsizer.measure.waveform import RESOLUTION, MeasureError, Waveform
@@ -80,7 +81,7 @@ def write_level(path, tone_dbm, gain_db, iip3_low_dbm, iip3_high_dbm, spurs=0.0,
     if spurs:
         tones_if += [(spurs, abs(m * PLAN.f1 + n * PLAN.f2), 0.9 + m - n) for m, n in SPURS]
     columns = {
-        "v(ifp)-v(ifn)": signal(offsets, -1.2e-3, tones_if),
+        conv.OUTPUT: signal(offsets, -1.2e-3, tones_if),
         "v(rfp)-v(rfn)": signal(offsets, 0.0, [(pins, PLAN.f_rf, 0.2), (pins, PLAN.f_rf2, -1.3), (1e-4, PLAN.f_lo, 0.4)]),
         "v(emfp)-v(emfn)": signal(offsets, 0.0, [(emf, PLAN.f_rf, 0.2), (emf, PLAN.f_rf2, -1.3)]),
     }

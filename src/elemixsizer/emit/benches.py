@@ -20,12 +20,23 @@ STEPS_PER_LO_PERIOD = 48
 # by up to 0.5 mV at a 32nd (reports/ci_budget.md).
 CONV_STEPS_PER_LO_PERIOD = 40
 
-CONV_COLUMNS = ("v(ifp)-v(ifn)", "v(rfp)-v(rfn)", "v(emfp)-v(emfn)")
+# conv reads the IF through a fourth-order Butterworth low-pass at 300 MHz, a doubly terminated LC ladder of
+# 1 ohm ends driven by twice ifp - ifn, so that its passband gain is one. It passes the IF bins (20 MHz and
+# under) within 1e-4 dB at the element values as written and takes the LO and the sum products (1.8 GHz
+# and over) down by 63 dB or more before linearize interpolates them. Unfiltered, a run whose time steps
+# leave the grid carries those products' interpolation error into the IM3 bins: one of four extractions
+# of one layout read the two levels' IIP3 2.4 dB apart, where the others read them within 0.06 dB
+# (reports/ci_budget.md, Run-to-run spread of the extraction).
+MEASURE_FILTER_HZ = 300e6
+MEASURE_FILTER_ORDER = 4
+MEASURED_IF = "if_meas"
+CONV_COLUMNS = (f"v({MEASURED_IF})", "v(rfp)-v(rfn)", "v(emfp)-v(emfn)")
 # VR and VM are nets of the block's top cell, so they keep their names in an extracted block
 DC_COLUMNS = ("vsupply#branch", "vload#branch", "vref#branch", "v(sa)", "v(sb)", "v(ifp)", "v(ifn)", "v(xdut.vr)", "v(xdut.vm)")
 OPEN_PORTS = ("SA", "SB", "IBIAS")
 
 TWO_PINS = {"p": (0, -30), "m": (0, 30)}
+VCVS_PINS = {"p": (0, -30), "m": (0, 30), "cp": (-40, -20), "cm": (-40, 20)}
 COLUMN = 120
 
 # per-side amplitude of a sine whose available power from the 100 ohm differential source is DBM
@@ -113,6 +124,31 @@ def if_load(bench):
         bench.next_column()
 
 
+def butterworth(order=MEASURE_FILTER_ORDER):
+    """Element values of the normalised Butterworth low-pass, series element first."""
+    return [2 * math.sin((2 * k - 1) * math.pi / (2 * order)) for k in range(1, order + 1)]
+
+
+def measure_filter(bench, plus="ifp", minus="ifn", out=MEASURED_IF):
+    """An ideal low-pass between the block's IF and the data file, which loads neither IF pin."""
+    omega = 2 * math.pi * MEASURE_FILTER_HZ
+    bench.place("vcvs.sym", bench.column * COLUMN, 500, "name=Eif value=2", VCVS_PINS,
+                {"p": "if_drive", "m": "0", "cp": plus, "cm": minus})
+    bench.next_column()
+    bench.element("res.sym", "Rfs", "1", "if_drive", "if_f0", 0)
+    node = "if_f0"
+    for index, value in enumerate(butterworth(), start=1):
+        if index % 2:
+            after = out if index == MEASURE_FILTER_ORDER - 1 else f"if_f{index}"
+            bench.element("ind.sym", f"Lf{index}", f"{value / omega:.5g}", node, after, 1)
+            node = after
+        else:
+            bench.element("capa.sym", f"Cf{index}", f"{value / omega:.5g}", node, "0", 2)
+            bench.next_column()
+    bench.element("res.sym", "Rfl", "1", out, "0", 0)
+    bench.next_column()
+
+
 def vectors_of(columns):
     vectors = []
     for column in columns:
@@ -172,6 +208,7 @@ def conv_schematic(sizes, note):
         bench.element("capa.sym", f"Crf{side}", coupling, f"rf_c{side}", f"rf{side}", 3)
         bench.next_column()
     if_load(bench)
+    measure_filter(bench)
 
     settings = [f".param tone_dbm={upper}",
                 f".param a_rf={{{AMPLITUDE.format(dbm='tone_dbm')}}}",

@@ -4,7 +4,8 @@ from dataclasses import dataclass
 from .tones import LEVEL_STEP_DB
 from .waveform import MeasureError, read_waveform
 
-OUTPUT = "v(ifp)-v(ifn)"
+# the IF through the bench's low-pass, which passes the IF bins and stops the LO and the sum products
+OUTPUT = "v(if_meas)"
 PINS = "v(rfp)-v(rfn)"
 SOURCE = "v(emfp)-v(emfn)"
 
