@@ -20,13 +20,9 @@ STEPS_PER_LO_PERIOD = 48
 # by up to 0.5 mV at a 32nd (reports/ci_budget.md).
 CONV_STEPS_PER_LO_PERIOD = 40
 
-# conv reads the IF through a fourth-order Butterworth low-pass at 300 MHz, a doubly terminated LC ladder of
-# 1 ohm ends driven by twice ifp - ifn, so that its passband gain is one. It passes the IF bins (20 MHz and
-# under) within 1e-4 dB at the element values as written and takes the LO and the sum products (1.8 GHz
-# and over) down by 63 dB or more before linearize interpolates them. Unfiltered, a run whose time steps
-# leave the grid carries those products' interpolation error into the IM3 bins: one of four extractions
-# of one layout read the two levels' IIP3 2.4 dB apart, where the others read them within 0.06 dB
-# (reports/ci_budget.md, Run-to-run spread of the extraction).
+# conv reads the IF through an ideal Butterworth low-pass with a passband gain of one, because on some
+# extractions linearize's interpolation of the LO and sum products at points off its grid otherwise
+# reaches the IM3 bins (reports/ci_budget.md, Run-to-run spread of the extraction).
 MEASURE_FILTER_HZ = 300e6
 MEASURE_FILTER_ORDER = 4
 MEASURED_IF = "if_meas"
@@ -129,23 +125,23 @@ def butterworth(order=MEASURE_FILTER_ORDER):
     return [2 * math.sin((2 * k - 1) * math.pi / (2 * order)) for k in range(1, order + 1)]
 
 
-def measure_filter(bench, plus="ifp", minus="ifn", out=MEASURED_IF):
+def measure_filter(bench):
     """An ideal low-pass between the block's IF and the data file, which loads neither IF pin."""
     omega = 2 * math.pi * MEASURE_FILTER_HZ
     bench.place("vcvs.sym", bench.column * COLUMN, 500, "name=Eif value=2", VCVS_PINS,
-                {"p": "if_drive", "m": "0", "cp": plus, "cm": minus})
+                {"p": "if_drive", "m": "0", "cp": "ifp", "cm": "ifn"})
     bench.next_column()
     bench.element("res.sym", "Rfs", "1", "if_drive", "if_f0", 0)
     node = "if_f0"
     for index, value in enumerate(butterworth(), start=1):
         if index % 2:
-            after = out if index == MEASURE_FILTER_ORDER - 1 else f"if_f{index}"
+            after = MEASURED_IF if index == MEASURE_FILTER_ORDER - 1 else f"if_f{index}"
             bench.element("ind.sym", f"Lf{index}", f"{value / omega:.5g}", node, after, 1)
             node = after
         else:
             bench.element("capa.sym", f"Cf{index}", f"{value / omega:.5g}", node, "0", 2)
             bench.next_column()
-    bench.element("res.sym", "Rfl", "1", out, "0", 0)
+    bench.element("res.sym", "Rfl", "1", MEASURED_IF, "0", 0)
     bench.next_column()
 
 
