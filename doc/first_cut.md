@@ -646,10 +646,20 @@ A tighter reltol is not the cure. At a 32nd, reltol 1e-4 moved the real block's 
 moved the lower level's IIP3 by 6 dB, because the simulator then takes steps off the uniform grid
 and the interpolation of the stand-in's unfiltered 3.7 GHz output leaks into the IF bins. At reltol
 1e-4 and a 64th the stand-in agrees with the closed form within 0.03 dB. On the real block the 1 pF
-IF load filters that content, which is why the step, not the tolerance, sets the floor there. At a
-40th and the default reltol the stand-in reads the upper level within 0.01 dB of the closed form
-(-1.86 dBm) and the lower level 0.08 dB high (the hand check of `make test` in the CI run), so every
-sideband figure, which takes the lower of the two levels, stays within the hand check's 0.1 dB.
+IF load filtered that content enough on the schematic and around the extracted core. At a 40th and
+the default reltol the stand-in reads the upper level within 0.01 dB of the closed form (-1.86 dBm)
+and the lower level 0.08 dB high (the hand check of `make test` in the CI run), so every sideband
+figure, which takes the lower of the two levels, stays within the hand check's 0.1 dB.
+
+On the drawn block's extraction two more things matter. Magic draws a slightly different netlist
+in another node order each run, and at KLU's default pivot tolerance some orders keep poor pivots.
+Such a run cuts its time steps, takes four times as long and moves the IM3 products, and one of
+four extractions of one GDS read the two levels' IIP3 2.4 dB apart. The sign-off therefore runs KLU
+at `pivrel=0.1`, where four extractions (both slow ones among them) read the IIP3 within 0.004 dB
+of each other at tt. conv also reads the IF through an ideal fourth-order Butterworth low-pass at
+300 MHz that loads neither IF pin, so that a run whose steps leave the grid does not carry the
+interpolation error of the LO and sum products into the IM3 bins (reports/ci_budget.md, Run-to-run
+spread of the extraction).
 
 ## Loads and offset
 
@@ -1117,6 +1127,12 @@ the schematic (reference CI run, commit 4f65f94) and the block around the extrac
 design of 4f65f94). Every row of the specification and of our own holds at the ten corners. The
 offset rows wait for their bench. The ten corners are all at 1.5 V and no supply tolerance is
 claimed. At 5 % under 1.5 V the gain at ss_hot_rc_low falls under the 15 dB row.
+
+The table's conv figures were read without the IF low-pass and the pivot tolerance of Numerical
+floor of conv. A clean clone of commit c8432ce, which reads through the low-pass at the default
+tolerance, drew a good extraction and read every IIP3 within 0.02 dB of the table, the IIP3 spread at
+most 0.114 dB and the sideband within -0.039 dB to +0.056 dB, with the least gain 15.296 dB at
+ss_hot_rc_low.
 
 | Corner | Netlist | Gain (dB) | IIP3 (dBm) | Sideband (dB) | IIP3 spread (dB) | Gain spread (dB) | Supply (mA) | Quad on / off (uA) | Node A (V) | IF CM (V) | Reference (uA) |
 |---|---|---|---|---|---|---|---|---|---|---|---|

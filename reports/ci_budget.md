@@ -159,6 +159,68 @@ capacitance and terminal resistance. Reduced, they read the lower-level IIP3 at 
 matrix alone moved the lower level's IM3 by up to 0.035 dB, about two thirds of the step check's
 0.05 dB, and the lever comparisons above were made on one netlist each.
 
+On the drawn block the spread is larger. The project's CI run of commit d4c8147 (as `issues ci`
+prints it) failed iip3_spread (4.75 dB at ff_cold) and iip3_sideband (6.00 dB at tt) with 9 and 10 of the ten
+corners outside, while two clean clones of the same design here read every corner within 0.12 dB
+and 0.06 dB. Four extractions of that GDS (`signoff extract signoff/gilbert_mixer.toml -D
+own_extraction= -j 1 --to /tmp/ex/rN gilbert_mixer` in the clean clone of d4c8147, each reduced at
+0.01) agree in every count and value, and differ beyond the numbering in which piece of SA and of SB
+carries the net's lumped 32 fF. Each ran conv at tt once with the deck of that clone's sign-off, one
+ngspice a netlist, with up to seven other runs on the 8 cores:
+
+| Extraction | Bench | IIP3 spread | IIP3 sideband | IIP3 | Gain, lower level | Wall time |
+|---|---|---|---|---|---|---|
+| 1 | unfiltered | 0.011 dB | 0.033 dB | -7.126 dBm | 17.307 dB | about 5 min |
+| 2 | unfiltered | 0.059 dB | 0.035 dB | -7.188 dBm | 17.311 dB | about 5 min |
+| 3 | unfiltered | 0.048 dB | 0.093 dB | -7.136 dBm | 17.310 dB | about 5 min |
+| 4 | unfiltered | 2.419 dB | -0.556 dB | -9.307 dBm | 17.299 dB | 19 min |
+| 1 | filtered | 0.010 dB | 0.033 dB | -7.126 dBm | 17.307 dB | 286 s |
+| 2 | filtered | 0.015 dB | 0.032 dB | -7.129 dBm | 17.311 dB | 314 s |
+| 3 | filtered | 0.025 dB | 0.037 dB | -7.153 dBm | 17.305 dB | 291 s |
+| 4 | filtered | 0.143 dB | -0.166 dB | -7.149 dBm | 17.299 dB | 1246 s |
+
+Extraction 4 needs 10 to 17 % more time points in the window (32,678 and 34,505 against 29,521) and
+four times the wall time. Its IF carried broadband error: the 10, 15 and 17.5 MHz bins of its lower
+level read 1.4e-5 to 2.3e-5 V, where the others read at most 1.6e-6 V, and the lower level's IM3
+products are 1e-5 V. A filter ahead of linearize removes the part that is interpolation error of the
+LO and sum products at time points off the grid, so conv reads the IF through an ideal fourth-order
+Butterworth low-pass at 300 MHz (commit c8432ce), which passes the IF bins within 1e-4 dB and takes
+1.8 GHz down by 63 dB. That alone left extraction 4 four times as slow and its upper level's IIP3
+0.08 to 0.16 dB off the others'.
+
+The cause is the solver's pivoting. Extraction 4 with its element lines reversed or shuffled ran at
+the others' pace (110 s and 131 s for the upper level, against 111 s to 169 s for extraction 2 and
+its shuffles), and it ran on the grid under Sparse in place of KLU (268 s). KLU keeps a diagonal
+pivot that is as small as pivrel (1e-3 by default) of its column's largest entry, and ngspice reuses
+the order of the first factorization in later ones, so an order that starts poor stays poor. A
+clean clone of commit c8432ce on 2 cores drew such an extraction too (number 5 below). It ran conv
+at tt for 20 minutes on the upper level alone, read the sideband -0.455 dB at tt_cold and was stopped
+after 35 minutes. With `pivrel=0.1` in the sign-off's spice options every extraction reads alike,
+the two slow ones included (full conv at tt through the filter, seven runs on the 8 cores):
+
+| Extraction | pivrel | IIP3 spread | IIP3 sideband | IIP3 | Gain, lower level | Wall time |
+|---|---|---|---|---|---|---|
+| 1 | 0.1 | 0.011 dB | 0.033 dB | -7.126 dBm | 17.307 dB | 329 s |
+| 2 | 0.1 | 0.011 dB | 0.033 dB | -7.127 dBm | 17.308 dB | 394 s |
+| 4 | 0.1 | 0.012 dB | 0.033 dB | -7.130 dBm | 17.310 dB | 371 s |
+| 5 | 0.1 | 0.011 dB | 0.033 dB | -7.127 dBm | 17.308 dB | 408 s |
+| 2 | 0.01 | 0.009 dB | 0.033 dB | -7.130 dBm | 17.308 dB | 351 s |
+| 4 | 0.01 | 0.011 dB | 0.033 dB | -7.127 dBm | 17.307 dB | 324 s |
+| 5 | 0.01 | 0.024 dB | 0.033 dB | -7.132 dBm | 17.308 dB | 338 s |
+
+What else was tried on extractions 1 to 4, and dropped: Gear integration read spreads of 0.11 to
+1.01 dB, trapezoidal at reltol 1e-4 read 0.017 to 0.066 dB on extractions 1 to 3 and had not finished
+extraction 4's upper level after 14 minutes, and reltol 1e-5 took 872 s on extraction 2 for 0.052 dB.
+On the schematic at tt (`signoff sim signoff/gilbert_mixer.toml conv --schematic --corner tt`, decks
+edited) Gear and trapezoidal at a 40th, 96th and 160th of the LO period agree within 0.035 dB of IIP3
+and 0.02 dB of gain. Node names alone cannot make the extraction repeatable, because the networks
+differ. A renaming by each node's place in the network gave four different netlists.
+
+A clean clone of commit c8432ce (`HOME= taskset -c 2-7 bash .ci/run`, while the 2-core run of
+extraction 5 used cores 0 and 1) drew a sixth extraction, one of the good ones. It ran conv in 340 s to 387 s a corner and dc in 71 s
+to 102 s, read the IIP3 spread at most 0.114 dB (ff_hot) and the sideband within -0.039 dB to
++0.056 dB, and took 15 min 25 s in all.
+
 ### Solver
 
 KLU was already on (`[spice] options = "klu"`). No other solver option was measured.
