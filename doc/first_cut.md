@@ -1132,7 +1132,9 @@ The table's conv figures were read without the IF low-pass and the pivot toleran
 floor of conv. A clean clone of commit c8432ce, which reads through the low-pass at the default
 tolerance, drew a good extraction and read every IIP3 within 0.02 dB of the table, the IIP3 spread at
 most 0.114 dB and the sideband within -0.039 dB to +0.056 dB, with the least gain 15.296 dB at
-ss_hot_rc_low.
+ss_hot_rc_low. A clean clone of commit 383f036, at `pivrel=0.1` as well, read the IIP3 from
+-8.559 dBm (ff_cold_rc_high) to -5.917 dBm, the IIP3 spread at most 0.113 dB, the sideband within
+-0.036 dB to +0.056 dB and the least gain 15.295 dB at ss_hot_rc_low.
 
 | Corner | Netlist | Gain (dB) | IIP3 (dBm) | Sideband (dB) | IIP3 spread (dB) | Gain spread (dB) | Supply (mA) | Quad on / off (uA) | Node A (V) | IF CM (V) | Reference (uA) |
 |---|---|---|---|---|---|---|---|---|---|---|---|

@@ -208,6 +208,11 @@ the two slow ones included (full conv at tt through the filter, seven runs on th
 | 4 | 0.01 | 0.011 dB | 0.033 dB | -7.127 dBm | 17.307 dB | 324 s |
 | 5 | 0.01 | 0.024 dB | 0.033 dB | -7.132 dBm | 17.308 dB | 338 s |
 
+pivrel 0.1 costs a good extraction about 13 %. The upper level of extraction 2 took 189.8 s at
+0.1 against 168.1 s at the default, each on a core of its own with one other run on the machine.
+Runs at 0.01 and 0.03 beside two others took 206 s and 229 s, so the sign-off takes 0.1, which also
+read the four extractions closest together.
+
 What else was tried on extractions 1 to 4, and dropped: Gear integration read spreads of 0.11 to
 1.01 dB, trapezoidal at reltol 1e-4 read 0.017 to 0.066 dB on extractions 1 to 3 and had not finished
 extraction 4's upper level after 14 minutes, and reltol 1e-5 took 872 s on extraction 2 for 0.052 dB.
@@ -380,3 +385,8 @@ core for conv at tt, sharing the machine with other runs.
 | clean clone of commit 4f65f94, 2 cores | `HOME= taskset -c 0,1 bash .ci/run` | 298 s (529 tests in 80 s, the spec benches at ten corners 198 s against 145 s to 156 s at seven), with other runs on the other cores; it failed on the schematic's IIP3 at ff_cold_rc_high, which had no row in `signoff/pending` yet |
 | clean clone of commit 286f766, 2 cores | `HOME= taskset -c 0,1 bash .ci/run` | 332 s (529 tests in 90 s), the spec benches on the schematic at ten corners |
 | clean clone of commit f252489, 2 cores | `HOME= taskset -c 0,1 bash .ci/run` | 3583 s (559 tests in 94 s), every bench on the drawn block's own extraction at ten corners, while two to six other ngspice runs shared the other cores; dc at ss_cold alone took about 17 minutes of one core |
+| clean clone of commit d4c8147, 2 cores | `HOME= taskset -c 0,1 bash .ci/run` | 3406 s (559 tests in 108 s, spec 3261 s); dc at ss_cold took 946 s and at ss_hot_rc_low 447 s against about 100 s elsewhere |
+| clean clone of commit c8432ce, 2 cores | `HOME= taskset -c 0,1 bash .ci/run` | stopped after 35 minutes on its first two conv corners, because its extraction kept poor KLU pivots (Run-to-run spread of the extraction) |
+| clean clone of commit c8432ce, cores 2 to 7 | `HOME= taskset -c 2-7 bash .ci/run` | 925 s |
+| clean clone of commit 383f036, 2 cores | `HOME= taskset -c 0,1 bash .ci/run` | 2632 s (561 tests in 114 s, spec 2482 s, conv 356 s to 479 s a corner and dc 82 s to 96 s), while a clean clone on cores 2 to 7 ran for its first 18 minutes |
+| clean clone of commit 383f036, cores 2 to 7 | `HOME= taskset -c 2-7 bash .ci/run` | 1074 s |
