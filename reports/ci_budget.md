@@ -190,9 +190,10 @@ Butterworth low-pass at 300 MHz (commit c8432ce), which passes the IF bins withi
 
 The cause is the solver's pivoting. Extraction 4 with its element lines reversed or shuffled ran at
 the others' pace (110 s and 131 s for the upper level, against 111 s to 169 s for extraction 2 and
-its shuffles), and it ran on the grid under Sparse in place of KLU (268 s). KLU keeps a diagonal
-pivot that is as small as pivrel (1e-3 by default) of its column's largest entry, and ngspice reuses
-the order of the first factorization in later ones, so an order that starts poor stays poor. A
+its shuffles), and it ran on the grid under Sparse in place of KLU (268 s). That fits KLU's partial
+pivoting, which keeps a diagonal pivot as small as pivrel (1e-3 by default) of its column's largest
+entry, with ngspice reusing a pivot order until a factorization fails. We did not read ngspice's KLU
+code to confirm it. A
 clean clone of commit c8432ce on 2 cores drew such an extraction too (number 5 below). It ran conv
 at tt for 20 minutes on the upper level alone, read the sideband -0.455 dB at tt_cold and was stopped
 after 35 minutes. With `pivrel=0.1` in the sign-off's spice options every extraction reads alike,
